@@ -1,0 +1,35 @@
+rostra-lna noise figure at 79 GHz
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/rostra_lna.sp
+
+.param ladder=0
+
+VCC vcc 0 {vdd}
+IREF 0 iref 2.4m
+VPD pd 0 0
+VFC fc 0 0
+
+* noiseless 50 ohm source and load: F is taken against 4 k 290 K Rs alone
+VS src 0 dc 0 ac 1
+RS src rfin 50 noisy=0
+RL rfout 0 50 noisy=0
+
+XDUT rfin rfout vcc 0 iref pd fc rostra_lna ladder={ladder}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* write each coil variant's input-referred noise
+noise v(rfout) VS lin 1 79e9 79e9
+let inoise = inoise_spectrum
+wrdata noise_fixed.txt inoise
+alterparam ladder=1
+reset
+noise v(rfout) VS lin 1 79e9 79e9
+let inoise = inoise_spectrum
+wrdata noise_ladder.txt inoise
+.endc
+.end

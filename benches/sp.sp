@@ -1,0 +1,137 @@
+rostra-lna S-parameters, 1 to 150 GHz
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/rostra_lna.sp
+
+* coil loss model: 0 fixed series R, 1 square-root ladder
+.param ladder=0
+* two-port under test: 0 the chain, k stage k alone
+.param cut=0
+.param ron=1m roff=1G
+
+* supply, bias reference and control pins held awake
+VCC vcc 0 {vdd}
+VPD pd 0 0
+VFC fc 0 0
+
+* 50 ohm ports, switched onto the two-port under test
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+
+* whole amplifier
+IREF 0 iref 2.4m
+XDUT rfin rfout vcc 0 iref pd fc rostra_lna ladder={ladder}
+RP1C p1 rfin {cut==0 ? ron : roff}
+RP2C p2 rfout {cut==0 ? ron : roff}
+
+* a second chain built from the same sections, opened at the stage under test
+IREFX 0 irefx 2.4m
+XCORE c1 b1 e1 c2 b2 e2 c3 b3 e3 c4 b4 e4 f1 f2 f3 f4 vcc 0 irefx pd fc lna_core
+XIN xin n1a 0 lna_input ladder={ladder}
+XS1 n1b n2a b1 e1 c1 f1 vcc 0 lna_stage1 ladder={ladder}
+XS2 n2b n3a b2 e2 c2 f2 vcc 0 lna_stage2 ladder={ladder}
+XS3 n3b n4a b3 e3 c3 f3 vcc 0 lna_stage3 ladder={ladder}
+XR n4a n4b 0 lna_resonator ladder={ladder}
+XS4 n4c n5a b4 e4 c4 f4 vcc 0 lna_stage4 ladder={ladder}
+XOUT n5b xout 0 lna_output ladder={ladder}
+RXIN xin 0 50
+RXOUT xout 0 50
+CWF1 f1 0 5f
+CWF2 f2 0 5f
+CWF3 f3 0 5f
+CWF4 f4 0 5f
+RL1 n1a n1b {cut==1 ? roff : ron}
+RL2 n2a n2b {cut==1 || cut==2 ? roff : ron}
+RL3 n3a n3b {cut==2 || cut==3 ? roff : ron}
+RL4 n4b n4c {cut==4 ? roff : ron}
+RL5 n5a n5b {cut==4 ? roff : ron}
+RT1 n1a 0 {cut==1 ? 50 : roff}
+RT2 n3b 0 {cut==2 ? 50 : roff}
+RT3 n3a 0 {cut==3 ? 50 : roff}
+RT4 n4b 0 {cut==3 ? 50 : roff}
+RT5 n5b 0 {cut==4 ? 50 : roff}
+RP11 p1 n1b {cut==1 ? ron : roff}
+RP21 p2 n2a {cut==1 ? ron : roff}
+RP12 p1 n2b {cut==2 ? ron : roff}
+RP22 p2 n3a {cut==2 ? ron : roff}
+RP13 p1 n3b {cut==3 ? ron : roff}
+RP23 p2 n4a {cut==3 ? ron : roff}
+RP14 p1 n4c {cut==4 ? ron : roff}
+RP24 p2 n5a {cut==4 ? ron : roff}
+
+.control
+set num_threads=1
+
+* chain, then each stage, with each coil variant
+alterparam ladder=0
+alterparam cut=0
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p chain_fixed.s2p
+
+alterparam ladder=0
+alterparam cut=1
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage1_fixed.s2p
+
+alterparam ladder=0
+alterparam cut=2
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage2_fixed.s2p
+
+alterparam ladder=0
+alterparam cut=3
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage3_fixed.s2p
+
+alterparam ladder=0
+alterparam cut=4
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage4_fixed.s2p
+
+alterparam ladder=1
+alterparam cut=0
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p chain_ladder.s2p
+
+alterparam ladder=1
+alterparam cut=1
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage1_ladder.s2p
+
+alterparam ladder=1
+alterparam cut=2
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage2_ladder.s2p
+
+alterparam ladder=1
+alterparam cut=3
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage3_ladder.s2p
+
+alterparam ladder=1
+alterparam cut=4
+reset
+sp lin 150 1e9 150e9
+let Rbase = 50
+wrs2p stage4_ladder.s2p
+
+.endc
+.end

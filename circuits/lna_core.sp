@@ -1,0 +1,64 @@
+* rostra-lna active core
+
+* Every HBT is a whole npn13G2 unit (Nx = 1) at about 1.2 mA, repeated as
+* instances, because only the kit's fixed npn13G2 cell is drawn and no m= is
+* used on subcircuits. Stage k carries Nk units and the master mirror M = 2.
+.subckt lna_core C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS IREF PD FC
+
+* stage 1, four units
+XQ1a C1 B1 E1 VSS npn13G2 Nx=1
+XQ1b C1 B1 E1 VSS npn13G2 Nx=1
+XQ1c C1 B1 E1 VSS npn13G2 Nx=1
+XQ1d C1 B1 E1 VSS npn13G2 Nx=1
+
+* stage 2, four units
+XQ2a C2 B2 E2 VSS npn13G2 Nx=1
+XQ2b C2 B2 E2 VSS npn13G2 Nx=1
+XQ2c C2 B2 E2 VSS npn13G2 Nx=1
+XQ2d C2 B2 E2 VSS npn13G2 Nx=1
+
+* stage 3, four units
+XQ3a C3 B3 E3 VSS npn13G2 Nx=1
+XQ3b C3 B3 E3 VSS npn13G2 Nx=1
+XQ3c C3 B3 E3 VSS npn13G2 Nx=1
+XQ3d C3 B3 E3 VSS npn13G2 Nx=1
+
+* stage 4, four units
+XQ4a C4 B4 E4 VSS npn13G2 Nx=1
+XQ4b C4 B4 E4 VSS npn13G2 Nx=1
+XQ4c C4 B4 E4 VSS npn13G2 Nx=1
+XQ4d C4 B4 E4 VSS npn13G2 Nx=1
+
+* master mirror, two units diode-connected through RBM
+* M RBM = Nk (RBk + stabilising rppd), so every unit sees the same base drop
+XQMa IREF BM VSS VSS npn13G2 Nx=1
+XQMb IREF BM VSS VSS npn13G2 Nx=1
+XRBM IREF BM VSS rppd w=1u l=3.4u
+XCM IREF VSS cap_cmim w=50u l=50u
+
+* feed resistors, 4 units each: 10 uA of base current gives a 4 mV drop
+XRB1 IREF F1 VSS rppd w=1u l=1.4u
+XRB2 IREF F2 VSS rppd w=1u l=1.4u
+XRB3 IREF F3 VSS rppd w=1u l=1.4u
+XRB4 IREF F4 VSS rppd w=1u l=1.4u
+
+* base bypass, about 1 ohm at 79 GHz; also the RF ground of each shunt coil
+XCB1 F1 VSS cap_cmim w=36u l=36u
+XCB2 F2 VSS cap_cmim w=36u l=36u
+XCB3 F3 VSS cap_cmim w=36u l=36u
+XCB4 F4 VSS cap_cmim w=36u l=36u
+
+* power-down switch: sinks 2.4 mA of IREF with the node under 0.2 V
+XMPD IREF PD VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.2e-12 as=2.9e-12 pd=12.6u ps=17.2u
+
+* fast-charge switches across RB1 to RB4, on while FC is high
+XMFC1 F1 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
+XMFC2 F2 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
+XMFC3 F3 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
+XMFC4 F4 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
+
+* FC inverter
+XMFN FCB FC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+XMFP FCB FC VCC VCC sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+
+.ends lna_core

@@ -1,0 +1,5 @@
+"""Rostra LNA measurements."""
+
+from .errors import MeasurementError
+
+__all__ = ["MeasurementError"]

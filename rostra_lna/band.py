@@ -1,0 +1,138 @@
+"""Band figures from S parameters."""
+
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+from .touchstone import read_two_port
+
+BAND = (76e9, 81e9)
+PASS_FREQUENCY = 79e9
+REJECT_FREQUENCY = 55e9
+SWEEP = (1e9, 150e9)
+VARIANTS = ("fixed", "ladder")
+STAGES = (1, 2, 3, 4)
+
+# Allow for the rounding of frequencies in the file
+TOLERANCE = 1e-6
+
+# Which way is worse for each chain figure
+WORSE = {
+    "s21_min_db": min,
+    "s11_max_db": max,
+    "rejection_db": min,
+    "k_min": min,
+    "delta_max": max,
+}
+
+
+def decibels(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def delta(s):
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def rollett_k(s, label="network"):
+    feedback = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(feedback == 0):
+        raise MeasurementError(f"{label}: Rollett k is undefined where S12 S21 = 0")
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta(s)) ** 2
+    return numerator / (2 * feedback)
+
+
+def require_sweep(frequency, label):
+    low, high = SWEEP
+    if frequency[0] > low * (1 + TOLERANCE) or frequency[-1] < high * (1 - TOLERANCE):
+        raise MeasurementError(
+            f"{label}: sweep {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
+            f"does not cover {low / 1e9:g} to {high / 1e9:g} GHz"
+        )
+
+
+def band_mask(frequency, label, band=BAND):
+    low, high = band
+    mask = (frequency >= low * (1 - TOLERANCE)) & (frequency <= high * (1 + TOLERANCE))
+    if np.count_nonzero(mask) < 3:
+        raise MeasurementError(f"{label}: fewer than 3 points lie in {low / 1e9:g} to {high / 1e9:g} GHz")
+    return mask
+
+
+def value_at(frequency, values, target, label):
+    """Linear interpolation between neighbouring points, exact on a point."""
+    if target < frequency[0] * (1 - TOLERANCE) or target > frequency[-1] * (1 + TOLERANCE):
+        raise MeasurementError(f"{label}: {target / 1e9:g} GHz is outside the sweep")
+    return float(np.interp(target, frequency, values))
+
+
+def chain_figures(network, label):
+    frequency, s = network.f, network.s
+    require_sweep(frequency, label)
+    band = band_mask(frequency, label)
+    s21 = decibels(s[:, 1, 0])
+    s11 = decibels(s[:, 0, 0])
+
+    return {
+        "s21_min_db": float(np.min(s21[band])),
+        "s11_max_db": float(np.max(s11[band])),
+        "rejection_db": value_at(frequency, s21, PASS_FREQUENCY, label)
+        - value_at(frequency, s21, REJECT_FREQUENCY, label),
+        "k_min": float(np.min(rollett_k(s, label))),
+        "delta_max": float(np.max(np.abs(delta(s)))),
+    }
+
+
+def worse_of(first, second):
+    return {name: pick(first[name], second[name]) for name, pick in WORSE.items()}
+
+
+def stage_figures(fixed, ladder, labels):
+    """Stability over both variants, gain from the fixed variant alone."""
+    k_values, delta_values = [], []
+    for network, label in zip((fixed, ladder), labels):
+        require_sweep(network.f, label)
+        k_values.append(float(np.min(rollett_k(network.s, label))))
+        delta_values.append(float(np.max(np.abs(delta(network.s)))))
+    s21 = decibels(fixed.s[:, 1, 0])
+
+    return {
+        "k_min": min(k_values),
+        "delta_max": max(delta_values),
+        "s21_db_79": value_at(fixed.f, s21, PASS_FREQUENCY, labels[0]),
+        "s21_db_76": value_at(fixed.f, s21, BAND[0], labels[0]),
+        "s21_db_81": value_at(fixed.f, s21, BAND[1], labels[0]),
+    }
+
+
+def measure_run(run_dir):
+    """Figures of the sp bench: both chain variants and every stage."""
+    run_dir = Path(run_dir)
+
+    # Read all ten files before measuring anything
+    paths = {(part, variant): run_dir / f"{part}_{variant}.s2p"
+             for part in ["chain"] + [f"stage{stage}" for stage in STAGES]
+             for variant in VARIANTS}
+    missing = [path.name for path in paths.values() if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"{run_dir}: missing {', '.join(missing)}")
+    networks = {key: read_two_port(path) for key, path in paths.items()}
+
+    # Measure each chain variant and keep the worse of the two
+    variants = {variant: chain_figures(networks["chain", variant], paths["chain", variant].name)
+                for variant in VARIANTS}
+    figures = dict(worse_of(*variants.values()))
+    for variant, values in variants.items():
+        figures.update({f"{name}_{variant}": value for name, value in values.items()})
+
+    # Measure the stages
+    for stage in STAGES:
+        part = f"stage{stage}"
+        values = stage_figures(
+            networks[part, "fixed"],
+            networks[part, "ladder"],
+            (paths[part, "fixed"].name, paths[part, "ladder"].name),
+        )
+        figures.update({f"{part}_{name}": value for name, value in values.items()})
+    return figures

@@ -1,0 +1,5 @@
+"""Measurement errors."""
+
+
+class MeasurementError(Exception):
+    """A figure cannot be measured from the data given."""

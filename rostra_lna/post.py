@@ -1,0 +1,90 @@
+"""Bench post-processing."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from . import band, noise, settling, tone
+from .errors import MeasurementError
+
+BENCHES = ("sp", "wakeup", "function", "p1db", "noise")
+
+# Options each bench accepts beyond the run folder
+OPTIONS = {
+    "sp": set(),
+    "wakeup": set(),
+    "function": {"freq", "start", "stop"},
+    "p1db": {"freq", "start", "stop", "pin_dbm"},
+    "noise": {"freq", "rs", "variants"},
+}
+
+
+def levels(text):
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: '{text}'") from None
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="python -m rostra_lna.post",
+        description="Print the figures of one bench run, one 'name = number' a line.",
+    )
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("run_dir", type=Path, help="folder holding the bench's data files")
+    parser.add_argument("--freq", type=float, help="tone frequency in Hz (default 79e9)")
+    parser.add_argument("--start", type=float, help="start of the analysis window in s (default: first sample)")
+    parser.add_argument("--stop", type=float, help="end of the analysis window in s (default: last sample)")
+    parser.add_argument("--pin-dbm", type=levels, help="available input level of each p1db file in dBm, in order")
+    parser.add_argument("--rs", type=float, help="source resistance of the noise bench in ohm (default 50)")
+    parser.add_argument("--variants", type=lambda text: [word for word in text.split(",") if word],
+                        help="noise bench: read noise_VARIANT.txt for each and print the worse as nf_db")
+    return parser
+
+
+def measure(arguments):
+    frequency = 79e9 if arguments.freq is None else arguments.freq
+    run_dir = arguments.run_dir
+
+    if arguments.bench == "sp":
+        return band.measure_run(run_dir)
+    if arguments.bench == "wakeup":
+        return settling.measure_run(run_dir)
+    if arguments.bench == "function":
+        return tone.measure_function(run_dir, frequency, arguments.start, arguments.stop)
+    if arguments.bench == "p1db":
+        return tone.measure_p1db(run_dir, frequency, arguments.start, arguments.stop, arguments.pin_dbm)
+    return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants)
+
+
+def main(argv=None):
+    parser = build_parser()
+    arguments = parser.parse_args(argv)
+
+    # Refuse options the bench would ignore
+    given = {name for name in ("freq", "start", "stop", "pin_dbm", "rs", "variants") if getattr(arguments, name) is not None}
+    unused = given - OPTIONS[arguments.bench]
+    if unused:
+        flags = ", ".join("--" + name.replace("_", "-") for name in sorted(unused))
+        parser.error(f"bench {arguments.bench} takes no {flags}")
+
+    try:
+        if not arguments.run_dir.is_dir():
+            raise MeasurementError(f"{arguments.run_dir}: run folder not found")
+        figures = measure(arguments)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except MeasurementError as error:
+        print(f"post {arguments.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

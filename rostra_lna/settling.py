@@ -1,0 +1,122 @@
+"""Wake-up settling."""
+
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+from .table import read_table
+
+BAND = 0.02
+CHARGE_LEVEL = 0.98
+MINIMUM_RUN = 200e-9
+FINAL_TOLERANCE = 1e-6
+CURRENTS = ("ic1", "ic2", "ic3", "ic4")
+
+
+def first_rise(time, signal, level, after):
+    """First time at or after `after` that the signal reaches the level."""
+    reached = np.flatnonzero((signal >= level) & (time >= after))
+    if reached.size == 0:
+        raise MeasurementError(f"never reaches {level:.6g} after {after * 1e9:.6g} ns")
+
+    index = reached[0]
+    if index == 0:
+        return time[0]
+    if signal[index - 1] >= level:
+        return after
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return max(time[index - 1] + fraction * (time[index] - time[index - 1]), after)
+
+
+def enable_edge(time, enable):
+    level = np.max(enable) / 2
+    if level <= 0:
+        raise MeasurementError("enable never goes high")
+    if enable[0] >= level:
+        raise MeasurementError("enable is already high at the first sample, no rising edge")
+    return first_rise(time, enable, level, time[0])
+
+
+def last_exit(time, signal, final, band, after):
+    """Time the signal last leaves the band |x - final| <= band |final|."""
+    width = band * abs(final)
+    if width == 0:
+        raise MeasurementError("final value is zero, the settling band is empty")
+
+    error = signal - final
+    outside = np.abs(error) > width
+    if outside[-1]:
+        raise MeasurementError(
+            f"run too short or current not settled: last sample {signal[-1]:.6g}, final {final:.6g}"
+        )
+    indices = np.flatnonzero(outside)
+    if indices.size == 0:
+        return after
+
+    # Interpolate to the band edge crossed after the last sample outside
+    index = indices[-1]
+    edge = final + np.sign(error[index]) * width
+    fraction = (edge - signal[index]) / (signal[index + 1] - signal[index])
+    crossing = time[index] + fraction * (time[index + 1] - time[index])
+    return max(crossing, after)
+
+
+def settling_time(time, signals, finals, band, after, names=None):
+    """Longest time from `after` until every signal stays in its band."""
+    names = names or [f"signal {number}" for number in range(len(signals))]
+    exits = []
+    for name, signal, final in zip(names, signals, finals, strict=True):
+        try:
+            exits.append(last_exit(time, signal, final, band, after))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+    return max(exits) - after
+
+
+def constant_value(column, name):
+    value = column[0]
+    if np.any(np.abs(column - value) > FINAL_TOLERANCE * abs(value)):
+        spread = np.max(np.abs(column - value))
+        raise MeasurementError(f"{name} is not constant (varies by {spread:.3g} from {value:.6g})")
+    return float(value)
+
+
+def measure_run(run_dir):
+    """Figures of the wakeup bench from wake.txt."""
+    path = Path(run_dir) / "wake.txt"
+    finals = [f"icf{number}" for number in range(1, 5)]
+    table = read_table(path, ["time", "en", *CURRENTS, *finals, "vm", "vmf"])
+    time = table["time"]
+
+    # Find the enable edge and check the run length
+    try:
+        enabled = enable_edge(time, table["en"])
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: en: {error}") from None
+    if time[-1] - enabled < MINIMUM_RUN:
+        raise MeasurementError(
+            f"{path}: run ends {(time[-1] - enabled) * 1e9:.4g} ns after the enable edge, "
+            f"needs {MINIMUM_RUN * 1e9:g} ns"
+        )
+
+    # Measure settling of the collector currents
+    try:
+        final_currents = [constant_value(table[name], name) for name in finals]
+        wake = settling_time(time, [table[name] for name in CURRENTS], final_currents, BAND, enabled, CURRENTS)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+    # Measure charging of the master node
+    try:
+        master = constant_value(table["vmf"], "vmf")
+        if master == 0:
+            raise MeasurementError("vmf is zero")
+        charged = first_rise(time, table["vm"] / master, CHARGE_LEVEL, enabled)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: vm against {CHARGE_LEVEL:.0%} of vmf: {error}") from None
+
+    figures = {"wake_ns": wake * 1e9, "charge_ns": (charged - enabled) * 1e9}
+    for number, current in enumerate(final_currents, start=1):
+        figures[f"ic{number}_ma"] = current * 1e3
+    return figures

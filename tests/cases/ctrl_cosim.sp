@@ -1,0 +1,45 @@
+ctrl_cosim: wake sequencer under d_cosim driving kit buffers
+
+.lib cornerMOSlv.lib mos_tt
+.include $ROOT/circuits/lna_ctrl_cosim.sp
+
+.model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"]
+
+.param vdd=1.2
+.temp 27
+
+* Supply the cells
+vcc vcc 0 {vdd}
+vss vss 0 0
+
+* Drive the clock from 50 ohm, rising at 10 ns and every 10 ns after
+vclk clk_source 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
+rclk clk_source clk 50
+
+* Release reset at 22 ns and hold en high from 45 ns to 175 ns
+vrst rst_n 0 pwl(0 0 22n 0 22.05n {vdd})
+ven en 0 pwl(0 0 45n 0 45.05n {vdd} 175n {vdd} 175.05n 0)
+
+xctrl clk rst_n en pd fc ready vcc vss lna_ctrl_cosim
+
+* Load the outputs like switch gates
+cpd pd 0 20f
+cfc fc 0 20f
+
+.tran 5p 200n
+
+* Expect pd and fc to switch just after 50 ns, fc to fall after 90 ns,
+* ready to rise after 150 ns and pd to rise after 180 ns.
+.meas tran pd_start find v(pd) at=0
+.meas tran fc_start find v(fc) at=0
+.meas tran pd_fall when v(pd)='vdd/2' fall=1
+.meas tran fc_rise when v(fc)='vdd/2' rise=1
+.meas tran fc_fall when v(fc)='vdd/2' fall=1
+.meas tran ready_rise when v(ready)='vdd/2' rise=1
+.meas tran pd_rise when v(pd)='vdd/2' rise=1
+.meas tran pd_low_min min v(pd) from=0 to=45n
+.meas tran idle_avg avg i(vcc) from=25n to=45n
+.meas tran idle_na param='-idle_avg*1e9'
+
+.end

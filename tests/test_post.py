@@ -1,0 +1,71 @@
+"""Command line of the post script."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parent.parent
+NAMES = [f"{part}_{variant}.s2p" for part in ["chain", "stage1", "stage2", "stage3", "stage4"]
+         for variant in ("fixed", "ladder")]
+
+
+def run_post(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "rostra_lna.post", *map(str, arguments)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+
+
+@pytest.fixture
+def pad_run(spice, tmp_path):
+    spice("pad_sp.sp")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    for name in NAMES:
+        shutil.copy(tmp_path / "pad.s2p", run_dir / name)
+    return run_dir
+
+
+def test_sp_prints_every_figure(pad_run):
+    result = run_post("sp", pad_run)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert all(re.fullmatch(r"[a-z0-9_]+ = -?[0-9.e+-]+", line) for line in lines), lines
+
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    chain = ["s21_min_db", "s11_max_db", "rejection_db", "k_min", "delta_max"]
+    stage = ["k_min", "delta_max", "s21_db_79", "s21_db_76", "s21_db_81"]
+    expected = chain + [f"{name}_{variant}" for variant in ("fixed", "ladder") for name in chain]
+    expected += [f"stage{number}_{name}" for number in range(1, 5) for name in stage]
+    assert list(figures) == expected
+
+    # Hand values of the 20, 100, 30 ohm pad
+    assert figures["s21_min_db"] == pytest.approx(20 * np.log10(0.485437), abs=1e-4)
+    assert figures["k_min"] == pytest.approx(2.12, abs=0.005)
+    assert figures["stage2_s21_db_79"] == pytest.approx(20 * np.log10(0.485437), abs=1e-4)
+
+
+def test_error_exits_non_zero_and_prints_no_figures(pad_run):
+    text = (pad_run / "chain_ladder.s2p").read_text()
+    (pad_run / "chain_ladder.s2p").write_text(text[:-30])
+    result = run_post("sp", pad_run)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "chain_ladder.s2p: truncated" in result.stderr
+
+
+def test_missing_run_folder_fails(tmp_path, post):
+    code, figures, error = post("noise", tmp_path / "absent")
+    assert code == 1 and figures == {}
+    assert "run folder not found" in error
+
+
+def test_option_of_another_bench_is_refused(tmp_path):
+    result = run_post("sp", tmp_path, "--pin-dbm", "-30 -20")
+    assert result.returncode == 2
+    assert "bench sp takes no --pin-dbm" in result.stderr

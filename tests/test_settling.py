@@ -1,0 +1,137 @@
+"""Wake-up settling."""
+
+import numpy as np
+import pytest
+
+from rostra_lna import MeasurementError
+from rostra_lna.settling import enable_edge, last_exit, settling_time
+
+NS = 1e-9
+ENABLE_AT = 10 * NS
+SETTLE_TO_2_PERCENT = np.log(50)
+
+
+def time_grid(stop=400 * NS, count=6000, seed=1):
+    """Uneven time points, as the simulator's own step control gives."""
+    inner = np.random.default_rng(seed).uniform(0, stop, count)
+    return np.unique(np.concatenate([[0, stop], inner, ENABLE_AT + np.array([-0.5, 0, 0.5]) * NS]))
+
+
+def enable(time):
+    return np.interp(time, ENABLE_AT + np.array([-0.5, 0.5]) * NS, [0, 1.2])
+
+
+def rc_step(time, final, tau):
+    elapsed = np.clip(time - ENABLE_AT, 0, None)
+    return final * (1 - np.exp(-elapsed / tau))
+
+
+def wake_columns(time, taus=(4, 6, 10, 8), finals=(1e-3, 2e-3, 3e-3, 4e-3), charge_tau=5):
+    columns = {"time": time, "en": enable(time)}
+    for number, (tau, final) in enumerate(zip(taus, finals), start=1):
+        columns[f"ic{number}"] = rc_step(time, final, tau * NS)
+    for number, final in enumerate(finals, start=1):
+        columns[f"icf{number}"] = np.full(len(time), final)
+    columns["vm"] = rc_step(time, 0.9, charge_tau * NS)
+    columns["vmf"] = np.full(len(time), 0.9)
+    return columns
+
+
+# Core on plain arrays
+def test_enable_edge_is_half_way_up():
+    time = np.linspace(0, 400 * NS, 4001)
+    rising_then_falling = np.interp(time, np.array([20, 22, 300, 302]) * NS, [0, 1.2, 1.2, 0])
+    assert enable_edge(time, rising_then_falling) == pytest.approx(21 * NS, rel=1e-9)
+
+
+def test_enable_high_from_start_fails():
+    time = np.linspace(0, 400 * NS, 401)
+    with pytest.raises(MeasurementError, match="no rising edge"):
+        enable_edge(time, np.full(len(time), 1.2))
+
+
+def test_rc_step_settles_in_ln50_tau():
+    time = time_grid()
+    tau = 10 * NS
+    wake = settling_time(time, [rc_step(time, 1e-3, tau)], [1e-3], 0.02, ENABLE_AT)
+    assert wake == pytest.approx(SETTLE_TO_2_PERCENT * tau, rel=0.01)
+
+
+def test_overshoot_is_judged_at_last_exit():
+    # Rise to 1.05 at 20 ns, fall back to 1.00 at 60 ns: the signal crosses the
+    # band near 19 ns, overshoots, and last leaves 1.02 on the way down at 44 ns.
+    time = time_grid()
+    signal = np.interp(time - ENABLE_AT, np.array([0, 20, 60]) * NS, [0, 1.05, 1.0], left=0)
+    exit_time = last_exit(time, signal, 1.0, 0.02, ENABLE_AT)
+    assert exit_time - ENABLE_AT == pytest.approx(44 * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(5, 15), (15, 5)])
+def test_slowest_of_two_currents(taus):
+    time = time_grid()
+    signals = [rc_step(time, final, tau * NS) for tau, final in zip(taus, (2e-3, 5e-4))]
+    wake = settling_time(time, signals, [2e-3, 5e-4], 0.02, ENABLE_AT)
+    assert wake == pytest.approx(SETTLE_TO_2_PERCENT * 15 * NS, rel=0.01)
+
+
+def test_current_already_settled_gives_zero():
+    time = time_grid()
+    assert settling_time(time, [np.full(len(time), 1e-3)], [1e-3], 0.02, ENABLE_AT) == 0
+
+
+def test_unsettled_last_sample_fails():
+    time = time_grid(stop=300 * NS)
+    with pytest.raises(MeasurementError, match="ic2: run too short or current not settled: last sample"):
+        settling_time(time, [rc_step(time, 1e-3, 5 * NS), rc_step(time, 1e-3, 100 * NS)],
+                      [1e-3, 1e-3], 0.02, ENABLE_AT, ["ic1", "ic2"])
+
+
+# Whole bench through the post command
+@pytest.mark.parametrize("taus", [(4, 6, 10, 8), (10, 6, 4, 8)])
+def test_wakeup_bench(tmp_path, write_table, post, taus):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid(), taus=taus))
+    code, figures, error = post("wakeup", tmp_path)
+    assert code == 0, error
+    assert figures["wake_ns"] == pytest.approx(SETTLE_TO_2_PERCENT * 10, rel=0.01)
+    assert figures["charge_ns"] == pytest.approx(SETTLE_TO_2_PERCENT * 5, rel=0.01)
+    assert [figures[f"ic{number}_ma"] for number in range(1, 5)] == pytest.approx([1, 2, 3, 4])
+
+
+def test_short_run_fails(tmp_path, write_table, post):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid(stop=150 * NS)))
+    code, figures, error = post("wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "needs 200 ns" in error
+
+
+def test_drifting_final_fails(tmp_path, write_table, post):
+    columns = wake_columns(time_grid())
+    columns["icf3"] = columns["icf3"] * (1 + 1e-5 * np.linspace(0, 1, len(columns["time"])))
+    write_table(tmp_path / "wake.txt", columns)
+    code, _, error = post("wakeup", tmp_path)
+    assert code == 1
+    assert "icf3 is not constant" in error
+
+
+def test_uncharged_master_fails(tmp_path, write_table, post):
+    columns = wake_columns(time_grid())
+    columns["vm"] = 0.5 * columns["vm"]
+    write_table(tmp_path / "wake.txt", columns)
+    code, _, error = post("wakeup", tmp_path)
+    assert code == 1
+    assert "vm against 98% of vmf" in error
+
+
+def test_missing_column_fails(tmp_path, write_table, post):
+    columns = wake_columns(time_grid())
+    del columns["vmf"]
+    write_table(tmp_path / "wake.txt", columns)
+    code, _, error = post("wakeup", tmp_path)
+    assert code == 1
+    assert "missing columns ['vmf']" in error
+
+
+def test_missing_file_fails(tmp_path, post):
+    code, _, error = post("wakeup", tmp_path)
+    assert code == 1
+    assert "wake.txt: file not found" in error

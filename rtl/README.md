@@ -1,0 +1,115 @@
+# lna_ctrl wake sequencer
+
+The sequencer wakes the four-stage LNA when the frame enable `en` rises and puts it back into power-down when `en` falls. It registers `en` on the 100 MHz clock, so `pd` falls at the first rising edge of `clk` after `en` rises. `fc` rises on that same edge and stays high for `FC_CYCLES` clock cycles. `ready` rises `WAKE_CYCLES` edges after that first edge. At the first edge after `en` falls, `pd` rises and `fc` and `ready` fall. Every output comes straight from a register, so the analog switches never see a decode glitch.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| `clk` | input | 100 MHz clock, free-running |
+| `rst_n` | input | Reset, active low, asserted asynchronously and released synchronously |
+| `en` | input | Frame enable, synchronous to `clk` |
+| `pd` | output | Power-down, high while the chain sleeps |
+| `fc` | output | High for the first `FC_CYCLES` cycles of a wake |
+| `ready` | output | High from `WAKE_CYCLES` edges after the wake edge until `en` falls |
+
+| Parameter | Default | Meaning |
+| --- | --- | --- |
+| `FC_CYCLES` | 4 | Cycles that `fc` stays high |
+| `WAKE_CYCLES` | 10 | Edges from the wake edge to `ready` |
+
+With the defaults and `en` rising between edges, the outputs move as follows, counting the wake edge as edge 0.
+
+| Edge | `pd` | `fc` | `ready` |
+| --- | --- | --- | --- |
+| 0 | falls | rises | low |
+| 4 | low | falls | low |
+| 10 | low | low | rises |
+| first edge after `en` falls | rises | low | falls |
+
+## Registers and clock gating
+
+| Register | Reset value | Function |
+| --- | --- | --- |
+| `reset_sync[1:0]` | `00`, cleared by `rst_n` | Reset release synchroniser, drives `reset_n` |
+| `pd` | 1 | Registered `en`, inverted |
+| `fc` | 0 | Output |
+| `ready` | 0 | Output |
+| `count` | 0 | Edges since the wake edge, saturating at the larger parameter |
+
+Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~pd | ~reset_n`. In power-down with reset released, the enable is low and only the clock gate sees the free-running clock.
+
+The raw `en` is part of the enable, so the edge that registers `en` is already let through. `en` comes from logic on `clk`, so it is stable during the low phase in which the gate's latch is open. When `rst_n` falls, the synchroniser clears at once and `~reset_n` opens the gate, so the clock runs for as long as reset is held and the synchroniser is released by two gated edges. The latch is open only while `clk` is low, so the asynchronous change of `reset_n` cannot cut a pulse on `gated_clk` short.
+
+Note these points when you take the block through synthesis and timing:
+
+- `clock_gate` must be kept as instantiated.
+- The path from `en` to the `GATE` pin is a clock-gating setup check against the rising edge of `clk`.
+- After `rst_n` rises, the sequencer needs two clock edges before it can register `en`.
+
+## Building and testing
+
+You need Icarus Verilog 13 on the `PATH` and `PDK_ROOT` pointing at the kit. The kit's own Verilog models (`sg13g2_udp.v` and `sg13g2_stdcell.v`) are read from `$PDK_ROOT` as libraries. Run make from the project root, or from anywhere with `-f` and the path of `mk/rtl.mk`.
+
+| Target | Result |
+| --- | --- |
+| `make -f mk/rtl.mk rtl` | Compiles `build/rtl/lna_ctrl.vvp` for d_cosim |
+| `make -f mk/rtl.mk ctrl-tb` | Compiles and runs the testbench `rtl/tb_lna_ctrl.sv`, and fails unless both counts are 0 |
+| `make -f mk/rtl.mk ctrl-cosim` | Runs `tests/cases/ctrl_cosim.sp` |
+| `make -f mk/rtl.mk ctrl-gate-leak` | Runs `tests/cases/ctrl_gate_leak.sp` |
+
+Icarus does not support the kit's edge-sensitive `ifnone` paths and prints a "sorry" line for each of them. The build hides those lines and the other kit warnings, and shows everything else.
+
+The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2 and `WAKE_CYCLES` = 5, and compares them with a cycle model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy. The stimulus asserts reset with the clock running, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. It ends with exactly these two lines.
+
+```
+failures = 0
+unknown_outputs = 0
+```
+
+The SPICE targets copy the kit's `.spiceinit` into a run folder under `build/rtl/run`, replace `$ROOT` in the deck with the project root and run `ngspice -b run.sp` there with `PDK=ihp-sg13g2`, as the bench harness does.
+
+## Co-simulation in ngspice
+
+`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en pd fc ready vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges. The d_cosim instance runs the compiled logic, and 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on `pd` and `fc`, so the switches see a real driver and every output follows the supply. `ready` is driven from the scaled bridge without a buffer.
+
+The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the kit's `.spiceinit` sets. The deck that uses the subcircuit must define the d_cosim model at top level, with the path to the compiled logic.
+
+```
+.include $ROOT/circuits/lna_ctrl_cosim.sp
+.model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"]
+```
+
+The path must be absolute because Icarus opens the file relative to the folder that ngspice runs in. The harness replaces `$ROOT` in the deck itself but is not known to do so in included files, which is why the model line belongs in the deck. The subcircuit finds the top-level model by name.
+
+The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports `awake` in place of `pd`. d_cosim holds every output at 0 through the operating point, before Icarus has run, and the subcircuit inverts `awake` back to `pd`, so the operating point shows the chain powered down. An unknown `pd` is driven high and an unknown `fc` or `ready` low.
+
+Keep these limits in mind when you write a deck:
+
+- ngspice converts the whole `.model` line to lower case, quoted strings included, so the project root must contain no capital letters and no spaces.
+- The compiled logic can run once per ngspice process. A deck must hold a single analysis, and a `.control` block that calls `run` in addition to a `.tran` line in the netlist makes ngspice run a second pass with frozen logic, whose measurements fail.
+- A second instance of `lna_ctrl_cosim` in the same deck crashes ngspice.
+- If the `.vvp` file cannot be opened, ngspice prints "Unable to open input file" and still exits with status 0. The outputs then stay in power-down.
+
+## Results
+
+`ctrl_cosim` runs at the typical corner, 1.2 V and 27 C. The clock rises at 10 ns and every 10 ns after, `rst_n` is released at 22 ns, and `en` is high from 45 ns to 175 ns. Times are taken at `vcc/2` on the buffer outputs.
+
+| Event | Time (ns) |
+| --- | --- |
+| `pd` falls | 50.165 |
+| `fc` rises | 50.169 |
+| `fc` falls | 90.165 |
+| `ready` rises | 150.064 |
+| `pd` rises | 180.169 |
+
+`pd` stays at 1.2 V from the operating point until the wake edge. The two buffers draw 0.17 nA from `vcc` while idle. At 1.14 V and 1.26 V the outputs swing to the supply and the edges move by about 10 ps.
+
+`ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line.
+
+| Corner | Clock gate (uA) | Buffers (uA) | Total (uA) |
+| --- | --- | --- | --- |
+| `mos_tt` | 1.302 | 0.007 | 1.309 |
+| `mos_ss` | 1.259 | 0.001 | 1.260 |
+| `mos_ff` | 1.394 | 0.037 | 1.431 |
+
+The power-down budget for the logic is 2.5 uA. With the clock stopped the clock gate draws 0.011 uA, so nearly all of its current is the charge of its own clock inverters. These figures leave out the static leakage of the flip-flops, which exist only in RTL until the flow has placed them.
