@@ -10,9 +10,10 @@
 .param rfix = {w0*l/15}
 .param r2 = {w0*l/11.25}
 .param l2 = {1.7320508*r2/w0}
-* fixed variant: the rung collapses to a near short
+* Short the rung with 1 mohm in the fixed variant. A femtohenry rung would
+* leave a 1 fs time constant that stalls the transient at the first edge.
 Ll1 a m {l - ladder*l2/4}
-Ll2 m n {ladder*l2 + (1-ladder)*1e-15}
-Rr2 m n {ladder*r2 + (1-ladder)*1}
+Ll2 m n {l2}
+Rr2 m n {ladder*r2 + (1-ladder)*1e-3}
 Rs n b {(1-ladder)*rfix + ladder*1e-3}
 .ends coil

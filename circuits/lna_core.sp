@@ -30,17 +30,19 @@ XQ4c C4 B4 E4 VSS npn13G2 Nx=1
 XQ4d C4 B4 E4 VSS npn13G2 Nx=1
 
 * master mirror, two units diode-connected through RBM
-* M RBM = Nk (RBk + stabilising rppd), so every unit sees the same base drop
+* 2 RBM = 4 (RBk + stabilising rppd) = 2172 ohm
 XQMa IREF BM VSS VSS npn13G2 Nx=1
 XQMb IREF BM VSS VSS npn13G2 Nx=1
-XRBM IREF BM VSS rppd w=1u l=3.4u
+XRBM IREF BM VSS rppd w=1u l=3.95u
 XCM IREF VSS cap_cmim w=50u l=50u
 
-* feed resistors, 4 units each: 10 uA of base current gives a 4 mV drop
-XRB1 IREF F1 VSS rppd w=1u l=1.4u
-XRB2 IREF F2 VSS rppd w=1u l=1.4u
-XRB3 IREF F3 VSS rppd w=1u l=1.4u
-XRB4 IREF F4 VSS rppd w=1u l=1.4u
+* feed resistors, rppd at w = 1 um (R = 70 + 257 l ohm)
+* Each RBk plus its stage's stabilising rppd makes 543 ohm, so every stage
+* sees the same base drop (about 5 mV at 10 uA) as QM does across RBM.
+XRB1 IREF F1 VSS rppd w=1u l=1.35u
+XRB2 IREF F2 VSS rppd w=1u l=1.13u
+XRB3 IREF F3 VSS rppd w=1u l=1.55u
+XRB4 IREF F4 VSS rppd w=1u l=1.55u
 
 * base bypass, about 1 ohm at 79 GHz; also the RF ground of each shunt coil
 XCB1 F1 VSS cap_cmim w=36u l=36u

@@ -10,7 +10,9 @@ from .table import read_table
 BAND = 0.02
 CHARGE_LEVEL = 0.98
 MINIMUM_RUN = 200e-9
-FINAL_TOLERANCE = 1e-6
+# The twin's currents move by a few parts in 1e6 with the solver's steps,
+# so its constancy is checked to 1e-4, fifty times inside the 2 % band.
+FINAL_TOLERANCE = 1e-4
 CURRENTS = ("ic1", "ic2", "ic3", "ic4")
 
 

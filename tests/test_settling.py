@@ -106,7 +106,7 @@ def test_short_run_fails(tmp_path, write_table, post):
 
 def test_drifting_final_fails(tmp_path, write_table, post):
     columns = wake_columns(time_grid())
-    columns["icf3"] = columns["icf3"] * (1 + 1e-5 * np.linspace(0, 1, len(columns["time"])))
+    columns["icf3"] = columns["icf3"] * (1 + 1e-3 * np.linspace(0, 1, len(columns["time"])))
     write_table(tmp_path / "wake.txt", columns)
     code, _, error = post("wakeup", tmp_path)
     assert code == 1

@@ -1,0 +1,41 @@
+rostra-lna function: wake from the sequencer, then amplify a 79 GHz tone
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/rostra_lna.sp
+.include $ROOT/circuits/lna_ctrl_cosim.sp
+
+* Icarus opens the compiled logic relative to the run folder, and ngspice
+* folds this line to lower case, so the path climbs from the run folder.
+.model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["../../../../../../build/rtl/lna_ctrl.vvp"]
+
+VCC vcc 0 {vdd}
+IREF 0 iref 2.4m
+
+* clock, reset and enable through 50 ohm with 50 ps edges
+VCLK clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+RCLK clks clk 50
+VRST rsts 0 pwl(0 0 3n 0 3.05n {vdd})
+RRST rsts rst_n 50
+VEN ens 0 pwl(0 0 25.5n 0 25.55n {vdd})
+REN ens en 50
+
+XCTRL clk rst_n en pd fc ready vcc 0 lna_ctrl_cosim
+
+* -40 dBm available from 50 ohm (6.325 mV EMF), gated on at 110 ns
+VSRC vsrc 0 dc 0 sin(0 6.325m 79e9 110n)
+RSRC vsrc rfin 50
+XDUT rfin rfout vcc 0 iref pd fc rostra_lna
+RLOAD rfout 0 50
+
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2p 120n 112n 0.8p
+let vsrc = v(vsrc)
+let vout = v(rfout)
+wrdata func.txt vsrc vout
+.endc
+.end
