@@ -1,15 +1,12 @@
 * LNA wake sequencer in co-simulation
 
 * The including deck must define the d_cosim model lna_ctrl_logic at top
-* level, with the absolute path of the compiled logic:
-*   .model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
-*   + sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"]
-* Icarus opens that file relative to the folder ngspice runs in, and the
-* bench harness replaces $ROOT in the deck only, so the path cannot live in
-* this file.
+* level, with the path of the compiled logic build/rtl/lna_ctrl.vvp as seen
+* from the folder that ngspice runs in (Icarus opens it from there). ngspice
+* folds the .model line to lower case, so an absolute path would need a
+* root with no capital letters.
 * The compiled logic runs once per ngspice process, so a deck holds one
-* instance and one analysis. ngspice folds the .model line to lower case,
-* so the project root must have no capital letters.
+* instance and one analysis.
 
 * Read the kit cells
 * The file is found through the sourcepath set by the kit's .spiceinit. A

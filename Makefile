@@ -1,0 +1,61 @@
+# rostra-lna
+
+PYTHON_BASE ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+SIGNOFF     ?= signoff
+CONFIG      := signoff/rostra_lna.toml
+CORNER      ?= tt
+
+.PHONY: all setup benches touchstone test pytest signoff slow-hot rs-sweep clean
+
+all: benches touchstone
+
+include mk/rtl.mk
+
+# Python environment for the post scripts and tests
+setup: $(VENV)/.done rtl
+
+$(VENV)/.done: pyproject.toml
+	@echo "setup: creating $(VENV)"
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[test]
+	@touch $@
+
+# Every bench once at one corner
+BENCHES := sp noise wakeup powerdown function p1db
+
+benches: setup
+	@set -e; for bench in $(BENCHES); do \
+	    echo "benches: $$bench at $(CORNER)"; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) | tee build/bench_$$bench.$(CORNER).log | grep -v '^row '; \
+	    if grep -q "^$$bench $(CORNER)[^:]*: .*\(error\|failed\|exited\)" build/bench_$$bench.$(CORNER).log; then \
+	        echo "benches: $$bench failed at $(CORNER)"; exit 1; fi; \
+	done
+
+# Touchstone views of the chain, one folder a corner
+touchstone:
+	@mkdir -p build/touchstone/$(CORNER)
+	cp build/signoff/rostra_lna.sim.sp/spec/sp/$(CORNER)/chain_*.s2p build/touchstone/$(CORNER)/
+	@echo "touchstone: build/touchstone/$(CORNER)"
+
+# Tests, then the whole sign-off run
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest tests
+
+signoff: setup
+	$(SIGNOFF) run $(CONFIG)
+
+# S-parameters and noise at slow_hot, with each section's gain
+slow-hot: setup
+	$(SIGNOFF) sim $(CONFIG) sp --corner slow_hot | grep -v '^row '
+	$(SIGNOFF) sim $(CONFIG) noise --corner slow_hot | grep -v '^row '
+
+# In-band loss against rejection over the resonator's RS
+rs-sweep: setup
+	$(PYTHON) tools/rs_sweep.py
+
+clean:
+	rm -rf build

@@ -76,16 +76,16 @@ The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the
 ```
 .include $ROOT/circuits/lna_ctrl_cosim.sp
 .model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
-+ sim_args=["$ROOT/build/rtl/lna_ctrl.vvp"]
++ sim_args=["../../../../../../build/rtl/lna_ctrl.vvp"]
 ```
 
-The path must be absolute because Icarus opens the file relative to the folder that ngspice runs in. The harness replaces `$ROOT` in the deck itself but is not known to do so in included files, which is why the model line belongs in the deck. The subcircuit finds the top-level model by name.
+Icarus opens the file relative to the folder that ngspice runs in. The sign-off benches run six folders below the project root (build/signoff/NAME/spec/BENCH/CORNER), so their decks climb six levels. An absolute path through `$ROOT` would break wherever the root has a capital letter, because ngspice folds the `.model` line to lower case. The test decks under tests/cases, which the make targets run in build/rtl/run/NAME, use `$ROOT` and so need a root in lower case. The subcircuit finds the top-level model by name.
 
 The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports `awake` in place of `pd`. d_cosim holds every output at 0 through the operating point, before Icarus has run, and the subcircuit inverts `awake` back to `pd`, so the operating point shows the chain powered down. An unknown `pd` is driven high and an unknown `fc` or `ready` low.
 
 Keep these limits in mind when you write a deck:
 
-- ngspice converts the whole `.model` line to lower case, quoted strings included, so the project root must contain no capital letters and no spaces.
+- ngspice converts the whole `.model` line to lower case, quoted strings included, so an absolute path must contain no capital letters and no spaces.
 - The compiled logic can run once per ngspice process. A deck must hold a single analysis, and a `.control` block that calls `run` in addition to a `.tran` line in the netlist makes ngspice run a second pass with frozen logic, whose measurements fail.
 - A second instance of `lna_ctrl_cosim` in the same deck crashes ngspice.
 - If the `.vvp` file cannot be opened, ngspice prints "Unable to open input file" and still exits with status 0. The outputs then stay in power-down.

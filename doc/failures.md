@@ -1,0 +1,29 @@
+# Design failures
+
+Each entry is a failure met while the chain was brought up, with its cause and the fix that stands in the sources.
+
+## Stage 4 starved of bias by the resonator
+
+The first netlist hung the resonator branch on the base-side node of the fourth stage. That node is DC-connected to the feed node F4 through LB4, so RP (1 kohm) drew the stage's feed current to VSS and F4 sat at 0.61 V instead of about 0.87 V. The fourth stage carried almost no current and the chain had 13 dB of gain.
+
+The branch now hangs between the third stage's coupling cap and a second series cap (CR in lna_resonator), where it carries no DC. Above 55 GHz the branch is inductive, so the section is a high-pass T.
+
+## |Delta| of the chain at 0.998 near 1 GHz
+
+Below the band both ports of the chain are almost lossless reflections, the input through its DC block and the output through its shunt coil to ground. With the ladder coil, whose loss falls with frequency, |S11 S22| came to 0.998 at 1 GHz, which passes the limit by a hair and would not survive corners.
+
+The output coil LO now returns to VSS through a cap_cmim of about 1 pF with a 50 ohm rppd across it, so S22 is resistive below a few GHz. |Delta| is now at most 0.87 with either coil.
+
+## Transient stalled at the first pd edge
+
+The function bench stopped with "timestep too small" on vcc#branch at the clock edge where pd falls. The fixed-loss coil had collapsed its rung to a 1 fH inductor across 1 ohm, a 1 fs time constant at every coil.
+
+The fixed variant now keeps the rung's real inductor and shorts it with 1 mohm, and the transients use gear integration. With trapezoidal integration the function bench still stops at that edge, so gear stays.
+
+## Clock gate pins swapped in the power-down bench
+
+The first power-down deck instantiated sg13g2_lgcp_1 in the wrong port order, with the clock on GATE, and read 1.9 uA. The kit cell's order is GCLK CLK GATE VDD VSS. With the clock on CLK and GATE low the bench reads 1.30 uA at 125 C and 1.26 V.
+
+## Wake-up twin judged as drifting
+
+The post script checks that each final current from the awake twin chain is constant over the run. At fast_cold it moved by 1.0e-6 of its value with the solver's steps, which failed a check set at 1e-6. The check is now 1e-4, still fifty times inside the 2 % band.
