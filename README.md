@@ -94,6 +94,6 @@ Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --cor
 | noise | 2.4 | both coils |
 | wakeup | 13.4 | 260 ns, 50 ps maximum step |
 | powerdown | 6.3 | 61 ns, 20 ps maximum step |
-| function | FUNC_TIME | 120 ns, 0.8 ps maximum step |
-| p1db | P1DB_TIME | 8 levels of 8 ns, 0.8 ps maximum step |
-| ctrl | CTRL_TIME | Icarus |
+| function | 220 | 120 ns, 0.8 ps maximum step |
+| p1db | 251 | 8 levels of 8 ns, 0.8 ps maximum step |
+| ctrl | 1.0 | Icarus |
