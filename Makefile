@@ -7,7 +7,7 @@ SIGNOFF     ?= signoff
 CONFIG      := signoff/rostra_lna.toml
 CORNER      ?= tt
 
-.PHONY: all setup benches touchstone test pytest signoff slow-hot rs-sweep clean
+.PHONY: all setup benches touchstone test pytest signoff slow-hot rs-sweep rfcmim-run clean
 
 all: benches touchstone
 
@@ -56,6 +56,10 @@ slow-hot: setup
 # In-band loss against rejection over the resonator's RS
 rs-sweep: setup
 	$(PYTHON) tools/rs_sweep.py
+
+# The chain with the plate and feed inductance of the core's caps
+rfcmim-run: setup
+	$(PYTHON) tools/rfcmim_run.py
 
 clean:
 	rm -rf build

@@ -39,16 +39,50 @@ XCM IREF VSS cap_cmim w=50u l=50u
 * feed resistors, rppd at w = 1 um (R = 70 + 257 l ohm)
 * Each RBk plus its stage's stabilising rppd makes 543 ohm, so every stage
 * sees the same base drop (about 5 mV at 10 uA) as QM does across RBM.
-XRB1 IREF F1 VSS rppd w=1u l=1.35u
-XRB2 IREF F2 VSS rppd w=1u l=1.13u
+XRB1 IREF F1 VSS rppd w=1u l=1.25u
+XRB2 IREF F2 VSS rppd w=1u l=0.65u
 XRB3 IREF F3 VSS rppd w=1u l=1.55u
 XRB4 IREF F4 VSS rppd w=1u l=1.55u
 
-* base bypass, about 1 ohm at 79 GHz; also the RF ground of each shunt coil
-XCB1 F1 VSS cap_cmim w=36u l=36u
-XCB2 F2 VSS cap_cmim w=36u l=36u
-XCB3 F3 VSS cap_cmim w=36u l=36u
-XCB4 F4 VSS cap_cmim w=36u l=36u
+* base bypass, eight plates each
+* Small plates in parallel keep the plate and feed inductance (about 14 pH a
+* plate) low, so each bypass is series-resonant near 85 GHz and stays an RF
+* ground for its shunt coil at 55 and 79 GHz.
+XCB1a F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1b F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1c F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1d F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1e F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1f F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1g F1 VSS cap_cmim w=12.7u l=12.7u
+XCB1h F1 VSS cap_cmim w=12.7u l=12.7u
+
+XCB2a F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2b F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2c F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2d F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2e F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2f F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2g F2 VSS cap_cmim w=12.7u l=12.7u
+XCB2h F2 VSS cap_cmim w=12.7u l=12.7u
+
+XCB3a F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3b F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3c F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3d F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3e F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3f F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3g F3 VSS cap_cmim w=12.7u l=12.7u
+XCB3h F3 VSS cap_cmim w=12.7u l=12.7u
+
+XCB4a F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4b F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4c F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4d F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4e F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4f F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4g F4 VSS cap_cmim w=12.7u l=12.7u
+XCB4h F4 VSS cap_cmim w=12.7u l=12.7u
 
 * power-down switch: sinks 2.4 mA of IREF with the node under 0.2 V
 XMPD IREF PD VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.2e-12 as=2.9e-12 pd=12.6u ps=17.2u

@@ -3,11 +3,22 @@
 * Decks include coil.sp and this file. lna_core and lna_filter come from
 * their own files, which the sign-off flow supplies as cells.
 
+* cap_cmim with its plate and feed parasitics
+* The kit's cap_cmim has none. The series inductance of cap_rfcmim with 2 um
+* feeds at 79 GHz is about 8.8 pH + 0.45 pH per um of side, and its feed
+* resistance about 0.5 ohm, estimated from the kit's own formulas. Both stand
+* here as explicit parasitics.
+.subckt lna_mim PLUS MINUS params: side=7
+LPLATE PLUS FEED {(8.772 + 0.44646*side)*1p}
+RFEED FEED TOP 0.5
+XC TOP MINUS cap_cmim w={side*1u} l={side*1u}
+.ends lna_mim
+
 * input section
 * DC block into the first stage's shunt coil, which with CIN forms the
 * high-pass input match
 .subckt lna_input RFIN IN VSS params: ladder=0
-XCIN RFIN IN cap_cmim w=11.1u l=11.1u
+XCIN RFIN IN lna_mim side=13
 * pad and feed line, estimate
 CWPAD RFIN VSS 8f
 .ends lna_input
@@ -20,10 +31,10 @@ CWPAD RFIN VSS 8f
 .subckt lna_stage IN OUT B E C F VCC VSS params: ladder=0 lb=80p rstl=1 cstw=8 le=10p lc=80p csw=6
 XLB IN F coil l={lb} ladder={ladder}
 XRST IN B VSS rppd w=2u l={rstl*1u}
-XCST IN B cap_cmim w={cstw*1u} l={cstw*1u}
+XCST IN B lna_mim side={cstw}
 XLE E VSS coil l={le} ladder={ladder}
 XLC C VCC coil l={lc} ladder={ladder}
-XCS C OUT cap_cmim w={csw*1u} l={csw*1u}
+XCS C OUT lna_mim side={csw}
 * base, emitter and collector wiring of four units, estimate
 CWB B VSS 4f
 CWE E VSS 3f
@@ -32,33 +43,37 @@ CWC C VSS 5f
 
 * stage values
 * rstl is the rppd length in um at w = 2 um (R = 35 + 128 l ohm), cstw and
-* csw the cap_cmim side in um (1.5 fF/um2). Stage 1 takes the largest
-* emitter coil for the noise match. Stages 3 and 4 run with their
-* stabilising pair almost shorted, because the chain's k stays above 6 there.
+* csw the cap_cmim side in um (1.5 fF/um2). Stage 1 takes a large emitter
+* coil for the noise match and stage 4 one for its own stability at
+* fast_cold. Stages 3 and 4 run with their stabilising pair almost shorted.
 .subckt lna_stage1 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=101p rstl=0.7 cstw=12.3 le=19.7p lc=191p csw=7.2
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=113p rstl=0.9 cstw=11.3 le=36.1p lc=215p csw=6.6
 .ends lna_stage1
 
 .subckt lna_stage2 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=191p rstl=1.15 cstw=5.5 le=5.8p lc=186p csw=11
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=137p rstl=2.1 cstw=5 le=5p lc=171p csw=13.7
 .ends lna_stage2
 
 .subckt lna_stage3 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=158p rstl=0.3 cstw=30 le=5p lc=34p csw=9.1
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=105p rstl=0.3 cstw=30 le=7p lc=17.9p csw=10.9
 .ends lna_stage3
 
 .subckt lna_stage4 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=20.6p rstl=0.3 cstw=23 le=7.6p lc=101p csw=6.55
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=28.6p rstl=0.3 cstw=30 le=29.7p lc=89.5p csw=5.3
 .ends lna_stage4
 
 * resonator section
 * The resonator hangs between the third stage's coupling cap and a second
-* series cap CR, so that RP carries no bias current. Above 55 GHz the branch
-* is inductive and the section is a high-pass T.
+* series cap CR, so that RP carries no bias current. Above its resonance the
+* branch is inductive and the section is a high-pass T. LF and CF's plate
+* inductance make 102 pH, which puts the notch near 50 GHz. The chain sweep
+* that set LF weighed the rejection at 55 GHz against in-band gain.
 .subckt lna_resonator IN OUT VSS params: ladder=0
 XF IN LA LB VSS lna_filter
-XLF LA LB coil l=83.7p ladder={ladder}
-XCR IN OUT cap_cmim w=8.6u l=8.6u
+XLF LA LBP coil l=90p ladder={ladder}
+* CF's own plate and feed inductance, estimate
+LCFP LBP LB 12.4p
+XCR IN OUT lna_mim side=7
 CWR IN VSS 3f
 .ends lna_resonator
 
@@ -66,10 +81,10 @@ CWR IN VSS 3f
 * LO's cold end is grounded by cap_cmim with an rppd across, which damps S22
 * below the band and keeps |Delta| clear of 1 at a few GHz.
 .subckt lna_output IN RFOUT VSS params: ladder=0
-XLO IN CO coil l=189p ladder={ladder}
-XCO CO VSS cap_cmim w=26u l=26u
+XLO IN CO coil l=250p ladder={ladder}
+XCO CO VSS lna_mim side=26
 XRO CO VSS VSS rppd w=4u l=0.5u
-XLOS IN RFOUT coil l=17p ladder={ladder}
+XLOS IN RFOUT coil l=5p ladder={ladder}
 * pad, estimate
 CWPAD RFOUT VSS 8f
 .ends lna_output

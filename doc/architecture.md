@@ -28,6 +28,8 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 | coil | circuits/coil.sp | Lumped coil or line with Q of 15 at 79 GHz in two variants, a fixed series R = 2 pi 79 GHz L / 15, and a ladder L1 + (L2 across R2) whose resistance rises about as the square root of frequency | never |
 | lna_ctrl | rtl/lna_ctrl.sv | Wake sequencer with the kit clock gate, synthesisable SystemVerilog | through the stock OpenROAD flow |
 
+The kit's cap_cmim model has no inductance, while its cap_rfcmim model of the same plates has about 8.8 pH + 0.45 pH per um of side in series at 79 GHz with 2 um feeds. Every cap in the top level is therefore an lna_mim, a cap_cmim with that inductance and the model's 0.5 ohm of feed resistance in series as explicit estimated parasitics, and the resonator section carries CF's own 12.4 pH beside its 73 pH coil. The caps inside lna_core cannot carry such an element without breaking LVS, so each bypass cap CBk is eight plates of 12.7 um in parallel, series-resonant near 85 GHz, and the chain is run once more with every core plate's inductance added (`make rfcmim-run`).
+
 Every HBT is a whole npn13G2 unit (Nx = 1), repeated as instances, never m= and never Nx > 1. Each unit runs at IU of about 1.2 mA. In the kit's model a unit's fT rises from 274 GHz at 0.7 mA to about 340 GHz at 2 to 2.5 mA, and its unilateral gain at 80 GHz is within 0.5 dB of its peak from 1.2 mA up. Each stage has N = 4 units (4.8 mA), so the stages draw 19.2 mA.
 
 ## Ports
@@ -50,7 +52,7 @@ lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc ri
 
 QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 543 ohm for every stage, and 2 RBM = 4 x 543 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node under 0.2 V. FC closes a PMOS switch across each RBk through an inverter.
 
-Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the DC operating point of a twin chain held awake at the same corner (PD and FC low). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.97 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns. While FC is closed the base drop across RBk is missing, so each current sits about 15 % high, and when FC opens a step of about 5 mV settles with tau = RBk CBk of about 0.9 ns. The wake-up time is therefore set by the FC window of four clock periods (40 ns) plus the latency to the first clock edge (up to 10 ns) plus a few ns of tail.
+Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the DC operating point of a twin chain held awake at the same corner (PD and FC low). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns. While FC is closed the base drop across RBk is missing, so each current sits about 15 % high, and when FC opens a step of about 5 mV settles with tau = RBk CBk of about 0.9 ns. The wake-up time is therefore set by the FC window of four clock periods (40 ns) plus the latency to the first clock edge (up to 10 ns) plus a few ns of tail.
 
 ## Budgets
 
@@ -67,7 +69,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | set by the output stage at about 32 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB | 1 dB |
 
-The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), LF = 83.7 pH and CF = 100 fF. RS is about 6 ohm of rsil and RP 1 kohm of rppd. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC. A branch hung directly on a base-side node would draw the stage's bias through RP. Above 55 GHz the branch looks inductive, so CS3, the branch and CR form a high-pass T. RS is chosen from a chain sweep of in-band loss against rejection.
+The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), LF = 83.7 pH and CF = 100 fF in the reference arrangement. In the chain LF is 73 pH, which with CF's plate inductance makes 85 pH. RS is 3.1 ohm of rsil and RP 1 kohm of rppd. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC. A branch hung directly on a base-side node would draw the stage's bias through RP. Above 55 GHz the branch looks inductive, so CS3, the branch and CR form a high-pass T. RS is chosen from a chain sweep of in-band loss against rejection.
 
 The output coil LO is grounded through a cap_cmim (about 1 pF) with a 50 ohm rppd across. Without it both ports of the chain are almost lossless reflections at a few GHz, and |Delta| of the chain reaches 0.998 at 1 GHz with the ladder coil.
 

@@ -27,3 +27,19 @@ The first power-down deck instantiated sg13g2_lgcp_1 in the wrong port order, wi
 ## Wake-up twin judged as drifting
 
 The post script checks that each final current from the awake twin chain is constant over the run. At fast_cold it moved by 1.0e-6 of its value with the solver's steps, which failed a check set at 1e-6. The check is now 1e-4, still fifty times inside the 2 % band.
+
+## Chain unstable once the caps' plate inductance was counted
+
+The first chain was tuned with the kit's cap_cmim, which has no inductance. With the series inductance of cap_rfcmim's plates and feeds added to every cap (about 25 pH on a 36 um bypass plate), the rejection fell from 18.4 to -7.4 dB and the chain's Rollett k from 12.8 to 0.45 with the ladder coil. Each 2 pF bypass cap was self-resonant near 25 GHz, so it no longer grounded its shunt coil in the band.
+
+Every cap in the top level now carries its plate inductance and feed resistance as explicit parasitics (lna_mim), each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again. With the core's plate inductance added as well (`make rfcmim-run`), the chain keeps 32.5 dB of gain, 18.3 dB of rejection and k of 8.0.
+
+## Output port at 0 dB and k below 1 at fast_cold
+
+The first retune with the plate inductance was judged at tt alone. At fast_cold the chain's S22 rose to 0 dB near 72 GHz with the ladder coil and its Rollett k fell to -0.23, which the stability row caught. The output stage was left almost unloaded by a lossless output match.
+
+The chain is now tuned against S22 in the band and against k at fast_cold as well as at tt.
+
+## Function transient stalled again at the pd edge
+
+After the plate inductance was added, the function bench again stopped with "timestep too small" at the pd edge, also with the inductance removed. The only damping in series with each top-level cap was cap_cmim's own 55 mohm. With the 0.5 ohm feed resistance of the kit's cap_rfcmim model in lna_mim, the run passes the edge.
