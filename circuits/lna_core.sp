@@ -30,19 +30,19 @@ XQ4c C4 B4 E4 VSS npn13G2 Nx=1
 XQ4d C4 B4 E4 VSS npn13G2 Nx=1
 
 * master mirror, two units diode-connected through RBM
-* 2 RBM = 4 (RBk + stabilising rppd) = 2172 ohm
+* 2 RBM = 4 (RBk + stabilising rppd) = 2400 ohm
 XQMa IREF BM VSS VSS npn13G2 Nx=1
 XQMb IREF BM VSS VSS npn13G2 Nx=1
-XRBM IREF BM VSS rppd w=1u l=3.95u
+XRBM IREF BM VSS rppd w=1u l=4.4u
 XCM IREF VSS cap_cmim w=50u l=50u
 
 * feed resistors, rppd at w = 1 um (R = 70 + 257 l ohm)
-* Each RBk plus its stage's stabilising rppd makes 543 ohm, so every stage
-* sees the same base drop (about 5 mV at 10 uA) as QM does across RBM.
-XRB1 IREF F1 VSS rppd w=1u l=1.25u
-XRB2 IREF F2 VSS rppd w=1u l=0.65u
-XRB3 IREF F3 VSS rppd w=1u l=1.55u
-XRB4 IREF F4 VSS rppd w=1u l=1.55u
+* Each RBk plus its stage's stabilising rppd makes 600 ohm, so every stage
+* sees the same base drop (about 6 mV at 10 uA) as QM does across RBM.
+XRB1 IREF F1 VSS rppd w=1u l=1.42u
+XRB2 IREF F2 VSS rppd w=1u l=0.45u
+XRB3 IREF F3 VSS rppd w=1u l=1.77u
+XRB4 IREF F4 VSS rppd w=1u l=1.77u
 
 * base bypass, eight plates each
 * Small plates in parallel keep the plate and feed inductance (about 14 pH a

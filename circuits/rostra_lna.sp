@@ -18,7 +18,7 @@ XC TOP MINUS cap_cmim w={side*1u} l={side*1u}
 * DC block into the first stage's shunt coil, which with CIN forms the
 * high-pass input match
 .subckt lna_input RFIN IN VSS params: ladder=0
-XCIN RFIN IN lna_mim side=13
+XCIN RFIN IN lna_mim side=13.5
 * pad and feed line, estimate
 CWPAD RFIN VSS 8f
 .ends lna_input
@@ -47,33 +47,32 @@ CWC C VSS 5f
 * coil for the noise match and stage 4 one for its own stability at
 * fast_cold. Stages 3 and 4 run with their stabilising pair almost shorted.
 .subckt lna_stage1 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=113p rstl=0.9 cstw=11.3 le=36.1p lc=215p csw=6.6
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=115p rstl=1 cstw=10.9 le=30.9p lc=250p csw=6.3
 .ends lna_stage1
 
 .subckt lna_stage2 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=137p rstl=2.1 cstw=5 le=5p lc=171p csw=13.7
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=126p rstl=2.95 cstw=5 le=5p lc=174p csw=17.1
 .ends lna_stage2
 
 .subckt lna_stage3 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=105p rstl=0.3 cstw=30 le=7p lc=17.9p csw=10.9
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=105p rstl=0.3 cstw=30 le=5p lc=26.5p csw=10.7
 .ends lna_stage3
 
 .subckt lna_stage4 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=28.6p rstl=0.3 cstw=30 le=29.7p lc=89.5p csw=5.3
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=27.3p rstl=0.3 cstw=30 le=18.7p lc=79.5p csw=4.6
 .ends lna_stage4
 
 * resonator section
 * The resonator hangs between the third stage's coupling cap and a second
 * series cap CR, so that RP carries no bias current. Above its resonance the
 * branch is inductive and the section is a high-pass T. LF and CF's plate
-* inductance make 102 pH, which puts the notch near 50 GHz. The chain sweep
-* that set LF weighed the rejection at 55 GHz against in-band gain.
+* inductance make 102 pH, which puts the branch's resonance near 50 GHz.
 .subckt lna_resonator IN OUT VSS params: ladder=0
 XF IN LA LB VSS lna_filter
 XLF LA LBP coil l=90p ladder={ladder}
 * CF's own plate and feed inductance, estimate
 LCFP LBP LB 12.4p
-XCR IN OUT lna_mim side=7
+XCR IN OUT lna_mim side=6.2
 CWR IN VSS 3f
 .ends lna_resonator
 

@@ -16,7 +16,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 
 # rsil at w = 4 um is about 1.75 ohm per um of length plus its heads
-LENGTHS_UM = [0.5, 1, 2, 4, 8, 16, 32, 64]
+LENGTHS_UM = [0.5, 1, 2, 4, 8, 16, 32, 64, 128, 256]
 
 HEADER = f"""rostra-lna resonator RS sweep
 .lib {MODELS}/cornerMOSlv.lib mos_tt
