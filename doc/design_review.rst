@@ -18,13 +18,13 @@ Findings on the first plan
    * - DR1
      - serious
      - Four stages of 5.5 dB less 2 dB of resonator loss give 20 dB at typical. At slow_hot a 0.4 mA unit loses fT and beta, about 7 dB over the chain, which leaves 10 to 12 dB.
-     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. The chain has 32.2 dB at typical.
-     - Rows gain and gain_mismatch at every corner. ``make slow-hot`` gives S21 of 22.7 dB at slow_hot, with section voltage gains at 79 GHz of 11.4, 1.7, 0.1, 5.4 (resonator section) and 4.8 dB for stages 1 to 4, against 12.5, 5.9, 2.8, 3.6 and 7.3 dB at tt (``signoff sim signoff/rostra_lna.toml sp --corner tt``).
+     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. The chain has 32.5 dB at typical.
+     - Rows gain and gain_mismatch at every corner. ``make slow-hot`` gives S21 of 22.5 dB at slow_hot. The voltage gains at 79 GHz between interstage nodes are 12.4, 1.1, 2.2, 0.5 (resonator section) and 7.1 dB for stages 1, 2, 3, the resonator and stage 4 there, against 13.8, 4.9, 5.0, -0.5 and 9.5 dB at tt (``signoff sim signoff/rostra_lna.toml sp --corner tt``).
    * - DR2
      - serious
      - With RS = 100 ohm the resonator discriminates 0.15 dB between 55 and 79 GHz, while each transistor has 1.5 to 3.8 dB more gain at 55 GHz.
-     - RS is a short rsil (3.1 ohm). The interstage networks are high-pass pi sections and the resonator sits in a high-pass T between two series caps.
-     - Rows rejection and rejection_mismatch. ``make rs-sweep`` runs the chain at typical for RS from 3.1 to 114 ohm. Rejection falls from 21.5 to 18.0 dB and in-band S21 from 32.2 to 31.5 dB as RS grows, so the shortest rsil (4 um by 0.5 um, 3.1 ohm) was chosen.
+     - The interstage networks are high-pass pi sections and the resonator sits in a high-pass T between two series caps. RS is chosen from a chain sweep.
+     - Rows rejection and rejection_mismatch: 29.4 dB at tt, 24.4 dB at slow_hot, and at least 27.2 dB in the mismatch samples. ``make rs-sweep`` runs the chain at typical for RS from 3 to 448 ohm. Least in-band S21 rises from 31.2 to 32.6 dB and rejection from 30.4 to 32.2 dB up to 225 ohm, and both change little beyond. With LF set for a 55 GHz resonance the trend is the same, so the high-pass sections carry the rejection, and RS is 224 ohm of rppd.
    * - DR3
      - moderate
      - A closed-form Z2 without the coil's own 2.8 ohm understates in-band resonator loss by 0.8 to 1.4 dB.
@@ -39,7 +39,7 @@ Findings on the first plan
      - serious
      - Q1's NFmin, the input loss and the stage gain all worsen at slow_hot, so 6.0 dB at typical becomes 8.8 dB.
      - Typical noise figure well under the plan's 5.2 dB.
-     - Row noise_figure at every corner: 4.02 dB at tt and 5.95 dB at slow_hot (``make slow-hot``).
+     - Row noise_figure at every corner: 4.22 dB at tt and 6.20 dB at slow_hot (``make slow-hot``).
    * - DR6
      - moderate
      - A first-entry measurement reports a collector current that overshoots through its band as settled.
@@ -48,13 +48,13 @@ Findings on the first plan
    * - DR7
      - moderate
      - A 10 mV step across RB with tau of 8 ns and the thermal tail reach 84 ns at slow_cold.
-     - RBk CBk is about 0.9 ns and the step about 5 mV.
-     - Row wakeup at every corner: 50.5 ns at slow_cold.
+     - RBk CBk is at most 0.9 ns and the step about 6 mV.
+     - Row wakeup at every corner: 50.8 ns at slow_cold and 51.4 ns at slow_hot, the worst.
    * - DR8
      - moderate
      - IREF feeds every base, QM runs cooler than the stage units, and stages of fractional unit counts cannot be built.
-     - M = 2, whole units, and RBk plus each stage's stabilising rppd equal to 543 ohm with 2 RBM = 4 x 543 ohm.
-     - The wakeup bench prints each collector current: 4.70, 4.86, 4.89 and 4.85 mA at tt against 4.8 mA. Row dc_power (25.3 mW) and gain_mismatch.
+     - M = 2, whole units, and RBk plus each stage's stabilising rppd equal to 600 ohm with 2 RBM = 4 x 600 ohm.
+     - The wakeup bench prints each collector current: 4.58, 4.87, 4.89 and 4.73 mA at tt against 4.8 mA. Row dc_power (25.0 mW) and gain_mismatch (least 32.3 dB).
    * - DR9
      - serious
      - A free-running clock into about seven flip-flops draws about 21 uA in power-down, which d_cosim does not show.
@@ -74,12 +74,12 @@ Findings on the first plan
      - serious
      - Four stages isolate about 70 dB, so the chain's k stays high while one stage is only conditionally stable.
      - Each stage's own two-port is cut at its interstage nodes and held to k above 1 and abs(Delta) below 1.
-     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.15 (stage 1, fast_cold). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc. It is the second harmonic at every corner, -24.3 dBc at worst (fast_cold).
+     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.15 (stage 1, fast_cold). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc. It is the second harmonic at every corner, -27.0 dBc at worst (fast_cold).
    * - DR13
      - moderate
      - Bypass caps sized up to the tau limit (about 70 pF) take 40 ns to charge from IREF at slow_cold.
-     - CB1 to CB4 are 1.97 pF and CM 3.8 pF, about 5 ns of charge.
-     - The wakeup bench prints charge_ns, the time from the enable edge until the master node is within 2 % of its final value: 13.3 ns at tt, which holds the 9.5 ns wait for the first clock edge.
+     - CB1 to CB4 are 1.95 pF and CM 3.8 pF, about 5 ns of charge.
+     - The wakeup bench prints charge_ns, the time from the enable edge until the master node is within 2 % of its final value: 13.4 ns at tt, which holds the 9.5 ns wait for the first clock edge.
 
 Cases from the second review
 ----------------------------
@@ -121,13 +121,13 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
    * - R2
      - serious (size estimated)
      - Gear integration at a 0.8 ps step shifts and damps every tuned section at 79 GHz, so the function bench could read several dB low and hide an oscillation above 100 GHz.
-     - None needed at 79 GHz. Stability above 100 GHz is held by the per-stage k rows from the S-parameter bench, which has no time step.
-     - At tt the function bench reads 32.30 dB against 32.49 dB for S21 at 79 GHz from the sp bench with the same coil, 0.19 dB low.
+     - The function bench caps its step at 5 ps and lets the error control resolve the tone, which it does in steps of about 0.2 ps. Stability above 100 GHz is held by the per-stage k rows from the S-parameter bench, which has no time step.
+     - At tt the function bench reads 32.85 dB against 33.01 dB for S21 at 79 GHz from the sp bench with the same coil, 0.16 dB low. The P1dB bench, with gear at a fixed 0.8 ps cap, reads 32.44 dB at its lowest level, 0.57 dB low, and takes its 1 dB point against that level.
    * - R3
      - moderate
      - cap_cmim has no plate inductance. The kit's cap_rfcmim gives a 1.97 pF bypass cap about +j11 ohm at 79 GHz, and the resonator's CF acts as about 149 fF.
-     - Not yet.
-     - Pending (rfcmim_run): one sp run with cap_rfcmim in place of cap_cmim.
+     - Every cap of the top level is an lna_mim, with its plate and feed inductance and 0.5 ohm of feed resistance as explicit parasitics. Each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again.
+     - ``make rfcmim-run`` adds the inductance to every plate in lna_core as well. With the ladder coil the chain keeps 32.7 dB of least in-band S21, 28.4 dB of rejection and k of 14.6, against 32.6, 29.4 and 15.5 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
    * - R4
      - moderate
      - The power-down bench runs the clock gate and buffers at transistor level, but the flip-flops only as RTL, which leaves an estimated 0.8 to 1.0 uA uncounted.
@@ -137,12 +137,12 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - minor
      - An input P1dB of -25 dBm at 32 dB of gain needs +6 dBm out of stage 4, which 4.8 mA cannot swing.
      - None. The row is a stretch row.
-     - Row input_p1db: -32.0 dBm at tt (pending with its figure).
+     - Row input_p1db: -29.2 dBm at tt, printed as a missed stretch row.
    * - R6
      - minor
      - The stage units self-heat more than QM, beta at slow_hot is 193 rather than 240, and the PD switch holds the master node at 0.35 V at slow_hot.
      - None needed. The current error is within the budget and 0.35 V leaves each unit off.
-     - The wakeup bench prints the collector currents at each corner (4.57 to 4.69 mA at slow_hot, 4.70 to 4.89 mA at tt). Row powerdown_current.
+     - The wakeup bench prints the collector currents at each corner (4.49 to 4.69 mA at slow_hot, 4.58 to 4.89 mA at tt). Row powerdown_current.
    * - R7
      - minor
      - If the synchronised reset feeding the clock gate's enable had the wrong polarity, the gate would stay shut after reset and the first wake would come two edges late.

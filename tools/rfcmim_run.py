@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rostra_lna import band, touchstone  # noqa: E402
-from rs_sweep import KIT, MODELS, ROOT, run  # noqa: E402
+from rs_sweep import BENCH, KIT, MODELS, ROOT, run  # noqa: E402
 
 # Series inductance of cap_rfcmim at 79 GHz with 2 um feeds, from the kit's own
 # formulas: the plate, both feeds, less the skin term. The top level already
@@ -23,15 +23,7 @@ XC inner MINUS cap_cmim w={w} l={l}
 .ends cap_cmim_rf
 """
 
-BENCH = """VCC vcc 0 1.2
-IREF 0 iref 2.4m
-VPD pd 0 0
-VFC fc 0 0
-V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna ladder={ladder}
-.param ladder=0
-.control
+CONTROL = """.control
 set num_threads=1
 sp lin 150 1e9 150e9
 let Rbase = 50
@@ -56,7 +48,7 @@ def deck(with_inductance):
         if with_inductance and name == "lna_core.sp":
             text = text.replace(" cap_cmim ", " cap_cmim_rf ")
         lines.append(text)
-    return "\n".join(lines) + BENCH
+    return "\n".join(lines) + BENCH + CONTROL
 
 
 def main():

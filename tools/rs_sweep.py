@@ -39,14 +39,15 @@ XRP LB VSS VSS rppd w=1u l=3.6u
 .ends lna_filter
 """
 
+# the chain awake at typical between 50 ohm ports, fixed coil unless altered
 BENCH = """VCC vcc 0 1.2
 IREF 0 iref 2.4m
 VPD pd 0 0
 VFC fc 0 0
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna
-RRS probe 0 1
+.param ladder=0
+XDUT rfin rfout vcc 0 iref pd fc rostra_lna ladder={ladder}
 """
 
 

@@ -22,19 +22,21 @@ Every figure below was measured on the schematic (no layout is drawn yet) by `si
 
 | Figure | Limit | tt | Worst | Worst corner |
 |---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | 32.2 dB | 22.7 dB | slow_hot |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -13.5 dB | -13.5 dB | tt |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 18.4 dB | 13.7 dB | slow_cold |
-| Rollett k, least over 1 to 150 GHz | above 1 | 12.8 | 6.1 | fast_cold |
-| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.867 | 0.881 | slow_cold |
-| Noise figure at 79 GHz | at most 8 dB | 4.02 dB | 5.95 dB | slow_hot |
-| Wake-up | at most 100 ns | 50.4 ns | 51.0 ns | slow_hot |
-| DC power | at most 32 mW | 25.3 mW | | tt only |
+| S21, least over 76 to 81 GHz | at least 15 dB | 32.5 dB | 22.5 dB | slow_hot |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -14.6 dB | -12.9 dB | fast_cold |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 29.4 dB | 24.4 dB | slow_hot |
+| Rollett k, least over 1 to 150 GHz | above 1 | 15.4 | 7.2 | fast_cold |
+| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.859 | 0.869 | slow_cold |
+| Noise figure at 79 GHz | at most 8 dB | 4.22 dB | 6.20 dB | slow_hot |
+| Wake-up | at most 100 ns | 50.7 ns | 51.4 ns | slow_hot |
+| DC power | at most 32 mW | 25.0 mW | | tt only |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | 1.30 uA | 1.43 uA | fast_cold |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 32.3 dB | 23.2 dB | slow_hot |
-| S21 in 10 mismatch samples | at least 15 dB | 31.6 dB (least) | | tt |
-| Rejection in 10 mismatch samples | at least 8 dB | 16.2 dB (least) | | tt |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -32.0 dBm | | tt only, not met |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 32.9 dB | 23.0 dB | slow_hot |
+| S21 in 10 mismatch samples | at least 15 dB | 32.3 dB (least) | | tt |
+| Rejection in 10 mismatch samples | at least 8 dB | 27.2 dB (least) | | tt |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -29.2 dBm | | tt only, not met |
+| Least stage k, own two-port (project row) | above 1 | 1.26 | 1.15 | fast_cold |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -34.4 dBc | -27.0 dBc | fast_cold |
 
 The S-parameter and noise figures are the worse of two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The model agreement row, the control logic's flow rows and the layout are not built yet. Every open item is listed in signoff/pending, which CI prints.
 
@@ -86,14 +88,14 @@ In benches and the logic's testbench, the sequencer runs as RTL in Icarus throug
 
 ## Run times
 
-Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time. The whole `signoff run` took 4 min 56 s of wall time (20 min of CPU time) on 8 cores.
+Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time. The whole `signoff run` took 4 min 23 s of wall time (11 min 39 s of CPU time) on 8 cores.
 
 | Bench | Seconds | Notes |
 |---|---|---|
-| sp | 9.1 | tt and its 10 mismatch samples, ten sweeps of 150 points each |
-| noise | 2.4 | both coils |
-| wakeup | 13.4 | 260 ns, 50 ps maximum step |
-| powerdown | 6.3 | 61 ns, 20 ps maximum step |
-| function | 220 | 120 ns, 0.8 ps maximum step |
-| p1db | 251 | 8 levels of 8 ns, 0.8 ps maximum step |
-| ctrl | 1.0 | Icarus |
+| sp | 6.4 | tt and its 10 mismatch samples, ten sweeps of 150 points each |
+| noise | 1.8 | both coils |
+| wakeup | 9.3 | 260 ns, 50 ps maximum step |
+| powerdown | 4.6 | 61 ns, 20 ps maximum step |
+| function | 80 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
+| p1db | 302 | 8 levels of 8 ns, 0.8 ps maximum step |
+| ctrl | 1.4 | Icarus |

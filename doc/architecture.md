@@ -1,6 +1,6 @@
 # rostra-lna architecture
 
-rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. Four common-emitter npn13G2 stages are matched with lumped coils and cap_cmim. The interstage networks are high-pass sections that roll off below the band. A series resonator to ground between the third and fourth stages, placed between two series caps, adds a shallow resistive notch at 55 GHz. Together they reject the strong low-side gain of the chain while the band stays flat. The bias is a set of HBT current mirrors fed from one bench reference current. A small control block wakes the chain for each chirp frame, and a fast-charge path shorts the feed resistors while the chain wakes.
+rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. Four common-emitter npn13G2 stages are matched with lumped coils and cap_cmim. The interstage networks are high-pass sections that roll off below the band. A series resonator to ground sits between the third and fourth stages, placed between two series caps. The high-pass sections carry the rejection of the strong low-side gain of the chain, and the band stays flat. The bias is a set of HBT current mirrors fed from one bench reference current. A small control block wakes the chain for each chirp frame, and a fast-charge path shorts the feed resistors while the chain wakes.
 
 ## Block diagram
 
@@ -50,30 +50,30 @@ lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc ri
 
 ## Bias and wake-up
 
-QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 543 ohm for every stage, and 2 RBM = 4 x 543 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node under 0.2 V. FC closes a PMOS switch across each RBk through an inverter.
+QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node under 0.2 V. FC closes a PMOS switch across each RBk through an inverter.
 
-Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the DC operating point of a twin chain held awake at the same corner (PD and FC low). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns. While FC is closed the base drop across RBk is missing, so each current sits about 15 % high, and when FC opens a step of about 5 mV settles with tau = RBk CBk of about 0.9 ns. The wake-up time is therefore set by the FC window of four clock periods (40 ns) plus the latency to the first clock edge (up to 10 ns) plus a few ns of tail.
+Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the DC operating point of a twin chain held awake at the same corner (PD and FC low). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns. While FC is closed the base drop across RBk is missing, so each current sits about 15 % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. The wake-up time is therefore set by the FC window of four clock periods (40 ns) plus the latency to the first clock edge (up to 10 ns) plus a few ns of tail.
 
 ## Budgets
 
 | Figure | Limit | Plan at typical | Allowance at the worst corner |
 |---|---|---|---|
-| DC power, typical | 32 mW | about 25 mW: stages 19.2 mA from 1.2 V, IREF 2.4 mA at about 0.87 V, control under 0.1 mA | 7 mW |
+| DC power, typical | 32 mW | about 25 mW: stages about 19 mA from 1.2 V, IREF 2.4 mA at about 0.87 V, control under 0.1 mA | 7 mW |
 | S21, least over 76 to 81 GHz | at least 15 dB | about 32 dB | 10 dB for slow_hot, 1 dB for mismatch, 1 dB for extraction |
-| Noise figure, 79 GHz | at most 8 dB | about 4.1 dB | 3.9 dB |
+| Noise figure, 79 GHz | at most 8 dB | about 4.2 dB | 3.8 dB |
 | S11, 76 to 81 GHz | at most -6 dB | at most -14 dB | 8 dB |
-| Rejection, 79 less 55 GHz | at least 8 dB | at least 18 dB | 10 dB |
-| Rollett k, 1 to 150 GHz | above 1 | at least 6 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
+| Rejection, 79 less 55 GHz | at least 8 dB | at least 25 dB | 17 dB |
+| Rollett k, 1 to 150 GHz | above 1 | at least 7 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
 | Wake-up | at most 100 ns | about 50 ns | slow_cold |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.3 uA, nearly all of it the clock gate's own clock inverters | ff |
-| Input P1dB, 79 GHz (stretch) | at least -25 dBm | set by the output stage at about 32 dB of gain | none |
+| Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -29 dBm, set by the output stage at 32 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB | 1 dB |
 
-The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), LF = 83.7 pH and CF = 100 fF in the reference arrangement. In the chain LF is 73 pH, which with CF's plate inductance makes 85 pH. RS is 3.1 ohm of rsil and RP 1 kohm of rppd. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC. A branch hung directly on a base-side node would draw the stage's bias through RP. Above 55 GHz the branch looks inductive, so CS3, the branch and CR form a high-pass T. RS is chosen from a chain sweep of in-band loss against rejection.
+The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), LF = 83.7 pH and CF = 100 fF in the reference arrangement. In the chain LF is 90 pH, which with CF's plate inductance makes 102 pH and puts the branch's resonance near 50 GHz. RP is 1 kohm of rppd. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC. A branch hung directly on a base-side node would draw the stage's bias through RP. Above 55 GHz the branch looks inductive, so CS3, the branch and CR form a high-pass T. RS is chosen from a chain sweep of in-band gain against rejection (`make rs-sweep`). In this chain both rise with RS, from 31.2 to 32.6 dB of least in-band gain and from 30.4 to 32.2 dB of rejection as RS goes from 3 to 225 ohm, and change little beyond. The same holds with LF set for a 55 GHz resonance, so the high-pass sections carry the rejection and a low-ohm branch only loads the interstage. RS is therefore 224 ohm of rppd.
 
 The output coil LO is grounded through a cap_cmim (about 1 pF) with a 50 ohm rppd across. Without it both ports of the chain are almost lossless reflections at a few GHz, and |Delta| of the chain reaches 0.998 at 1 GHz with the ladder coil.
 
-The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter bench runs ten sweeps of 150 points (the chain and each stage's own two-port, with each coil) in about 10 s, the noise run a few seconds, the wake-up transient about 10 s, the power-down transient about 5 s, the function transient about 2 to 3 minutes (a 0.8 ps maximum step over 120 ns), and the P1dB sweep 8 points of 8 ns. Every transient sets its maximum step explicitly and uses gear integration.
+The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter bench runs ten sweeps of 150 points (the chain and each stage's own two-port, with each coil) in about 10 s, the noise run a few seconds, the wake-up transient about 10 s, the power-down transient about 5 s, the function transient 2 to 4 minutes (120 ns with a 5 ps maximum step, which the error control cuts to about 0.2 ps once the tone is on), and the P1dB sweep 8 points of 8 ns at a 0.8 ps maximum step. Every transient sets its maximum step explicitly and uses gear integration.
 
 ## Benches and measurement
 

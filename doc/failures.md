@@ -32,7 +32,7 @@ The post script checks that each final current from the awake twin chain is cons
 
 The first chain was tuned with the kit's cap_cmim, which has no inductance. With the series inductance of cap_rfcmim's plates and feeds added to every cap (about 25 pH on a 36 um bypass plate), the rejection fell from 18.4 to -7.4 dB and the chain's Rollett k from 12.8 to 0.45 with the ladder coil. Each 2 pF bypass cap was self-resonant near 25 GHz, so it no longer grounded its shunt coil in the band.
 
-Every cap in the top level now carries its plate inductance and feed resistance as explicit parasitics (lna_mim), each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again. With the core's plate inductance added as well (`make rfcmim-run`), the chain keeps 32.5 dB of gain, 18.3 dB of rejection and k of 8.0.
+Every cap in the top level now carries its plate inductance and feed resistance as explicit parasitics (lna_mim), each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again. With the core's plate inductance added as well (`make rfcmim-run`), the chain keeps 32.7 dB of gain, 28.4 dB of rejection and k of 14.6 with the ladder coil.
 
 ## Output port at 0 dB and k below 1 at fast_cold
 
