@@ -31,7 +31,7 @@ XIN xin n1a 0 lna_input ladder={ladder}
 XS1 n1b n2a b1 e1 c1 f1 vcc 0 lna_stage1 ladder={ladder}
 XS2 n2b n3a b2 e2 c2 f2 vcc 0 lna_stage2 ladder={ladder}
 XS3 n3b n4a b3 e3 c3 f3 vcc 0 lna_stage3 ladder={ladder}
-XR n4a n4b 0 lna_resonator ladder={ladder}
+XR n4r n4b 0 lna_resonator ladder={ladder}
 XS4 n4c n5a b4 e4 c4 f4 vcc 0 lna_stage4 ladder={ladder}
 XOUT n5b xout 0 lna_output ladder={ladder}
 RXIN xin 0 50
@@ -43,6 +43,7 @@ CWF4 f4 0 5f
 RL1 n1a n1b {cut==1 ? roff : ron}
 RL2 n2a n2b {cut==1 || cut==2 ? roff : ron}
 RL3 n3a n3b {cut==2 || cut==3 ? roff : ron}
+RL3R n4a n4r {cut==3 ? roff : ron}
 RL4 n4b n4c {cut==4 ? roff : ron}
 RL5 n5a n5b {cut==4 ? roff : ron}
 RT1 n1a 0 {cut==1 ? 50 : roff}

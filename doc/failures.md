@@ -43,3 +43,7 @@ The chain is now tuned against S22 in the band and against k at fast_cold as wel
 ## Function transient stalled again at the pd edge
 
 After the plate inductance was added, the function bench again stopped with "timestep too small" at the pd edge, also with the inductance removed. The only damping in series with each top-level cap was cap_cmim's own 55 mohm. With the 0.5 ohm feed resistance of the kit's cap_rfcmim model in lna_mim, the run passes the edge.
+
+## Stage 3's own two-port flattered by the resonator
+
+The S-parameter bench first cut stage 3 at the node it shares with the resonator section, so stage 3's own two-port carried the resonator branch and CR, loaded by 50 ohm, at its output. That lossy load raised its Rollett k to 3.8 at fast_cold. The bench now opens a link between stage 3's coupling cap and the resonator section, and stage 3 alone reads k of 1.59 there.
