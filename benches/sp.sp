@@ -46,11 +46,6 @@ RL3 n3a n3b {cut==2 || cut==3 ? roff : ron}
 RL3R n4a n4r {cut==3 ? roff : ron}
 RL4 n4b n4c {cut==4 ? roff : ron}
 RL5 n5a n5b {cut==4 ? roff : ron}
-RT1 n1a 0 {cut==1 ? 50 : roff}
-RT2 n3b 0 {cut==2 ? 50 : roff}
-RT3 n3a 0 {cut==3 ? 50 : roff}
-RT4 n4b 0 {cut==3 ? 50 : roff}
-RT5 n5b 0 {cut==4 ? 50 : roff}
 RP11 p1 n1b {cut==1 ? ron : roff}
 RP21 p2 n2a {cut==1 ? ron : roff}
 RP12 p1 n2b {cut==2 ? ron : roff}

@@ -31,7 +31,7 @@ HEADER = f"""rostra-lna resonator RS sweep
 .include {ROOT}/circuits/rostra_lna.sp
 """
 
-# lna_filter with its RS length swept, and a twin with the branch removed
+# lna_filter with its RS length swept
 FILTER = """.subckt lna_filter TOP LA LB VSS
 XRS TOP LA VSS rsil w=4u l={rsl*1u}
 XCF LB VSS cap_cmim w=8.1u l=8.1u
