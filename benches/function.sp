@@ -9,7 +9,11 @@ rostra-lna function: wake from the sequencer, then amplify a 79 GHz tone
 .model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["../../../../../../build/rtl/lna_ctrl.vvp"]
 
-VCC vcc 0 {vdd}
+* supply through a bond wire
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
 IREF 0 iref 2.4m
 
 * clock, reset and enable through 50 ohm with 50 ps edges

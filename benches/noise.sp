@@ -5,7 +5,11 @@ rostra-lna noise figure at 79 GHz
 
 .param ladder=0
 
-VCC vcc 0 {vdd}
+* supply through a bond wire
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
 IREF 0 iref 2.4m
 VPD pd 0 0
 VFC fc 0 0

@@ -6,7 +6,11 @@ rostra-lna input 1 dB compression at 79 GHz
 * source EMF for each available input level, in volts
 .param emf=1m
 
-VCC vcc 0 {vdd}
+* supply through a bond wire
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
 IREF 0 iref 2.4m
 VPD pd 0 0
 VFC fc 0 0

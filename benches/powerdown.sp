@@ -4,8 +4,12 @@ rostra-lna power-down current
 .include $ROOT/circuits/rostra_lna.sp
 .include sg13g2_stdcell.spice
 
-* supply pin shared by the chain, the clock gate and the switch drivers
-VCC vcc 0 {vdd}
+* supply pin shared by the chain, the clock gate and the switch drivers,
+* fed through a bond wire
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
 
 * bench reference off
 IREF 0 iref 0

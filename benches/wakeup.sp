@@ -10,16 +10,21 @@ rostra-lna wake-up from the sequencer
 .model lna_ctrl_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["../../../../../../build/rtl/lna_ctrl.vvp"]
 
-* supply and bench reference
-VCC vcc 0 {vdd}
+* supply through a bond wire, and bench reference
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
 IREF 0 iref 2.4m
 
 * 100 MHz clock, reset and frame enable through 50 ohm with 50 ps edges
+* The operating point is the chain awake, and reset powers it down at the
+* start, so en waits 65 ns for every bypass cap and unit to discharge and cool.
 VCLK clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 RCLK clks clk 50
 VRST rsts 0 pwl(0 0 12n 0 12.05n {vdd})
 RRST rsts rst_n 50
-VEN ens 0 pwl(0 0 35.5n 0 35.55n {vdd})
+VEN ens 0 pwl(0 0 65.5n 0 65.55n {vdd})
 REN ens en 50
 
 XCTRL clk rst_n en pd fc ready vcc 0 lna_ctrl_cosim
@@ -27,39 +32,27 @@ XDUT rfin rfout vcc 0 iref pd fc rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
 
-* twin held awake: its DC operating point gives each final current
-VCCX vccx 0 {vdd}
-IREFX 0 irefx 2.4m
-VPDX pdx 0 0
-VFCX fcx 0 0
-XREF rfinx rfoutx vccx 0 irefx pdx fcx rostra_lna
-RSRCX rfinx 0 50
-RLOADX rfoutx 0 50
-
 .options method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 260n 0 50p
+save en iref vsup vcc#branch @r.xdut.xs1.xs.xlc.rs[i] @r.xdut.xs2.xs.xlc.rs[i] @r.xdut.xs3.xs.xlc.rs[i] @r.xdut.xs4.xs.xlc.rs[i]
+tran 50p 290n 0 50p
 
-* collector currents from the drop across each collector coil's loss
-let ic1 = (v(vcc) - v(xdut.xs1.xs.xlc.n)) / @r.xdut.xs1.xs.xlc.rs[resistance]
-let ic2 = (v(vcc) - v(xdut.xs2.xs.xlc.n)) / @r.xdut.xs2.xs.xlc.rs[resistance]
-let ic3 = (v(vcc) - v(xdut.xs3.xs.xlc.n)) / @r.xdut.xs3.xs.xlc.rs[resistance]
-let ic4 = (v(vcc) - v(xdut.xs4.xs.xlc.n)) / @r.xdut.xs4.xs.xlc.rs[resistance]
-let icf1 = (v(vccx) - v(xref.xs1.xs.xlc.n)) / @r.xref.xs1.xs.xlc.rs[resistance]
-let icf2 = (v(vccx) - v(xref.xs2.xs.xlc.n)) / @r.xref.xs2.xs.xlc.rs[resistance]
-let icf3 = (v(vccx) - v(xref.xs3.xs.xlc.n)) / @r.xref.xs3.xs.xlc.rs[resistance]
-let icf4 = (v(vccx) - v(xref.xs4.xs.xlc.n)) / @r.xref.xs4.xs.xlc.rs[resistance]
+* collector currents through each collector coil's loss
+* The first sample is the awake operating point, which gives the final values.
+let ic1 = -@r.xdut.xs1.xs.xlc.rs[i]
+let ic2 = -@r.xdut.xs2.xs.xlc.rs[i]
+let ic3 = -@r.xdut.xs3.xs.xlc.rs[i]
+let ic4 = -@r.xdut.xs4.xs.xlc.rs[i]
 let vm = v(iref)
-let vmf = v(irefx)
 let en = v(en)
-wrdata wake.txt en ic1 ic2 ic3 ic4 icf1 icf2 icf3 icf4 vm vmf
+wrdata wake.txt en ic1 ic2 ic3 ic4 vm
 
 * power once awake: supply and reference, over the last 10 ns
-let pwr = -i(VCC) * v(vcc) + 2.4m * v(iref)
-meas tran pavg avg pwr from=250n to=260n
+let pwr = -i(VCC) * v(vsup) + 2.4m * v(iref)
+meas tran pavg avg pwr from=280n to=290n
 let power_mw = pavg * 1e3
 print power_mw
 .endc

@@ -23,9 +23,10 @@ ain [%vd(clk half) %vd(rst_n half) %vd(en half)] [clk_d rst_n_d en_d] lna_ctrl_i
 .model lna_ctrl_in adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * Run the sequencer
-* The logic exports awake, which the port inverts to pd, so the operating
-* point and the first partial clock cycle read as power-down.
-alogic [clk_d rst_n_d en_d] [~pd_d fc_d ready_d] lna_ctrl_logic
+* d_cosim holds every output at 0 through the operating point, so the
+* operating point reads as awake (pd and fc low). Reset raises pd as soon
+* as the transient starts.
+alogic [clk_d rst_n_d en_d] [pd_d fc_d ready_d] lna_ctrl_logic
 
 * Bridge the outputs
 * The bridges swing 0 to 1 V and are scaled to the rails, so the buffer

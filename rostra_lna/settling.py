@@ -10,9 +10,6 @@ from .table import read_table
 BAND = 0.02
 CHARGE_LEVEL = 0.98
 MINIMUM_RUN = 200e-9
-# The twin's currents move by a few parts in 1e6 with the solver's steps,
-# so its constancy is checked to 1e-4, fifty times inside the 2 % band.
-FINAL_TOLERANCE = 1e-4
 CURRENTS = ("ic1", "ic2", "ic3", "ic4")
 
 
@@ -76,20 +73,21 @@ def settling_time(time, signals, finals, band, after, names=None):
     return max(exits) - after
 
 
-def constant_value(column, name):
-    value = column[0]
-    if np.any(np.abs(column - value) > FINAL_TOLERANCE * abs(value)):
-        spread = np.max(np.abs(column - value))
-        raise MeasurementError(f"{name} is not constant (varies by {spread:.3g} from {value:.6g})")
-    return float(value)
+def value_at(time, signal, when):
+    return float(np.interp(when, time, signal))
 
 
 def measure_run(run_dir):
-    """Figures of the wakeup bench from wake.txt."""
+    """Figures of the wakeup bench from wake.txt.
+
+    The first sample is the chain's own awake operating point, which gives
+    each final value. The chain must then be powered down at the enable edge.
+    """
     path = Path(run_dir) / "wake.txt"
-    finals = [f"icf{number}" for number in range(1, 5)]
-    table = read_table(path, ["time", "en", *CURRENTS, *finals, "vm", "vmf"])
+    table = read_table(path, ["time", "en", *CURRENTS, "vm"])
     time = table["time"]
+    if time[0] != 0:
+        raise MeasurementError(f"{path}: first sample at {time[0]:.6g} s, not the operating point at 0 s")
 
     # Find the enable edge and check the run length
     try:
@@ -102,21 +100,29 @@ def measure_run(run_dir):
             f"needs {MINIMUM_RUN * 1e9:g} ns"
         )
 
+    # Check the chain was asleep when enabled
+    final_currents = [float(table[name][0]) for name in CURRENTS]
+    for name, final in zip(CURRENTS, final_currents):
+        asleep = value_at(time, table[name], enabled)
+        if abs(asleep) > BAND * abs(final):
+            raise MeasurementError(
+                f"{path}: {name} is {asleep:.6g} at the enable edge, not powered down (final {final:.6g})"
+            )
+
     # Measure settling of the collector currents
     try:
-        final_currents = [constant_value(table[name], name) for name in finals]
         wake = settling_time(time, [table[name] for name in CURRENTS], final_currents, BAND, enabled, CURRENTS)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
 
     # Measure charging of the master node
+    master = float(table["vm"][0])
     try:
-        master = constant_value(table["vmf"], "vmf")
-        if master == 0:
-            raise MeasurementError("vmf is zero")
+        if master <= 0:
+            raise MeasurementError(f"awake master node at {master:.6g} V")
         charged = first_rise(time, table["vm"] / master, CHARGE_LEVEL, enabled)
     except MeasurementError as error:
-        raise MeasurementError(f"{path}: vm against {CHARGE_LEVEL:.0%} of vmf: {error}") from None
+        raise MeasurementError(f"{path}: vm against {CHARGE_LEVEL:.0%} of its awake value: {error}") from None
 
     figures = {"wake_ns": wake * 1e9, "charge_ns": (charged - enabled) * 1e9}
     for number, current in enumerate(final_currents, start=1):

@@ -3,7 +3,7 @@
 // LNA wake sequencer
 
 module lna_ctrl #(
-    parameter int FC_CYCLES   = 4,
+    parameter int FC_CYCLES   = 1,
     parameter int WAKE_CYCLES = 10
 ) (
     input  logic clk,

@@ -3,18 +3,18 @@
 // Top level for d_cosim
 
 // d_cosim starts every output at 0 and holds it there through the operating
-// point, before Icarus has run. Exporting awake instead of pd makes that
-// start look like power-down. The subcircuit inverts it back on its port.
+// point, before Icarus has run. With pd, fc and ready exported as they are,
+// that start reads as the chain awake with fast-charge off, which the wake-up
+// bench takes as each collector current's final value. Reset then raises pd
+// at the first instant of the transient.
 module lna_ctrl_cosim (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
-    output logic awake,
+    output logic pd,
     output logic fc,
     output logic ready
 );
-
-    logic pd;
 
     lna_ctrl sequencer (
         .clk   (clk),
@@ -24,7 +24,5 @@ module lna_ctrl_cosim (
         .fc    (fc),
         .ready (ready)
     );
-
-    assign awake = ~pd;
 
 endmodule

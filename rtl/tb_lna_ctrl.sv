@@ -4,7 +4,7 @@
 
 module tb_lna_ctrl;
 
-    localparam int DEFAULT_FC   = 4;
+    localparam int DEFAULT_FC   = 1;
     localparam int DEFAULT_WAKE = 10;
     localparam int SHORT_FC     = 2;
     localparam int SHORT_WAKE   = 5;

@@ -26,14 +26,18 @@ def rc_step(time, final, tau):
     return final * (1 - np.exp(-elapsed / tau))
 
 
+def awake_then_step(time, final, tau):
+    """The awake operating point at 0 s, power-down, then a step at the enable edge."""
+    signal = rc_step(time, final, tau)
+    signal[time == 0] = final
+    return signal
+
+
 def wake_columns(time, taus=(4, 6, 10, 8), finals=(1e-3, 2e-3, 3e-3, 4e-3), charge_tau=5):
     columns = {"time": time, "en": enable(time)}
     for number, (tau, final) in enumerate(zip(taus, finals), start=1):
-        columns[f"ic{number}"] = rc_step(time, final, tau * NS)
-    for number, final in enumerate(finals, start=1):
-        columns[f"icf{number}"] = np.full(len(time), final)
-    columns["vm"] = rc_step(time, 0.9, charge_tau * NS)
-    columns["vmf"] = np.full(len(time), 0.9)
+        columns[f"ic{number}"] = awake_then_step(time, final, tau * NS)
+    columns["vm"] = awake_then_step(time, 0.9, charge_tau * NS)
     return columns
 
 
@@ -104,31 +108,40 @@ def test_short_run_fails(tmp_path, write_table, post):
     assert "needs 200 ns" in error
 
 
-def test_drifting_final_fails(tmp_path, write_table, post):
+def test_awake_at_enable_fails(tmp_path, write_table, post):
     columns = wake_columns(time_grid())
-    columns["icf3"] = columns["icf3"] * (1 + 1e-3 * np.linspace(0, 1, len(columns["time"])))
+    columns["ic3"] = np.where(columns["time"] > 0, np.maximum(columns["ic3"], 0.5 * 3e-3), 3e-3)
     write_table(tmp_path / "wake.txt", columns)
     code, _, error = post("wakeup", tmp_path)
     assert code == 1
-    assert "icf3 is not constant" in error
+    assert "ic3 is 0.0015 at the enable edge, not powered down" in error
+
+
+def test_first_sample_after_zero_fails(tmp_path, write_table, post):
+    columns = wake_columns(time_grid())
+    columns = {name: values[1:] for name, values in columns.items()}
+    write_table(tmp_path / "wake.txt", columns)
+    code, _, error = post("wakeup", tmp_path)
+    assert code == 1
+    assert "not the operating point at 0 s" in error
 
 
 def test_uncharged_master_fails(tmp_path, write_table, post):
     columns = wake_columns(time_grid())
-    columns["vm"] = 0.5 * columns["vm"]
+    columns["vm"] = np.where(columns["time"] > 0, 0.5 * columns["vm"], columns["vm"])
     write_table(tmp_path / "wake.txt", columns)
     code, _, error = post("wakeup", tmp_path)
     assert code == 1
-    assert "vm against 98% of vmf" in error
+    assert "vm against 98% of its awake value" in error
 
 
 def test_missing_column_fails(tmp_path, write_table, post):
     columns = wake_columns(time_grid())
-    del columns["vmf"]
+    del columns["vm"]
     write_table(tmp_path / "wake.txt", columns)
     code, _, error = post("wakeup", tmp_path)
     assert code == 1
-    assert "missing columns ['vmf']" in error
+    assert "missing columns ['vm']" in error
 
 
 def test_missing_file_fails(tmp_path, post):

@@ -13,7 +13,7 @@ The sequencer wakes the four-stage LNA when the frame enable `en` rises and puts
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
-| `FC_CYCLES` | 4 | Cycles that `fc` stays high |
+| `FC_CYCLES` | 1 | Cycles that `fc` stays high |
 | `WAKE_CYCLES` | 10 | Edges from the wake edge to `ready` |
 
 With the defaults and `en` rising between edges, the outputs move as follows, counting the wake edge as edge 0.
@@ -81,7 +81,7 @@ The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the
 
 Icarus opens the file relative to the folder that ngspice runs in. The sign-off benches run six folders below the project root (build/signoff/NAME/spec/BENCH/CORNER), so their decks climb six levels. An absolute path through `$ROOT` would break wherever the root has a capital letter, because ngspice folds the `.model` line to lower case. The test decks under tests/cases, which the make targets run in build/rtl/run/NAME, use `$ROOT` and so need a root in lower case. The subcircuit finds the top-level model by name.
 
-The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports `awake` in place of `pd`. d_cosim holds every output at 0 through the operating point, before Icarus has run, and the subcircuit inverts `awake` back to `pd`, so the operating point shows the chain powered down. An unknown `pd` is driven high and an unknown `fc` or `ready` low.
+The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows the chain awake with `fc` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Reset raises `pd` as soon as the transient starts, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pd` is driven high and an unknown `fc` or `ready` low.
 
 Keep these limits in mind when you write a deck:
 
