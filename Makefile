@@ -4,10 +4,13 @@ PYTHON_BASE ?= python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
+PYTHON_EXE  ?= python3
 CONFIG      := signoff/rostra_lna.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS       := lna_core lna_filter
 CORNER      ?= tt
 
-.PHONY: all setup benches touchstone test pytest signoff slow-hot rs-sweep rfcmim-run clean
+.PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep rfcmim-run clean
 
 all: benches touchstone
 
@@ -22,10 +25,19 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[test]
 	@touch $@
 
+# Drawn cells, from their scripts with the kit's PCells
+layout:
+	@mkdir -p build/gds
+	@set -e; for cell in $(CELLS); do $(PYTHON_EXE) layout/$$cell.py; done
+
+# Pictures of the drawn cells for doc/
+pictures: layout
+	@set -e; for cell in $(CELLS); do $(PYTHON_EXE) layout/png.py $$cell; done
+
 # Every bench once at one corner
 BENCHES := sp noise wakeup powerdown function p1db
 
-benches: setup
+benches: setup layout
 	@set -e; for bench in $(BENCHES); do \
 	    echo "benches: $$bench at $(CORNER)"; \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) | tee build/bench_$$bench.$(CORNER).log | grep -v '^row '; \
@@ -45,8 +57,16 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest tests
 
-signoff: setup
-	$(SIGNOFF) run $(CONFIG)
+# Run every configuration, then fail if any of them failed
+signoff: setup layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff: $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# Shortest benches at the crossings, outside CI
+crossings: setup
+	$(SIGNOFF) run crossings/rostra_lna.toml --out build/crossings
 
 # S-parameters and noise at slow_hot, with each section's gain
 slow-hot: setup

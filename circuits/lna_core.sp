@@ -40,7 +40,9 @@ XCM IREF VSS cap_cmim w=50u l=50u
 * Each RBk plus its stage's stabilising rppd makes 600 ohm, so every stage
 * sees the same base drop (about 6 mV at 10 uA) as QM does across RBM.
 XRB1 IREF F1 VSS rppd w=1u l=1.42u
-XRB2 IREF F2 VSS rppd w=1u l=0.45u
+* RB2 is the kit's shortest legal rppd (Rppd.a), which puts stage 2 at
+* 611 ohm, a 0.1 mV larger base drop than the others
+XRB2 IREF F2 VSS rppd w=1u l=0.5u
 XRB3 IREF F3 VSS rppd w=1u l=1.77u
 XRB4 IREF F4 VSS rppd w=1u l=1.77u
 
@@ -84,14 +86,16 @@ XCB4f F4 VSS cap_cmim w=12.7u l=12.7u
 XCB4g F4 VSS cap_cmim w=12.7u l=12.7u
 XCB4h F4 VSS cap_cmim w=12.7u l=12.7u
 
+* Junction areas and perimeters of the switches are those of the drawn cell.
+
 * power-down switch: sinks 2.4 mA of IREF with the node under 0.2 V
-XMPD IREF PD VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.2e-12 as=2.9e-12 pd=12.6u ps=17.2u
+XMPD IREF PD VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9e-12 as=2.65e-12 pd=11.5u ps=17.1u
 
 * fast-charge switches across RB1 to RB4, on while FC is high
-XMFC1 F1 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
-XMFC2 F2 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
-XMFC3 F3 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
-XMFC4 F4 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.9e-12 as=1.3e-12 pd=5.2u ps=8.6u
+XMFC1 F1 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76e-12 as=1.36e-12 pd=4.76u ps=9.36u
+XMFC2 F2 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76e-12 as=1.36e-12 pd=4.76u ps=9.36u
+XMFC3 F3 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76e-12 as=1.36e-12 pd=4.76u ps=9.36u
+XMFC4 F4 FCB IREF VCC sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76e-12 as=1.36e-12 pd=4.76u ps=9.36u
 
 * FC inverter
 XMFN FCB FC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u

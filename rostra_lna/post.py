@@ -5,10 +5,10 @@ import math
 import sys
 from pathlib import Path
 
-from . import band, noise, settling, tone
+from . import band, filter, noise, settling, tone
 from .errors import MeasurementError
 
-BENCHES = ("sp", "wakeup", "function", "p1db", "noise")
+BENCHES = ("sp", "wakeup", "function", "p1db", "noise", "filter")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
@@ -17,6 +17,7 @@ OPTIONS = {
     "function": {"freq", "start", "stop"},
     "p1db": {"freq", "start", "stop", "pin_dbm"},
     "noise": {"freq", "rs", "variants"},
+    "filter": set(),
 }
 
 
@@ -52,6 +53,8 @@ def measure(arguments):
         return band.measure_run(run_dir)
     if arguments.bench == "wakeup":
         return settling.measure_run(run_dir)
+    if arguments.bench == "filter":
+        return filter.measure_run(run_dir)
     if arguments.bench == "function":
         return tone.measure_function(run_dir, frequency, arguments.start, arguments.stop)
     if arguments.bench == "p1db":
