@@ -88,7 +88,7 @@ XCB4h F4 VSS cap_cmim w=12.7u l=12.7u
 
 * Junction areas and perimeters of the switches are those of the drawn cell.
 
-* power-down switch: sinks 2.4 mA of IREF with the node under 0.2 V
+* power-down switch: sinks 2.4 mA of IREF with the node at most 0.35 V (slow_hot), which keeps every unit off
 XMPD IREF PD VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9e-12 as=2.65e-12 pd=11.5u ps=17.1u
 
 * fast-charge switches across RB1 to RB4, on while FC is high

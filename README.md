@@ -49,15 +49,16 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | Command | What it does |
 |---|---|
 | `make` | Runs every bench at the typical corner and copies the chain's Touchstone files to build/touchstone/tt |
-| `make test` | Runs the Python tests, then `signoff run signoff/rostra_lna.toml` over every corner and the mismatch samples |
+| `make test` | Runs the Python tests, draws lna_core and lna_filter, then `signoff run` on every configuration in signoff/: the chain over every corner and the mismatch samples, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner. `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain.
+`make CORNER=slow_hot` runs the benches at another corner. `make layout` draws the two cells into build/gds, `make pictures` redraws doc/lna_core.png and doc/lna_filter.png from them, and `make crossings` runs the crossing corners (below). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIN, RFOUT | RF | 50 ohm, DC-blocked inside |
+| RFIN | RF | 50 ohm, DC-blocked inside by CIN |
+| RFOUT | RF | 50 ohm. Not DC-blocked: the output coil returns to VSS through RO (50 ohm), so the next stage must be AC-coupled |
 | VCC, VSS | supply | 1.2 V +-5 %, ground and substrate. lna_ctrl shares VCC |
 | IREF | in | Reference current of 2.4 mA sourced into the pin, which sits at one VBE |
 | PD | in | 1.2 V CMOS, high powers the chain down |
@@ -76,12 +77,14 @@ The sequencer is described in rtl/README.md.
 | circuits/coil.sp | Lumped coil of Q 15 at 79 GHz, fixed and ladder loss |
 | circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output |
 | circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd and fc |
+| layout/ | Layout scripts of lna_core and lna_filter, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db |
 | rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms) |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
 | tools/rs_sweep.py | The resonator's RS sweep |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The sign-off configurations (the chain, and each drawn cell), the locked limits and the pending list |
+| crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Architecture, design review and design failures |
 
 In benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD and FC. The power-down bench runs the kit clock gate and both buffers at transistor level with the clock running.

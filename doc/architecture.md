@@ -1,6 +1,6 @@
 # rostra-lna architecture
 
-rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. Four common-emitter npn13G2 stages are matched with lumped coils and cap_cmim. The interstage networks are high-pass sections that roll off below the band. A series resonator to ground sits between the third and fourth stages, placed between two series caps. The high-pass sections carry the rejection of the strong low-side gain of the chain, and the band stays flat. The bias is a set of HBT current mirrors fed from one bench reference current. A small control block wakes the chain for each chirp frame, and a fast-charge path shorts the feed resistors while the chain wakes.
+rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. Four common-emitter npn13G2 stages are matched with lumped coils and cap_cmim. The interstage networks are high-pass sections that roll off below the band. A series resonator to ground sits between the third and fourth stages, placed between two series caps, and suppresses the strong low-side gain of the chain at 55 GHz while the band stays flat. The high-pass sections add their own slope below the band. Each stage's collector coil returns to a decoupled supply node of its own, so the chain is stable on a real supply feed. The bias is a set of HBT current mirrors fed from one bench reference current. A small control block wakes the chain for each chirp frame, and a fast-charge path shorts the feed resistors while the chain wakes.
 
 ## Block diagram
 
@@ -12,19 +12,21 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
                LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
                                                     RS-LF-(CF || RP) to VSS
 
+LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
+
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
 en, clk, rst_n --> lna_ctrl (clock gated) --> kit buffers --> PD, FC --> lna_core switches
 ```
 
-Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector coil LCk to VCC, a series coupling cap CSk, and on its input a shunt coil LBk from the base-side node Nk to the feed node Fk. The bypass cap CBk at Fk is the RF ground of LBk. An R-C stabilising pair (rppd across cap_cmim) sits in series with each base. The interstage network between two stages is therefore a shunt coil, a series cap and a shunt coil, a high-pass pi.
+Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector coil LCk to VCC, a series coupling cap CSk, and on its input a shunt coil LBk from the base-side node Nk to the feed node Fk. The bypass cap CBk at Fk is the RF ground of LBk. An R-C stabilising pair (rppd across cap_cmim) sits in series with each base. The interstage network between two stages is therefore a shunt coil, a series cap and a shunt coil, a high-pass pi. LCk returns to the stage's decoupled node Dk rather than to VCC.
 
 ## Blocks
 
 | Block | File | Contents | Drawn |
 |---|---|---|---|
 | rostra_lna | circuits/rostra_lna.sp | Top level as named sections: lna_input, lna_stage1 to lna_stage4, lna_resonator, lna_output, wired by rostra_lna | no (coils and section passives stay schematic with wire loads) |
-| lna_core | circuits/lna_core.sp | Q1 to Q4, the master mirror QM with its base-compensation resistor RBM, RB1 to RB4, CB1 to CB4, the master bypass CM, the PD and FC switches and the FC inverter | yes, in the second step |
-| lna_filter | circuits/lna_filter.sp | RS, RP and CF of the resonator (the coil LF is outside) | yes, in the second step |
+| lna_core | circuits/lna_core.sp | Q1 to Q4, the master mirror QM with its base-compensation resistor RBM, RB1 to RB4, CB1 to CB4, the master bypass CM, the PD and FC switches and the FC inverter | yes, by layout/lna_core.py |
+| lna_filter | circuits/lna_filter.sp | RS, RP and CF of the resonator (the coil LF is outside) | yes, by layout/lna_filter.py |
 | coil | circuits/coil.sp | Lumped coil or line with Q of 15 at 79 GHz in two variants, a fixed series R = 2 pi 79 GHz L / 15, and a ladder L1 + (L2 across R2) whose resistance rises about as the square root of frequency | never |
 | lna_ctrl | rtl/lna_ctrl.sv | Wake sequencer with the kit clock gate, synthesisable SystemVerilog | through the stock OpenROAD flow |
 
@@ -32,11 +34,16 @@ The kit's cap_cmim model has no inductance, while its cap_rfcmim model of the sa
 
 Every HBT is a whole npn13G2 unit (Nx = 1), repeated as instances, never m= and never Nx > 1. Each unit runs at IU of about 1.2 mA. In the kit's model a unit's fT rises from 274 GHz at 0.7 mA to about 340 GHz at 2 to 2.5 mA, and its unilateral gain at 80 GHz is within 0.5 dB of its peak from 1.2 mA up. Each stage has N = 4 units (4.8 mA), so the stages draw 19.2 mA.
 
+## Supply and decoupling
+
+The four collector coils used to share VCC, and nothing on chip grounded it at RF. With VCC fed through 100 pH and 0.3 ohm (about 150 um of supply line) that chain had a Rollett k of -3.6 near 53 GHz, and with a 1 nH bond wire it oscillated in the transient. Each stage's collector coil LCk now returns to its own node Dk. Dk is grounded by CDk, eight 12.7 um cap_cmim plates in parallel (about 1.95 pF) with their plate and feed parasitics, series-resonant near 85 GHz like the bias bypass, and is fed from VCC through RDk, an rsil of about 10 ohm. RDk damps the resonance of the supply feed with the decoupling and separates the stages at RF. It drops about 48 mV at 4.8 mA, which leaves each collector near 1.1 V at 1.14 V. Every bench feeds VCC from its source through an inductor of .param lsup and 0.3 ohm in series. The sp bench runs the chain at lsup of 0, 100 pH and 1 nH and reports the worst of the three for every chain figure, and every other bench runs at 1 nH.
+
 ## Ports
 
 | Port | Block | Direction | Description |
 |---|---|---|---|
-| RFIN, RFOUT | rostra_lna | RF | 50 ohm, DC-blocked inside |
+| RFIN | rostra_lna | RF | 50 ohm, DC-blocked inside by CIN |
+| RFOUT | rostra_lna | RF | 50 ohm. Not DC-blocked: the output coil returns to VSS through RO (50 ohm), so the next stage must be AC-coupled |
 | VCC, VSS | rostra_lna | supply | 1.2 V +-5 %, ground and substrate. lna_ctrl shares VCC |
 | IREF | rostra_lna | in | Bench reference current M IU = 2.4 mA sourced into the pin, which sits at one VBE |
 | PD | rostra_lna | in | 1.2 V CMOS, high powers the chain down |
@@ -46,13 +53,13 @@ Every HBT is a whole npn13G2 unit (Nx = 1), repeated as instances, never m= and 
 | en | lna_ctrl | in | Frame enable, synchronous to clk |
 | pd, fc, ready | lna_ctrl | out | pd = not awake. fc high for FC_CYCLES clocks after en rises. ready after WAKE_CYCLES clocks |
 
-lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (4) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In transistor benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the clock gate cell and both buffers at transistor level with the clock running.
+lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In transistor benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the clock gate cell and both buffers at transistor level with the clock running.
 
 ## Bias and wake-up
 
-QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node under 0.2 V. FC closes a PMOS switch across each RBk through an inverter.
+QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. RB2 is the kit's shortest legal rppd (0.5 um), which puts stage 2 at 611 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node at 0.22 V at slow_cold and 0.35 V at slow_hot, low enough to keep every unit off. FC closes a PMOS switch across each RBk through an inverter.
 
-Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the DC operating point of a twin chain held awake at the same corner (PD and FC low). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns. While FC is closed the base drop across RBk is missing, so each current sits about 15 % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. The wake-up time is therefore set by the FC window of four clock periods (40 ns) plus the latency to the first clock edge (up to 10 ns) plus a few ns of tail.
+Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the chain's own DC operating point awake (PD and FC low) in the same run and mismatch sample. d_cosim holds the sequencer's outputs at 0 through the operating point, so the operating point of the wake-up deck is the chain awake, and reset powers it down as soon as the transient starts. en rises 65 ns later, when every current is below 2 % of its final value (the post checks this). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns, and the master node is within 2 % of its final value about 13.4 ns after the enable edge, 4 ns after the first clock edge. While FC is closed the base drop across RBk is missing, so each current sits a few % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. FC is therefore held for one clock period (FC_CYCLES = 1), and wake_ns is about 20 ns: the latency to the first clock edge (up to 10 ns), the FC window of 10 ns and a short tail. Without FC (FC_CYCLES = 0) the figure is 27 ns at tt.
 
 ## Budgets
 
@@ -62,14 +69,16 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | S21, least over 76 to 81 GHz | at least 15 dB | about 32 dB | 10 dB for slow_hot, 1 dB for mismatch, 1 dB for extraction |
 | Noise figure, 79 GHz | at most 8 dB | about 4.2 dB | 3.8 dB |
 | S11, 76 to 81 GHz | at most -6 dB | at most -14 dB | 8 dB |
-| Rejection, 79 less 55 GHz | at least 8 dB | at least 25 dB | 17 dB |
+| Rejection, 79 less 55 GHz | at least 8 dB | at least 20 dB | 12 dB |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | about 10 dB | 2 dB |
+| Filter in-band loss (project row) | at most 2 dB | about 1.5 dB | 0.5 dB |
 | Rollett k, 1 to 150 GHz | above 1 | at least 7 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
-| Wake-up | at most 100 ns | about 50 ns | slow_cold |
+| Wake-up | at most 100 ns | about 20 ns | slow_hot |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.3 uA, nearly all of it the clock gate's own clock inverters | ff |
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -29 dBm, set by the output stage at 32 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB | 1 dB |
 
-The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), LF = 83.7 pH and CF = 100 fF in the reference arrangement. In the chain LF is 90 pH, which with CF's plate inductance makes 102 pH and puts the branch's resonance near 50 GHz. RP is 1 kohm of rppd. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC. A branch hung directly on a base-side node would draw the stage's bias through RP. Above 55 GHz the branch looks inductive, so CS3, the branch and CR form a high-pass T. RS is chosen from a chain sweep of in-band gain against rejection (`make rs-sweep`). In this chain both rise with RS, from 31.2 to 32.6 dB of least in-band gain and from 30.4 to 32.2 dB of rejection as RS goes from 3 to 225 ohm, and change little beyond. The same holds with LF set for a 55 GHz resonance, so the high-pass sections carry the rejection and a low-ohm branch only loads the interstage. RS is therefore 224 ohm of rppd.
+The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), where RL is the coil's own loss. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC (a branch hung directly on a base-side node would draw the stage's bias through RP). How much a shunt branch suppresses at N4 depends on the impedance Zn that the rest of the chain presents there, through Z2 / (Z2 + Zn). In the first chain CS3, in series with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and the branch did nothing: the rejection came from that plain L-C notch in stage 3's collector network. Stage 3's output network is therefore tuned so that N4 presents an impedance at 55 GHz that is large against |Z2(55 GHz)| and small against |Z2(79 GHz)|, the branch resonates near 55 GHz with a low RS (rsil), and LF is large enough that the branch is well inductive in the band. The sp bench builds a reference chain from the same sections with the branch left out and prints filter_suppression_db (S21 at 55 GHz without the branch less with it) and filter_inband_loss_db (least in-band S21 without the branch less with it). The project holds them to at least 8 dB and at most 2 dB at every corner, with the worse coil and supply feed. The reference paper on the E-band LNA (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss. RS, LF, CF and RP are chosen on the sp bench, and the RS sweep (`make rs-sweep`) shows the trade of suppression against in-band loss.
 
 The output coil LO is grounded through a cap_cmim (about 1 pF) with a 50 ohm rppd across. Without it both ports of the chain are almost lossless reflections at a few GHz, and |Delta| of the chain reaches 0.998 at 1 GHz with the ladder coil.
 
@@ -79,20 +88,26 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 
 | Bench | Kind | Figures |
 |---|---|---|
-| sp | deck, ngspice's .sp from 1 to 150 GHz, 50 ohm portnum ports, the chain and each stage cut at its interstage nodes, each coil variant to a Touchstone file, read by the post script with scikit-rf | s21_min_db, s11_max_db, rejection_db, k_min, delta_max (each the worse of the two coils), each variant's own, and stageK_k_min, stageK_delta_max |
+| sp | deck, ngspice's .sp from 1 to 150 GHz, 50 ohm portnum ports, the chain at three supply feeds, the reference chain without the resonator branch, and each stage cut at its interstage nodes, each coil variant to a Touchstone file, read by the post script with scikit-rf | s21_min_db, s11_max_db, rejection_db, k_min, delta_max (each the worst over coils and supply feeds), filter_suppression_db, filter_inband_loss_db, and stageK_k_min, stageK_delta_max |
 | noise | deck, .noise at 79 GHz with each coil, noiseless source and load | nf_db (the worse coil) |
-| wakeup | deck, transient with lna_ctrl in d_cosim and a twin chain held awake | wake_ns, power_mw, ic1_ma to ic4_ma, charge_ns |
+| wakeup | deck, transient with lna_ctrl in d_cosim, whose operating point is the chain awake; also run over 10 mismatch samples at tt | wake_ns, power_mw, ic1_ma to ic4_ma, charge_ns |
 | powerdown | deck, transient with PD high, IREF off, the clock gate and buffers at transistor level with the clock running | idd_ua |
 | function | deck, transient: en rises, the logic wakes the chain, a -40 dBm 79 GHz tone is gated on at 110 ns | gain_db, spur_dbc |
 | p1db | deck, transient power sweep at 79 GHz, 8 points | ip1db_dbm |
+| mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |
+| filter (lna_filter alone) | deck, the drawn branch with its coil through a 50 ohm port, and the cell's own RS, RP and CF measured at its ports | branch_error_pct against the closed form |
 | model | command, per-stage two-ports and noise at the same corner, cascaded with the closed-form resonator | s21_error_db |
 | ctrl | command, Icarus, no corners | failures, unknown_outputs |
 | flow | command, stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |
 
 Each stage's own two-port is cut at the interstage nodes N1 to N5 (N4 and N4B around the resonator section), the same cuts the model uses, and is held to k above 1 and |Delta| below 1 from 1 to 150 GHz. The function bench prints the largest output tone away from 79 GHz, so that an oscillation is seen. sp runs both coil variants and prints the worse.
 
+## Layout
+
+lna_core and lna_filter are drawn by short scripts (layout/lna_core.py and layout/lna_filter.py, with layout/kit.py) from the kit's fixed npn13G2 cell and its PCells, with the wires drawn by hand. In lna_core the HBTs stand in two rows of nine units at the fixed cell's pitch. Row A holds Q1, one unit of QM and Q2, and row B holds Q3, the other unit of QM and Q4, so every stage has a mirror unit beside it in the same orientation. The bias resistors and switches sit between the rows, and the bypass plates above and below. Each cell has its own configuration of kind analog (DRC, LVS, extraction and one row on the cell alone), and the chain's configuration simulates both cells from their extracted netlists (capacitance only), without the estimated wire loads that stood for the core's wiring. The coils, the section caps and the decoupling stay schematic.
+
 ## Steps
 
 1. The whole chain at typical, every bench, the measurement code with tests, the configuration with the typical function row met, and one run of sp and noise at slow_hot outside CI.
-2. Every row at every corner and in mismatch, the crossing runs, then the layout of lna_core and lna_filter, DRC and LVS clean, and the benches rerun on the extracted netlists.
+2. Every row at every corner and in mismatch, the supply decoupling and the resonator retune, the crossing runs, then the layout of lna_core and lna_filter, DRC and LVS clean, and the benches rerun on the extracted netlists.
 3. The model, lna_ctrl's self-checking bench and OpenROAD flow, and the datasheet.
