@@ -5,12 +5,23 @@ rostra-lna S-parameters, 1 to 150 GHz
 
 * coil loss model: 0 fixed series R, 1 square-root ladder
 .param ladder=0
-* two-port under test: 0 the chain, k stage k alone
+* two-port under test: 0 the chain, k stage k alone, 5 the chain without
+* its resonator branch
 .param cut=0
+* supply feed inductance, each chain on its own feed
+.param lsup=0
 .param ron=1m roff=1G
 
-* supply, bias reference and control pins held awake
-VCC vcc 0 {vdd}
+* supply feeds, bias references and control pins held awake
+* ngspice takes a zero inductor as a plain short in AC and DC, so lsup = 0 is
+* the ideal supply behind the same 0.3 ohm.
+VCC vsup 0 {vdd}
+LSUP vsup vsupl {lsup}
+RSUP vsupl vcc 0.3
+LSUPX vsup vsupxl {lsup}
+RSUPX vsupxl vccx 0.3
+LSUPR vsup vsuprl {lsup}
+RSUPR vsuprl vccr 0.3
 VPD pd 0 0
 VFC fc 0 0
 
@@ -26,13 +37,13 @@ RP2C p2 rfout {cut==0 ? ron : roff}
 
 * a second chain built from the same sections, opened at the stage under test
 IREFX 0 irefx 2.4m
-XCORE c1 b1 e1 c2 b2 e2 c3 b3 e3 c4 b4 e4 f1 f2 f3 f4 vcc 0 irefx pd fc lna_core
+XCORE c1 b1 e1 c2 b2 e2 c3 b3 e3 c4 b4 e4 f1 f2 f3 f4 vccx 0 irefx pd fc lna_core
 XIN xin n1a 0 lna_input ladder={ladder}
-XS1 n1b n2a b1 e1 c1 f1 vcc 0 lna_stage1 ladder={ladder}
-XS2 n2b n3a b2 e2 c2 f2 vcc 0 lna_stage2 ladder={ladder}
-XS3 n3b n4a b3 e3 c3 f3 vcc 0 lna_stage3 ladder={ladder}
+XS1 n1b n2a b1 e1 c1 f1 vccx 0 lna_stage1 ladder={ladder}
+XS2 n2b n3a b2 e2 c2 f2 vccx 0 lna_stage2 ladder={ladder}
+XS3 n3b n4a b3 e3 c3 f3 vccx 0 lna_stage3 ladder={ladder}
 XR n4r n4b 0 lna_resonator ladder={ladder}
-XS4 n4c n5a b4 e4 c4 f4 vcc 0 lna_stage4 ladder={ladder}
+XS4 n4c n5a b4 e4 c4 f4 vccx 0 lna_stage4 ladder={ladder}
 XOUT n5b xout 0 lna_output ladder={ladder}
 RXIN xin 0 50
 RXOUT xout 0 50
@@ -55,82 +66,57 @@ RP23 p2 n4a {cut==3 ? ron : roff}
 RP14 p1 n4c {cut==4 ? ron : roff}
 RP24 p2 n5a {cut==4 ? ron : roff}
 
+* reference chain from the same sections, without the resonator branch
+IREFR 0 irefr 2.4m
+XRCORE rc1 rb1 re1 rc2 rb2 re2 rc3 rb3 re3 rc4 rb4 re4 rf1 rf2 rf3 rf4 vccr 0 irefr pd fc lna_core
+XRIN rin rn1 0 lna_input ladder={ladder}
+XRS1 rn1 rn2 rb1 re1 rc1 rf1 vccr 0 lna_stage1 ladder={ladder}
+XRS2 rn2 rn3 rb2 re2 rc2 rf2 vccr 0 lna_stage2 ladder={ladder}
+XRS3 rn3 rn4 rb3 re3 rc3 rf3 vccr 0 lna_stage3 ladder={ladder}
+XRC rn4 rn4b 0 lna_coupler
+* N4 finds its DC path through the branch alone, so hold it here
+RRN4 rn4 0 {roff}
+XRS4 rn4b rn5 rb4 re4 rc4 rf4 vccr 0 lna_stage4 ladder={ladder}
+XROUT rn5 rout 0 lna_output ladder={ladder}
+CWRF1 rf1 0 5f
+CWRF2 rf2 0 5f
+CWRF3 rf3 0 5f
+CWRF4 rf4 0 5f
+RP1R p1 rin {cut==5 ? ron : roff}
+RP2R p2 rout {cut==5 ? ron : roff}
+
 .control
 set num_threads=1
 
-* chain, then each stage, with each coil variant
-alterparam ladder=0
-alterparam cut=0
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p chain_fixed.s2p
-
-alterparam ladder=0
-alterparam cut=1
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage1_fixed.s2p
-
-alterparam ladder=0
-alterparam cut=2
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage2_fixed.s2p
-
-alterparam ladder=0
-alterparam cut=3
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage3_fixed.s2p
-
-alterparam ladder=0
-alterparam cut=4
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage4_fixed.s2p
-
-alterparam ladder=1
-alterparam cut=0
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p chain_ladder.s2p
-
-alterparam ladder=1
-alterparam cut=1
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage1_ladder.s2p
-
-alterparam ladder=1
-alterparam cut=2
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage2_ladder.s2p
-
-alterparam ladder=1
-alterparam cut=3
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage3_ladder.s2p
-
-alterparam ladder=1
-alterparam cut=4
-reset
-sp lin 150 1e9 150e9
-let Rbase = 50
-wrs2p stage4_ladder.s2p
+* every two-port with each coil variant on each supply feed
+foreach ladder 0 1
+  alterparam ladder=$ladder
+  set coil = fixed
+  if $ladder = 1
+    set coil = ladder
+  end
+  foreach feed 0 100p 1n
+    alterparam lsup=$feed
+    foreach cut 0 1 2 3 4 5
+      alterparam cut=$cut
+      set part = stage$cut
+      if $cut = 0
+        set part = chain
+      end
+      if $cut = 5
+        set part = reference
+      end
+      reset
+      sp lin 150 1e9 150e9
+      let Rbase = 50
+      wrs2p {$part}_{$coil}_lsup{$feed}.s2p
+    end
+  end
+end
 
 * voltage gain of each section at 79 GHz, from the interstage nodes
 alterparam ladder=0
+alterparam lsup=0
 alterparam cut=0
 reset
 ac lin 1 79e9 79e9

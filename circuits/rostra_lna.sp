@@ -27,14 +27,32 @@ CWPAD RFIN VSS 8f
 * IN is the base-side node. LB runs from IN to the bias feed F, whose bypass
 * cap is the coil's RF ground. The stabilising pair (rppd across cap_cmim)
 * sits in series with the base. OUT is the far side of the coupling cap and
-* is the next stage's IN.
+* is the next stage's IN. The collector coil returns to the stage's own
+* decoupled node D, fed from VCC through RD.
 .subckt lna_stage IN OUT B E C F VCC VSS params: ladder=0 lb=80p rstl=1 cstw=8 le=10p lc=80p csw=6
 XLB IN F coil l={lb} ladder={ladder}
 XRST IN B VSS rppd w=2u l={rstl*1u}
 XCST IN B lna_mim side={cstw}
 XLE E VSS coil l={le} ladder={ladder}
-XLC C VCC coil l={lc} ladder={ladder}
+XLC C D coil l={lc} ladder={ladder}
 XCS C OUT lna_mim side={csw}
+
+* supply decoupling
+* RD damps the resonance of the supply feed with the decoupling caps and
+* breaks the path that the stages would otherwise share at RF. It drops
+* about 48 mV at 4.8 mA, which leaves VCE near 1 V at 1.14 V.
+XRD VCC D VSS rsil w=10u l=13u
+* Eight small plates keep the plate inductance low, so the decoupling is
+* series-resonant near 85 GHz like the bias bypass.
+XCDa D VSS lna_mim side=12.7
+XCDb D VSS lna_mim side=12.7
+XCDc D VSS lna_mim side=12.7
+XCDd D VSS lna_mim side=12.7
+XCDe D VSS lna_mim side=12.7
+XCDf D VSS lna_mim side=12.7
+XCDg D VSS lna_mim side=12.7
+XCDh D VSS lna_mim side=12.7
+
 * base, emitter and collector wiring of four units, estimate
 CWB B VSS 4f
 CWE E VSS 3f
@@ -62,18 +80,28 @@ XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=105p rstl=0.3 cstw=30 le=
 XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=27.3p rstl=0.3 cstw=30 le=18.7p lc=79.5p csw=4.6
 .ends lna_stage4
 
-* resonator section
-* The resonator hangs between the third stage's coupling cap and a second
-* series cap CR, so that RP carries no bias current. Above its resonance the
-* branch is inductive and the section is a high-pass T. LF and CF's plate
-* inductance make 102 pH, which puts the branch's resonance near 50 GHz.
-.subckt lna_resonator IN OUT VSS params: ladder=0
-XF IN LA LB VSS lna_filter
+* resonator branch
+* RS, then the coil LF, then CF with RP across it, from TOP to VSS
+.subckt lna_branch TOP VSS params: ladder=0
+XF TOP LA LB VSS lna_filter
 XLF LA LBP coil l=90p ladder={ladder}
 * CF's own plate and feed inductance, estimate
 LCFP LBP LB 12.4p
+.ends lna_branch
+
+* series cap into the fourth stage
+.subckt lna_coupler IN OUT VSS
 XCR IN OUT lna_mim side=6.2
+* node N4 wiring, estimate
 CWR IN VSS 3f
+.ends lna_coupler
+
+* resonator section
+* The branch hangs between the third stage's coupling cap and a second
+* series cap CR, so that RP carries no bias current.
+.subckt lna_resonator IN OUT VSS params: ladder=0
+XB IN VSS lna_branch ladder={ladder}
+XC IN OUT VSS lna_coupler
 .ends lna_resonator
 
 * output section

@@ -12,6 +12,8 @@ PASS_FREQUENCY = 79e9
 REJECT_FREQUENCY = 55e9
 SWEEP = (1e9, 150e9)
 VARIANTS = ("fixed", "ladder")
+FEEDS = ("lsup0", "lsup100p", "lsup1n")
+RUNS = tuple((variant, feed) for variant in VARIANTS for feed in FEEDS)
 STAGES = (1, 2, 3, 4)
 
 # Allow for the rounding of frequencies in the file
@@ -24,6 +26,12 @@ WORSE = {
     "rejection_db": min,
     "k_min": min,
     "delta_max": max,
+}
+
+# Which way is worse for each filter figure
+FILTER_WORSE = {
+    "filter_suppression_db": min,
+    "filter_inband_loss_db": max,
 }
 
 
@@ -84,55 +92,75 @@ def chain_figures(network, label):
     }
 
 
-def worse_of(first, second):
-    return {name: pick(first[name], second[name]) for name, pick in WORSE.items()}
+def worst_of(runs, worse=WORSE):
+    """Worst value of each figure over a list of per-run figure dicts."""
+    return {name: pick(run[name] for run in runs) for name, pick in worse.items()}
 
 
-def stage_figures(fixed, ladder, labels):
-    """Stability over both variants, gain from the fixed variant alone."""
+def filter_figures(chain, reference, labels):
+    """What the resonator branch does: the reference chain is the same chain without it."""
+    values = []
+    for network, label in zip((chain, reference), labels):
+        require_sweep(network.f, label)
+        s21 = decibels(network.s[:, 1, 0])
+        values.append((value_at(network.f, s21, REJECT_FREQUENCY, label),
+                       float(np.min(s21[band_mask(network.f, label)]))))
+    (chain_55, chain_band), (reference_55, reference_band) = values
+
+    return {
+        "filter_suppression_db": reference_55 - chain_55,
+        "filter_inband_loss_db": reference_band - chain_band,
+    }
+
+
+def stage_figures(networks, labels):
+    """Stability over every run, gain from the first run alone."""
     k_values, delta_values = [], []
-    for network, label in zip((fixed, ladder), labels):
+    for network, label in zip(networks, labels):
         require_sweep(network.f, label)
         k_values.append(float(np.min(rollett_k(network.s, label))))
         delta_values.append(float(np.max(np.abs(delta(network.s)))))
-    s21 = decibels(fixed.s[:, 1, 0])
+    first = networks[0]
+    s21 = decibels(first.s[:, 1, 0])
 
     return {
         "k_min": min(k_values),
         "delta_max": max(delta_values),
-        "s21_db_79": value_at(fixed.f, s21, PASS_FREQUENCY, labels[0]),
-        "s21_db_76": value_at(fixed.f, s21, BAND[0], labels[0]),
-        "s21_db_81": value_at(fixed.f, s21, BAND[1], labels[0]),
+        "s21_db_79": value_at(first.f, s21, PASS_FREQUENCY, labels[0]),
+        "s21_db_76": value_at(first.f, s21, BAND[0], labels[0]),
+        "s21_db_81": value_at(first.f, s21, BAND[1], labels[0]),
     }
 
 
 def measure_run(run_dir):
-    """Figures of the sp bench: both chain variants and every stage."""
+    """Figures of the sp bench: each coil on each supply feed, worst reported."""
     run_dir = Path(run_dir)
 
-    # Read all ten files before measuring anything
-    paths = {(part, variant): run_dir / f"{part}_{variant}.s2p"
-             for part in ["chain"] + [f"stage{stage}" for stage in STAGES]
-             for variant in VARIANTS}
+    # Read every file before measuring anything
+    parts = ["chain", "reference"] + [f"stage{stage}" for stage in STAGES]
+    paths = {(part, variant, feed): run_dir / f"{part}_{variant}_{feed}.s2p"
+             for part in parts for variant, feed in RUNS}
     missing = [path.name for path in paths.values() if not path.is_file()]
     if missing:
         raise MeasurementError(f"{run_dir}: missing {', '.join(missing)}")
     networks = {key: read_two_port(path) for key, path in paths.items()}
 
-    # Measure each chain variant and keep the worse of the two
-    variants = {variant: chain_figures(networks["chain", variant], paths["chain", variant].name)
-                for variant in VARIANTS}
-    figures = dict(worse_of(*variants.values()))
-    for variant, values in variants.items():
-        figures.update({f"{name}_{variant}": value for name, value in values.items()})
+    # Measure the chain and the filter in each run and keep the worst
+    chains, filters = {}, {}
+    for variant, feed in RUNS:
+        chain, reference = ("chain", variant, feed), ("reference", variant, feed)
+        chains[variant, feed] = chain_figures(networks[chain], paths[chain].name)
+        filters[variant, feed] = filter_figures(networks[chain], networks[reference],
+                                                (paths[chain].name, paths[reference].name))
+    figures = dict(worst_of(list(chains.values())))
+    figures.update(worst_of(list(filters.values()), FILTER_WORSE))
+    for (variant, feed), values in chains.items():
+        figures.update({f"{name}_{variant}_{feed}": value for name, value in values.items()})
 
     # Measure the stages
     for stage in STAGES:
         part = f"stage{stage}"
-        values = stage_figures(
-            networks[part, "fixed"],
-            networks[part, "ladder"],
-            (paths[part, "fixed"].name, paths[part, "ladder"].name),
-        )
+        values = stage_figures([networks[part, variant, feed] for variant, feed in RUNS],
+                               [paths[part, variant, feed].name for variant, feed in RUNS])
         figures.update({f"{part}_{name}": value for name, value in values.items()})
     return figures
