@@ -61,37 +61,68 @@ CWC C VSS 5f
 
 * stage values
 * rstl is the rppd length in um at w = 2 um (R = 35 + 128 l ohm), cstw and
-* csw the cap_cmim side in um (1.5 fF/um2). Stage 1 takes a large emitter
-* coil for the noise match and stage 4 one for its own stability at
-* fast_cold. Stages 3 and 4 run with their stabilising pair almost shorted.
+* csw the cap_cmim side in um (1.5 fF/um2).
 .subckt lna_stage1 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=115p rstl=1 cstw=10.9 le=30.9p lc=250p csw=6.3
+XS IN OUT B E C FL VCC VSS lna_stage ladder={ladder}
++ lb=115p      $ input shunt coil, high-pass match with CIN
++ rstl=1       $ 163 ohm stabilising rppd
++ cstw=10.9    $ 180 fF across it, open above the band
++ le=30.9p     $ large emitter coil for the noise match
++ lc=250p      $ collector coil, tunes Q1's output into stage 2
++ csw=6.3      $ 60 fF coupling cap
+* Damp the shunt coil's return with about 1.25 ohm. Below 20 GHz both ports
+* of the stage reflect almost fully with the ladder coil, and this keeps
+* the stage's own |Delta| near 0.95.
+XRL FL F VSS rsil w=10u l=0.5u
 .ends lna_stage1
 
 .subckt lna_stage2 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=126p rstl=2.95 cstw=5 le=5p lc=174p csw=17.1
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
++ lb=126p      $ input shunt coil
++ rstl=2.95    $ 413 ohm stabilising rppd
++ cstw=5       $ 38 fF across it
++ le=5p        $ emitter wiring only
++ lc=174p      $ collector coil
++ csw=17.1     $ 440 fF coupling cap
 .ends lna_stage2
 
+* Stage 3's collector coil and coupling cap are chosen so that N4 is a high
+* impedance at 55 GHz. A series resonance of LC3 with CS3 there would notch
+* the chain without the resonator and leave the branch idle.
 .subckt lna_stage3 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=105p rstl=0.3 cstw=30 le=5p lc=26.5p csw=10.7
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
++ lb=88p       $ input shunt coil
++ rstl=0.3     $ 73 ohm, pair almost shorted for gain
++ cstw=30      $ 1.35 pF across it
++ le=5p        $ emitter wiring only
++ lc=63p       $ collector coil, N4 high at 55 GHz
++ csw=22.7     $ 780 fF, CS3 with LC3 resonant near 20 GHz
 .ends lna_stage3
 
 .subckt lna_stage4 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=27.3p rstl=0.3 cstw=30 le=18.7p lc=79.5p csw=4.6
+XS IN OUT B E C FL VCC VSS lna_stage ladder={ladder}
++ lb=47p       $ input shunt coil behind CR
++ rstl=0.3     $ 73 ohm, pair almost shorted for gain
++ cstw=30      $ 1.35 pF across it
++ le=18.7p     $ emitter coil for stability at fast_cold
++ lc=97p       $ collector coil
++ csw=3.8      $ 22 fF coupling cap into the output match
+* shunt coil return damped as in stage 1
+XRL FL F VSS rsil w=10u l=0.5u
 .ends lna_stage4
 
 * resonator branch
 * RS, then the coil LF, then CF with RP across it, from TOP to VSS
 .subckt lna_branch TOP VSS params: ladder=0
 XF TOP LA LB VSS lna_filter
-XLF LA LBP coil l=90p ladder={ladder}
+XLF LA LBP coil l=194p ladder={ladder}
 * CF's own plate and feed inductance, estimate
-LCFP LBP LB 12.4p
+LCFP LBP LB 11.2p
 .ends lna_branch
 
 * series cap into the fourth stage
 .subckt lna_coupler IN OUT VSS
-XCR IN OUT lna_mim side=6.2
+XCR IN OUT lna_mim side=5.1
 * node N4 wiring, estimate
 CWR IN VSS 3f
 .ends lna_coupler
