@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rostra_lna import MeasurementError
-from rostra_lna.band import chain_figures, rollett_k, value_at
+from rostra_lna.band import chain_figures, filter_figures, rollett_k, value_at
 from rostra_lna.touchstone import read_two_port
 
 GHZ = 1e9
@@ -146,9 +146,12 @@ def test_sparse_band_fails(tmp_path, write_touchstone):
         chain_figures(read_two_port(path), "a")
 
 
-# Worse of the two coil variants
+# Worst over the coil variants and supply feeds
+RUNS = [(variant, feed) for variant in ("fixed", "ladder") for feed in ("lsup0", "lsup100p", "lsup1n")]
 VARIANT_A = dict(gain_db=20, slope_db=0.5, s11=0.4, s22=0.3, s12=0.01)
 VARIANT_B = dict(gain_db=18, slope_db=0.8, s11=0.2, s22=0.5, s12=0.02)
+# Without the branch: 55 GHz gain 21 - 24 x 0.2 = 16.2 dB, least in-band gain 21 - 3 x 0.2 = 20.4 dB
+REFERENCE = dict(gain_db=21, slope_db=0.2, s11=0.3, s22=0.3, s12=0.01)
 
 
 def expected_chain(gain_db, slope_db, s11, s22, s12):
@@ -163,19 +166,30 @@ def expected_chain(gain_db, slope_db, s11, s22, s12):
     }
 
 
-def write_run(folder, write_touchstone, fixed, ladder):
-    write_touchstone(folder / "chain_fixed.s2p", SWEEP, amplifier(**fixed))
-    write_touchstone(folder / "chain_ladder.s2p", SWEEP, amplifier(**ladder))
-    for stage in range(1, 5):
-        write_touchstone(folder / f"stage{stage}_fixed.s2p", SWEEP, amplifier(**dict(fixed, gain_db=stage + 5.0)))
-        write_touchstone(folder / f"stage{stage}_ladder.s2p", SWEEP, amplifier(**dict(ladder, gain_db=stage + 3.0)))
+def write_run(folder, write_touchstone, chains, references=None):
+    """chains and references map each (variant, feed) run to amplifier arguments."""
+    references = references or {run: REFERENCE for run in RUNS}
+    for index, (variant, feed) in enumerate(RUNS):
+        chain = chains[variant, feed]
+        write_touchstone(folder / f"chain_{variant}_{feed}.s2p", SWEEP, amplifier(**chain))
+        write_touchstone(folder / f"reference_{variant}_{feed}.s2p", SWEEP, amplifier(**references[variant, feed]))
+        for stage in range(1, 5):
+            write_touchstone(folder / f"stage{stage}_{variant}_{feed}.s2p", SWEEP,
+                             amplifier(**dict(chain, gain_db=stage + 5.0 - index)))
     return folder
 
 
-@pytest.mark.parametrize("order", ["A fixed", "B fixed"])
-def test_worse_variant_in_both_orders(tmp_path, write_touchstone, post, order):
-    fixed, ladder = (VARIANT_A, VARIANT_B) if order == "A fixed" else (VARIANT_B, VARIANT_A)
-    code, figures, _ = post("sp", write_run(tmp_path, write_touchstone, fixed, ladder))
+def one_apart(odd, rest, place):
+    """Every run gets rest, except the run at place, which gets odd."""
+    return {run: (odd if run == RUNS[place] else rest) for run in RUNS}
+
+
+@pytest.mark.parametrize("odd, rest, place", [
+    (VARIANT_A, VARIANT_B, 0), (VARIANT_A, VARIANT_B, 5), (VARIANT_B, VARIANT_A, 0), (VARIANT_B, VARIANT_A, 5),
+])
+def test_worst_run_in_both_orders(tmp_path, write_touchstone, post, odd, rest, place):
+    chains = one_apart(odd, rest, place)
+    code, figures, _ = post("sp", write_run(tmp_path, write_touchstone, chains))
     assert code == 0
 
     # A is worse in S11, rejection and Delta, B in S21 and k
@@ -186,39 +200,106 @@ def test_worse_variant_in_both_orders(tmp_path, write_touchstone, post, order):
     assert figures["k_min"] == pytest.approx(second["k_min"], rel=1e-4)
     assert figures["delta_max"] == pytest.approx(first["delta_max"], rel=1e-4)
 
-    # Each variant keeps its own suffixed figures
-    named = {"fixed": expected_chain(**fixed), "ladder": expected_chain(**ladder)}
-    for variant, values in named.items():
-        for name, value in values.items():
-            assert figures[f"{name}_{variant}"] == pytest.approx(value, rel=1e-4, abs=1e-3)
+    # Each run keeps its own suffixed figures
+    for (variant, feed), values in chains.items():
+        for name, value in expected_chain(**values).items():
+            assert figures[f"{name}_{variant}_{feed}"] == pytest.approx(value, rel=1e-4, abs=1e-3)
 
 
-@pytest.mark.parametrize("order", ["A fixed", "B fixed"])
-def test_stage_figures(tmp_path, write_touchstone, post, order):
-    fixed, ladder = (VARIANT_A, VARIANT_B) if order == "A fixed" else (VARIANT_B, VARIANT_A)
-    code, figures, _ = post("sp", write_run(tmp_path, write_touchstone, fixed, ladder))
+@pytest.mark.parametrize("odd, rest, place", [(VARIANT_A, VARIANT_B, 0), (VARIANT_B, VARIANT_A, 3)])
+def test_stage_figures(tmp_path, write_touchstone, post, odd, rest, place):
+    chains = one_apart(odd, rest, place)
+    code, figures, _ = post("sp", write_run(tmp_path, write_touchstone, chains))
     assert code == 0
 
     for stage in range(1, 5):
-        # S21 comes from the fixed file alone, whose peak is stage + 5 dB
+        # S21 comes from the first run alone (fixed coil, no feed inductance)
+        first = chains[RUNS[0]]
         gain = stage + 5.0
         assert figures[f"stage{stage}_s21_db_79"] == pytest.approx(gain, abs=1e-4)
-        assert figures[f"stage{stage}_s21_db_76"] == pytest.approx(gain - 3 * fixed["slope_db"], abs=1e-4)
-        assert figures[f"stage{stage}_s21_db_81"] == pytest.approx(gain - 2 * fixed["slope_db"], abs=1e-4)
+        assert figures[f"stage{stage}_s21_db_76"] == pytest.approx(gain - 3 * first["slope_db"], abs=1e-4)
+        assert figures[f"stage{stage}_s21_db_81"] == pytest.approx(gain - 2 * first["slope_db"], abs=1e-4)
 
-        # k and Delta take the worse of both files
-        k_values = [hand_k(v["s11"], v["s22"], v["s12"], 10 ** (g / 20))
-                    for v, g in ((fixed, stage + 5.0), (ladder, stage + 3.0))]
+        # k and Delta take the worst of all six runs
+        gains = [(chains[run], stage + 5.0 - index) for index, run in enumerate(RUNS)]
+        k_values = [hand_k(v["s11"], v["s22"], v["s12"], 10 ** (g / 20)) for v, g in gains]
+        delta_values = [v["s11"] * v["s22"] - v["s12"] * 10 ** ((g - 78 * v["slope_db"]) / 20) for v, g in gains]
         assert figures[f"stage{stage}_k_min"] == pytest.approx(min(k_values), rel=1e-4)
-        delta_values = [v["s11"] * v["s22"] - v["s12"] * 10 ** ((g - 78 * v["slope_db"]) / 20)
-                        for v, g in ((fixed, stage + 5.0), (ladder, stage + 3.0))]
         assert figures[f"stage{stage}_delta_max"] == pytest.approx(max(delta_values), rel=1e-4)
 
 
+# Resonator branch against the reference chain without it
+def test_filter_figures_known_answer(tmp_path, write_touchstone):
+    chain = write_touchstone(tmp_path / "chain.s2p", SWEEP, amplifier(**VARIANT_A))
+    reference = write_touchstone(tmp_path / "reference.s2p", SWEEP, amplifier(**REFERENCE))
+    figures = filter_figures(read_two_port(chain), read_two_port(reference), ("chain", "reference"))
+
+    # 55 GHz: 16.2 dB without the branch, 20 - 24 x 0.5 = 8 dB with it.
+    # Least in-band gain: 20.4 dB without, 20 - 3 x 0.5 = 18.5 dB with.
+    assert figures["filter_suppression_db"] == pytest.approx(8.2, abs=1e-4)
+    assert figures["filter_inband_loss_db"] == pytest.approx(1.9, abs=1e-4)
+
+
+# A chain that gains from its branch shows a negative loss, not a magnitude
+def test_filter_gain_keeps_its_sign(tmp_path, write_touchstone):
+    chain = write_touchstone(tmp_path / "chain.s2p", SWEEP, amplifier(**dict(REFERENCE, gain_db=22)))
+    reference = write_touchstone(tmp_path / "reference.s2p", SWEEP, amplifier(**REFERENCE))
+    figures = filter_figures(read_two_port(chain), read_two_port(reference), ("chain", "reference"))
+    assert figures["filter_suppression_db"] == pytest.approx(-1, abs=1e-4)
+    assert figures["filter_inband_loss_db"] == pytest.approx(-1, abs=1e-4)
+
+
+# Suppression 16.2 - 8 = 8.2 dB and loss 1.9 dB from A; the weaker reference
+# gives 12.9 - 8 = 4.9 dB and 19.2 - 18.5 = 0.7 dB, the stronger one 10.2 dB and 3.9 dB.
+WEAK_REFERENCE = dict(REFERENCE, gain_db=20.1, slope_db=0.3)
+STRONG_REFERENCE = dict(REFERENCE, gain_db=23, slope_db=0.2)
+
+
+@pytest.mark.parametrize("weak, strong", [(0, 5), (5, 0), (2, 4)])
+def test_filter_worst_in_both_orders(tmp_path, write_touchstone, post, weak, strong):
+    references = {run: REFERENCE for run in RUNS}
+    references[RUNS[weak]] = WEAK_REFERENCE
+    references[RUNS[strong]] = STRONG_REFERENCE
+    folder = write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS}, references)
+    code, figures, _ = post("sp", folder)
+    assert code == 0
+    assert figures["filter_suppression_db"] == pytest.approx(4.9, abs=1e-3)
+    assert figures["filter_inband_loss_db"] == pytest.approx(3.9, abs=1e-3)
+
+
 def test_missing_stage_file_fails(tmp_path, write_touchstone, post):
-    write_run(tmp_path, write_touchstone, VARIANT_A, VARIANT_B)
-    (tmp_path / "stage3_ladder.s2p").unlink()
+    write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS})
+    (tmp_path / "stage3_ladder_lsup100p.s2p").unlink()
     code, figures, error = post("sp", tmp_path)
     assert code == 1
     assert figures == {}
-    assert "missing stage3_ladder.s2p" in error
+    assert "missing stage3_ladder_lsup100p.s2p" in error
+
+
+def test_missing_reference_fails(tmp_path, write_touchstone, post):
+    write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS})
+    (tmp_path / "reference_fixed_lsup1n.s2p").unlink()
+    code, figures, error = post("sp", tmp_path)
+    assert code == 1
+    assert figures == {}
+    assert "missing reference_fixed_lsup1n.s2p" in error
+
+
+def test_garbled_reference_fails(tmp_path, write_touchstone, post):
+    write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS})
+    path = tmp_path / "reference_ladder_lsup0.s2p"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = post("sp", tmp_path)
+    assert code == 1
+    assert figures == {}
+    assert "reference_ladder_lsup0.s2p: line 41" in error
+
+
+def test_short_reference_sweep_fails(tmp_path, write_touchstone):
+    chain = write_touchstone(tmp_path / "chain.s2p", SWEEP, amplifier(**VARIANT_A))
+    short = SWEEP[SWEEP <= 100 * GHZ]
+    reference = write_touchstone(tmp_path / "reference.s2p", short, amplifier(**REFERENCE, frequency=short))
+    with pytest.raises(MeasurementError, match="reference: sweep 1 to 100 GHz does not cover"):
+        filter_figures(read_two_port(chain), read_two_port(reference), ("chain", "reference"))
