@@ -1,6 +1,7 @@
 """Resonator RS sweep: in-band loss against rejection at typical."""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,7 +17,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 
 # rsil at w = 4 um is about 1.75 ohm per um of length plus its heads
-LENGTHS_UM = [0.5, 1, 2, 4, 8, 16, 32, 64, 128, 256]
+LENGTHS_UM = [0.5, 1, 1.3, 2, 4, 8, 16, 32, 64, 128, 256]
 
 HEADER = f"""rostra-lna resonator RS sweep
 .lib {MODELS}/cornerMOSlv.lib mos_tt
@@ -31,16 +32,15 @@ HEADER = f"""rostra-lna resonator RS sweep
 .include {ROOT}/circuits/rostra_lna.sp
 """
 
-# lna_filter with its RS length swept
-FILTER = """.subckt lna_filter TOP LA LB VSS
-XRS TOP LA VSS rsil w=4u l={rsl*1u}
-XCF LB VSS cap_cmim w=8.1u l=8.1u
-XRP LB VSS VSS rppd w=1u l=3.6u
-.ends lna_filter
-"""
+# lna_filter with its RS length swept, the rest as drawn
+FILTER = re.sub(r"^XRS .*$", "XRS TOP LA VSS rsil w=4u l={rsl*1u}",
+                (ROOT / "circuits/lna_filter.sp").read_text(), count=1, flags=re.M)
 
-# the chain awake at typical between 50 ohm ports, fixed coil unless altered
-BENCH = """VCC vcc 0 1.2
+# the chain awake at typical between 50 ohm ports, fixed coil unless altered,
+# on a supply feed of 100 pH and 0.3 ohm
+BENCH = """VCC vsup 0 1.2
+LSUP vsup vsupl 100p
+RSUP vsupl vcc 0.3
 IREF 0 iref 2.4m
 VPD pd 0 0
 VFC fc 0 0
