@@ -47,3 +47,25 @@ After the plate inductance was added, the function bench again stopped with "tim
 ## Stage 3's own two-port flattered by the resonator
 
 The S-parameter bench first cut stage 3 at the node it shares with the resonator section, so stage 3's own two-port carried the resonator branch and CR, loaded by 50 ohm, at its output. That lossy load raised its Rollett k to 3.8 at fast_cold. The bench now opens a link between stage 3's coupling cap and the resonator section, and stage 3 alone reads k of 1.59 there.
+
+## Chain unstable on a real supply feed
+
+The four collector coils returned straight to VCC, and nothing grounded VCC at RF on chip, so the chain was stable only on an ideal supply. With VCC fed through 100 pH and 0.3 ohm the fixed-coil chain read Rollett k of -3.58, |Delta| of 4.3 and a rejection of -12.7 dB at tt, and with 1 nH k was -3.65. The stages coupled to each other through the shared feed near 53 GHz.
+
+Each collector coil now returns to its stage's own node D, which is grounded by eight 12.7 um lna_mim plates (series-resonant near 85 GHz) and fed from VCC through 10 ohm of rsil. The resistor damps the resonance of the feed with the decoupling and breaks the common path, and drops about 48 mV at 4.8 mA. The S-parameter bench runs every two-port on feeds of 0, 100 pH and 1 nH, and k of the chain now moves by less than 0.1 across them.
+
+## Resonator branch left idle by a notch in stage 3
+
+With the branch opened the chain had more in-band gain and more rejection than with it (33.05 against 32.49 dB, and 32.42 against 31.90 dB), and the 55 GHz gain hardly moved with RS. Stage 3's coupling cap CS3, with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm there. This plain L-C notch carried the rejection, and the branch, at tens of ohm, could not pull N4 any lower.
+
+LC3 and CS3 now put that resonance near 20 GHz, so that N4 is a high impedance at 55 GHz and a few tens of ohm in the band. The branch (RS 4.5 ohm of rsil, LF 194 pH, CF 5.45 um with RP 1.69 kohm) has its least |Z2| near 52 GHz and is inductive in the band. The bench compares the chain with the same chain built without the branch. The branch now takes 14.7 dB or more off the 55 GHz gain at every corner and leaves the least in-band gain 0.2 to 0.5 dB higher than without it.
+
+## Stage |Delta| near 1 below the band
+
+With the ladder coil, whose loss falls with frequency, both ports of stages 1 and 4 reflected almost fully between 5 and 20 GHz. The input sees the shunt coil in series with the bias bypass, the output an open coupling cap. Stage 4's own |Delta| reached 0.992 at slow_hot near 11 GHz and stage 1's 0.981.
+
+The shunt coil of stages 1 and 4 now returns to its feed node through about 1.25 ohm of rsil (w = 10 um, l = 0.5 um). The stages' own |Delta| is now at most 0.953 at every corner. The rsil carries only base current, so the bias is unchanged, and the noise figure at slow_hot rose from 6.20 to 6.39 dB.
+
+## Reference chain without a DC path at N4
+
+The first S-parameter bench built the chain without the branch as sections alone. N4 then lies between two series caps with no DC path, and the operating point failed with a singular matrix and stepped through gmin for every sweep. The bench holds that node to ground through 1 Gohm.
