@@ -40,7 +40,8 @@ XCS C OUT lna_mim side={csw}
 * supply decoupling
 * RD damps the resonance of the supply feed with the decoupling caps and
 * breaks the path that the stages would otherwise share at RF. It drops
-* about 48 mV at 4.8 mA, which leaves VCE near 1 V at 1.14 V.
+* about 48 mV at 4.8 mA (66 mV at slow_hot), which leaves VCE above 1.0 V
+* at 1.14 V.
 XRD VCC D VSS rsil w=10u l=13u
 * Eight small plates keep the plate inductance low, so the decoupling is
 * series-resonant near 85 GHz like the bias bypass.
