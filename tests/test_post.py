@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).parent.parent
-NAMES = [f"{part}_{variant}.s2p" for part in ["chain", "stage1", "stage2", "stage3", "stage4"]
-         for variant in ("fixed", "ladder")]
+RUNS = [f"{variant}_{feed}" for variant in ("fixed", "ladder") for feed in ("lsup0", "lsup100p", "lsup1n")]
+NAMES = [f"{part}_{run}.s2p" for part in ["chain", "reference", "stage1", "stage2", "stage3", "stage4"] for run in RUNS]
 
 
 def run_post(*arguments):
@@ -40,7 +40,8 @@ def test_sp_prints_every_figure(pad_run):
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     chain = ["s21_min_db", "s11_max_db", "rejection_db", "k_min", "delta_max"]
     stage = ["k_min", "delta_max", "s21_db_79", "s21_db_76", "s21_db_81"]
-    expected = chain + [f"{name}_{variant}" for variant in ("fixed", "ladder") for name in chain]
+    expected = chain + ["filter_suppression_db", "filter_inband_loss_db"]
+    expected += [f"{name}_{run}" for run in RUNS for name in chain]
     expected += [f"stage{number}_{name}" for number in range(1, 5) for name in stage]
     assert list(figures) == expected
 
@@ -49,14 +50,18 @@ def test_sp_prints_every_figure(pad_run):
     assert figures["k_min"] == pytest.approx(2.12, abs=0.005)
     assert figures["stage2_s21_db_79"] == pytest.approx(20 * np.log10(0.485437), abs=1e-4)
 
+    # The same pad with and without a branch: no suppression, no loss
+    assert figures["filter_suppression_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["filter_inband_loss_db"] == pytest.approx(0, abs=1e-9)
+
 
 def test_error_exits_non_zero_and_prints_no_figures(pad_run):
-    text = (pad_run / "chain_ladder.s2p").read_text()
-    (pad_run / "chain_ladder.s2p").write_text(text[:-30])
+    text = (pad_run / "chain_ladder_lsup1n.s2p").read_text()
+    (pad_run / "chain_ladder_lsup1n.s2p").write_text(text[:-30])
     result = run_post("sp", pad_run)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "chain_ladder.s2p: truncated" in result.stderr
+    assert "chain_ladder_lsup1n.s2p: truncated" in result.stderr
 
 
 def test_missing_run_folder_fails(tmp_path, post):
