@@ -27,14 +27,33 @@ CWPAD RFIN VSS 8f
 * IN is the base-side node. LB runs from IN to the bias feed F, whose bypass
 * cap is the coil's RF ground. The stabilising pair (rppd across cap_cmim)
 * sits in series with the base. OUT is the far side of the coupling cap and
-* is the next stage's IN.
+* is the next stage's IN. The collector coil returns to the stage's own
+* decoupled node D, fed from VCC through RD.
 .subckt lna_stage IN OUT B E C F VCC VSS params: ladder=0 lb=80p rstl=1 cstw=8 le=10p lc=80p csw=6
 XLB IN F coil l={lb} ladder={ladder}
 XRST IN B VSS rppd w=2u l={rstl*1u}
 XCST IN B lna_mim side={cstw}
 XLE E VSS coil l={le} ladder={ladder}
-XLC C VCC coil l={lc} ladder={ladder}
+XLC C D coil l={lc} ladder={ladder}
 XCS C OUT lna_mim side={csw}
+
+* supply decoupling
+* RD damps the resonance of the supply feed with the decoupling caps and
+* breaks the path that the stages would otherwise share at RF. It drops
+* about 48 mV at 4.8 mA (66 mV at slow_hot), which leaves VCE above 1.0 V
+* at 1.14 V.
+XRD VCC D VSS rsil w=10u l=13u
+* Eight small plates keep the plate inductance low, so the decoupling is
+* series-resonant near 85 GHz like the bias bypass.
+XCDa D VSS lna_mim side=12.7
+XCDb D VSS lna_mim side=12.7
+XCDc D VSS lna_mim side=12.7
+XCDd D VSS lna_mim side=12.7
+XCDe D VSS lna_mim side=12.7
+XCDf D VSS lna_mim side=12.7
+XCDg D VSS lna_mim side=12.7
+XCDh D VSS lna_mim side=12.7
+
 * base, emitter and collector wiring of four units, estimate
 CWB B VSS 4f
 CWE E VSS 3f
@@ -43,37 +62,78 @@ CWC C VSS 5f
 
 * stage values
 * rstl is the rppd length in um at w = 2 um (R = 35 + 128 l ohm), cstw and
-* csw the cap_cmim side in um (1.5 fF/um2). Stage 1 takes a large emitter
-* coil for the noise match and stage 4 one for its own stability at
-* fast_cold. Stages 3 and 4 run with their stabilising pair almost shorted.
+* csw the cap_cmim side in um (1.5 fF/um2).
 .subckt lna_stage1 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=115p rstl=1 cstw=10.9 le=30.9p lc=250p csw=6.3
+XS IN OUT B E C FL VCC VSS lna_stage ladder={ladder}
++ lb=115p      $ input shunt coil, high-pass match with CIN
++ rstl=1       $ 163 ohm stabilising rppd
++ cstw=10.9    $ 180 fF across it, open above the band
++ le=30.9p     $ large emitter coil for the noise match
++ lc=250p      $ collector coil, tunes Q1's output into stage 2
++ csw=6.3      $ 60 fF coupling cap
+* Damp the shunt coil's return with about 1.25 ohm. Below 20 GHz both ports
+* of the stage reflect almost fully with the ladder coil, and this keeps
+* the stage's own |Delta| near 0.95.
+XRL FL F VSS rsil w=10u l=0.5u
 .ends lna_stage1
 
 .subckt lna_stage2 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=126p rstl=2.95 cstw=5 le=5p lc=174p csw=17.1
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
++ lb=126p      $ input shunt coil
++ rstl=2.95    $ 413 ohm stabilising rppd
++ cstw=5       $ 38 fF across it
++ le=5p        $ emitter wiring only
++ lc=174p      $ collector coil
++ csw=17.1     $ 440 fF coupling cap
 .ends lna_stage2
 
+* Stage 3's collector coil and coupling cap are chosen so that N4 is a high
+* impedance at 55 GHz. A series resonance of LC3 with CS3 there would notch
+* the chain without the resonator and leave the branch idle.
 .subckt lna_stage3 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=105p rstl=0.3 cstw=30 le=5p lc=26.5p csw=10.7
+XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
++ lb=88p       $ input shunt coil
++ rstl=0.3     $ 73 ohm, pair almost shorted for gain
++ cstw=30      $ 1.35 pF across it
++ le=5p        $ emitter wiring only
++ lc=63p       $ collector coil, N4 high at 55 GHz
++ csw=22.7     $ 780 fF, CS3 with LC3 resonant near 20 GHz
 .ends lna_stage3
 
 .subckt lna_stage4 IN OUT B E C F VCC VSS params: ladder=0
-XS IN OUT B E C F VCC VSS lna_stage ladder={ladder} lb=27.3p rstl=0.3 cstw=30 le=18.7p lc=79.5p csw=4.6
+XS IN OUT B E C FL VCC VSS lna_stage ladder={ladder}
++ lb=47p       $ input shunt coil behind CR
++ rstl=0.3     $ 73 ohm, pair almost shorted for gain
++ cstw=30      $ 1.35 pF across it
++ le=18.7p     $ emitter coil for stability at fast_cold
++ lc=97p       $ collector coil
++ csw=3.8      $ 22 fF coupling cap into the output match
+* shunt coil return damped as in stage 1
+XRL FL F VSS rsil w=10u l=0.5u
 .ends lna_stage4
 
-* resonator section
-* The resonator hangs between the third stage's coupling cap and a second
-* series cap CR, so that RP carries no bias current. Above its resonance the
-* branch is inductive and the section is a high-pass T. LF and CF's plate
-* inductance make 102 pH, which puts the branch's resonance near 50 GHz.
-.subckt lna_resonator IN OUT VSS params: ladder=0
-XF IN LA LB VSS lna_filter
-XLF LA LBP coil l=90p ladder={ladder}
+* resonator branch
+* RS, then the coil LF, then CF with RP across it, from TOP to VSS
+.subckt lna_branch TOP VSS params: ladder=0
+XF TOP LA LB VSS lna_filter
+XLF LA LBP coil l=194p ladder={ladder}
 * CF's own plate and feed inductance, estimate
-LCFP LBP LB 12.4p
-XCR IN OUT lna_mim side=6.2
+LCFP LBP LB 11.2p
+.ends lna_branch
+
+* series cap into the fourth stage
+.subckt lna_coupler IN OUT VSS
+XCR IN OUT lna_mim side=5.1
+* node N4 wiring, estimate
 CWR IN VSS 3f
+.ends lna_coupler
+
+* resonator section
+* The branch hangs between the third stage's coupling cap and a second
+* series cap CR, so that RP carries no bias current.
+.subckt lna_resonator IN OUT VSS params: ladder=0
+XB IN VSS lna_branch ladder={ladder}
+XC IN OUT VSS lna_coupler
 .ends lna_resonator
 
 * output section
