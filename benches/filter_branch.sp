@@ -3,7 +3,7 @@ rostra-lna interstage resonator branch impedance
 .include $ROOT/circuits/coil.sp
 
 * filter coil, as in the resonator section
-.param lf=90p
+.param lf=194p
 
 * branch driven at TOP through a 50 ohm port
 V1 top 0 dc 0 ac 1 portnum 1 z0 50

@@ -54,10 +54,6 @@ XCDf D VSS lna_mim side=12.7
 XCDg D VSS lna_mim side=12.7
 XCDh D VSS lna_mim side=12.7
 
-* base, emitter and collector wiring of four units, estimate
-CWB B VSS 4f
-CWE E VSS 3f
-CWC C VSS 5f
 .ends lna_stage
 
 * stage values

@@ -7,23 +7,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 # Device types and sizes, as in circuits/lna_filter.sp
-RS_DEVICE = "rppd"
-RS_WIDTH = "1u"
-RS_LENGTH = "0.6u"
-CF_WIDTH = "8.1u"
-CF_LENGTH = "8.1u"
+RS_DEVICE = "rsil"
+RS_WIDTH = "4u"
+RS_LENGTH = "1.3u"
+CF_WIDTH = "5.45u"
+CF_LENGTH = "5.45u"
 RP_DEVICE = "rppd"
 RP_WIDTH = "1u"
-RP_LENGTH = "3.6u"
+RP_LENGTH = "6.3u"
 
 # Wiring in um
 PAD = 1.64           # TopMetal1 minimum width, the top of every via stack
 PAD_SPACE = 1.64     # TopMetal1 minimum space
 STRIP = 1.0          # VSS strip on Metal1
 CLEARANCE = 1.2      # from the cap's bottom plate to other Metal5
-GAP = 0.3            # Metal1 between RS's head and LA's stack
-RF_VIAS = 2          # vias a side in the TOP and LA stacks; one via leaves Metal2 to Metal4 under their minimum area
-RF_WIRE = 0.62       # Metal1 from RS's heads to those stacks
 GROUND_STACKS = 3
 TAPS = 2
 
@@ -32,6 +29,10 @@ OUTPUT = kit.ROOT / "build" / "gds" / "lna_filter.gds"
 
 def stack(cell, x, y, top="TopMetal1", vias=2):
     return cell.device("via_stack", x, y, b_layer="Metal1", t_layer=top, vn_columns=vias, vn_rows=vias)
+
+
+def snap(value, grid=0.01):
+    return round(value / grid) * grid
 
 
 def move(instance, dx, dy):
@@ -73,35 +74,29 @@ def main():
     cell.box("Metal5", bottom.left, strip_y - 0.4, bottom.right, bottom.bottom + 0.1)
     pitch = bottom.width() / GROUND_STACKS
     for index in range(GROUND_STACKS):
-        stack(cell, bottom.left + pitch * (index + 0.5), strip_y, top="Metal5")
+        stack(cell, snap(bottom.left + pitch * (index + 0.5)), strip_y, top="Metal5")
 
     # Tap the substrate between the stacks
     for index in range(1, TAPS + 1):
-        x = bottom.left + pitch * index
+        x = snap(bottom.left + pitch * index)
         cell.device("ptap1", x - 0.39, strip_y - 0.39, w="0.78u", l="0.78u")
 
     # Lay RS across, above the plate, with LA's pad over LB's
-    # LA and LB share the right edge, where the coil lands. TOP and LA rise to
-    # TopMetal1 right beside RS's heads, off the bottom plate, so the two nodes
-    # outside the closed form carry little more than the resistor's own poly.
+    # LA and LB share the right edge, where the coil lands. TOP and LA are
+    # labelled on RS's own Metal1 heads, with no via stack or feed, because at
+    # 79 GHz the branch is some 55 ohm of reactance and each fF on those nodes
+    # moves its |Z| by about 3 %.
     series = cell.device(RS_DEVICE, 0, 0, rotation=90, w=RS_WIDTH, l=RS_LENGTH)
     body = cell.bounds(series, "PolyRes")
     row_y = max(plate.top + PAD_SPACE + PAD / 2, bottom.top + CLEARANCE + body.height() / 2) + 0.2
-    la_x = lb_x
-    la_stack = stack(cell, la_x, row_y, vias=RF_VIAS)
-    landing = cell.bounds(la_stack, "Metal1")
     left_head, right_head = sorted(cell.pieces(series, "Metal1"), key=lambda box: box.left)
-    move(series, landing.left - GAP - right_head.right, row_y - right_head.center().y)
+    move(series, lb_x - right_head.center().x, row_y - right_head.center().y)
     left_head, right_head = sorted(cell.pieces(series, "Metal1"), key=lambda box: box.left)
-
-    top_x = min(left_head.left - GAP - landing.width() / 2, la_x - PAD - PAD_SPACE)
-    stack(cell, top_x, row_y, vias=RF_VIAS)
-    cell.box("Metal1", right_head.left, row_y - RF_WIRE / 2, la_x, row_y + RF_WIRE / 2)
-    cell.box("Metal1", top_x, row_y - RF_WIRE / 2, left_head.right, row_y + RF_WIRE / 2)
+    top_x, la_x = left_head.center().x, right_head.center().x
 
     # Label the ports
-    cell.label("TopMetal1", "TOP", top_x, row_y)
-    cell.label("TopMetal1", "LA", la_x, row_y)
+    cell.label("Metal1", "TOP", top_x, row_y)
+    cell.label("Metal1", "LA", la_x, row_y)
     cell.label("TopMetal1", "LB", lb_x, lb_y)
     cell.label("Metal1", "VSS", strip_left + 0.5, strip_y)
 

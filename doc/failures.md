@@ -69,3 +69,21 @@ The shunt coil of stages 1 and 4 now returns to its feed node through about 1.25
 ## Reference chain without a DC path at N4
 
 The first S-parameter bench built the chain without the branch as sections alone. N4 then lies between two series caps with no DC path, and the operating point failed with a singular matrix and stepped through gmin for every sweep. The bench holds that node to ground through 1 Gohm.
+
+## Awake operating point lost to the co-simulation
+
+The first try at taking the wake-up's final currents from the chain itself ran an operating point with PD and FC held low by the bench, then `reset` and the transient. Icarus refused the second start ("This VVP simulation has already run and can not be reused"), so the transient ran with the logic's ports unconnected and the chain never woke. An `op` without `reset` failed the same way.
+
+The co-simulation wrapper now exports pd, fc and ready as they are. d_cosim holds every output at 0 through the transient's own operating point, so that point is the chain awake with fast-charge off, and reset powers the chain down as the transient starts. en rises 65 ns later, and the post checks that every current is below 2 % of its final value at the enable edge.
+
+## Wake-up transient stalled on the supply feed
+
+With the 1 nH supply feed in the wake-up bench and the collector coils still on the shared VCC, the run at fast_cold ground on for more than 12 minutes of CPU time without finishing. The chain oscillated on its feed, as the S-parameter bench had shown with k below 0. With each stage on its own decoupled node the run takes a few seconds at every corner.
+
+## Filter layout off the drawing grid
+
+After CF shrank to 5.45 um, the ground via stacks and substrate ties, spaced at a third of the bottom plate's width, fell between the 5 nm grid points, and DRC reported them. Their positions are now rounded to 10 nm.
+
+## Drawn branch against its closed form
+
+The retuned branch is some 55 ohm of reactance at 79 GHz, so every fF on TOP or LA moves its |Z| there by about 3 %. The drawn cell read 10.2 to 11.6 % against the closed form of its own measured elements, with TOP and LA on TopMetal1 via stacks. Labelling both on RS's own Metal1 heads brought it to 6.2 to 7.2 %, but the rsil's own modelled capacitance already gives 2.9 % on the schematic, so the cell's row of at most 2 % stays pending. At 55 GHz, where the branch does its work, the error is under 2 %.
