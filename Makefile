@@ -65,8 +65,8 @@ signoff: setup layout
 	done; exit $$status
 
 # Shortest benches at the crossings, outside CI
-crossings: setup
-	$(SIGNOFF) run crossings/rostra_lna.toml --out build/crossings
+crossings: setup layout
+	$(SIGNOFF) run crossings/rostra_lna_crossings.toml --out build/crossings
 
 # S-parameters and noise at slow_hot, with each section's gain
 slow-hot: setup
@@ -77,8 +77,10 @@ slow-hot: setup
 rs-sweep: setup
 	$(PYTHON) tools/rs_sweep.py
 
-# The chain with the plate and feed inductance of the core's caps
-rfcmim-run: setup
+# The chain with the plate and feed inductance of the drawn core's caps
+rfcmim-run: setup layout
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(SIGNOFF) extract signoff/lna_filter.toml lna_filter
 	$(PYTHON) tools/rfcmim_run.py
 
 clean:

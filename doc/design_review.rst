@@ -18,13 +18,13 @@ Findings on the first plan
    * - DR1
      - serious
      - Four stages of 5.5 dB less 2 dB of resonator loss give 20 dB at typical. At slow_hot a 0.4 mA unit loses fT and beta, about 7 dB over the chain, which leaves 10 to 12 dB.
-     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. The chain has 32.5 dB at typical.
-     - Rows gain and gain_mismatch at every corner. ``make slow-hot`` gives S21 of 22.5 dB at slow_hot. The voltage gains at 79 GHz between interstage nodes are 12.4, 1.1, 2.2, 0.5 (resonator section) and 7.1 dB for stages 1, 2, 3, the resonator and stage 4 there, against 13.8, 4.9, 5.0, -0.5 and 9.5 dB at tt (``signoff sim signoff/rostra_lna.toml sp --corner tt``).
+     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. The chain has 33.1 dB at typical (run).
+     - Rows gain and gain_mismatch at every corner: 22.9 dB at slow_hot (run). The voltage gains at 79 GHz between interstage nodes in that run are 12.4, 0.1, 7.0, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 13.6, 3.6, 10.5, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
    * - DR2
      - serious
      - With RS = 100 ohm the resonator discriminates 0.15 dB between 55 and 79 GHz, while each transistor has 1.5 to 3.8 dB more gain at 55 GHz.
-     - The interstage networks are high-pass pi sections and the resonator sits in a high-pass T between two series caps. RS is chosen from a chain sweep.
-     - Rows rejection and rejection_mismatch: 29.4 dB at tt, 24.4 dB at slow_hot, and at least 27.2 dB in the mismatch samples. ``make rs-sweep`` runs the chain at typical for RS from 3 to 448 ohm. Least in-band S21 rises from 31.2 to 32.6 dB and rejection from 30.4 to 32.2 dB up to 225 ohm, and both change little beyond. With LF set for a 55 GHz resonance the trend is the same, so the high-pass sections carry the rejection, and RS is 224 ohm of rppd.
+     - The resonator branch sits at N4, between two series caps, where the node presents about 82 ohm at 55 GHz without it, and RS is a few ohms of rsil (C1). The interstage networks are high-pass pi sections.
+     - Rows rejection and rejection_mismatch: 25.7 dB at tt, 18.7 dB at slow_hot, and at least 23.7 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 31.2 to 8.6 dB as RS rises, so RS is 4.5 ohm of rsil.
    * - DR3
      - moderate
      - A closed-form Z2 without the coil's own 2.8 ohm understates in-band resonator loss by 0.8 to 1.4 dB.
@@ -39,7 +39,7 @@ Findings on the first plan
      - serious
      - Q1's NFmin, the input loss and the stage gain all worsen at slow_hot, so 6.0 dB at typical becomes 8.8 dB.
      - Typical noise figure well under the plan's 5.2 dB.
-     - Row noise_figure at every corner: 4.22 dB at tt and 6.20 dB at slow_hot (``make slow-hot``).
+     - Row noise_figure at every corner: 4.27 dB at tt and 6.30 dB at slow_hot (run).
    * - DR6
      - moderate
      - A first-entry measurement reports a collector current that overshoots through its band as settled.
@@ -48,18 +48,18 @@ Findings on the first plan
    * - DR7
      - moderate
      - A 10 mV step across RB with tau of 8 ns and the thermal tail reach 84 ns at slow_cold.
-     - RBk CBk is at most 0.9 ns and the step about 6 mV.
-     - Row wakeup at every corner: 50.8 ns at slow_cold and 51.4 ns at slow_hot, the worst.
+     - RBk CBk is at most 0.9 ns and the step about 6 mV. Fast-charge is held for one clock period (C3).
+     - Row wakeup at every corner: 18.5 ns at slow_cold and 29.7 ns at fast_cold, the worst (run).
    * - DR8
      - moderate
      - IREF feeds every base, QM runs cooler than the stage units, and stages of fractional unit counts cannot be built.
      - M = 2, whole units, and RBk plus each stage's stabilising rppd equal to 600 ohm with 2 RBM = 4 x 600 ohm.
-     - The wakeup bench prints each collector current: 4.58, 4.87, 4.89 and 4.73 mA at tt against 4.8 mA. Row dc_power (25.0 mW) and gain_mismatch (least 32.3 dB).
+     - The wakeup bench prints each collector current: 4.54, 4.82, 4.85 and 4.69 mA at tt against 4.8 mA (run). Row dc_power (24.8 mW) and gain_mismatch (least 32.9 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
    * - DR9
      - serious
      - A free-running clock into about seven flip-flops draws about 21 uA in power-down, which d_cosim does not show.
      - The sequencer's clock passes the kit clock gate sg13g2_lgcp_1, closed in power-down.
-     - Row powerdown_current at 125 C and 1.26 V: the gate cell and both buffers at transistor level draw 1.30 uA at tt and 1.43 uA at fast_cold. The routed netlist's flip-flops are not in the bench yet (pending, ctrl_flow).
+     - Row powerdown_current at 125 C and 1.26 V: the gate cell and both buffers at transistor level, with the drawn core, draw 1.32 uA at tt and 1.46 uA at fast_cold (run). The routed netlist's flip-flops are not in the bench yet (pending, ctrl_flow).
    * - DR10
      - moderate
      - ngspice's default maximum step follows TSTEP, so an RF transient takes about 500,000 steps a corner.
@@ -74,12 +74,12 @@ Findings on the first plan
      - serious
      - Four stages isolate about 70 dB, so the chain's k stays high while one stage is only conditionally stable.
      - Each stage's own two-port is cut at its interstage nodes and held to k above 1 and abs(Delta) below 1.
-     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.15 (stage 1, fast_cold). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc. It is the second harmonic at every corner, -27.0 dBc at worst (fast_cold).
+     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.17 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -25.7 dBc at worst (fast_cold), the second harmonic.
    * - DR13
      - moderate
      - Bypass caps sized up to the tau limit (about 70 pF) take 40 ns to charge from IREF at slow_cold.
      - CB1 to CB4 are 1.95 pF and CM 3.8 pF, about 5 ns of charge.
-     - The wakeup bench prints charge_ns, the time from the enable edge until the master node is within 2 % of its final value: 13.4 ns at tt, which holds the 9.5 ns wait for the first clock edge.
+     - The wakeup bench prints charge_ns, the time from the enable edge until the master node is within 2 % of its final value: 13.5 ns at tt (run), 4 ns after the first clock edge.
 
 Cases from the second review
 ----------------------------
@@ -96,7 +96,7 @@ Cases from the second review
    * - SR1
      - serious
      - A final value averaged over the last 10 ns of a run that ends while a current is still moving hides a 30 ns tail, and the row passes 26 ns late.
-     - Each final current is the DC operating point of a twin chain held awake (PD and FC low) at the same corner. The run lasts 200 ns after the enable edge and fails if the last sample is outside the band.
+     - Each final current is the chain's own DC operating point awake (PD and FC low), in the same run and sample (C6). The run lasts 200 ns after the enable edge and fails if the last sample is outside the band.
      - ``tests/test_settling.py`` fails a run shorter than 200 ns and a run whose last sample is outside the band. Row wakeup.
 
 Findings on the revised plan
@@ -116,8 +116,8 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
    * - R1
      - serious
      - In a mismatch run the twin chain draws its own devices, so its currents differ from the chain's by about 12 % and the 2 % band can never be met.
-     - None yet. The wakeup bench is run at the corners only, where the twin is exact. A mismatch run of wakeup must take its final values from the same chain.
-     - Pending (wakeup_mismatch). No locked row runs wakeup with mismatch.
+     - The twin is gone. Each final value is the chain's own awake operating point in the same run and sample (C6).
+     - Project row wakeup_mismatch over 10 samples at tt: 18.2 to 18.8 ns (run).
    * - R2
      - serious (size estimated)
      - Gear integration at a 0.8 ps step shifts and damps every tuned section at 79 GHz, so the function bench could read several dB low and hide an oscillation above 100 GHz.
@@ -127,7 +127,7 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - moderate
      - cap_cmim has no plate inductance. The kit's cap_rfcmim gives a 1.97 pF bypass cap about +j11 ohm at 79 GHz, and the resonator's CF acts as about 149 fF.
      - Every cap of the top level is an lna_mim, with its plate and feed inductance and 0.5 ohm of feed resistance as explicit parasitics. Each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again.
-     - ``make rfcmim-run`` adds the inductance to every plate in lna_core as well. With the ladder coil the chain keeps 32.7 dB of least in-band S21, 28.4 dB of rejection and k of 14.6, against 32.6, 29.4 and 15.5 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
+     - ``make rfcmim-run`` adds the inductance to every plate of the extracted lna_core. With the ladder coil, at tt and with a 100 pH supply feed, the chain keeps 33.2 dB of least in-band S21, 24.6 dB of rejection and k of 11.5, against 33.2, 25.7 and 11.7 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
    * - R4
      - moderate
      - The power-down bench runs the clock gate and buffers at transistor level, but the flip-flops only as RTL, which leaves an estimated 0.8 to 1.0 uA uncounted.
@@ -148,3 +148,93 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - If the synchronised reset feeding the clock gate's enable had the wrong polarity, the gate would stay shut after reset and the first wake would come two edges late.
      - The enable uses the active-low synchronised reset, so the gate stays open until the synchroniser releases.
      - ``rtl/tb_lna_ctrl.sv`` holds en low for ten edges after reset, raises it and checks pd against its cycle model at every edge. Row ctrl_bench. The wakeup and function benches see pd fall at the first edge after en.
+
+Findings on the first chain
+---------------------------
+
+The landed netlists were run outside the project in plain ngspice decks at tt with the fixed coil (.sp analysis, 50 ohm ports). These findings changed the architecture. Figures marked "run" come from ``signoff run signoff/rostra_lna.toml`` with lna_core and lna_filter extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - serious
+     - The resonator did no work. With its branch opened the chain had 33.05 dB of least in-band S21 and 32.42 dB of rejection, against 32.49 and 31.90 dB with it, and S21 at 55 GHz hardly moved with RS. CS3 with LC3 and its plate inductance was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and that plain L-C notch carried the rejection.
+     - Stage 3's output network puts that resonance near 20 GHz, so N4 is about 82 ohm at 55 GHz without the branch. The branch is RS 4.5 ohm of rsil, LF 194 pH, CF 5.45 um (45 fF) with RP 1.69 kohm, and CR of 5.1 um. The sp bench builds the same chain without the branch.
+     - Project rows filter_suppression (at least 8 dB) and filter_inband_loss (at most 2 dB), worst coil and supply feed. Run: suppression 14.3 dB at slow_hot to 16.7 dB, in-band loss -0.59 to -0.33 dB (the branch, inductive in the band, raises the gain a little). ``make rs-sweep``: rejection falls from 31.2 dB at RS 3.1 ohm to 8.6 dB at 448 ohm.
+   * - C2
+     - serious
+     - No supply decoupling. With VCC fed through 100 pH and 0.3 ohm, Rollett k fell to -3.58 near 53 GHz, abs(Delta) rose to 4.3 and rejection to -12.7 dB. With 1 nH k was -3.65, and the wake-up transient at fast_cold did not finish in 12 minutes.
+     - Each collector coil returns to its own node Dk, grounded by eight 12.7 um lna_mim plates and fed through RDk, 10 ohm of rsil. Every bench feeds VCC through lsup and 0.3 ohm, and the sp bench runs lsup of 0, 100 pH and 1 nH.
+     - Rows stability_k and stability_delta, worst over coils and feeds. Run: least k 5.18 at fast_cold, greatest abs(Delta) 0.845. Planted fault ``tests/faults/collector_to_vcc.patch`` (coils back on VCC) fails stability_k (k 0.989 at tt).
+   * - C3
+     - moderate
+     - The fast-charge window set the wake-up time. At tt every collector current was within 2 % by about 55 ns, but ic3 sat 2.2 % high while FC was closed, until FC opened at 85 ns.
+     - FC_CYCLES is 1. The wakeup bench at tt gave 19.7 ns with one cycle, 30.1 ns with two and 27.1 ns with none (``signoff sim signoff/rostra_lna.toml wakeup --corner tt`` with each value, schematic core, before the retune).
+     - Rows wakeup and wakeup_mismatch. Run: 18.4 ns at tt, 29.7 ns at fast_cold, 18.2 to 18.8 ns over 10 samples.
+   * - C4
+     - moderate
+     - Least in-band S21 spanned 22.5 dB at slow_hot to 40.5 dB at fast_cold, and the excess gain at fast_cold sets the input P1dB there.
+     - None in the circuit. The p1db bench was run once at fast_cold.
+     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain. Stretch row input_p1db: -29.8 dBm at tt (run). The gain spread was not narrowed, and the margin at tt was not spent on P1dB.
+   * - C5
+     - minor
+     - Per-stage abs(Delta) was close to 1 below the band (stage 4: 0.9935 at slow_hot).
+     - The shunt coils of stages 1 and 4 return through 1.25 ohm of rsil.
+     - Rows stage1_stability_delta to stage4_stability_delta. Run: at most 0.953 (stage 4, fast_cold).
+   * - C6
+     - moderate
+     - The wake-up twin drew its own mismatch, so no mismatch run of wakeup was possible (R1).
+     - The transient's own operating point is the chain awake, because d_cosim holds the sequencer's outputs at 0 through it. Reset powers the chain down, and en rises 65 ns later.
+     - ``tests/test_settling.py`` fails a run whose first sample is not at 0 s or whose currents are not below 2 % at the enable edge. Row wakeup_mismatch.
+
+Findings on the plan with the decoupled chain
+---------------------------------------------
+
+A fresh review of the specification and the revised plan (rostra-lna architecture, doc/architecture.md) reported these. The reviewer worked by hand and with small decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - moderate
+     - Suppression moves with abs(Z2(55 GHz)). An rsil RS at wcs and 125 C with cap_cmim 10 % off raises abs(Z2(55 GHz)) by about 2.2 dB and moves fr2 by 3 GHz, which would use up a 2 dB allowance on a 10 dB design.
+     - The branch was tuned to more than 14 dB of suppression at every corner, against the row's 8 dB.
+     - Row filter_suppression: 14.3 dB at slow_hot (run). The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
+   * - P2
+     - moderate
+     - The closed-form Z2 leaves out CF's plate inductance (11.2 pH in the chain), so its fr2 lies above the branch in the chain, and the filter bench, built from the extracted cell with capacitance only, cannot see it. lna_mim's 0.5 ohm feed is below the 0.70 to 0.75 ohm of the kit's cap_rfcmim.
+     - The model must take LF plus CF's plate inductance and the feed resistance in its closed form.
+     - Pending (model). The drawn branch's own row against the closed form is pending too (lna_filter:spec:branch_closed_form).
+   * - P3
+     - minor
+     - The units' electro-thermal tail (thermal time constant about 4.9 ns) adds to the wake-up, about 30 ns at fast_cold in place of 20 ns.
+     - None needed. FC_CYCLES was chosen from runs at tt and slow_cold, and the row is run at every corner.
+     - Row wakeup: 29.7 ns at fast_cold (run).
+   * - P4
+     - minor
+     - The PD switch holds the master node at 0.35 V at slow_hot and 0.22 V at slow_cold, not under 0.2 V as the plan said.
+     - The plan and the core's comment give the measured voltages. 0.35 V keeps every unit off.
+     - Row powerdown_current: at most 1.46 uA (run).
+   * - P5
+     - minor
+     - RFOUT is not DC-blocked. LOS, LO and RO make about 50 ohm to VSS.
+     - The port tables say so, and the next stage must be AC-coupled.
+     - None (a documented property).
+   * - P6
+     - minor
+     - The power-down bench runs the flip-flops of lna_ctrl as RTL, about 1 uA uncounted at ff and 125 C.
+     - The routed netlist goes into the bench with the flow (R4).
+     - Pending (ctrl_flow).

@@ -1,4 +1,4 @@
-"""Chain S-parameters with the plate and feed inductance of the core's cap_cmim."""
+"""Chain S-parameters with the plate and feed inductance of the drawn core's cap_cmim."""
 
 import shutil
 import sys
@@ -9,6 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rostra_lna import band, touchstone  # noqa: E402
 from rs_sweep import BENCH, KIT, MODELS, ROOT, run  # noqa: E402
+
+EXTRACTED = ROOT / "build/extracted"
 
 # Series inductance of cap_rfcmim at 79 GHz with 2 um feeds, from the kit's own
 # formulas: the plate, both feeds, less the skin term. The top level already
@@ -43,9 +45,14 @@ def deck(with_inductance):
              f".lib {MODELS}/cornerMOSlv.lib mos_tt", f".lib {MODELS}/cornerRES.lib res_typ",
              f".lib {MODELS}/cornerCAP.lib cap_typ", f".lib {MODELS}/cornerHBT.lib hbt_typ",
              ".temp 27", ".option reltol=1e-4", WRAPPER]
-    for name in ("coil.sp", "lna_core.sp", "lna_filter.sp", "rostra_lna.sp"):
-        text = (ROOT / "circuits" / name).read_text()
-        if with_inductance and name == "lna_core.sp":
+    # Take the drawn cells as extracted, so their wiring is counted
+    sources = [ROOT / "circuits/coil.sp", EXTRACTED / "lna_core.spice", EXTRACTED / "lna_filter.spice",
+               ROOT / "circuits/rostra_lna.sp"]
+    for path in sources:
+        if not path.is_file():
+            raise SystemExit(f"rfcmim-run: {path} is missing, run signoff extract first")
+        text = path.read_text()
+        if with_inductance and path.name == "lna_core.spice":
             text = text.replace(" cap_cmim ", " cap_cmim_rf ")
         lines.append(text)
     return "\n".join(lines) + BENCH + CONTROL

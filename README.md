@@ -18,27 +18,62 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below was measured on the schematic (no layout is drawn yet) by `signoff run signoff/rostra_lna.toml`, the last command of `make test`. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C).
+Every figure below comes from `signoff run signoff/rostra_lna.toml -j 8`, the chain's part of `make test`, with lna_core and lna_filter simulated from their drawn layouts (extracted by Magic, capacitance only). The coils, the section caps, the decoupling and the output network stay schematic, as does the kit logic (sg13g2_buf_1, sg13g2_lgcp_1) in the wake-up, power-down and function benches, which the table of that run marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency.
 
 | Figure | Limit | tt | Worst | Worst corner |
 |---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | 32.5 dB | 22.5 dB | slow_hot |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -14.6 dB | -12.9 dB | fast_cold |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 29.4 dB | 24.4 dB | slow_hot |
-| Rollett k, least over 1 to 150 GHz | above 1 | 15.4 | 7.2 | fast_cold |
-| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.859 | 0.869 | slow_cold |
-| Noise figure at 79 GHz | at most 8 dB | 4.22 dB | 6.20 dB | slow_hot |
-| Wake-up | at most 100 ns | 50.7 ns | 51.4 ns | slow_hot |
-| DC power | at most 32 mW | 25.0 mW | | tt only |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.30 uA | 1.43 uA | fast_cold |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 32.9 dB | 23.0 dB | slow_hot |
-| S21 in 10 mismatch samples | at least 15 dB | 32.3 dB (least) | | tt |
-| Rejection in 10 mismatch samples | at least 8 dB | 27.2 dB (least) | | tt |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -29.2 dBm | | tt only, not met |
-| Least stage k, own two-port (project row) | above 1 | 1.26 | 1.15 | fast_cold |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -34.4 dBc | -27.0 dBc | fast_cold |
+| S21, least over 76 to 81 GHz | at least 15 dB | 33.1 dB | 22.9 dB | slow_hot |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -14.7 dB | -13.2 dB | fast_cold |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 25.7 dB | 18.7 dB | slow_hot |
+| Rollett k, least over 1 to 150 GHz | above 1 | 11.7 | 5.18 | fast_cold |
+| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.830 | 0.845 | slow_cold |
+| Noise figure at 79 GHz | at most 8 dB | 4.27 dB | 6.30 dB | slow_hot |
+| Wake-up | at most 100 ns | 18.4 ns | 29.7 ns | fast_cold |
+| DC power | at most 32 mW | 24.8 mW | | tt only |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.32 uA | 1.46 uA | fast_cold |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 33.7 dB | 23.6 dB | slow_hot |
+| S21 in 10 mismatch samples | at least 15 dB | 32.9 dB (least) | | tt |
+| Rejection in 10 mismatch samples | at least 8 dB | 23.7 dB (least) | | tt |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -29.8 dBm | | tt only, not met |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | 15.6 dB | 14.3 dB | slow_hot |
+| Filter in-band loss (project row) | at most 2 dB | -0.39 dB | -0.33 dB | slow_hot |
+| Least stage k, own two-port (project row) | above 1 | 1.29 | 1.17 | fast_cold |
+| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -37.6 dBc | -25.7 dBc | fast_cold |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.8 ns (greatest) | | tt |
 
-The S-parameter and noise figures are the worse of two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The model agreement row, the control logic's flow rows and the layout are not built yet. Every open item is listed in signoff/pending, which CI prints.
+The stretch row is specified at tt alone. Run once at fast_cold (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), where the gain is 41.5 dB, the input P1dB is -37.9 dBm, so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
+
+The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, but its row on the branch impedance against the closed form misses (6.2 to 7.2 % against 2 %, at 79 GHz) and stands in signoff/pending. The model agreement row, the control logic's flow rows and the datasheet are not built yet. Every open item is listed in signoff/pending, which CI prints.
+
+### Resonator
+
+The branch hangs at N4, between stage 3's coupling cap CS3 and the series cap CR, and carries no DC. Its closed-form impedance is Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), with RL the coil's own loss (Q 15 at 79 GHz), and fr2 is the frequency of least abs(Z2). The figures below come from `rostra_lna.resonator` with the typical element values, taking L as LF plus CF's plate inductance (205 pH).
+
+| Element | Value |
+|---|---|
+| RS | 4.5 ohm (rsil, w 4 um, l 1.3 um) |
+| LF | 194 pH, with RL of 6.4 ohm, plus 11.2 pH of CF's plate inductance in the chain |
+| CF | 45 fF (cap_cmim, 5.45 um) |
+| RP | 1.69 kohm (rppd, w 1 um, l 6.3 um) |
+| abs(Z2) at 55 GHz | 15.2 ohm |
+| abs(Z2) at 79 GHz | 58.8 ohm |
+| fr2 | 52.3 GHz, where abs(Z2) is 13.6 ohm |
+
+Without the branch, N4 presents about 82 ohm at 55 GHz, so the branch takes 14 to 17 dB off the 55 GHz gain at every corner. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
+
+### Crossings
+
+`make crossings` runs the S-parameter, noise and power-down benches once at the crossings that the specification's ranges allow, outside CI, with the drawn cells extracted. The configuration is crossings/rostra_lna_crossings.toml. Its last run ended in SIGNOFF PASS, and every row held.
+
+| Crossing | Process | Supply | Temperature | Resistors and caps | S21 least | Rejection | k least | Stage k least | Suppression | NF |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | ss | 1.26 V | -40 C | wcs | 31.4 dB | 20.9 dB | 8.55 | 1.39 | 16.6 dB | 4.09 dB |
+| fast_hot_low | ff | 1.14 V | 125 C | bcs | 33.6 dB | 30.9 dB | 15.2 | 1.21 | 13.8 dB | 4.73 dB |
+| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 21.9 dB | 26.9 dB | 52.6 | 1.52 | 14.0 dB | 6.53 dB |
+| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 42.0 dB | 22.8 dB | 3.10 | 1.15 | 17.2 dB | 2.82 dB |
+
+S11 stays at -12.5 dB or below, abs(Delta) at 0.845 or below, the filter's in-band loss at 0.33 dB or below, and the power-down current at fast_hot_low is 1.31 uA (at 1.14 V, 125 C).
 
 ## Getting started
 
@@ -51,7 +86,7 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | `make` | Runs every bench at the typical corner and copies the chain's Touchstone files to build/touchstone/tt |
 | `make test` | Runs the Python tests, draws lna_core and lna_filter, then `signoff run` on every configuration in signoff/: the chain over every corner and the mismatch samples, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner. `make layout` draws the two cells into build/gds, `make pictures` redraws doc/lna_core.png and doc/lna_filter.png from them, and `make crossings` runs the crossing corners (below). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain.
+`make CORNER=slow_hot` runs the benches at another corner. `make layout` draws the two cells into build/gds, `make pictures` redraws doc/lna_core.png and doc/lna_filter.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain.
 
 ## Ports
 
@@ -91,14 +126,16 @@ In benches and the logic's testbench, the sequencer runs as RTL in Icarus throug
 
 ## Run times
 
-Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time. The whole `signoff run` took 4 min 23 s of wall time (11 min 39 s of CPU time) on 8 cores.
+Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time, with the drawn cells extracted. The function and P1dB times are those of each run within the whole `signoff run signoff/rostra_lna.toml -j 8`, which took 6 min 34 s of wall time (16 min 35 s of CPU time), the planted fault's reruns included.
 
 | Bench | Seconds | Notes |
 |---|---|---|
-| sp | 6.4 | tt and its 10 mismatch samples, ten sweeps of 150 points each |
-| noise | 1.8 | both coils |
-| wakeup | 9.3 | 260 ns, 50 ps maximum step |
-| powerdown | 4.6 | 61 ns, 20 ps maximum step |
-| function | 80 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
-| p1db | 302 | 8 levels of 8 ns, 0.8 ps maximum step |
-| ctrl | 1.4 | Icarus |
+| sp | 23 | tt and its 10 mismatch samples, 36 sweeps of 150 points each: the chain, the chain without the branch and the four stages, on three supply feeds, with each coil |
+| noise | 2.4 | both coils |
+| wakeup | 14 | tt and its 10 mismatch samples, 290 ns each with a 50 ps maximum step |
+| powerdown | 4.9 | 61 ns, 20 ps maximum step |
+| function | 67 to 107 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
+| p1db | 280 | 8 levels of 8 ns, 0.8 ps maximum step |
+| ctrl | 0.7 | Icarus |
+
+`signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s.

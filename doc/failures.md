@@ -26,7 +26,7 @@ The first power-down deck instantiated sg13g2_lgcp_1 in the wrong port order, wi
 
 ## Wake-up twin judged as drifting
 
-The post script checks that each final current from the awake twin chain is constant over the run. At fast_cold it moved by 1.0e-6 of its value with the solver's steps, which failed a check set at 1e-6. The check is now 1e-4, still fifty times inside the 2 % band.
+The post script checks that each final current from the awake twin chain is constant over the run. At fast_cold it moved by 1.0e-6 of its value with the solver's steps, which failed a check set at 1e-6. The check is now 1e-4, still fifty times inside the 2 % band.  The twin and this check have since been dropped, and each final value is now the chain's own awake operating point.
 
 ## Chain unstable once the caps' plate inductance was counted
 
