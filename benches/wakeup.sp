@@ -19,7 +19,8 @@ IREF 0 iref 2.4m
 
 * 100 MHz clock, reset and frame enable through 50 ohm with 50 ps edges
 * The operating point is the chain awake, and reset powers it down at the
-* start, so en waits 65 ns for every bypass cap and unit to discharge and cool.
+* first clock edge, so en waits 60 ns more for every bypass cap and unit to
+* discharge and cool.
 VCLK clks 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 RCLK clks clk 50
 VRST rsts 0 pwl(0 0 12n 0 12.05n {vdd})

@@ -24,8 +24,8 @@ ain [%vd(clk half) %vd(rst_n half) %vd(en half)] [clk_d rst_n_d en_d] lna_ctrl_i
 
 * Run the sequencer
 * d_cosim holds every output at 0 through the operating point, so the
-* operating point reads as awake (pd and fc low). Reset raises pd as soon
-* as the transient starts.
+* operating point reads as awake (pd and fc low). Reset raises pd at the
+* first clock edge of the transient.
 alogic [clk_d rst_n_d en_d] [pd_d fc_d ready_d] lna_ctrl_logic
 
 * Bridge the outputs

@@ -191,7 +191,7 @@ The landed netlists were run outside the project in plain ngspice decks at tt wi
    * - C6
      - moderate
      - The wake-up twin drew its own mismatch, so no mismatch run of wakeup was possible (R1).
-     - The transient's own operating point is the chain awake, because d_cosim holds the sequencer's outputs at 0 through it. Reset powers the chain down, and en rises 65 ns later.
+     - The transient's own operating point is the chain awake, because d_cosim holds the sequencer's outputs at 0 through it. Reset powers the chain down at the first clock edge (5 ns), and en rises 60 ns later.
      - ``tests/test_settling.py`` fails a run whose first sample is not at 0 s or whose currents are not below 2 % at the enable edge. Row wakeup_mismatch.
 
 Findings on the plan with the decoupled chain

@@ -6,7 +6,7 @@
 // point, before Icarus has run. With pd, fc and ready exported as they are,
 // that start reads as the chain awake with fast-charge off, which the wake-up
 // bench takes as each collector current's final value. Reset then raises pd
-// at the first instant of the transient.
+// at the first clock edge of the transient.
 module lna_ctrl_cosim (
     input  logic clk,
     input  logic rst_n,

@@ -10,7 +10,9 @@ ctrl_cosim: wake sequencer under d_cosim driving kit buffers
 .temp 27
 
 * Supply the cells
-vcc vcc 0 {vdd}
+vsup vsup 0 {vdd}
+lsup vsup vfeed 1n
+rsup vfeed vcc 0.3
 vss vss 0 0
 
 * Drive the clock from 50 ohm, rising at 10 ns and every 10 ns after
@@ -29,17 +31,20 @@ cfc fc 0 20f
 
 .tran 5p 200n
 
-* Expect pd and fc to switch just after 50 ns, fc to fall after 90 ns,
-* ready to rise after 150 ns and pd to rise after 180 ns.
+* Expect pd low at the operating point, where d_cosim holds every output
+* at 0, and high from the first clock edge under reset at 10 ns. Expect pd
+* and fc to switch just after 50 ns, fc to fall after 60 ns, ready to rise
+* after 150 ns and pd to rise again after 180 ns.
 .meas tran pd_start find v(pd) at=0
 .meas tran fc_start find v(fc) at=0
 .meas tran pd_fall when v(pd)='vdd/2' fall=1
 .meas tran fc_rise when v(fc)='vdd/2' rise=1
 .meas tran fc_fall when v(fc)='vdd/2' fall=1
 .meas tran ready_rise when v(ready)='vdd/2' rise=1
-.meas tran pd_rise when v(pd)='vdd/2' rise=1
-.meas tran pd_low_min min v(pd) from=0 to=45n
-.meas tran idle_avg avg i(vcc) from=25n to=45n
+.meas tran pd_reset when v(pd)='vdd/2' rise=1
+.meas tran pd_rise when v(pd)='vdd/2' rise=2
+.meas tran pd_idle_min min v(pd) from=15n to=45n
+.meas tran idle_avg avg i(vsup) from=25n to=45n
 .meas tran idle_na param='-idle_avg*1e9'
 
 .end

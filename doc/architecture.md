@@ -59,7 +59,7 @@ lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc ri
 
 QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. RB2 is the kit's shortest legal rppd (0.5 um), which puts stage 2 at 611 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node at 0.22 V at slow_cold and 0.35 V at slow_hot, low enough to keep every unit off. FC closes a PMOS switch across each RBk through an inverter.
 
-Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the chain's own DC operating point awake (PD and FC low) in the same run and mismatch sample. d_cosim holds the sequencer's outputs at 0 through the operating point, so the operating point of the wake-up deck is the chain awake, and reset powers it down as soon as the transient starts. en rises 65 ns later, when every current is below 2 % of its final value (the post checks this). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns, and the master node is within 2 % of its final value about 13.4 ns after the enable edge, 4 ns after the first clock edge. While FC is closed the base drop across RBk is missing, so each current sits a few % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. FC is therefore held for one clock period (FC_CYCLES = 1), and wake_ns is about 20 ns: the latency to the first clock edge (up to 10 ns), the FC window of 10 ns and a short tail. Without FC (FC_CYCLES = 0) the figure is 27 ns at tt.
+Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the chain's own DC operating point awake (PD and FC low) in the same run and mismatch sample. d_cosim holds the sequencer's outputs at 0 through the operating point, so the operating point of the wake-up deck is the chain awake, and reset powers it down at the first clock edge, 5 ns into the transient. en rises at 65.5 ns, when every current is below 2 % of its final value (the post checks this). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns, and the master node is within 2 % of its final value about 13.4 ns after the enable edge, 4 ns after the first clock edge. While FC is closed the base drop across RBk is missing, so each current sits a few % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. FC is therefore held for one clock period (FC_CYCLES = 1), and wake_ns is about 20 ns: the latency to the first clock edge (up to 10 ns), the FC window of 10 ns and a short tail. Without FC (FC_CYCLES = 0) the figure is 27 ns at tt.
 
 ## Budgets
 

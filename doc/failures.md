@@ -74,7 +74,7 @@ The first S-parameter bench built the chain without the branch as sections alone
 
 The first try at taking the wake-up's final currents from the chain itself ran an operating point with PD and FC held low by the bench, then `reset` and the transient. Icarus refused the second start ("This VVP simulation has already run and can not be reused"), so the transient ran with the logic's ports unconnected and the chain never woke. An `op` without `reset` failed the same way.
 
-The co-simulation wrapper now exports pd, fc and ready as they are. d_cosim holds every output at 0 through the transient's own operating point, so that point is the chain awake with fast-charge off, and reset powers the chain down as the transient starts. en rises 65 ns later, and the post checks that every current is below 2 % of its final value at the enable edge.
+The co-simulation wrapper now exports pd, fc and ready as they are. d_cosim holds every output at 0 through the transient's own operating point, so that point is the chain awake with fast-charge off, and reset powers the chain down at the first clock edge, 5 ns in. en rises 60 ns after that, and the post checks that every current is below 2 % of its final value at the enable edge.
 
 ## Wake-up transient stalled on the supply feed
 

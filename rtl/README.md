@@ -81,7 +81,7 @@ The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the
 
 Icarus opens the file relative to the folder that ngspice runs in. The sign-off benches run six folders below the project root (build/signoff/NAME/spec/BENCH/CORNER), so their decks climb six levels. An absolute path through `$ROOT` would break wherever the root has a capital letter, because ngspice folds the `.model` line to lower case. The test decks under tests/cases, which the make targets run in build/rtl/run/NAME, use `$ROOT` and so need a root in lower case. The subcircuit finds the top-level model by name.
 
-The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows the chain awake with `fc` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Reset raises `pd` as soon as the transient starts, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pd` is driven high and an unknown `fc` or `ready` low.
+The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows the chain awake with `fc` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Icarus then raises `pd` at the first clock edge while reset is asserted, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pd` is driven high and an unknown `fc` or `ready` low.
 
 Keep these limits in mind when you write a deck:
 
@@ -98,11 +98,11 @@ Keep these limits in mind when you write a deck:
 | --- | --- |
 | `pd` falls | 50.165 |
 | `fc` rises | 50.169 |
-| `fc` falls | 90.165 |
+| `fc` falls | 60.164 |
 | `ready` rises | 150.064 |
-| `pd` rises | 180.169 |
+| `pd` rises | 180.170 |
 
-`pd` stays at 1.2 V from the operating point until the wake edge. The two buffers draw 0.17 nA from `vcc` while idle. At 1.14 V and 1.26 V the outputs swing to the supply and the edges move by about 10 ps.
+`pd` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. The two buffers draw 0.17 nA from `vcc` while idle. At 1.14 V and 1.26 V the outputs swing to the supply and the edges move by about 10 ps.
 
 `ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line.
 
