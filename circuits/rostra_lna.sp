@@ -78,7 +78,7 @@ XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
 + lb=126p      $ input shunt coil
 + rstl=2.95    $ 413 ohm stabilising rppd
 + cstw=5       $ 38 fF across it
-+ le=5p        $ emitter wiring only
++ le=80p       $ degeneration: 5.5 dB less gain, so the input P1dB rises as much
 + lc=174p      $ collector coil
 + csw=17.1     $ 440 fF coupling cap
 .ends lna_stage2

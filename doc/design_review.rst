@@ -18,13 +18,13 @@ Findings on the first plan
    * - DR1
      - serious
      - Four stages of 5.5 dB less 2 dB of resonator loss give 20 dB at typical. At slow_hot a 0.4 mA unit loses fT and beta, about 7 dB over the chain, which leaves 10 to 12 dB.
-     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. The chain has 33.1 dB at typical (run).
-     - Rows gain and gain_mismatch at every corner: 22.9 dB at slow_hot (run). The voltage gains at 79 GHz between interstage nodes in that run are 12.4, 0.1, 7.0, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 13.6, 3.6, 10.5, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
+     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. Stage 2 carries 80 pH of emitter degeneration for the input P1dB, and the chain has 27.6 dB at typical (run).
+     - Rows gain and gain_mismatch at every corner: 18.7 dB at slow_hot (run), and 17.9 dB at the crossing of slow transistors with fast passives (``make crossings``). The voltage gains at 79 GHz between interstage nodes in that run are 9.4, -2.9, 7.0, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 10.1, -0.1, 10.5, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
    * - DR2
      - serious
      - With RS = 100 ohm the resonator discriminates 0.15 dB between 55 and 79 GHz, while each transistor has 1.5 to 3.8 dB more gain at 55 GHz.
      - The resonator branch sits at N4, between two series caps, where the node presents about 82 ohm at 55 GHz without it, and RS is a few ohms of rsil (C1). The interstage networks are high-pass pi sections.
-     - Rows rejection and rejection_mismatch: 25.7 dB at tt, 18.7 dB at slow_hot, and at least 23.7 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 31.2 to 8.6 dB as RS rises, so RS is 4.5 ohm of rsil.
+     - Rows rejection and rejection_mismatch: 25.9 dB at tt, 18.6 dB at slow_hot, and at least 23.8 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 33.1 to 7.3 dB as RS rises, so RS is 4.5 ohm of rsil.
    * - DR3
      - moderate
      - A closed-form Z2 without the coil's own 2.8 ohm understates in-band resonator loss by 0.8 to 1.4 dB.
@@ -39,7 +39,7 @@ Findings on the first plan
      - serious
      - Q1's NFmin, the input loss and the stage gain all worsen at slow_hot, so 6.0 dB at typical becomes 8.8 dB.
      - Typical noise figure well under the plan's 5.2 dB.
-     - Row noise_figure at every corner: 4.27 dB at tt and 6.30 dB at slow_hot (run).
+     - Row noise_figure at every corner: 4.54 dB at tt and 6.79 dB at slow_hot (run), and 7.03 dB at the crossing of slow transistors with fast passives (``make crossings``).
    * - DR6
      - moderate
      - A first-entry measurement reports a collector current that overshoots through its band as settled.
@@ -49,12 +49,12 @@ Findings on the first plan
      - moderate
      - A 10 mV step across RB with tau of 8 ns and the thermal tail reach 84 ns at slow_cold.
      - RBk CBk is at most 0.9 ns and the step about 6 mV. Fast-charge is held for one clock period (C3).
-     - Row wakeup at every corner: 18.5 ns at slow_cold and 29.7 ns at fast_cold, the worst (run).
+     - Row wakeup at every corner: 18.4 ns at slow_cold and 29.5 ns at fast_cold, the worst (run).
    * - DR8
      - moderate
      - IREF feeds every base, QM runs cooler than the stage units, and stages of fractional unit counts cannot be built.
      - M = 2, whole units, and RBk plus each stage's stabilising rppd equal to 600 ohm with 2 RBM = 4 x 600 ohm.
-     - The wakeup bench prints each collector current: 4.54, 4.82, 4.85 and 4.69 mA at tt against 4.8 mA (run). Row dc_power (24.8 mW) and gain_mismatch (least 32.9 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
+     - The wakeup bench prints each collector current: 4.55, 4.11, 4.85 and 4.69 mA at tt against 4.8 mA (run). Stage 2 is low because the fixed-loss coil model puts its emitter coil's 79 GHz loss, 2.6 ohm, in the DC path as well. Row dc_power (24.0 mW) and gain_mismatch (least 27.0 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
    * - DR9
      - serious
      - A free-running clock into about seven flip-flops draws about 21 uA in power-down, which d_cosim does not show.
@@ -74,7 +74,7 @@ Findings on the first plan
      - serious
      - Four stages isolate about 70 dB, so the chain's k stays high while one stage is only conditionally stable.
      - Each stage's own two-port is cut at its interstage nodes and held to k above 1 and abs(Delta) below 1.
-     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.17 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -25.7 dBc at worst (fast_cold), the second harmonic.
+     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.19 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -33.4 dBc at worst (fast_cold).
    * - DR13
      - moderate
      - Bypass caps sized up to the tau limit (about 70 pF) take 40 ns to charge from IREF at slow_cold.
@@ -127,7 +127,7 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - moderate
      - cap_cmim has no plate inductance. The kit's cap_rfcmim gives a 1.97 pF bypass cap about +j11 ohm at 79 GHz, and the resonator's CF acts as about 149 fF.
      - Every cap of the top level is an lna_mim, with its plate and feed inductance and 0.5 ohm of feed resistance as explicit parasitics. Each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again.
-     - ``make rfcmim-run`` adds the inductance to every plate of the extracted lna_core. With the ladder coil, at tt and with a 100 pH supply feed, the chain keeps 33.2 dB of least in-band S21, 24.6 dB of rejection and k of 11.5, against 33.2, 25.7 and 11.7 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
+     - ``make rfcmim-run`` adds the inductance to every plate of the extracted lna_core. With the ladder coil, at tt and with a 100 pH supply feed, the chain keeps 27.9 dB of least in-band S21, 25.0 dB of rejection and k of 14.5, against 27.7, 26.0 and 15.1 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
    * - R4
      - moderate
      - The power-down bench runs the clock gate and buffers at transistor level, but the flip-flops only as RTL, which leaves an estimated 0.8 to 1.0 uA uncounted.
@@ -136,8 +136,8 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
    * - R5
      - minor
      - An input P1dB of -25 dBm at 32 dB of gain needs +6 dBm out of stage 4, which 4.8 mA cannot swing.
-     - None. The row is a stretch row.
-     - Row input_p1db: -29.2 dBm at tt, printed as a missed stretch row.
+     - Stage 2's emitter degeneration lowers the gain to 27.5 dB, so stage 4 need swing only about +2 dBm.
+     - Row input_p1db: -29.2 dBm at tt with the first chain. Stage 2's emitter degeneration later traded 5.5 dB of gain for it, and it reads -24.1 dBm at tt (C4, run).
    * - R6
      - minor
      - The stage units self-heat more than QM, beta at slow_hot is 193 rather than 240, and the PD switch holds the master node at 0.35 V at slow_hot.
@@ -167,22 +167,22 @@ The landed netlists were run outside the project in plain ngspice decks at tt wi
      - serious
      - The resonator did no work. With its branch opened the chain had 33.05 dB of least in-band S21 and 32.42 dB of rejection, against 32.49 and 31.90 dB with it, and S21 at 55 GHz hardly moved with RS. CS3 with LC3 and its plate inductance was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and that plain L-C notch carried the rejection.
      - Stage 3's output network puts that resonance near 20 GHz, so N4 is about 82 ohm at 55 GHz without the branch. The branch is RS 4.5 ohm of rsil, LF 194 pH, CF 5.45 um (45 fF) with RP 1.69 kohm, and CR of 5.1 um. The sp bench builds the same chain without the branch.
-     - Project rows filter_suppression (at least 8 dB) and filter_inband_loss (at most 2 dB), worst coil and supply feed. Run: suppression 14.3 dB at slow_hot to 16.7 dB, in-band loss -0.59 to -0.33 dB (the branch, inductive in the band, raises the gain a little). ``make rs-sweep``: rejection falls from 31.2 dB at RS 3.1 ohm to 8.6 dB at 448 ohm.
+     - Project rows filter_suppression (at least 8 dB) and filter_inband_loss (at most 2 dB), worst coil and supply feed. Run: suppression 14.3 dB at slow_hot to 16.5 dB, in-band loss -2.42 to -0.54 dB (the branch, inductive in the band, raises the gain a little). ``make rs-sweep``: rejection falls from 33.1 dB at RS 3.1 ohm to 7.3 dB at 448 ohm.
    * - C2
      - serious
      - No supply decoupling. With VCC fed through 100 pH and 0.3 ohm, Rollett k fell to -3.58 near 53 GHz, abs(Delta) rose to 4.3 and rejection to -12.7 dB. With 1 nH k was -3.65, and the wake-up transient at fast_cold did not finish in 12 minutes.
      - Each collector coil returns to its own node Dk, grounded by eight 12.7 um lna_mim plates and fed through RDk, 10 ohm of rsil. Every bench feeds VCC through lsup and 0.3 ohm, and the sp bench runs lsup of 0, 100 pH and 1 nH.
-     - Rows stability_k and stability_delta, worst over coils and feeds. Run: least k 5.18 at fast_cold, greatest abs(Delta) 0.845. Planted fault ``tests/faults/collector_to_vcc.patch`` (coils back on VCC) fails stability_k (k 0.989 at tt).
+     - Rows stability_k and stability_delta, worst over coils and feeds. Run: least k 5.34 at fast_cold, greatest abs(Delta) 0.845. Planted fault ``tests/faults/decoupling_to_vcc.patch`` (decoupling plates returned to VCC) fails stability_k (k -0.97 at tt).
    * - C3
      - moderate
      - The fast-charge window set the wake-up time. At tt every collector current was within 2 % by about 55 ns, but ic3 sat 2.2 % high while FC was closed, until FC opened at 85 ns.
      - FC_CYCLES is 1. The wakeup bench at tt gave 19.7 ns with one cycle, 30.1 ns with two and 27.1 ns with none (``signoff sim signoff/rostra_lna.toml wakeup --corner tt`` with each value, schematic core, before the retune).
-     - Rows wakeup and wakeup_mismatch. Run: 18.4 ns at tt, 29.7 ns at fast_cold, 18.2 to 18.8 ns over 10 samples.
+     - Rows wakeup and wakeup_mismatch. Run: 18.4 ns at tt, 29.5 ns at fast_cold, 18.2 to 18.7 ns over 10 samples.
    * - C4
      - moderate
      - Least in-band S21 spanned 22.5 dB at slow_hot to 40.5 dB at fast_cold, and the excess gain at fast_cold sets the input P1dB there.
-     - None in the circuit. The p1db bench was run once at fast_cold.
-     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain. Stretch row input_p1db: -29.8 dBm at tt (run). The gain spread was not narrowed, and the margin at tt was not spent on P1dB.
+     - Stage 2 takes 80 pH of emitter degeneration, which moves 5.5 dB from gain to input P1dB at every corner. The p1db bench was run once at fast_cold before it.
+     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain, before the degeneration. Stretch row input_p1db at tt: -29.8 dBm with 5 pH, -26.7 dBm with 40 pH (``signoff sim signoff/rostra_lna.toml p1db --corner tt``), and -24.1 dBm with 80 pH (run), which meets it.
    * - C5
      - minor
      - Per-stage abs(Delta) was close to 1 below the band (stage 4: 0.9935 at slow_hot).
@@ -212,7 +212,7 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - moderate
      - Suppression moves with abs(Z2(55 GHz)). An rsil RS at wcs and 125 C with cap_cmim 10 % off raises abs(Z2(55 GHz)) by about 2.2 dB and moves fr2 by 3 GHz, which would use up a 2 dB allowance on a 10 dB design.
      - The branch was tuned to more than 14 dB of suppression at every corner, against the row's 8 dB.
-     - Row filter_suppression: 14.3 dB at slow_hot (run). The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
+     - Row filter_suppression: 14.3 dB at slow_hot (run), and 13.6 dB at the fast, hot, low-supply crossing. The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
    * - P2
      - moderate
      - The closed-form Z2 leaves out CF's plate inductance (11.2 pH in the chain), so its fr2 lies above the branch in the chain, and the filter bench, built from the extracted cell with capacitance only, cannot see it. lna_mim's 0.5 ohm feed is below the 0.70 to 0.75 ohm of the kit's cap_rfcmim.
@@ -222,7 +222,7 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - minor
      - The units' electro-thermal tail (thermal time constant about 4.9 ns) adds to the wake-up, about 30 ns at fast_cold in place of 20 ns.
      - None needed. FC_CYCLES was chosen from runs at tt and slow_cold, and the row is run at every corner.
-     - Row wakeup: 29.7 ns at fast_cold (run).
+     - Row wakeup: 29.5 ns at fast_cold (run).
    * - P4
      - minor
      - The PD switch holds the master node at 0.35 V at slow_hot and 0.22 V at slow_cold, not under 0.2 V as the plan said.

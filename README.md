@@ -16,35 +16,35 @@ IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
 en, clk, rst_n --> lna_ctrl (clock gated) --> kit buffers --> PD, FC --> lna_core switches
 ```
 
-Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 14 dB or more off the 55 GHz gain. lna_core and lna_filter are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
+Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 14 dB or more off the 55 GHz gain. Stage 2's emitter coil trades 5.5 dB of gain for input P1dB. lna_core and lna_filter are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rostra_lna.toml -j 8`, the chain's part of `make test`, with lna_core and lna_filter simulated from their drawn layouts (extracted by Magic, capacitance only). The coils, the section caps, the decoupling and the output network stay schematic, as does the kit logic (sg13g2_buf_1, sg13g2_lgcp_1) in the wake-up, power-down and function benches, which the table of that run marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency.
+Every figure below comes from `signoff run signoff/rostra_lna.toml -j 8` on the committed circuits, the chain's part of `make test`, with lna_core and lna_filter simulated from their drawn layouts (extracted by Magic, capacitance only). The coils, the section caps, the decoupling and the output network stay schematic, as does the kit logic (sg13g2_buf_1, sg13g2_lgcp_1) in the wake-up, power-down and function benches, which the table of that run marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency.
 
-| Figure | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | 33.1 dB | 22.9 dB | slow_hot |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -14.7 dB | -13.2 dB | fast_cold |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 25.7 dB | 18.7 dB | slow_hot |
-| Rollett k, least over 1 to 150 GHz | above 1 | 11.7 | 5.18 | fast_cold |
-| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.830 | 0.845 | slow_cold |
-| Noise figure at 79 GHz | at most 8 dB | 4.27 dB | 6.30 dB | slow_hot |
-| Wake-up | at most 100 ns | 18.4 ns | 29.7 ns | fast_cold |
-| DC power | at most 32 mW | 24.8 mW | | tt only |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.32 uA | 1.46 uA | fast_cold |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 33.7 dB | 23.6 dB | slow_hot |
-| S21 in 10 mismatch samples | at least 15 dB | 32.9 dB (least) | | tt |
-| Rejection in 10 mismatch samples | at least 8 dB | 23.7 dB (least) | | tt |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -29.8 dBm | | tt only, not met |
-| Filter suppression at 55 GHz (project row) | at least 8 dB | 15.6 dB | 14.3 dB | slow_hot |
-| Filter in-band loss (project row) | at most 2 dB | -0.39 dB | -0.33 dB | slow_hot |
-| Least stage k, own two-port (project row) | above 1 | 1.29 | 1.17 | fast_cold |
-| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -37.6 dBc | -25.7 dBc | fast_cold |
-| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.8 ns (greatest) | | tt |
+| Figure | Limit | tt | Worst | Worst corner | Source |
+|---|---|---|---|---|---|
+| S21, least over 76 to 81 GHz | at least 15 dB | 27.6 dB | 18.7 dB | slow_hot | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -11.0 dB | -9.2 dB | fast_cold | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 25.9 dB | 18.6 dB | slow_hot | extracted |
+| Rollett k, least over 1 to 150 GHz | above 1 | 15.0 | 5.34 | fast_cold | extracted |
+| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.830 | 0.845 | slow_cold | extracted |
+| Noise figure at 79 GHz | at most 8 dB | 4.54 dB | 6.79 dB | slow_hot | extracted |
+| Wake-up | at most 100 ns | 18.4 ns | 29.5 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| DC power | at most 32 mW | 24.0 mW | | tt only | extracted, kit logic cells from their SPICE |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.32 uA | 1.46 uA | fast_cold | extracted, kit logic cells from their SPICE |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 28.2 dB | 19.1 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| S21 in 10 mismatch samples | at least 15 dB | 27.0 dB (least) | | tt | extracted |
+| Rejection in 10 mismatch samples | at least 8 dB | 23.8 dB (least) | | tt | extracted |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -24.1 dBm | | tt only | extracted |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | 15.4 dB | 14.3 dB | slow_hot | extracted |
+| Filter in-band loss (project row) | at most 2 dB | -1.13 dB | -0.54 dB | slow_hot | extracted |
+| Least stage k, own two-port (project row) | above 1 | 1.23 | 1.19 | fast_cold | extracted |
+| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold | extracted |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -44.1 dBc | -33.4 dBc | fast_cold | extracted, kit logic cells from their SPICE |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.7 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
 
-The stretch row is specified at tt alone. Run once at fast_cold (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), where the gain is 41.5 dB, the input P1dB is -37.9 dBm, so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
+Stage 2 carries 80 pH of emitter degeneration, which costs 5.5 dB of gain and gives the same 5.5 dB to the input P1dB, so the stretch row is met at tt. It leaves 3.7 dB of gain margin at slow_hot and 1.2 dB of noise margin there. Note that the fixed-loss coil model puts its 79 GHz loss (2.6 ohm for 80 pH) in the DC path too, so stage 2 runs at 4.1 mA rather than 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. Before the degeneration, one run at fast_cold (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`) gave -37.9 dBm at 41.5 dB of gain, so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
 
 The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, but its row on the branch impedance against the closed form misses (6.2 to 7.2 % against 2 %, at 79 GHz) and stands in signoff/pending. The model agreement row, the control logic's flow rows and the datasheet are not built yet. Every open item is listed in signoff/pending, which CI prints.
 
@@ -70,12 +70,12 @@ Without the branch, N4 presents about 82 ohm at 55 GHz, so the branch takes 14 t
 
 | Crossing | Process | Supply | Temperature | Resistors and caps | S21 least | Rejection | k least | Stage k least | Suppression | NF |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | ss | 1.26 V | -40 C | wcs | 31.4 dB | 20.9 dB | 8.55 | 1.39 | 16.6 dB | 4.09 dB |
-| fast_hot_low | ff | 1.14 V | 125 C | bcs | 33.6 dB | 30.9 dB | 15.2 | 1.21 | 13.8 dB | 4.73 dB |
-| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 21.9 dB | 26.9 dB | 52.6 | 1.52 | 14.0 dB | 6.53 dB |
-| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 42.0 dB | 22.8 dB | 3.10 | 1.15 | 17.2 dB | 2.82 dB |
+| slow_cold_high | ss | 1.26 V | -40 C | wcs | 26.4 dB | 21.4 dB | 12.0 | 1.25 | 16.5 dB | 4.35 dB |
+| fast_hot_low | ff | 1.14 V | 125 C | bcs | 28.2 dB | 31.1 dB | 18.3 | 1.22 | 13.6 dB | 5.03 dB |
+| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 17.9 dB | 26.8 dB | 55.2 | 1.30 | 13.9 dB | 7.03 dB |
+| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 35.1 dB | 23.7 dB | 4.55 | 1.18 | 16.8 dB | 2.97 dB |
 
-S11 stays at -12.5 dB or below, abs(Delta) at 0.845 or below, the filter's in-band loss at 0.33 dB or below, and the power-down current at fast_hot_low is 1.31 uA (at 1.14 V, 125 C).
+S11 stays at -9.6 dB or below, abs(Delta) at 0.845 or below, the filter's in-band loss at -0.15 dB or below, and the power-down current at fast_hot_low is 1.31 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.9 dB of gain margin and 1.0 dB of noise margin.
 
 ## Getting started
 
@@ -128,7 +128,7 @@ In benches and the logic's testbench, the sequencer runs as RTL in Icarus throug
 
 ## Run times
 
-Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time, with the drawn cells extracted. The function and P1dB times are those of each run within the whole `signoff run signoff/rostra_lna.toml -j 8`, which took 6 min 34 s of wall time (16 min 35 s of CPU time), the planted fault's reruns included.
+Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time, with the drawn cells extracted. The function and P1dB times are those of each run within the whole `signoff run signoff/rostra_lna.toml -j 8`, which took 5 min 9 s of wall time (14 min 55 s of CPU time), the planted fault's reruns included.
 
 | Bench | Seconds | Notes |
 |---|---|---|
@@ -136,8 +136,8 @@ Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --cor
 | noise | 2.4 | both coils |
 | wakeup | 14 | tt and its 10 mismatch samples, 290 ns each with a 50 ps maximum step |
 | powerdown | 4.9 | 61 ns, 20 ps maximum step |
-| function | 67 to 107 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
-| p1db | 280 | 8 levels of 8 ns, 0.8 ps maximum step |
+| function | 67 to 95 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
+| p1db | 209 | 8 levels of 8 ns, 0.8 ps maximum step |
 | ctrl | 0.7 | Icarus |
 
 `signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s.
