@@ -140,4 +140,4 @@ Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --cor
 | p1db | 209 | 8 levels of 8 ns, 0.8 ps maximum step |
 | ctrl | 0.7 | Icarus |
 
-`signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s.
+`signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the 108 tests, the layouts and the three sign-off runs) took 5 min 33 s of wall time on this 8-core machine.
