@@ -69,7 +69,7 @@ crossings: setup layout
 	$(SIGNOFF) run crossings/rostra_lna_crossings.toml --out build/crossings
 
 # S-parameters and noise at slow_hot, with each section's gain
-slow-hot: setup
+slow-hot: setup layout
 	$(SIGNOFF) sim $(CONFIG) sp --corner slow_hot | grep -v '^row '
 	$(SIGNOFF) sim $(CONFIG) noise --corner slow_hot | grep -v '^row '
 

@@ -73,10 +73,6 @@ def settling_time(time, signals, finals, band, after, names=None):
     return max(exits) - after
 
 
-def value_at(time, signal, when):
-    return float(np.interp(when, time, signal))
-
-
 def measure_run(run_dir):
     """Figures of the wakeup bench from wake.txt.
 
@@ -103,7 +99,7 @@ def measure_run(run_dir):
     # Check the chain was asleep when enabled
     final_currents = [float(table[name][0]) for name in CURRENTS]
     for name, final in zip(CURRENTS, final_currents):
-        asleep = value_at(time, table[name], enabled)
+        asleep = float(np.interp(enabled, time, table[name]))
         if abs(asleep) > BAND * abs(final):
             raise MeasurementError(
                 f"{path}: {name} is {asleep:.6g} at the enable edge, not powered down (final {final:.6g})"

@@ -267,22 +267,14 @@ def test_filter_worst_in_both_orders(tmp_path, write_touchstone, post, weak, str
     assert figures["filter_inband_loss_db"] == pytest.approx(3.9, abs=1e-3)
 
 
-def test_missing_stage_file_fails(tmp_path, write_touchstone, post):
+@pytest.mark.parametrize("name", ["stage3_ladder_lsup100p.s2p", "reference_fixed_lsup1n.s2p"])
+def test_missing_file_fails(tmp_path, write_touchstone, post, name):
     write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS})
-    (tmp_path / "stage3_ladder_lsup100p.s2p").unlink()
+    (tmp_path / name).unlink()
     code, figures, error = post("sp", tmp_path)
     assert code == 1
     assert figures == {}
-    assert "missing stage3_ladder_lsup100p.s2p" in error
-
-
-def test_missing_reference_fails(tmp_path, write_touchstone, post):
-    write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS})
-    (tmp_path / "reference_fixed_lsup1n.s2p").unlink()
-    code, figures, error = post("sp", tmp_path)
-    assert code == 1
-    assert figures == {}
-    assert "missing reference_fixed_lsup1n.s2p" in error
+    assert f"missing {name}" in error
 
 
 def test_garbled_reference_fails(tmp_path, write_touchstone, post):

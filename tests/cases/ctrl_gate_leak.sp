@@ -7,9 +7,13 @@ ctrl_gate_leak: clock gate and output buffers in power-down at 1.26 V and 125 C
 .temp 125
 .options method=gear reltol=1e-4
 
-* Supply the clock gate and the buffers separately
-vgate vdd_gate 0 {vdd}
-vbuf vdd_buf 0 {vdd}
+* Supply the clock gate and the buffers separately, each through a bond wire
+vgate vgate_source 0 {vdd}
+lgate vgate_source vgate_feed 1n
+rgate vgate_feed vdd_gate 0.3
+vbuf vbuf_source 0 {vdd}
+lbuf vbuf_source vbuf_feed 1n
+rbuf vbuf_feed vdd_buf 0.3
 vss vss 0 0
 
 * Drive the 100 MHz clock from 50 ohm

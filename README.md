@@ -62,7 +62,7 @@ The branch hangs at N4, between stage 3's coupling cap CS3 and the series cap CR
 | abs(Z2) at 79 GHz | 58.8 ohm |
 | fr2 | 52.3 GHz, where abs(Z2) is 13.6 ohm |
 
-Without the branch, N4 presents about 82 ohm at 55 GHz, so the branch takes 14 to 17 dB off the 55 GHz gain at every corner. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
+Without the branch, N4 presents about 82 ohm at 55 GHz at tt (a current injected at N4 in a plain ngspice deck of the chain, outside the project), so the branch takes 14 to 17 dB off the 55 GHz gain at every corner. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
 
 ### Crossings
 

@@ -104,11 +104,11 @@ Keep these limits in mind when you write a deck:
 
 `pd` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. The two buffers draw 0.17 nA from `vcc` while idle. At 1.14 V and 1.26 V the outputs swing to the supply and the edges move by about 10 ps.
 
-`ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line.
+`ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line. Each supply comes through 1 nH and 0.3 ohm. The `mos_tt` row is from the deck with those feeds, and the other rows from the deck before they were added.
 
 | Corner | Clock gate (uA) | Buffers (uA) | Total (uA) |
 | --- | --- | --- | --- |
-| `mos_tt` | 1.302 | 0.007 | 1.309 |
+| `mos_tt` | 1.304 | 0.007 | 1.312 |
 | `mos_ss` | 1.259 | 0.001 | 1.260 |
 | `mos_ff` | 1.394 | 0.037 | 1.431 |
 
