@@ -18,6 +18,13 @@ VLA mla 0 dc 0
 VRP mlb 0 dc 0.1 ac 1
 XVAL mtop mla mlb 0 lna_filter
 
+* two more copies for the terminal capacitance at TOP and at LA, each
+* driven alone with the other terminals grounded
+VCT ctop 0 dc 0 ac 1
+XCTOP ctop 0 0 0 lna_filter
+VCA cla 0 dc 0 ac 1
+XCLA 0 cla 0 0 lna_filter
+
 * a second coil on port 2 for its own L and RL
 V2 mcoil 0 dc 0 ac 0 portnum 2 z0 50
 XLM mcoil 0 coil l={lf} ladder=0
@@ -35,11 +42,13 @@ let parallel_volts = v(mlb)
 let parallel_amps = -i(VRP)
 wrdata filter_dc.txt series_volts series_amps parallel_volts parallel_amps
 
-* write LB's admittance
+* write the admittance at LB, TOP and LA
 ac lin 1 1e9 1e9
 let lb_re = real(-i(VRP))
 let lb_im = imag(-i(VRP))
-wrdata filter_ac.txt lb_re lb_im
+let top_im = imag(-i(VCT))
+let la_im = imag(-i(VCA))
+wrdata filter_ac.txt lb_re lb_im top_im la_im
 
 * write S11 of the branch and S22 of the coil
 sp lin 25 55e9 79e9

@@ -37,15 +37,22 @@ def positive(name, value):
     return float(value)
 
 
+def not_negative(name, value):
+    if not np.isfinite(value) or value < 0:
+        raise MeasurementError(f"{name} is {value}, it must not be negative")
+    return float(value)
+
+
 def elements(dc, ac, sp):
-    """RS and RP from the DC currents, CF from LB's admittance, L and RL from the coil's own port."""
+    """RS and RP from the DC currents, CF and the terminal capacitance from admittances, L and RL from the coil's own port."""
     if len(dc["series_volts"]) != 1:
         raise MeasurementError(f"the DC table has {len(dc['series_volts'])} rows, expected 1")
     series_ohms = dc["series_volts"][0] / dc["series_amps"][0] if dc["series_amps"][0] else np.inf
     parallel_ohms = dc["parallel_volts"][0] / dc["parallel_amps"][0] if dc["parallel_amps"][0] else np.inf
 
     low = row_at(ac["frequency"], CAPACITANCE_FREQUENCY, "admittance at LB")
-    capacitance = ac["lb_im"][low] / (2 * np.pi * CAPACITANCE_FREQUENCY)
+    omega = 2 * np.pi * CAPACITANCE_FREQUENCY
+    capacitance = ac["lb_im"][low] / omega
     high = row_at(sp["frequency"], COIL_FREQUENCY, "S22 of the coil")
     coil = port_impedance(sp["s22_re"][high] + 1j * sp["s22_im"][high])
     inductance = coil.imag / (2 * np.pi * COIL_FREQUENCY)
@@ -56,6 +63,8 @@ def elements(dc, ac, sp):
         "coil_ohms": positive("RL", coil.real),
         "capacitance": positive("CF", capacitance),
         "parallel_ohms": positive("RP", parallel_ohms),
+        "top_farads": not_negative("C at TOP", ac["top_im"][low] / omega),
+        "la_farads": not_negative("C at LA", ac["la_im"][low] / omega),
     }
 
 
@@ -73,7 +82,7 @@ def branch_errors(frequency, s11, values):
 def measure_run(run_dir):
     run_dir = Path(run_dir)
     dc = read_table(run_dir / "filter_dc.txt", ["v-sweep", "series_volts", "series_amps", "parallel_volts", "parallel_amps"])
-    ac = read_table(run_dir / "filter_ac.txt", ["frequency", "lb_im"])
+    ac = read_table(run_dir / "filter_ac.txt", ["frequency", "lb_im", "top_im", "la_im"])
     sp = read_table(run_dir / "filter_sp.txt", ["frequency", "s11_re", "s11_im", "s22_re", "s22_im"])
 
     values = elements(dc, ac, sp)
@@ -85,6 +94,8 @@ def measure_run(run_dir):
         "cf_ff": values["capacitance"] * 1e15,
         "lf_ph": values["inductance"] * 1e12,
         "rl_ohms": values["coil_ohms"],
+        "ctop_ff": values["top_farads"] * 1e15,
+        "cla_ff": values["la_farads"] * 1e15,
     }
     for target, magnitude, error in zip(BRANCH_FREQUENCIES, simulated, errors):
         figures[f"z{target / 1e9:.0f}_ohms"] = float(magnitude)

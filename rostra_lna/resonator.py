@@ -13,21 +13,33 @@ def series_lc(frequency, inductance, capacitance):
     return 1j * omega * inductance + 1 / (1j * omega * capacitance)
 
 
-def branch_impedance(frequency, series_ohms, inductance, coil_ohms, capacitance, parallel_ohms):
-    """RS, then the coil (L with RL), then CF in parallel with RP, to ground."""
+def branch_impedance(frequency, series_ohms, inductance, coil_ohms, capacitance, parallel_ohms,
+                     top_farads=0.0, la_farads=0.0):
+    """RS, then the coil (L with RL), then CF in parallel with RP, to ground.
+
+    top_farads and la_farads are the drawn cell's own capacitance to ground at
+    its TOP and LA terminals, on either side of RS.
+    """
     omega = 2 * np.pi * np.asarray(frequency)
     shunt = parallel_ohms / (1 + 1j * omega * capacitance * parallel_ohms)
-    return series_ohms + coil_ohms + 1j * omega * inductance + shunt
+    beyond_la = 1 / (1 / (coil_ohms + 1j * omega * inductance + shunt) + 1j * omega * la_farads)
+    return 1 / (1 / (series_ohms + beyond_la) + 1j * omega * top_farads)
 
 
-def nodal_impedance(frequency, series_ohms, inductance, coil_ohms, capacitance, parallel_ohms):
-    """Same branch by nodal analysis: nodes top and middle, 1 A into the top."""
+def nodal_impedance(frequency, series_ohms, inductance, coil_ohms, capacitance, parallel_ohms,
+                    top_farads=0.0, la_farads=0.0):
+    """Same branch by nodal analysis: nodes TOP, LA and LB, 1 A into TOP."""
     omega = 2 * np.pi * float(frequency)
-    series = 1 / (series_ohms + coil_ohms + 1j * omega * inductance)
+    series = 1 / series_ohms
+    coil = 1 / (coil_ohms + 1j * omega * inductance)
     shunt = 1j * omega * capacitance + 1 / parallel_ohms
 
-    admittance = np.array([[series, -series], [-series, series + shunt]])
-    voltages = np.linalg.solve(admittance, np.array([1.0, 0.0]))
+    admittance = np.array([
+        [series + 1j * omega * top_farads, -series, 0],
+        [-series, series + coil + 1j * omega * la_farads, -coil],
+        [0, -coil, coil + shunt],
+    ])
+    voltages = np.linalg.solve(admittance, np.array([1.0, 0.0, 0.0]))
     return voltages[0]
 
 

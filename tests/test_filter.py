@@ -13,7 +13,10 @@ VALUES = {
     "coil_ohms": 2.98,
     "capacitance": 100e-15,
     "parallel_ohms": 1000.0,
+    "top_farads": 1e-15,
+    "la_farads": 2e-15,
 }
+BARE = dict(VALUES, top_farads=0.0, la_farads=0.0)
 SWEEP = np.arange(55, 80) * 1e9
 
 
@@ -38,6 +41,8 @@ def run(tmp_path, write_table):
             "frequency": [1e9],
             "lb_re": [1 / values["parallel_ohms"]],
             "lb_im": [capacitance_sign * 2 * np.pi * 1e9 * values["capacitance"]],
+            "top_im": [2 * np.pi * 1e9 * values["top_farads"]],
+            "la_im": [2 * np.pi * 1e9 * values["la_farads"]],
         })
 
         branch = branch_impedance(SWEEP, **values)
@@ -64,7 +69,26 @@ def test_exact_branch_has_no_error(run):
     assert figures["cf_ff"] == pytest.approx(100.0, rel=1e-6)
     assert figures["lf_ph"] == pytest.approx(90.0, rel=1e-6)
     assert figures["rl_ohms"] == pytest.approx(2.98, rel=1e-6)
+    assert figures["ctop_ff"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["cla_ff"] == pytest.approx(2.0, rel=1e-6)
     assert figures["branch_error_pct"] < 1e-4
+
+
+def test_swapped_terminal_capacitance_is_caught(run):
+    # RS of 224 ohm separates the two terminals, so 1 fF and 2 fF trade places visibly
+    tables = run()
+    replace_column(tables / "filter_ac.txt", 3, [2 * np.pi * 1e9 * 2e-15])
+    replace_column(tables / "filter_ac.txt", 4, [2 * np.pi * 1e9 * 1e-15])
+    figures = measure_run(tables)
+    assert figures["ctop_ff"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["branch_error_pct"] > 0.3
+
+
+def test_negative_terminal_capacitance_fails(run):
+    tables = run()
+    replace_column(tables / "filter_ac.txt", 4, [-2 * np.pi * 1e9 * 2e-15])
+    with pytest.raises(MeasurementError, match="C at LA is .* must not be negative"):
+        measure_run(tables)
 
 
 def test_known_error_is_reported_in_percent(run):
@@ -78,7 +102,7 @@ def test_known_error_is_reported_in_percent(run):
 def test_branch_at_55_ghz_is_near_rs(run):
     # At 55 GHz, w L = 31.10 ohm and RP || CF = 0.837 - j 28.91 ohm, so
     # |Z| = |226.98 + 0.837 + j 2.19| = 227.83 ohm
-    figures = measure_run(run())
+    figures = measure_run(run(values=BARE))
     assert figures["z55_ohms"] == pytest.approx(227.83, abs=0.02)
 
 
@@ -100,7 +124,7 @@ def replace_column(path, column, values):
 
 def test_doubled_series_resistance_is_caught(run):
     # The element table says RS = 448 ohm while the branch was made with 224 ohm
-    tables = run()
+    tables = run(values=BARE)
     replace_column(tables / "filter_dc.txt", 2, [0.1 / 448.0])
     figures = measure_run(tables)
     assert figures["rs_ohms"] == pytest.approx(448.0, rel=1e-6)
@@ -112,7 +136,7 @@ def test_doubled_series_resistance_is_caught(run):
 def test_doubled_capacitance_is_caught(run):
     # With RS = 5 ohm the branch is mostly reactive. |Z| with 100 fF against
     # 200 fF is 9.08 against 18.54 ohm at 55 GHz and 25.93 against 35.53 ohm at 79 GHz.
-    values = dict(VALUES, series_ohms=5.0)
+    values = dict(BARE, series_ohms=5.0)
     tables = run(values=values)
     replace_column(tables / "filter_ac.txt", 2, [2 * np.pi * 1e9 * 200e-15])
     figures = measure_run(tables)
@@ -165,11 +189,14 @@ def test_sweep_without_79_ghz_fails(run):
 
 
 def test_filter_bench_in_ngspice(spice, post):
-    # Ideal elements stand in for the cell: RS 224, RP 1 k, CF 100 fF, LF 90 pH with 2.98 ohm
+    # Ideal elements stand in for the cell: RS 224, RP 1 k, CF 100 fF, LF 90 pH with 2.98 ohm,
+    # 1 fF at TOP and 2 fF at LA
     code, figures, error = post("filter", spice("filter_branch.sp"))
     assert code == 0, error
     assert figures["rs_ohms"] == pytest.approx(224.0, rel=1e-4)
     assert figures["rp_ohms"] == pytest.approx(1000.0, rel=1e-4)
     assert figures["cf_ff"] == pytest.approx(100.0, rel=1e-3)
     assert figures["lf_ph"] == pytest.approx(90.0, rel=1e-3)
+    assert figures["ctop_ff"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["cla_ff"] == pytest.approx(2.0, rel=1e-3)
     assert figures["branch_error_pct"] < 0.01

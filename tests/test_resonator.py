@@ -58,3 +58,25 @@ def test_large_rs_follows_the_hand_value():
         ratios.append(branch_frequency(*values, high=1e13) / branch_frequency_estimate(*values))
     assert ratios == pytest.approx(np.ones(4), abs=2e-4)
     assert abs(ratios[-1] - 1) < abs(ratios[0] - 1)
+
+
+@pytest.mark.parametrize("top_farads, la_farads", [(1e-15, 2e-15), (2e-15, 1e-15)])
+def test_terminal_capacitance_matches_nodal_solve(top_farads, la_farads):
+    values = (4.5, 205e-12, 6.4, 45e-15, 1690.0)
+    for frequency in (20e9, 55e9, 79e9, 140e9):
+        closed = branch_impedance(frequency, *values, top_farads=top_farads, la_farads=la_farads)
+        nodal = nodal_impedance(frequency, *values, top_farads=top_farads, la_farads=la_farads)
+        assert abs(closed - nodal) <= 1e-9 * abs(nodal)
+
+
+def test_terminal_capacitance_raises_the_inductive_branch():
+    # At 79 GHz the branch is 12.09 + j 57.02 ohm. 2 fF at TOP alone adds
+    # j 0.99 mS across it, so |Z| goes from 58.28 to 61.78 ohm, and the same
+    # 2 fF at LA, behind RS, gives a little less.
+    values = (4.5, 205e-12, 6.4, 45e-15, 1690.0)
+    bare = abs(branch_impedance(79e9, *values))
+    at_top = abs(branch_impedance(79e9, *values, top_farads=2e-15))
+    at_la = abs(branch_impedance(79e9, *values, la_farads=2e-15))
+    assert bare == pytest.approx(58.28, abs=0.01)
+    assert at_top == pytest.approx(61.78, abs=0.01)
+    assert bare < at_la < at_top

@@ -95,7 +95,7 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 | function | deck, transient: en rises, the logic wakes the chain, a -40 dBm 79 GHz tone is gated on at 110 ns | gain_db, spur_dbc |
 | p1db | deck, transient power sweep at 79 GHz, 8 points | ip1db_dbm |
 | mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |
-| filter (lna_filter alone) | deck, the drawn branch with its coil through a 50 ohm port, and the cell's own RS, RP and CF measured at its ports | branch_error_pct against the closed form |
+| filter (lna_filter alone) | deck, the drawn branch with its coil through a 50 ohm port, and the cell's own RS, RP, CF and terminal capacitance measured at its ports | branch_error_pct against the closed form |
 | model | command, per-stage two-ports and noise at the same corner, cascaded with the closed-form resonator | s21_error_db |
 | ctrl | command, Icarus, no corners | failures, unknown_outputs |
 | flow | command, stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |

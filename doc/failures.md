@@ -88,6 +88,8 @@ After CF shrank to 5.45 um, the ground via stacks and substrate ties, spaced at 
 
 The retuned branch is some 55 ohm of reactance at 79 GHz, so every fF on TOP or LA moves its |Z| there by about 3 %. The drawn cell read 10.2 to 11.6 % against the closed form of its own measured elements, with TOP and LA on TopMetal1 via stacks. Labelling both on RS's own Metal1 heads brought it to 6.2 to 7.2 %, but the rsil's own modelled capacitance already gives 2.9 % on the schematic, so the cell's row of at most 2 % stays pending. At 55 GHz, where the branch does its work, the error is under 2 %.
 
+The fix was in the closed form, not the cell. The cell's own capacitance to ground at TOP and at LA, about 1.05 fF each (Magic's wiring plus the rsil model's head capacitance), is now measured at 1 GHz in the same bench and taken as two shunt elements on either side of RS. The error fell to 0.67 to 0.71 % at tt, slow_hot and fast_cold, against the same 2 % limit (`signoff sim signoff/lna_filter.toml filter --corner NAME`). The chain model uses the same closed form.
+
 ## Planted supply fault no longer caught
 
 The first planted fault for the decoupling returned every collector coil straight to VCC. It failed the stability row with k of 0.989 at tt, a hair under the limit. Once stage 2 took 80 pH of emitter degeneration for the input P1dB, the same fault left k at 1.93 or more at every corner, because each stage's RD and decoupling plates still hang on VCC and damp it as a snubber. The fault now returns the decoupling plates to VCC instead of VSS, which leaves each node D without an RF ground and gives k of -0.97 at tt.
