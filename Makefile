@@ -10,11 +10,12 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := lna_core lna_filter
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep rfcmim-run clean
+.PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep model-curves rfcmim-run clean
 
 all: benches touchstone
 
 include mk/rtl.mk
+include mk/flow.mk
 
 # Python environment for the post scripts and tests
 setup: $(VENV)/.done rtl
@@ -24,6 +25,9 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[test]
 	@touch $@
+
+# The routed netlist is converted with the project's own package
+$(FLOW_WORK)/lna_ctrl.sp: | $(VENV)/.done
 
 # Drawn cells, from their scripts with the kit's PCells
 layout:
@@ -37,7 +41,7 @@ pictures: layout
 # Every bench once at one corner
 BENCHES := sp noise wakeup powerdown function p1db
 
-benches: setup layout
+benches: setup layout flow
 	@set -e; for bench in $(BENCHES); do \
 	    echo "benches: $$bench at $(CORNER)"; \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) | tee build/bench_$$bench.$(CORNER).log | grep -v '^row '; \
@@ -58,14 +62,14 @@ pytest: setup
 	$(PYTHON) -m pytest tests
 
 # Run every configuration, then fail if any of them failed
-signoff: setup layout
+signoff: setup layout flow
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff: $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # Shortest benches at the crossings, outside CI
-crossings: setup layout
+crossings: setup layout flow
 	$(SIGNOFF) run crossings/rostra_lna_crossings.toml --out build/crossings
 
 # S-parameters and noise at slow_hot, with each section's gain
@@ -76,6 +80,18 @@ slow-hot: setup layout
 # In-band loss against rejection over the resonator's RS
 rs-sweep: setup
 	$(PYTHON) tools/rs_sweep.py
+
+# The cascade model's curves and RS sweep at every corner, for the datasheet
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold
+
+model-curves: setup layout
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/rostra_lna.sim.model | grep -v '^row '; \
+	    mkdir -p build/model/$$corner; \
+	    cp build/signoff/rostra_lna.sim.model/spec/model/$$corner/model_curves.csv \
+	       build/signoff/rostra_lna.sim.model/spec/model/$$corner/rs_sweep.csv build/model/$$corner/; \
+	    echo "model-curves: build/model/$$corner"; \
+	done
 
 # The chain with the plate and feed inductance of the drawn core's caps
 rfcmim-run: setup layout

@@ -4,8 +4,8 @@ rostra-lna power-down current
 .include $ROOT/circuits/rostra_lna.sp
 .include sg13g2_stdcell.spice
 
-* supply pin shared by the chain, the clock gate and the switch drivers,
-* fed through a bond wire
+* supply pin shared by the chain and the routed sequencer, fed through a
+* bond wire
 .param lsup=1n
 VCC vsup 0 {vdd}
 LSUP vsup vfeed {lsup}
@@ -14,17 +14,20 @@ RSUP vfeed vcc 0.3
 * bench reference off
 IREF 0 iref 0
 
-* 100 MHz clock through 50 ohm with 50 ps edges, into the idle clock gate
+* 100 MHz clock through 50 ohm with 50 ps edges
 VCLK clks 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 RCLK clks clk 50
-XGATE gclk clk 0 vcc 0 sg13g2_lgcp_1
-CGCLK gclk 0 10f
 
-* sequencer outputs held at power-down through the kit buffers
-VPDI pdi 0 {vdd}
-VFCI fci 0 0
-XBPD pd pdi vcc 0 sg13g2_buf_1
-XBFC fc fci vcc 0 sg13g2_buf_1
+* reset held at the operating point and released at 4 ns, en low
+VRST rsts 0 pulse(0 {vdd} 4n 50p 50p 1 2)
+RRST rsts rst_n 50
+VEN ens 0 0
+REN ens en 50
+
+* routed sequencer from the flow, with the kit cells at transistor level
+.include $ROOT/build/flow/lna_ctrl.sp
+XCTRL clk en fc pd ready rst_n vcc 0 lna_ctrl
+CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
 
 XDUT rfin rfout vcc 0 iref pd fc rostra_lna
 RSRC rfin 0 50
@@ -33,11 +36,17 @@ RLOAD rfout 0 50
 .options method=gear
 .control
 set num_threads=1
-tran 10p 61n 0 20p
+tran 10p 81n 0 20p
 
-* average over four whole clock periods after start-up
-meas tran iavg avg i(VCC) from=21n to=61n
+* average over four whole clock periods once the gate has closed
+* The second clock edge after the release, at 21 ns, sets the reset
+* synchroniser's output, so the gate lets no edge through from 31 ns.
+meas tran iavg avg i(VCC) from=41n to=81n
+meas tran pd_min_v min v(pd) from=41n to=81n
+meas tran fc_max_v max v(fc) from=41n to=81n
 let idd_ua = -iavg * 1e6
 print idd_ua
+print pd_min_v
+print fc_max_v
 .endc
 .end

@@ -57,7 +57,7 @@ define rtl_spice
 	exit $$status
 endef
 
-.PHONY: rtl ctrl-tb ctrl-cosim ctrl-gate-leak
+.PHONY: rtl ctrl-tb ctrl-bench ctrl-cosim ctrl-gate-leak
 
 rtl: $(RTL_BUILD)/lna_ctrl.vvp
 
@@ -73,6 +73,18 @@ ctrl-tb: $(RTL_BUILD)/tb_lna_ctrl.vvp
 	@$(VVP) -n $< | tee $(RTL_BUILD)/tb_lna_ctrl.log
 	@grep -qx 'failures = 0' $(RTL_BUILD)/tb_lna_ctrl.log && \
 	 grep -qx 'unknown_outputs = 0' $(RTL_BUILD)/tb_lna_ctrl.log
+
+# Print the counts for the sign-off bench, which judges them
+# The status is non-zero only when the testbench did not finish. A failed
+# check must reach sign-off as a failing figure, since a bench that exits
+# non-zero gives no figure at all.
+ctrl-bench: $(RTL_BUILD)/tb_lna_ctrl.vvp
+	@echo "rtl: running tb_lna_ctrl"
+	@$(VVP) -n $< > $(RTL_BUILD)/tb_lna_ctrl.log; status=$$?; \
+	cat $(RTL_BUILD)/tb_lna_ctrl.log; \
+	test $$status -eq 0 && \
+	grep -qE '^failures = [0-9]+$$' $(RTL_BUILD)/tb_lna_ctrl.log && \
+	grep -qE '^unknown_outputs = [0-9]+$$' $(RTL_BUILD)/tb_lna_ctrl.log
 
 ctrl-cosim: rtl
 	$(call rtl_spice,ctrl_cosim)

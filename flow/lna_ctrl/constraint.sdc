@@ -1,0 +1,24 @@
+# lna_ctrl constraints
+
+current_design lna_ctrl
+
+# Clock at 100 MHz
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Drive and load the ports
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Budget the ports
+# en comes from logic on clk, and rst_n is released on clk as well.
+set_input_delay -clock clk -max 2.0 [get_ports {en rst_n}]
+set_input_delay -clock clk -min 0.2 [get_ports {en rst_n}]
+set_output_delay -clock clk -max 2.0 [get_ports {pd fc ready}]
+set_output_delay -clock clk -min 0.0 [get_ports {pd fc ready}]
+
+# Propagate the clock once the tree is built
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}

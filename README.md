@@ -114,6 +114,7 @@ The sequencer is described in rtl/README.md.
 | circuits/coil.sp | Lumped coil of Q 15 at 79 GHz, fixed and ladder loss |
 | circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output |
 | circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd and fc |
+| flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
 | layout/ | Layout scripts of lna_core and lna_filter, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db |
@@ -124,7 +125,7 @@ The sequencer is described in rtl/README.md.
 | crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Architecture, design review and design failures |
 
-In benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD and FC. The power-down bench runs the kit clock gate and both buffers at transistor level with the clock running.
+In the wake-up and function benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD and FC. The power-down bench runs the sequencer's routed netlist from the stock OpenROAD flow (`make flow`, described in rtl/README.md) with every kit cell at transistor level and the clock running, so the leakage of every flip-flop and the clock gate's own switching are counted.
 
 ## Run times
 

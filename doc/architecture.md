@@ -53,7 +53,7 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 | en | lna_ctrl | in | Frame enable, synchronous to clk |
 | pd, fc, ready | lna_ctrl | out | pd = not awake. fc high for FC_CYCLES clocks after en rises. ready after WAKE_CYCLES clocks |
 
-lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In transistor benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the clock gate cell and both buffers at transistor level with the clock running.
+lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with every kit cell at transistor level and the clock running.
 
 ## Bias and wake-up
 
@@ -74,7 +74,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Filter in-band loss (project row) | at most 2 dB | about -1.1 dB (the branch raises the gain a little) | 3 dB |
 | Rollett k, 1 to 150 GHz | above 1 | at least 10 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
 | Wake-up | at most 100 ns | about 20 ns, with the units' thermal tail about 30 ns at fast_cold | 70 ns |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.3 uA, nearly all of it the clock gate's own clock inverters | ff |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.6 uA, most of it the clock gate's own clock inverters and the leakage of the routed logic | ff, 2.6 uA |
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -24 dBm, set by the output stage at 27.5 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB | 1 dB |
 
@@ -91,7 +91,7 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 | sp | deck, ngspice's .sp from 1 to 150 GHz, 50 ohm portnum ports, the chain at three supply feeds, the reference chain without the resonator branch, and each stage cut at its interstage nodes, each coil variant to a Touchstone file, read by the post script with scikit-rf | s21_min_db, s11_max_db, rejection_db, k_min, delta_max (each the worst over coils and supply feeds), filter_suppression_db, filter_inband_loss_db, and stageK_k_min, stageK_delta_max |
 | noise | deck, .noise at 79 GHz with each coil, noiseless source and load | nf_db (the worse coil) |
 | wakeup | deck, transient with lna_ctrl in d_cosim, whose operating point is the chain awake; also run over 10 mismatch samples at tt | wake_ns, power_mw, ic1_ma to ic4_ma, charge_ns |
-| powerdown | deck, transient with PD high, IREF off, the clock gate and buffers at transistor level with the clock running | idd_ua |
+| powerdown | deck, transient with IREF off, the routed lna_ctrl at transistor level holding PD high with the clock running and en low | idd_ua, pd_min_v, fc_max_v |
 | function | deck, transient: en rises, the logic wakes the chain, a -40 dBm 79 GHz tone is gated on at 110 ns | gain_db, spur_dbc |
 | p1db | deck, transient power sweep at 79 GHz, 8 points | ip1db_dbm |
 | mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |

@@ -21,7 +21,7 @@ With the defaults and `en` rising between edges, the outputs move as follows, co
 | Edge | `pd` | `fc` | `ready` |
 | --- | --- | --- | --- |
 | 0 | falls | rises | low |
-| 4 | low | falls | low |
+| 1 | low | falls | low |
 | 10 | low | low | rises |
 | first edge after `en` falls | rises | low | falls |
 
@@ -53,6 +53,7 @@ You need Icarus Verilog 13 on the `PATH` and `PDK_ROOT` pointing at the kit. The
 | --- | --- |
 | `make -f mk/rtl.mk rtl` | Compiles `build/rtl/lna_ctrl.vvp` for d_cosim |
 | `make -f mk/rtl.mk ctrl-tb` | Compiles and runs the testbench `rtl/tb_lna_ctrl.sv`, and fails unless both counts are 0 |
+| `make -f mk/rtl.mk ctrl-bench` | Runs the same testbench for the sign-off bench `ctrl`, and fails only if it does not finish |
 | `make -f mk/rtl.mk ctrl-cosim` | Runs `tests/cases/ctrl_cosim.sp` |
 | `make -f mk/rtl.mk ctrl-gate-leak` | Runs `tests/cases/ctrl_gate_leak.sp` |
 
@@ -64,6 +65,8 @@ The testbench drives two instances, one with the default parameters and one with
 failures = 0
 unknown_outputs = 0
 ```
+
+The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted fault in tests/faults/fc_one_cycle_late.patch would then read as a broken bench rather than a failing row.
 
 The SPICE targets copy the kit's `.spiceinit` into a run folder under `build/rtl/run`, replace `$ROOT` in the deck with the project root and run `ngspice -b run.sp` there with `PDK=ihp-sg13g2`, as the bench harness does.
 
@@ -112,4 +115,75 @@ Keep these limits in mind when you write a deck:
 | `mos_ss` | 1.259 | 0.001 | 1.260 |
 | `mos_ff` | 1.394 | 0.037 | 1.431 |
 
-The power-down budget for the logic is 2.5 uA. With the clock stopped the clock gate draws 0.011 uA, so nearly all of its current is the charge of its own clock inverters. These figures leave out the static leakage of the flip-flops, which exist only in RTL until the flow has placed them.
+The power-down budget for the logic is 2.5 uA. With the clock stopped the clock gate draws 0.011 uA, so nearly all of its current is the charge of its own clock inverters. These figures leave out the flip-flops. The power-down bench below counts them, with the whole routed netlist.
+
+## Place and route
+
+`make flow` takes `rtl/lna_ctrl.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, /opt/orfs/flow by default) on the ihp-sg13g2 platform at 100 MHz. It runs the flow's own Makefile with `WORK_HOME` set to build/flow and two threads, and writes nothing into `$FLOW_HOME`. It then writes the routed netlist as the SPICE subcircuit `build/flow/lna_ctrl.sp`. The whole flow runs again whenever the RTL or a design file in flow/lna_ctrl changes, and `make flow-clean` removes its output. The flow's `make lvs` fails as installed and is not used.
+
+| File in flow/lna_ctrl | Content |
+| --- | --- |
+| `config.mk` | Design configuration |
+| `constraint.sdc` | Clock, port budgets, drive and load |
+| `post_cts.tcl` | Timing repair once the clock tree is built |
+| `tracks.tcl`, `fastroute.tcl` | Routing tracks on the cell grid, and the global router's layers |
+| `timing.tcl` | Routed timing for the sign-off bench `flow` |
+
+| Setting | Value |
+| --- | --- |
+| Front end | Yosys's built-in `read_slang` |
+| Timing corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty |
+| Die, core | 95 um by 95 um, core 60 um by 60 um |
+| Hold margin | 0.1 ns |
+| Clock tree | at most 8 sinks a cluster, buffers every 100 um |
+| Routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| Fill | `sg13g2_fill_1` and `sg13g2_fill_2`, no decaps |
+
+The die is set by the stock power grid, whose TopMetal straps need a core of about 54 um each way. The flow's repair after the clock tree is skipped, and `post_cts.tcl` reads the SDC again with the clock propagated and repairs setup and hold at both corners before the detailed placement. The SDC's path comes in the variable `LNA_CTRL_SDC`, since the flow has dropped `SDC_FILE` by then.
+
+| Port | Constraint |
+| --- | --- |
+| `clk` | 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| `en`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
+| `pd`, `fc`, `ready` | Output delay 0 ns to 2.0 ns, 20 fF load |
+
+The clock gate stays the instantiated `sg13g2_lgcp_1` named `clock_gate`, and `clk` reaches nothing else, so the tree is built on `gated_clk` alone.
+
+| Cells of the routed netlist | Count |
+| --- | --- |
+| `sg13g2_dfrbpq_1` flip-flops | 9 |
+| `sg13g2_lgcp_1` clock gate | 1 |
+| `sg13g2_buf_2` clock buffers and one `sg13g2_inv_1` clock load | 4 |
+| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `rst_n` and between the synchroniser's stages | 3 |
+| `sg13g2_buf_1` port buffers | 5 |
+| `sg13g2_tiehi` | 1 |
+| Logic gates | 21 |
+
+The flow leaves its fill cells out of `6_final.v`, and their SPICE subcircuits hold no devices. It placed no tap, decap or antenna cell.
+
+### Routed netlist in SPICE
+
+`python -m rostra_lna.netlist VERILOG LIBRARY OUTPUT` writes a flat gate netlist as a subcircuit of the cells in a SPICE library, with each instance's pins in the order of the library's `.subckt` line. The subcircuit's pins are the module's ports followed by `VDD` and `VSS`, to which every cell's power pins go. Bus bits and escaped names become plain names, with `_` for every other character, and a pin left open gets a node of its own. The converter stops with an error on an `assign`, a constant on a pin, an unknown cell or pin, a statement it cannot read, or two nets whose SPICE names would fold together.
+
+The power-down bench (benches/powerdown.sp) runs `build/flow/lna_ctrl.sp` with the kit cells at transistor level from `sg13g2_stdcell.spice`. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns and `en` stays low, so the sequencer's own `pd` and `fc` hold the chain in power-down. The flow buffers `pd` and `fc` with its own `sg13g2_buf_1` cells, so they drive PD and FC directly. The co-simulation deck keeps its two buffers, because its outputs come from ideal bridges.
+
+### Results
+
+The flow figures come from `make flow` in an empty build/flow, followed by `signoff sim signoff/rostra_lna.toml flow --corner tt -j 2 --out build/work/flow`. The bench runs `python -m rostra_lna.flow build/flow`, which times `6_final.odb` with the flow's extracted `6_final.spef` at both corners in one openroad session, with derates of 0.95 early and 1.05 late. Both corners read the same SPEF, because the flow's extraction rules hold one corner. The violations are the router's own count, which must agree with its DRC report.
+
+| Figure | Value | Limit | Worst path |
+| --- | --- | --- | --- |
+| `setup_slack_ns` | 6.753 | at least 0 | `en` to the gating check at `clock_gate`, slow corner |
+| `hold_slack_ns` | 0.129 | at least 0 | `pd` to the `fc` flip-flop, fast corner |
+| `route_violations` | 0 | 0 | |
+
+`make flow` took 31 s to 37 s on two threads in four runs, about 10 s of it in the stages that the flow's own time table lists.
+
+The power-down current into VCC, chain and sequencer together, comes from `signoff sim signoff/rostra_lna.toml powerdown --corner CORNER -j 2 --out build/work/flow`, at 1.26 V and 125 C, averaged from 41 ns to 81 ns. `pd` stays at the supply in every run (at least 1.259 V) and `fc` stays below 0.1 mV. One corner takes about 33 s.
+
+| Corner | Current into VCC (uA) |
+| --- | --- |
+| `tt` | 1.565 |
+| `slow_cold` | 1.314 |
+| `slow_hot` | 1.314 |
+| `fast_cold` | 2.637 |
