@@ -26,8 +26,13 @@ VPD pd 0 0
 VFC fc 0 0
 
 * 50 ohm ports, switched onto the two-port under test
-V1 p1 0 dc 0 ac 1 portnum 1 z0 50
-V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+* A port source is also 50 ohm to ground at DC, and a stage's input node
+* carries its bias through the shunt coil, so both ports are DC-blocked to
+* keep every cut stage biased as in the chain.
+V1 p1s 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2s 0 dc 0 ac 0 portnum 2 z0 50
+CB1 p1s p1 1n
+CB2 p2s p2 1n
 
 * whole amplifier
 IREF 0 iref 2.4m

@@ -78,7 +78,7 @@ XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
 + lb=126p      $ input shunt coil
 + rstl=2.95    $ 413 ohm stabilising rppd
 + cstw=5       $ 38 fF across it
-+ le=80p       $ degeneration: 5.5 dB less gain, so the input P1dB rises as much
++ le=50p       $ degeneration for the input P1dB, less than 80p to keep the gain at slow_hot
 + lc=174p      $ collector coil
 + csw=17.1     $ 440 fF coupling cap
 .ends lna_stage2
@@ -91,7 +91,7 @@ XS IN OUT B E C F VCC VSS lna_stage ladder={ladder}
 + lb=88p       $ input shunt coil
 + rstl=0.3     $ 73 ohm, pair almost shorted for gain
 + cstw=30      $ 1.35 pF across it
-+ le=5p        $ emitter wiring only
++ le=18p       $ emitter coil, holds the stage's own k above 1 at fast_cold
 + lc=63p       $ collector coil, N4 high at 55 GHz
 + csw=22.7     $ 780 fF, CS3 with LC3 resonant near 20 GHz
 .ends lna_stage3

@@ -93,3 +93,27 @@ The fix was in the closed form, not the cell. The cell's own capacitance to grou
 ## Planted supply fault no longer caught
 
 The first planted fault for the decoupling returned every collector coil straight to VCC. It failed the stability row with k of 0.989 at tt, a hair under the limit. Once stage 2 took 80 pH of emitter degeneration for the input P1dB, the same fault left k at 1.93 or more at every corner, because each stage's RD and decoupling plates still hang on VCC and damp it as a snubber. The fault now returns the decoupling plates to VCC instead of VSS, which leaves each node D without an RF ground and gives k of -0.97 at tt.
+
+## Stage two-ports measured unbiased
+
+The sp bench switched its two ports onto each stage's own nodes. An ngspice port source is also 50 ohm to ground at DC, and a stage's input node carries its bias through the shunt coil, so every cut stage was measured with its bias drained. Its S21 at 79 GHz read -12 to -17 dB, and the per-stage k and |Delta| rows judged stages that were switched off. Both ports now reach the two-port through 1 nF. With the stages biased, stage 3 (5 pH of emitter wiring only) had a k of 0.84 at tt and 0.67 at fast_cold, between 57 and 79 GHz. Stage 3 now has an 18 pH emitter coil (k 1.13 at fast_cold), and stage 2's degeneration went from 80 to 50 pH to give back most of the gain at slow_hot (`signoff sim signoff/rostra_lna.toml sp --corner NAME`).
+
+## Power grid larger than the logic's core
+
+The stock power grid of ihp-sg13g2 stopped with PDN-0185 on a core of 51 to 53 um, because its TopMetal straps need about 54 um. The flow configuration now sets the die (95 um) and the core (60 um) itself.
+
+## Stale stages of the flow
+
+The stock flow does not rerun a stage when its configuration changes, so a floorplan from an earlier setting was reused. `make flow` now starts from an empty work folder whenever the RTL or a file in flow/lna_ctrl changes.
+
+## Logic fault read as a broken bench
+
+The ctrl bench ran `ctrl-tb`, which exits non-zero on a failed check. A bench that exits non-zero gives no figure, so a planted logic fault read as a broken bench, not as a failing row. The bench now runs `ctrl-bench`, which fails only when the testbench does not finish, and the rows judge its counts.
+
+## Multi-port S-parameter runs in the model
+
+A first cut of the model put every section on its own ports in one `.sp` analysis. ngspice took 0.6 s for 8 ports, 30 s for 10 and over 11 minutes for 14. Each section is now driven from either end in two AC runs through 50 ohm, and its S-parameters are read from the port voltages.
+
+## Noise fit that did not close
+
+With a 1 F DC block or a zero-ohm resistor in the noise source, ngspice's AC solution was off by about 0.1 %, and the noise-parameter fit missed by 0.4 % of F - 1. Every source now has a 1 nF block and at least 1 pH, both taken exactly into the source impedance, and the fit closes to 1e-9. After `noise`, the current plot is the integrated one, so the deck returns to the spectrum with `setplot previous`.
