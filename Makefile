@@ -10,7 +10,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := lna_core lna_filter
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep model-curves rfcmim-run clean
+.PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run clean
 
 all: benches touchstone
 
@@ -92,6 +92,11 @@ model-curves: setup layout
 	       build/signoff/rostra_lna.sim.model/spec/model/$$corner/rs_sweep.csv build/model/$$corner/; \
 	    echo "model-curves: build/model/$$corner"; \
 	done
+
+# Datasheet plots and table, from the last sign-off run and the model's curves
+datasheet: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[doc]
+	$(PYTHON) tools/datasheet.py
 
 # The chain with the plate and feed inductance of the drawn core's caps
 rfcmim-run: setup layout

@@ -1,0 +1,272 @@
+"""Datasheet plots and characteristics table"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from rostra_lna.band import decibels, rollett_k  # noqa: E402
+from rostra_lna.errors import MeasurementError  # noqa: E402
+from rostra_lna.table import read_table  # noqa: E402
+from rostra_lna.touchstone import read_two_port  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
+CHAIN = "chain_fixed_lsup1n.s2p"
+PLOT_BAND = (50e9, 110e9)
+LIMIT_BYTES = 200_000
+
+
+def read_csv(path, columns):
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or any(column not in rows[0] for column in columns):
+        raise MeasurementError(f"{path}: expected the columns {', '.join(columns)}")
+    try:
+        return {column: np.array([float(row[column]) for row in rows]) for column in columns}
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{path}: a value is not a number") from None
+
+
+def row_values(path, name):
+    """One row's figure at each corner, from signoff's values.csv."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    with path.open() as handle:
+        rows = [row for row in csv.DictReader(handle) if row.get("row") == name]
+    try:
+        return {row["where"]: float(row["value"]) for row in rows}
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{path}: row {name} has a value that is not a number") from None
+
+
+def chain(run, corner):
+    return read_two_port(run / "sp" / corner / CHAIN)
+
+
+def model_curves(model, corner):
+    return read_csv(model / corner / "model_curves.csv", ["freq_ghz", "s21_db", "s11_db", "s22_db", "k", "nf_db"])
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    size = path.stat().st_size
+    if size > LIMIT_BYTES:
+        raise MeasurementError(f"{path}: {size} bytes, over the {LIMIT_BYTES} allowed")
+    print(f"plots: wrote {path} ({size // 1000} kB)")
+
+
+def shade_band(axis):
+    axis.axvspan(76, 81, color="0.9", zorder=0)
+
+
+# S21, S11 and S22 against frequency
+def plot_sparameters(run, model, output):
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
+    for corner in CORNERS:
+        network = chain(run, corner)
+        keep = (network.f >= PLOT_BAND[0]) & (network.f <= PLOT_BAND[1])
+        ghz = network.f[keep] / 1e9
+        curves = model_curves(model, corner)
+        for axis, (i, j), name in zip(axes, [(1, 0), (0, 0), (1, 1)], ["s21_db", "s11_db", "s22_db"]):
+            axis.plot(ghz, decibels(network.s[keep, i, j]), color=COLOURS[corner], label=corner)
+            axis.plot(curves["freq_ghz"], curves[name], color=COLOURS[corner], linestyle="--", linewidth=0.8)
+
+    for axis, label in zip(axes, ["S21 (dB)", "S11 (dB)", "S22 (dB)"]):
+        shade_band(axis)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=8, ncol=4, loc="lower center")
+    axes[0].set_title("Extracted chain (solid) and cascade model (dashed)", fontsize=9)
+    axes[-1].set_xlabel("Frequency (GHz)")
+    save(figure, output / "sparameters.png")
+
+
+# Noise figure against frequency
+def plot_noise(run, model, output):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    measured = row_values(run / "values.csv", "noise_figure")
+    for corner in CORNERS:
+        curves = model_curves(model, corner)
+        axis.plot(curves["freq_ghz"], curves["nf_db"], color=COLOURS[corner], linestyle="--", label=f"{corner} model")
+        if corner not in measured:
+            raise MeasurementError(f"{run / 'values.csv'}: no noise_figure at {corner}")
+        axis.plot([79], [measured[corner]], "o", color=COLOURS[corner])
+
+    shade_band(axis)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Noise figure (dB)")
+    axis.set_title("Cascade model (dashed), extracted chain's .noise at 79 GHz (dots)", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, ncol=2)
+    save(figure, output / "noise_figure.png")
+
+
+# Rollett k over the whole stability sweep
+def plot_stability(run, output):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        network = chain(run, corner)
+        axis.semilogy(network.f / 1e9, rollett_k(network.s, CHAIN), color=COLOURS[corner], label=corner)
+    axis.axhline(1, color="0.4", linewidth=0.8)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Rollett k")
+    axis.set_title("Extracted chain, fixed-loss coils, 1 nH supply feed", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, ncol=4)
+    save(figure, output / "stability.png")
+
+
+# Collector currents through a wake-up
+def plot_wakeup(run, output):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    table = read_table(run / "wakeup" / "tt" / "wake.txt", ["time", "en", "ic1", "ic2", "ic3", "ic4"])
+    nanoseconds = table["time"] * 1e9
+    for stage in range(1, 5):
+        axis.plot(nanoseconds, table[f"ic{stage}"] * 1e3, label=f"stage {stage}")
+    axis.plot(nanoseconds, table["en"] * 4, color="0.5", linestyle=":", label="en (scaled)")
+    axis.set_xlim(50, 160)
+    axis.set_xlabel("Time (ns)")
+    axis.set_ylabel("Collector current (mA)")
+    axis.set_title("Wake-up at tt, extracted core", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8, ncol=3)
+    save(figure, output / "wakeup.png")
+
+
+# Gain and rejection over the resonator's RS
+def plot_rs_sweep(model, output):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    sweep = read_csv(model / "tt" / "rs_sweep.csv", ["rs_ohm", "s21_min_db", "rejection_db"])
+    axis.semilogx(sweep["rs_ohm"], sweep["s21_min_db"], label="S21, least over 76 to 81 GHz")
+    axis.semilogx(sweep["rs_ohm"], sweep["rejection_db"], label="S21(79 GHz) less S21(55 GHz)")
+    axis.set_xlabel("RS (ohm)")
+    axis.set_ylabel("dB")
+    axis.set_title("Cascade model at tt", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    save(figure, output / "rs_sweep.png")
+
+
+# Characteristics table, one line a row of every configuration
+CONFIGS = ("rostra_lna", "lna_core", "lna_filter")
+TABLE_START = "<!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->"
+TABLE_END = "<!-- end of characteristics -->"
+SOURCES = {
+    "layout": "extracted cell",
+    "configured": "extracted core and filter",
+    "schematic": "extracted core and filter, kit logic cells from their SPICE",
+}
+BENCH_SOURCES = {
+    "model": "model, from sections of the extracted core and filter",
+    "ctrl": "RTL in Icarus",
+    "flow": "routed lna_ctrl",
+}
+
+
+def rows_of(config):
+    data = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows = tomllib.loads((ROOT / data["include"]).read_text()).get("spec", []) + rows
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts)
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def figure_text(value):
+    return "" if value is None else f"{value:.3g}"
+
+
+def characteristics(signoff_dir):
+    lines = [
+        "| Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for config in CONFIGS:
+        values_path = signoff_dir / config / "spec" / "values.csv"
+        if not values_path.is_file():
+            raise MeasurementError(f"{values_path}: file not found")
+        with values_path.open() as handle:
+            measured = list(csv.DictReader(handle))
+        for row in rows_of(config):
+            found = [entry for entry in measured if entry["row"] == row["name"] and entry["value"] != ""]
+            try:
+                figures = [float(entry["value"]) for entry in found]
+            except ValueError:
+                raise MeasurementError(f"{values_path}: row {row['name']} has a value that is not a number") from None
+            typical = [value for entry, value in zip(found, figures) if entry["where"].split()[0] == "tt"
+                       and "sample" not in entry["where"]]
+            bench = row["figure"].split(".")[0]
+            if not found:
+                source = "not measured"
+            else:
+                source = BENCH_SOURCES.get(bench, SOURCES.get(found[0]["netlist"], found[0]["netlist"]))
+            about = row.get("about", row["name"]).split(". ")[0].rstrip(".")
+            lines.append("| {} | {} | {} | {} | {} | {} | {} | {} |".format(
+                about.replace("|", "\\|"),
+                limit_text(row),
+                figure_text(min(figures) if figures else None),
+                figure_text(typical[0] if typical else None),
+                figure_text(max(figures) if figures else None),
+                row.get("unit", ""),
+                source,
+                f"`signoff run signoff/{config}.toml`",
+            ))
+    return "\n".join(lines)
+
+
+def write_table(signoff_dir, datasheet):
+    text = datasheet.read_text()
+    if TABLE_START not in text or TABLE_END not in text:
+        raise MeasurementError(f"{datasheet}: no characteristics markers")
+    head, rest = text.split(TABLE_START, 1)
+    _, tail = rest.split(TABLE_END, 1)
+    datasheet.write_text(f"{head}{TABLE_START}\n{characteristics(signoff_dir)}\n{TABLE_END}{tail}")
+    print(f"plots: wrote the characteristics table into {datasheet}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "rostra_lna" / "spec")
+    parser.add_argument("--model", type=Path, default=ROOT / "build" / "model")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc")
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff")
+    arguments = parser.parse_args(argv)
+
+    try:
+        plot_sparameters(arguments.run, arguments.model, arguments.output)
+        plot_noise(arguments.run, arguments.model, arguments.output)
+        plot_stability(arguments.run, arguments.output)
+        plot_wakeup(arguments.run, arguments.output)
+        plot_rs_sweep(arguments.model, arguments.output)
+        write_table(arguments.signoff, arguments.output / "datasheet.md")
+    except MeasurementError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
