@@ -39,7 +39,7 @@ pictures: layout
 	@set -e; for cell in $(CELLS); do $(PYTHON_EXE) layout/png.py $$cell; done
 
 # Every bench once at one corner
-BENCHES := sp noise wakeup powerdown function p1db
+BENCHES := sp noise wakeup powerdown function p1db model
 
 benches: setup layout flow
 	@set -e; for bench in $(BENCHES); do \

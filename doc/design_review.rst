@@ -18,13 +18,13 @@ Findings on the first plan
    * - DR1
      - serious
      - Four stages of 5.5 dB less 2 dB of resonator loss give 20 dB at typical. At slow_hot a 0.4 mA unit loses fT and beta, about 7 dB over the chain, which leaves 10 to 12 dB.
-     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. Stage 2 carries 80 pH of emitter degeneration for the input P1dB, and the chain has 27.6 dB at typical (run).
-     - Rows gain and gain_mismatch at every corner: 18.7 dB at slow_hot (run), and 17.9 dB at the crossing of slow transistors with fast passives (``make crossings``). The voltage gains at 79 GHz between interstage nodes in that run are 9.4, -2.9, 7.0, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 10.1, -0.1, 10.5, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
+     - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. Stage 2 carries 50 pH of emitter degeneration for the input P1dB and stage 3 18 pH for its own stability (M1), and the chain has 26.8 dB at typical (run).
+     - Rows gain and gain_mismatch at every corner: 18.4 dB at slow_hot (run), and 17.0 dB at the crossing of slow transistors with fast passives (``make crossings``). The voltage gains at 79 GHz between interstage nodes in that run are 10.3, -2.0, 5.3, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 11.5, 0.1, 8.0, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
    * - DR2
      - serious
      - With RS = 100 ohm the resonator discriminates 0.15 dB between 55 and 79 GHz, while each transistor has 1.5 to 3.8 dB more gain at 55 GHz.
      - The resonator branch sits at N4, between two series caps, where the node presents about 82 ohm at 55 GHz without it, and RS is a few ohms of rsil (C1). The interstage networks are high-pass pi sections.
-     - Rows rejection and rejection_mismatch: 25.9 dB at tt, 18.6 dB at slow_hot, and at least 23.8 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 33.1 to 7.3 dB as RS rises, so RS is 4.5 ohm of rsil.
+     - Rows rejection and rejection_mismatch: 24.5 dB at tt, 18.2 dB at slow_hot, and at least 22.8 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 30.3 to 7.4 dB as RS rises, so RS is 4.5 ohm of rsil.
    * - DR3
      - moderate
      - A closed-form Z2 without the coil's own 2.8 ohm understates in-band resonator loss by 0.8 to 1.4 dB.
@@ -39,7 +39,7 @@ Findings on the first plan
      - serious
      - Q1's NFmin, the input loss and the stage gain all worsen at slow_hot, so 6.0 dB at typical becomes 8.8 dB.
      - Typical noise figure well under the plan's 5.2 dB.
-     - Row noise_figure at every corner: 4.54 dB at tt and 6.79 dB at slow_hot (run), and 7.03 dB at the crossing of slow transistors with fast passives (``make crossings``).
+     - Row noise_figure at every corner: 4.41 dB at tt and 6.62 dB at slow_hot (run), and 6.84 dB at the crossing of slow transistors with fast passives (``make crossings``).
    * - DR6
      - moderate
      - A first-entry measurement reports a collector current that overshoots through its band as settled.
@@ -49,17 +49,17 @@ Findings on the first plan
      - moderate
      - A 10 mV step across RB with tau of 8 ns and the thermal tail reach 84 ns at slow_cold.
      - RBk CBk is at most 0.9 ns and the step about 6 mV. Fast-charge is held for one clock period (C3).
-     - Row wakeup at every corner: 18.4 ns at slow_cold and 29.5 ns at fast_cold, the worst (run).
+     - Row wakeup at every corner: 18.4 ns at slow_cold and 26.8 ns at fast_cold, the worst (run).
    * - DR8
      - moderate
      - IREF feeds every base, QM runs cooler than the stage units, and stages of fractional unit counts cannot be built.
      - M = 2, whole units, and RBk plus each stage's stabilising rppd equal to 600 ohm with 2 RBM = 4 x 600 ohm.
-     - The wakeup bench prints each collector current: 4.55, 4.11, 4.85 and 4.69 mA at tt against 4.8 mA (run). Stage 2 is low because the fixed-loss coil model puts its emitter coil's 79 GHz loss, 2.6 ohm, in the DC path as well. Row dc_power (24.0 mW) and gain_mismatch (least 27.0 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
+     - The wakeup bench prints each collector current: 4.55, 4.36, 4.70 and 4.69 mA at tt against 4.8 mA (run). Stages 2 and 3 are low because the fixed-loss coil model puts their emitter coils' 79 GHz loss, 1.7 and 0.6 ohm, in the DC path as well. Row dc_power (24.1 mW) and gain_mismatch (least 26.5 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
    * - DR9
      - serious
      - A free-running clock into about seven flip-flops draws about 21 uA in power-down, which d_cosim does not show.
      - The sequencer's clock passes the kit clock gate sg13g2_lgcp_1, closed in power-down.
-     - Row powerdown_current at 125 C and 1.26 V: the gate cell and both buffers at transistor level, with the drawn core, draw 1.32 uA at tt and 1.46 uA at fast_cold (run). The routed netlist's flip-flops are not in the bench yet (pending, ctrl_flow).
+     - Row powerdown_current at 125 C and 1.26 V: the routed lna_ctrl at transistor level, with the drawn core, draws 1.57 uA at tt and 2.64 uA at fast_cold (run).
    * - DR10
      - moderate
      - ngspice's default maximum step follows TSTEP, so an RF transient takes about 500,000 steps a corner.
@@ -74,7 +74,7 @@ Findings on the first plan
      - serious
      - Four stages isolate about 70 dB, so the chain's k stays high while one stage is only conditionally stable.
      - Each stage's own two-port is cut at its interstage nodes and held to k above 1 and abs(Delta) below 1.
-     - Project rows stage1_stability_k to stage4_stability_delta. The least stage k is 1.19 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -33.4 dBc at worst (fast_cold).
+     - Project rows stage1_stability_k to stage4_stability_delta. With every cut stage biased (M1), the least stage k is 1.10 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -37.4 dBc at worst (fast_cold).
    * - DR13
      - moderate
      - Bypass caps sized up to the tau limit (about 70 pF) take 40 ns to charge from IREF at slow_cold.
@@ -137,7 +137,7 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - minor
      - An input P1dB of -25 dBm at 32 dB of gain needs +6 dBm out of stage 4, which 4.8 mA cannot swing.
      - Stage 2's emitter degeneration lowers the gain to 27.5 dB, so stage 4 need swing only about +2 dBm.
-     - Row input_p1db: -29.2 dBm at tt with the first chain. Stage 2's emitter degeneration later traded 5.5 dB of gain for it, and it reads -24.1 dBm at tt (C4, run).
+     - Row input_p1db: -29.2 dBm at tt with the first chain. The emitter degeneration of stages 2 and 3 later traded gain for it, and it reads -23.4 dBm at tt (C4, M1, run).
    * - R6
      - minor
      - The stage units self-heat more than QM, beta at slow_hot is 193 rather than 240, and the PD switch holds the master node at 0.35 V at slow_hot.
@@ -177,17 +177,17 @@ The landed netlists were run outside the project in plain ngspice decks at tt wi
      - moderate
      - The fast-charge window set the wake-up time. At tt every collector current was within 2 % by about 55 ns, but ic3 sat 2.2 % high while FC was closed, until FC opened at 85 ns.
      - FC_CYCLES is 1. The wakeup bench at tt gave 19.7 ns with one cycle, 30.1 ns with two and 27.1 ns with none (``signoff sim signoff/rostra_lna.toml wakeup --corner tt`` with each value, schematic core, before the retune).
-     - Rows wakeup and wakeup_mismatch. Run: 18.4 ns at tt, 29.5 ns at fast_cold, 18.2 to 18.7 ns over 10 samples.
+     - Rows wakeup and wakeup_mismatch. Run: 18.2 ns at tt, 26.8 ns at fast_cold, 18.1 to 18.6 ns over 10 samples.
    * - C4
      - moderate
      - Least in-band S21 spanned 22.5 dB at slow_hot to 40.5 dB at fast_cold, and the excess gain at fast_cold sets the input P1dB there.
      - Stage 2 takes 80 pH of emitter degeneration, which moves 5.5 dB from gain to input P1dB at every corner. The p1db bench was run once at fast_cold before it.
-     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain, before the degeneration. Stretch row input_p1db at tt: -29.8 dBm with 5 pH, -26.7 dBm with 40 pH (``signoff sim signoff/rostra_lna.toml p1db --corner tt``), and -24.1 dBm with 80 pH (run), which meets it.
+     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain, before the degeneration. Stretch row input_p1db at tt: -29.8 dBm with 5 pH, -26.7 dBm with 40 pH (``signoff sim signoff/rostra_lna.toml p1db --corner tt``), and -24.1 dBm with 80 pH, which met it. Stage 2 has 50 pH since stage 3 took 18 pH (M1), and the row reads -23.4 dBm (run).
    * - C5
      - minor
      - Per-stage abs(Delta) was close to 1 below the band (stage 4: 0.9935 at slow_hot).
      - The shunt coils of stages 1 and 4 return through 1.25 ohm of rsil.
-     - Rows stage1_stability_delta to stage4_stability_delta. Run: at most 0.953 (stage 4, fast_cold).
+     - Rows stage1_stability_delta to stage4_stability_delta. Run: at most 0.953 (stage 4, fast_cold), with the cut stages biased (M1).
    * - C6
      - moderate
      - The wake-up twin drew its own mismatch, so no mismatch run of wakeup was possible (R1).
@@ -212,22 +212,22 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - moderate
      - Suppression moves with abs(Z2(55 GHz)). An rsil RS at wcs and 125 C with cap_cmim 10 % off raises abs(Z2(55 GHz)) by about 2.2 dB and moves fr2 by 3 GHz, which would use up a 2 dB allowance on a 10 dB design.
      - The branch was tuned to more than 14 dB of suppression at every corner, against the row's 8 dB.
-     - Row filter_suppression: 14.3 dB at slow_hot (run), and 13.6 dB at the fast, hot, low-supply crossing. The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
+     - Row filter_suppression: 13.4 dB at slow_hot (run), and 13.2 dB at the fast, hot, low-supply crossing. The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
    * - P2
      - moderate
      - The closed-form Z2 leaves out CF's plate inductance (11.2 pH in the chain), so its fr2 lies above the branch in the chain, and the filter bench, built from the extracted cell with capacitance only, cannot see it. lna_mim's 0.5 ohm feed is below the 0.70 to 0.75 ohm of the kit's cap_rfcmim.
-     - The model must take LF plus CF's plate inductance and the feed resistance in its closed form.
-     - Pending (model). The drawn branch's own row against the closed form is pending too (lna_filter:spec:branch_closed_form).
+     - The model's closed form takes LF plus CF's plate inductance, the drawn cell's own capacitance at TOP and LA, and CR with its plate inductance and feed resistance. The feed stays at lna_mim's 0.5 ohm.
+     - Row model_agreement: at most 0.015 dB at every corner (run), so the feed's 0.2 ohm cannot matter. The drawn branch's own row against the same closed form: at most 0.71 % (``signoff run signoff/lna_filter.toml``).
    * - P3
      - minor
      - The units' electro-thermal tail (thermal time constant about 4.9 ns) adds to the wake-up, about 30 ns at fast_cold in place of 20 ns.
      - None needed. FC_CYCLES was chosen from runs at tt and slow_cold, and the row is run at every corner.
-     - Row wakeup: 29.5 ns at fast_cold (run).
+     - Row wakeup: 26.8 ns at fast_cold (run).
    * - P4
      - minor
      - The PD switch holds the master node at 0.35 V at slow_hot and 0.22 V at slow_cold, not under 0.2 V as the plan said.
      - The plan and the core's comment give the measured voltages. 0.35 V keeps every unit off.
-     - Row powerdown_current: at most 1.46 uA (run).
+     - Row powerdown_current: at most 2.64 uA, with the routed logic (run).
    * - P5
      - minor
      - RFOUT is not DC-blocked. LOS, LO and RO make about 50 ohm to VSS.
@@ -237,4 +237,49 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - minor
      - The power-down bench runs the flip-flops of lna_ctrl as RTL, about 1 uA uncounted at ff and 125 C.
      - The routed netlist goes into the bench with the flow (R4).
-     - Pending (ctrl_flow).
+     - Row powerdown_current with the routed lna_ctrl at transistor level: 1.57 uA at tt and 2.64 uA at fast_cold (run).
+
+Findings on the built chain, the model and the logic
+----------------------------------------------------
+
+These were found while the model and the flow were built, on the circuits and benches then in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - serious
+     - The sp bench switched its 50 ohm ports straight onto each stage's nodes. A port source is also 50 ohm to ground at DC, so every cut stage lost its bias through the shunt coil and read -12 to -17 dB at 79 GHz, and the per-stage k rows judged stages that were off. Biased, stage 3 (5 pH of emitter wiring) had k of 0.84 at tt and 0.67 at fast_cold.
+     - Both ports reach the cut through 1 nF. Stage 3 takes an 18 pH emitter coil, and stage 2's degeneration goes from 80 to 50 pH to keep the gain at slow_hot.
+     - Project rows stage1_stability_k to stage4_stability_delta: least stage k 1.10 (stage 2, fast_cold), stage 3 1.13 (run), and 1.09 at the fast crossing with slow passives (``make crossings``). The model bench prints each section's S21 at 79 GHz from DC-blocked ports: 6.1, 2.9, 6.3 and 7.3 dB at tt.
+   * - M2
+     - moderate
+     - A cascade of sections cannot follow the coupling of the stages through a shared supply feed, so a model on the 1 nH feed would disagree with the chain by what the feed does.
+     - The model and the chain in its bench both take an ideal supply behind 0.3 ohm. The chain on the 0, 100 pH and 1 nH feeds is judged by the sp bench.
+     - Row model_agreement at every corner: 0.004 to 0.015 dB (run).
+   * - M3
+     - moderate
+     - ngspice's .sp noise figure does not follow the circuit temperature, and a section's noise figure in 50 ohm does not cascade when the interstage impedances are far from 50 ohm.
+     - Each section's noise parameters are fitted from .noise at six source impedances and cascaded as noise correlation matrices.
+     - tests/test_model.py (a pad's noise at 290 K, the fit on hand parameters and on scattered data). The model's noise figure at 79 GHz is within 0.002 dB of the chain's .noise at every corner (run).
+   * - M4
+     - moderate
+     - The ctrl bench exited non-zero on a failed check, so a logic fault gave no figure and could not be caught.
+     - The bench runs ``ctrl-bench``, which fails only when the testbench does not finish, and the rows judge the counts.
+     - Fault tests/faults/fc_one_cycle_late.patch (fc released a clock late) is caught by row ctrl_bench (run).
+   * - M5
+     - moderate
+     - The resonator's closed form left out the drawn cell's own capacitance at TOP and LA, about 1.05 fF each, which moves abs(Z2) at 79 GHz by 6 to 7 %.
+     - The filter bench and the model measure both at 1 GHz and take them as shunt elements on either side of RS.
+     - Row branch_closed_form: 0.67 to 0.71 % (``signoff run signoff/lna_filter.toml``). tests/test_resonator.py compares the closed form with both capacitances against a nodal solve.
+   * - M6
+     - minor
+     - The routed sequencer's flip-flops and hold buffers leak at 125 C, which the bench with the gate cell alone left out.
+     - The power-down bench runs the routed netlist with every kit cell at transistor level.
+     - Row powerdown_current: 2.64 uA at fast_cold (run), 2.39 uA at the fast, hot, low-supply crossing (``make crossings``).

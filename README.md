@@ -16,37 +16,46 @@ IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
 en, clk, rst_n --> lna_ctrl (clock gated) --> kit buffers --> PD, FC --> lna_core switches
 ```
 
-Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 14 dB or more off the 55 GHz gain. Stage 2's emitter coil trades 5.5 dB of gain for input P1dB. lna_core and lna_filter are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
+Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 13 dB or more off the 55 GHz gain. Stage 2's emitter coil trades gain for input P1dB, and stage 3's holds its own two-port stable. A cascade model in scikit-rf, built from each section's simulation at the same corner and the resonator's closed form, agrees with the transistors within 0.02 dB, and the sequencer is routed by the stock OpenROAD flow. lna_core and lna_filter are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rostra_lna.toml -j 8` on the committed circuits, the chain's part of `make test`, with lna_core and lna_filter simulated from their drawn layouts (extracted by Magic, capacitance only). The coils, the section caps, the decoupling and the output network stay schematic, as does the kit logic (sg13g2_buf_1, sg13g2_lgcp_1) in the wake-up, power-down and function benches, which the table of that run marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it, with lna_core and lna_filter simulated from their drawn layouts (extracted by Magic, capacitance only). All three configurations in signoff/ end in SIGNOFF PASS. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | 27.6 dB | 18.7 dB | slow_hot | extracted |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -11.0 dB | -9.2 dB | fast_cold | extracted |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 25.9 dB | 18.6 dB | slow_hot | extracted |
-| Rollett k, least over 1 to 150 GHz | above 1 | 15.0 | 5.34 | fast_cold | extracted |
+| S21, least over 76 to 81 GHz | at least 15 dB | 26.8 dB | 18.4 dB | slow_hot | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -11.2 dB | -8.3 dB | fast_cold | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 24.5 dB | 18.2 dB | slow_hot | extracted |
+| Rollett k, least over 1 to 150 GHz | above 1 | 23.9 | 11.4 | fast_cold | extracted |
 | abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.830 | 0.845 | slow_cold | extracted |
-| Noise figure at 79 GHz | at most 8 dB | 4.54 dB | 6.79 dB | slow_hot | extracted |
-| Wake-up | at most 100 ns | 18.4 ns | 29.5 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| DC power | at most 32 mW | 24.0 mW | | tt only | extracted, kit logic cells from their SPICE |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.32 uA | 1.46 uA | fast_cold | extracted, kit logic cells from their SPICE |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 28.2 dB | 19.1 dB | slow_hot | extracted, kit logic cells from their SPICE |
-| S21 in 10 mismatch samples | at least 15 dB | 27.0 dB (least) | | tt | extracted |
-| Rejection in 10 mismatch samples | at least 8 dB | 23.8 dB (least) | | tt | extracted |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -24.1 dBm | | tt only | extracted |
-| Filter suppression at 55 GHz (project row) | at least 8 dB | 15.4 dB | 14.3 dB | slow_hot | extracted |
-| Filter in-band loss (project row) | at most 2 dB | -1.13 dB | -0.54 dB | slow_hot | extracted |
-| Least stage k, own two-port (project row) | above 1 | 1.23 | 1.19 | fast_cold | extracted |
+| Noise figure at 79 GHz | at most 8 dB | 4.41 dB | 6.62 dB | slow_hot | extracted |
+| Wake-up | at most 100 ns | 18.2 ns | 26.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| DC power | at most 32 mW | 24.1 mW | | tt only | extracted, kit logic cells from their SPICE |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.57 uA | 2.64 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.0 dB | 18.8 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| S21 in 10 mismatch samples | at least 15 dB | 26.5 dB (least) | | tt | extracted |
+| Rejection in 10 mismatch samples | at least 8 dB | 22.8 dB (least) | | tt | extracted |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.009 dB | 0.015 dB | slow_cold | model against extracted |
+| Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.75 ns, 0.129 ns | | slow and fast Liberty | routed lna_ctrl |
+| Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.4 dBm | | tt only | extracted |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | 14.6 dB | 13.4 dB | slow_hot | extracted |
+| Filter in-band loss (project row) | at most 2 dB | -0.42 dB | 0.91 dB | fast_cold | extracted |
+| Least stage k, own two-port (project row) | above 1 | 1.16 | 1.10 | fast_cold | extracted |
 | Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold | extracted |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -44.1 dBc | -33.4 dBc | fast_cold | extracted, kit logic cells from their SPICE |
-| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.7 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -45.3 dBc | -37.4 dBc | fast_cold | extracted, kit logic cells from their SPICE |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.6 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
+| Model rejection (project row) | at least 8 dB | 27.2 dB | 21.1 dB | slow_hot | model |
 
-Stage 2 carries 80 pH of emitter degeneration, which costs 5.5 dB of gain and gives the same 5.5 dB to the input P1dB, so the stretch row is met at tt. It leaves 3.7 dB of gain margin at slow_hot and 1.2 dB of noise margin there. Note that the fixed-loss coil model puts its 79 GHz loss (2.6 ohm for 80 pH) in the DC path too, so stage 2 runs at 4.1 mA rather than 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. Before the degeneration, one run at fast_cold (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`) gave -37.9 dBm at 41.5 dB of gain, so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
+Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1 (1.13 at fast_cold), and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone, and at fast_cold, with 5 dB more gain, the input P1dB will be lower by about as much, so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
 
-The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, but its row on the branch impedance against the closed form misses (6.2 to 7.2 % against 2 %, at 79 GHz) and stands in signoff/pending. The model agreement row, the control logic's flow rows and the datasheet are not built yet. Every open item is listed in signoff/pending, which CI prints.
+The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. signoff/pending, which CI prints, lists no open item.
+
+### Model
+
+`rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain, and the model's S21 at 79 GHz agrees with it within 0.015 dB at every corner, its noise figure within 0.002 dB. Both take an ideal supply behind 0.3 ohm, because a cascade cannot follow the coupling of the stages through a shared supply feed. `make model-curves` runs the model at every corner and keeps its curves from 50 to 110 GHz and its RS sweep in build/model, and `make datasheet` plots them with the sign-off run's own curves.
 
 ### Resonator
 
@@ -62,7 +71,7 @@ The branch hangs at N4, between stage 3's coupling cap CS3 and the series cap CR
 | abs(Z2) at 79 GHz | 58.8 ohm |
 | fr2 | 52.3 GHz, where abs(Z2) is 13.6 ohm |
 
-Without the branch, N4 presents about 82 ohm at 55 GHz at tt (a current injected at N4 in a plain ngspice deck of the chain, outside the project), so the branch takes 14 to 17 dB off the 55 GHz gain at every corner. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
+Without the branch, N4 presented about 82 ohm at 55 GHz at tt before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain, outside the project). The branch takes 13.4 to 15.2 dB off the 55 GHz gain over the corners (row filter_suppression). The model measures the drawn cell at each corner, so its CF reads 48.1 fF at tt with the wiring at LB, and its fr2 with the cell's terminal capacitance is 50.8 GHz. `make rs-sweep` runs the chain at tt with a 100 pH feed for RS from 3.1 to 448 ohm of rsil, and the rejection falls from 30.3 to 7.4 dB. The model's own RS sweep (doc/rs_sweep.png) changes RS alone, without the longer rsil's capacitance, and keeps 12 dB at 1 kohm. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
 
 ### Crossings
 
@@ -70,25 +79,25 @@ Without the branch, N4 presents about 82 ohm at 55 GHz at tt (a current injected
 
 | Crossing | Process | Supply | Temperature | Resistors and caps | S21 least | Rejection | k least | Stage k least | Suppression | NF |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | ss | 1.26 V | -40 C | wcs | 26.4 dB | 21.4 dB | 12.0 | 1.25 | 16.5 dB | 4.35 dB |
-| fast_hot_low | ff | 1.14 V | 125 C | bcs | 28.2 dB | 31.1 dB | 18.3 | 1.22 | 13.6 dB | 5.03 dB |
-| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 17.9 dB | 26.8 dB | 55.2 | 1.30 | 13.9 dB | 7.03 dB |
-| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 35.1 dB | 23.7 dB | 4.55 | 1.18 | 16.8 dB | 2.97 dB |
+| slow_cold_high | ss | 1.26 V | -40 C | wcs | 25.6 dB | 20.0 dB | 20.7 | 1.14 | 15.2 dB | 4.24 dB |
+| fast_hot_low | ff | 1.14 V | 125 C | bcs | 26.0 dB | 28.8 dB | 27.1 | 1.15 | 13.2 dB | 4.88 dB |
+| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 17.0 dB | 26.1 dB | 71.9 | 1.29 | 13.4 dB | 6.84 dB |
+| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 33.6 dB | 21.3 dB | 10.6 | 1.09 | 15.3 dB | 2.89 dB |
 
-S11 stays at -9.6 dB or below, abs(Delta) at 0.845 or below, the filter's in-band loss at -0.15 dB or below, and the power-down current at fast_hot_low is 1.31 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.9 dB of gain margin and 1.0 dB of noise margin.
+S11 stays at -9.1 dB or below, abs(Delta) at 0.845 or below and the filter's in-band loss at 1.34 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed lna_ctrl, is 2.39 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.0 dB of gain margin and 1.2 dB of noise margin.
 
 ## Getting started
 
-You need the machine's own tools on the `PATH`: ngspice 45, Icarus Verilog 13, GNU make, Python 3.11, Magic, netgen and KLayout, a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command that judges this project. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
+You need the machine's own tools on the `PATH`: ngspice 45, Icarus Verilog 13, GNU make, Python 3.11, Magic, netgen, KLayout, Yosys and OpenROAD, the OpenROAD flow scripts with their ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command that judges this project. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 Two commands do all the set-up on a fresh machine. Each makes a Python environment in build/venv (numpy, scipy, scikit-rf, pytest) and compiles the logic with Icarus first.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs every bench at the typical corner and copies the chain's Touchstone files to build/touchstone/tt |
-| `make test` | Runs the Python tests, draws lna_core and lna_filter, then `signoff run` on every configuration in signoff/: the chain over every corner and the mismatch samples, and each drawn cell through DRC, LVS and extraction |
+| `make` | Takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner, and copies the chain's Touchstone files to build/touchstone/tt |
+| `make test` | Runs the Python tests, draws lna_core and lna_filter, takes lna_ctrl through the stock flow, then `signoff run` on every configuration in signoff/: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner. `make layout` draws the two cells into build/gds, `make pictures` redraws doc/lna_core.png and doc/lna_filter.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain.
+`make CORNER=slow_hot` runs the benches at another corner. `make layout` draws the two cells into build/gds, `make pictures` redraws doc/lna_core.png and doc/lna_filter.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
 
 ## Ports
 
@@ -118,27 +127,31 @@ The sequencer is described in rtl/README.md.
 | layout/ | Layout scripts of lna_core and lna_filter, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db |
-| rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms) |
+| rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
+| rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms), the flow bench's timing and route figures, and the converter of the routed netlist to SPICE |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
 | tools/rs_sweep.py | The resonator's RS sweep |
+| tools/datasheet.py | The datasheet's plots and characteristics table |
 | signoff/ | The sign-off configurations (the chain, and each drawn cell), the locked limits and the pending list |
 | crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
-| doc/ | Architecture, design review and design failures |
+| doc/ | Datasheet, architecture, design review, design failures and the plots |
 
 In the wake-up and function benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD and FC. The power-down bench runs the sequencer's routed netlist from the stock OpenROAD flow (`make flow`, described in rtl/README.md) with every kit cell at transistor level and the clock running, so the leakage of every flip-flop and the clock gate's own switching are counted.
 
 ## Run times
 
-Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time, with the drawn cells extracted. The function and P1dB times are those of each run within the whole `signoff run signoff/rostra_lna.toml -j 8`, which took 5 min 9 s of wall time (14 min 55 s of CPU time), the planted fault's reruns included.
+Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time, with the drawn cells extracted. The sp, noise, wakeup, function, p1db and ctrl times are from an earlier chain with the same benches, and the model, flow and powerdown times from the committed one. `make signoff`, the three sign-off runs after the layouts and the flow, took 6 min 4 s of wall time (21 min 35 s of CPU time), the planted faults' reruns included.
 
 | Bench | Seconds | Notes |
 |---|---|---|
 | sp | 23 | tt and its 10 mismatch samples, 36 sweeps of 150 points each: the chain, the chain without the branch and the four stages, on three supply feeds, with each coil |
 | noise | 2.4 | both coils |
 | wakeup | 14 | tt and its 10 mismatch samples, 290 ns each with a 50 ps maximum step |
-| powerdown | 4.9 | 61 ns, 20 ps maximum step |
+| powerdown | 34 | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
 | function | 67 to 95 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
 | p1db | 209 | 8 levels of 8 ns, 0.8 ps maximum step |
 | ctrl | 0.7 | Icarus |
+| model | 6.9 | one ngspice run: the six sections both ways, their .noise at six sources, the chain, and the filter's elements |
+| flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
 
 `signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the 108 tests, the layouts and the three sign-off runs) took 5 min 33 s of wall time on this 8-core machine.

@@ -32,7 +32,7 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 
 The kit's cap_cmim model has no inductance, while its cap_rfcmim model of the same plates has about 8.8 pH + 0.45 pH per um of side in series at 79 GHz with 2 um feeds. Every cap in the top level is therefore an lna_mim, a cap_cmim with that inductance and the model's 0.5 ohm of feed resistance in series as explicit estimated parasitics, and the resonator section carries CF's own 12.4 pH beside its 73 pH coil. The caps inside lna_core cannot carry such an element without breaking LVS, so each bypass cap CBk is eight plates of 12.7 um in parallel, series-resonant near 85 GHz, and the chain is run once more with every core plate's inductance added (`make rfcmim-run`).
 
-Every HBT is a whole npn13G2 unit (Nx = 1), repeated as instances, never m= and never Nx > 1. Each unit runs at IU of about 1.2 mA. In the kit's model a unit's fT rises from 274 GHz at 0.7 mA to about 340 GHz at 2 to 2.5 mA, and its unilateral gain at 80 GHz is within 0.5 dB of its peak from 1.2 mA up. Each stage has N = 4 units (4.8 mA), so the stages draw 19.2 mA. Stage 2 carries 80 pH of emitter degeneration, which costs 5.5 dB of gain and raises the input P1dB by as much, because stage 4 compresses first.
+Every HBT is a whole npn13G2 unit (Nx = 1), repeated as instances, never m= and never Nx > 1. Each unit runs at IU of about 1.2 mA. In the kit's model a unit's fT rises from 274 GHz at 0.7 mA to about 340 GHz at 2 to 2.5 mA, and its unilateral gain at 80 GHz is within 0.5 dB of its peak from 1.2 mA up. Each stage has N = 4 units (4.8 mA), so the stages draw 19.2 mA. Stage 2 carries 50 pH of emitter degeneration, which trades gain for input P1dB, because stage 4 compresses first. Stage 3 carries 18 pH, which holds its own two-port's Rollett k above 1 (1.13 at fast_cold), and with its 5 pH of wiring alone that k was 0.67 between 57 and 79 GHz.
 
 ## Supply and decoupling
 
@@ -66,7 +66,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Figure | Limit | Plan at typical | Allowance at the worst corner |
 |---|---|---|---|
 | DC power, typical | 32 mW | about 25 mW: stages about 19 mA from 1.2 V, IREF 2.4 mA at about 0.87 V, control under 0.1 mA | 7 mW |
-| S21, least over 76 to 81 GHz | at least 15 dB | about 27.5 dB, after 5.5 dB spent on P1dB in stage 2 | 10 dB for slow_hot, 1 dB for mismatch, 1 dB for extraction |
+| S21, least over 76 to 81 GHz | at least 15 dB | about 27 dB, after the degeneration of stages 2 and 3 | 9 dB for slow_hot, 1 dB for mismatch, 1 dB for extraction |
 | Noise figure, 79 GHz | at most 8 dB | about 4.5 dB | 3.5 dB |
 | S11, 76 to 81 GHz | at most -6 dB | at most -11 dB | 5 dB |
 | Rejection, 79 less 55 GHz | at least 8 dB | at least 20 dB | 12 dB |
@@ -75,10 +75,10 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Rollett k, 1 to 150 GHz | above 1 | at least 10 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
 | Wake-up | at most 100 ns | about 20 ns, with the units' thermal tail about 30 ns at fast_cold | 70 ns |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.6 uA, most of it the clock gate's own clock inverters and the leakage of the routed logic | ff, 2.6 uA |
-| Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -24 dBm, set by the output stage at 27.5 dB of gain | none |
-| Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB | 1 dB |
+| Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -23 dBm, set by the output stage at 27 dB of gain | none |
+| Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB, on an ideal supply behind 0.3 ohm for both the model and the chain | 1 dB |
 
-The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), where RL is the coil's own loss. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC (a branch hung directly on a base-side node would draw the stage's bias through RP). How much a shunt branch suppresses at N4 depends on the impedance Zn that the rest of the chain presents there, through Z2 / (Z2 + Zn). In the first chain CS3, in series with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and the branch did nothing: the rejection came from that plain L-C notch in stage 3's collector network. Stage 3's output network is therefore tuned so that N4 presents an impedance at 55 GHz that is large against |Z2(55 GHz)| and small against |Z2(79 GHz)|, the branch resonates near 55 GHz with a low RS (rsil), and LF is large enough that the branch is well inductive in the band. The sp bench builds a reference chain from the same sections with the branch left out and prints filter_suppression_db (S21 at 55 GHz without the branch less with it) and filter_inband_loss_db (least in-band S21 without the branch less with it). The project holds them to at least 8 dB and at most 2 dB at every corner, with the worse coil and supply feed. The reference paper on the E-band LNA (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss. CS3 with LC3 now resonates near 20 GHz, so N4 presents about 82 ohm at 55 GHz without the branch (a current injected at N4 in a plain ngspice deck of the chain at tt, outside the project). The branch is RS of 4.5 ohm (rsil), LF of 194 pH with 11.2 pH of CF's plate inductance, CF of 45 fF (cap_cmim, 5.45 um) and RP of 1.69 kohm (rppd), with abs(Z2) of 15.2 ohm at 55 GHz, 58.8 ohm at 79 GHz and its least, 13.6 ohm, at fr2 = 52.3 GHz. The RS sweep (`make rs-sweep`) shows rejection falling from 33.1 dB at 3.1 ohm to 7.3 dB at 448 ohm.
+The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), where RL is the coil's own loss. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC (a branch hung directly on a base-side node would draw the stage's bias through RP). How much a shunt branch suppresses at N4 depends on the impedance Zn that the rest of the chain presents there, through Z2 / (Z2 + Zn). In the first chain CS3, in series with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and the branch did nothing: the rejection came from that plain L-C notch in stage 3's collector network. Stage 3's output network is therefore tuned so that N4 presents an impedance at 55 GHz that is large against |Z2(55 GHz)| and small against |Z2(79 GHz)|, the branch resonates near 55 GHz with a low RS (rsil), and LF is large enough that the branch is well inductive in the band. The sp bench builds a reference chain from the same sections with the branch left out and prints filter_suppression_db (S21 at 55 GHz without the branch less with it) and filter_inband_loss_db (least in-band S21 without the branch less with it). The project holds them to at least 8 dB and at most 2 dB at every corner, with the worse coil and supply feed. The reference paper on the E-band LNA (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss. CS3 with LC3 now resonates near 20 GHz, so N4 presented about 82 ohm at 55 GHz without the branch before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain at tt, outside the project). The branch is RS of 4.5 ohm (rsil), LF of 194 pH with 11.2 pH of CF's plate inductance, CF of 45 fF (cap_cmim, 5.45 um) and RP of 1.69 kohm (rppd), with abs(Z2) of 15.2 ohm at 55 GHz, 58.8 ohm at 79 GHz and its least, 13.6 ohm, at fr2 = 52.3 GHz. The RS sweep (`make rs-sweep`) shows rejection falling from 30.3 dB at 3.1 ohm to 7.4 dB at 448 ohm.
 
 The output coil LO is grounded through a cap_cmim (about 1 pF) with a 50 ohm rppd across. Without it both ports of the chain are almost lossless reflections at a few GHz, and |Delta| of the chain reaches 0.998 at 1 GHz with the ladder coil.
 
@@ -96,11 +96,11 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 | p1db | deck, transient power sweep at 79 GHz, 8 points | ip1db_dbm |
 | mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |
 | filter (lna_filter alone) | deck, the drawn branch with its coil through a 50 ohm port, and the cell's own RS, RP, CF and terminal capacitance measured at its ports | branch_error_pct against the closed form |
-| model | command, per-stage two-ports and noise at the same corner, cascaded with the closed-form resonator | s21_error_db |
+| model | command, one deck of its own: each section's two-port both ways and its .noise at six source impedances, the filter's elements and the whole chain at the same corner, cascaded in scikit-rf with the closed-form resonator | s21_error_db, model_rejection_db |
 | ctrl | command, Icarus, no corners | failures, unknown_outputs |
 | flow | command, stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |
 
-Each stage's own two-port is cut at the interstage nodes N1 to N5 (N4 and N4B around the resonator section), the same cuts the model uses, and is held to k above 1 and |Delta| below 1 from 1 to 150 GHz. The function bench prints the largest output tone away from 79 GHz, so that an oscillation is seen. sp runs both coil variants and prints the worse.
+Each stage's own two-port is cut at the interstage nodes N1 to N5 (N4 and N4B around the resonator section), the same cuts the model uses, and is held to k above 1 and |Delta| below 1 from 1 to 150 GHz. Both ports reach the cut through 1 nF, because a port source is also 50 ohm to ground at DC and would drain the stage's bias through its shunt coil. The function bench prints the largest output tone away from 79 GHz, so that an oscillation is seen. sp runs both coil variants and prints the worse.
 
 ## Layout
 
