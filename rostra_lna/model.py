@@ -13,7 +13,7 @@ from scipy.constants import k as BOLTZMANN
 from .band import decibels, delta, rollett_k
 from .errors import MeasurementError
 from .resonator import branch_impedance, least_impedance
-from .table import read_table
+from .table import print_figures, read_table
 
 REFERENCE_OHMS = 50.0
 REFERENCE_KELVIN = 290.0
@@ -626,16 +626,10 @@ def main(argv=None):
             print("model: simulating the chain, its sections and the filter's elements", file=sys.stderr)
             simulate(run_dir, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), root)
         print("model: fitting noise and cascading", file=sys.stderr)
-        figures = measure_run(run_dir, kelvin)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
+        print_figures(measure_run(run_dir, kelvin))
     except MeasurementError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,12 +1,12 @@
 """Bench post-processing."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 from . import band, filter, noise, settling, tone
 from .errors import MeasurementError
+from .table import print_figures
 
 BENCHES = ("sp", "wakeup", "function", "p1db", "noise", "filter")
 
@@ -76,16 +76,10 @@ def main(argv=None):
     try:
         if not arguments.run_dir.is_dir():
             raise MeasurementError(f"{arguments.run_dir}: run folder not found")
-        figures = measure(arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}")
+        print_figures(measure(arguments))
     except MeasurementError as error:
         print(f"post {arguments.bench}: error: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

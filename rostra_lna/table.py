@@ -80,3 +80,12 @@ def read_table(path, columns):
         raise MeasurementError(f"{path}: line {number}: {names[0]} does not increase")
 
     return {name: data[:, names.index(name)] for name in columns}
+
+
+def print_figures(figures):
+    """Print each figure as 'name = value', once every one of them is finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
