@@ -49,7 +49,7 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.6 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
 | Model rejection (project row) | at least 8 dB | 27.2 dB | 21.1 dB | slow_hot | model |
 
-Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1 (1.13 at fast_cold), and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone, and at fast_cold, with 5 dB more gain, the input P1dB will be lower by about as much, so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
+Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1 (1.13 at fast_cold), and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 5 dB more gain, one run gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
 
 The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. signoff/pending, which CI prints, lists no open item.
 

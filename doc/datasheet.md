@@ -139,7 +139,7 @@ The active core (lna_core) and the resonator's resistors and capacitor (lna_filt
 Every row of the table is met at every corner and sample that it is run at. Note the following points, which the figures do not cover.
 
 - The coils, the section caps, the supply decoupling and the output network are lumped models, and every coil has a Q of 15. The figures hold for coils of that Q, with either a fixed loss or one that rises as the square root of frequency. They were not drawn or simulated in an EM solver.
-- The input P1dB is run at tt alone. At fast_cold the chain has about 5 dB more gain than at tt, so expect its P1dB to be lower by about as much (an estimate from the gain, not a run).
+- The input P1dB row is specified and run at tt alone. At fast_cold, where the chain has about 5 dB more gain, one run of the same bench gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), so a receiver that must hold a strong target at every corner needs more margin than the stretch row gives.
 - The wake-up, power-down and function figures take the kit's logic cells from their own SPICE netlists, without the parasitics of a drawn layout. The sign-off table marks them "met on the schematic" for that reason. The power-down bench runs the sequencer's routed netlist, so every flip-flop's leakage is counted.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise figure is that of the awake chain from .noise, and the clock of the sequencer, which runs while the amplifier is awake, is not in it.
 - The cascade model takes its sections on an ideal supply behind 0.3 ohm, because a cascade cannot follow the coupling of the stages through a shared supply feed. The transistor figures in the table are taken with the 1 nH feed.
