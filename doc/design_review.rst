@@ -260,9 +260,9 @@ These were found while the model and the flow were built, on the circuits and be
      - Project rows stage1_stability_k to stage4_stability_delta: least stage k 1.10 (stage 2, fast_cold), stage 3 1.13 (run), and 1.09 at the fast crossing with slow passives (``make crossings``). The model bench prints each section's S21 at 79 GHz from DC-blocked ports: 6.1, 2.9, 6.3 and 7.3 dB at tt.
    * - M2
      - moderate
-     - A cascade of sections cannot follow the coupling of the stages through a shared supply feed, so a model on the 1 nH feed would disagree with the chain by what the feed does.
-     - The model and the chain in its bench both take an ideal supply behind 0.3 ohm. The chain on the 0, 100 pH and 1 nH feeds is judged by the sp bench.
-     - Row model_agreement at every corner: 0.004 to 0.015 dB (run).
+     - A cascade of sections cannot follow one stage reaching another through a shared supply feed, so the model could miss what the 1 nH bond wire does to the chain.
+     - The model's sections and its chain are each fed through 1 nH and 0.3 ohm, as in every other bench. Each collector coil returns to its own decoupled node, so the stages share next to nothing through the feed.
+     - Row model_agreement at every corner on the 1 nH feed: 0.0001 to 0.015 dB (``signoff sim signoff/rostra_lna.toml model --corner NAME``).
    * - M3
      - moderate
      - ngspice's .sp noise figure does not follow the circuit temperature, and a section's noise figure in 50 ohm does not cascade when the interstage impedances are far from 50 ohm.

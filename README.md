@@ -36,7 +36,7 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.0 dB | 18.8 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | S21 in 10 mismatch samples | at least 15 dB | 26.5 dB (least) | | tt | extracted |
 | Rejection in 10 mismatch samples | at least 8 dB | 22.8 dB (least) | | tt | extracted |
-| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.009 dB | 0.015 dB | slow_cold | model against extracted |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.010 dB | 0.015 dB | slow_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
 | Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.75 ns, 0.129 ns | | slow and fast Liberty | routed lna_ctrl |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
@@ -55,7 +55,7 @@ The drawn cells have their own configurations. `signoff run signoff/lna_core.tom
 
 ### Model
 
-`rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain, and the model's S21 at 79 GHz agrees with it within 0.015 dB at every corner, its noise figure within 0.002 dB. Both take an ideal supply behind 0.3 ohm, because a cascade cannot follow the coupling of the stages through a shared supply feed. `make model-curves` runs the model at every corner and keeps its curves from 50 to 110 GHz and its RS sweep in build/model, and `make datasheet` plots them with the sign-off run's own curves.
+`rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model's S21 at 79 GHz agrees with the chain's within 0.0001 to 0.015 dB over the corners, and its noise figure within 0.002 dB (`signoff run signoff/rostra_lna.toml`). `make model-curves` runs the model at every corner and keeps its curves from 50 to 110 GHz and its RS sweep in build/model, and `make datasheet` plots them with the sign-off run's own curves.
 
 ### Resonator
 

@@ -114,7 +114,7 @@ The table lists every row of the specification and of the project, with its leas
 
 ## Typical curves
 
-The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml`, beside the cascade model at the same corner (`make model-curves`). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz for comparison.
+The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml`, beside the cascade model at the same corner (`make model-curves`). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz for comparison. These plots and the wake-up plot are drawn by tools/datasheet.py (`make datasheet`) from those runs.
 
 ![S21, S11 and S22 at the corners](sparameters.png)
 
@@ -128,7 +128,7 @@ The resonator's RS sets the trade between rejection and in-band gain. The curves
 
 ## Layout
 
-The active core (lna_core) and the resonator's resistors and capacitor (lna_filter) are drawn from the kit's device generators and pass DRC and LVS. The coils, the section caps, the supply decoupling and the output network are lumped models of Q 15 outside the drawn cells.
+The active core (lna_core) and the resonator's resistors and capacitor (lna_filter) are drawn from the kit's device generators and pass DRC and LVS. The coils, the section caps, the supply decoupling and the output network are lumped models of Q 15 outside the drawn cells. The pictures are drawn from the built layouts by layout/png.py (`make pictures`).
 
 ![Drawn lna_core](lna_core.png)
 
@@ -142,6 +142,5 @@ Every row of the table is met at every corner and sample that it is run at. Note
 - The input P1dB row is specified and run at tt alone. At fast_cold, where the chain has about 5 dB more gain, one run of the same bench gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), so a receiver that must hold a strong target at every corner needs more margin than the stretch row gives.
 - The wake-up, power-down and function figures take the kit's logic cells from their own SPICE netlists, without the parasitics of a drawn layout. The sign-off table marks them "met on the schematic" for that reason. The power-down bench runs the sequencer's routed netlist, so every flip-flop's leakage is counted.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise figure is that of the awake chain from .noise, and the clock of the sequencer, which runs while the amplifier is awake, is not in it.
-- The cascade model takes its sections on an ideal supply behind 0.3 ohm, because a cascade cannot follow the coupling of the stages through a shared supply feed. The transistor figures in the table are taken with the 1 nH feed.
 - RFOUT is not DC-blocked, so the next stage must be AC-coupled.
 - The hold slack of the routed sequencer is 0.13 ns at the fast corner, with the flow's hold margin of 0.1 ns.
