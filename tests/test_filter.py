@@ -17,6 +17,10 @@ VALUES = {
     "la_farads": 2e-15,
 }
 BARE = dict(VALUES, top_farads=0.0, la_farads=0.0)
+
+# Element figures that the values above must read back as
+ELEMENT_FIGURES = {"rs_ohms": 224.0, "rp_ohms": 1000.0, "cf_ff": 100.0, "lf_ph": 90.0, "rl_ohms": 2.98,
+                   "ctop_ff": 1.0, "cla_ff": 2.0}
 SWEEP = np.arange(55, 80) * 1e9
 
 
@@ -64,13 +68,7 @@ def run(tmp_path, write_table):
 
 def test_exact_branch_has_no_error(run):
     figures = measure_run(run())
-    assert figures["rs_ohms"] == pytest.approx(224.0, rel=1e-6)
-    assert figures["rp_ohms"] == pytest.approx(1000.0, rel=1e-6)
-    assert figures["cf_ff"] == pytest.approx(100.0, rel=1e-6)
-    assert figures["lf_ph"] == pytest.approx(90.0, rel=1e-6)
-    assert figures["rl_ohms"] == pytest.approx(2.98, rel=1e-6)
-    assert figures["ctop_ff"] == pytest.approx(1.0, rel=1e-6)
-    assert figures["cla_ff"] == pytest.approx(2.0, rel=1e-6)
+    assert {name: figures[name] for name in ELEMENT_FIGURES} == pytest.approx(ELEMENT_FIGURES, rel=1e-6)
     assert figures["branch_error_pct"] < 1e-4
 
 
@@ -193,10 +191,5 @@ def test_filter_bench_in_ngspice(spice, post):
     # 1 fF at TOP and 2 fF at LA
     code, figures, error = post("filter", spice("filter_branch.sp"))
     assert code == 0, error
-    assert figures["rs_ohms"] == pytest.approx(224.0, rel=1e-4)
-    assert figures["rp_ohms"] == pytest.approx(1000.0, rel=1e-4)
-    assert figures["cf_ff"] == pytest.approx(100.0, rel=1e-3)
-    assert figures["lf_ph"] == pytest.approx(90.0, rel=1e-3)
-    assert figures["ctop_ff"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["cla_ff"] == pytest.approx(2.0, rel=1e-3)
+    assert {name: figures[name] for name in ELEMENT_FIGURES} == pytest.approx(ELEMENT_FIGURES, rel=1e-3)
     assert figures["branch_error_pct"] < 0.01

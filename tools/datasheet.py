@@ -39,16 +39,21 @@ def read_csv(path, columns):
         raise MeasurementError(f"{path}: a value is not a number") from None
 
 
-def row_values(path, name):
-    """One row's figure at each corner, from signoff's values.csv."""
+def read_values(path):
+    """signoff's values.csv as lists of (where, figure, netlist) by row, leaving out unmeasured ones."""
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
+    rows = {}
     with path.open() as handle:
-        rows = [row for row in csv.DictReader(handle) if row.get("row") == name]
-    try:
-        return {row["where"]: float(row["value"]) for row in rows}
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{path}: row {name} has a value that is not a number") from None
+        for entry in csv.DictReader(handle):
+            if entry.get("value", "") == "":
+                continue
+            try:
+                figure = float(entry["value"])
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{path}: row {entry.get('row')} has a value that is not a number") from None
+            rows.setdefault(entry["row"], []).append((entry["where"], figure, entry["netlist"]))
+    return rows
 
 
 def chain(run, corner):
@@ -71,6 +76,15 @@ def save(figure, path):
 
 def shade_band(axis):
     axis.axvspan(76, 81, color="0.9", zorder=0)
+
+
+def finish(figure, axis, path, xlabel, ylabel, title, ncol=1):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8, ncol=ncol)
+    save(figure, path)
 
 
 # S21, S11 and S22 against frequency
@@ -98,7 +112,7 @@ def plot_sparameters(run, model, output):
 # Noise figure against frequency
 def plot_noise(run, model, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    measured = row_values(run / "values.csv", "noise_figure")
+    measured = {where: figure for where, figure, _ in read_values(run / "values.csv").get("noise_figure", [])}
     for corner in CORNERS:
         curves = model_curves(model, corner)
         axis.plot(curves["freq_ghz"], curves["nf_db"], color=COLOURS[corner], linestyle="--", label=f"{corner} model")
@@ -107,12 +121,8 @@ def plot_noise(run, model, output):
         axis.plot([79], [measured[corner]], "o", color=COLOURS[corner])
 
     shade_band(axis)
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("Noise figure (dB)")
-    axis.set_title("Cascade model (dashed), extracted chain's .noise at 79 GHz (dots)", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8, ncol=2)
-    save(figure, output / "noise_figure.png")
+    finish(figure, axis, output / "noise_figure.png", "Frequency (GHz)", "Noise figure (dB)",
+           "Cascade model (dashed), extracted chain's .noise at 79 GHz (dots)", ncol=2)
 
 
 # Rollett k over the whole stability sweep
@@ -122,12 +132,8 @@ def plot_stability(run, output):
         network = chain(run, corner)
         axis.semilogy(network.f / 1e9, rollett_k(network.s, CHAIN), color=COLOURS[corner], label=corner)
     axis.axhline(1, color="0.4", linewidth=0.8)
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("Rollett k")
-    axis.set_title("Extracted chain, fixed-loss coils, 1 nH supply feed", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8, ncol=4)
-    save(figure, output / "stability.png")
+    finish(figure, axis, output / "stability.png", "Frequency (GHz)", "Rollett k",
+           "Extracted chain, fixed-loss coils, 1 nH supply feed", ncol=4)
 
 
 # Collector currents through a wake-up
@@ -139,12 +145,8 @@ def plot_wakeup(run, output):
         axis.plot(nanoseconds, table[f"ic{stage}"] * 1e3, label=f"stage {stage}")
     axis.plot(nanoseconds, table["en"] * 4, color="0.5", linestyle=":", label="en (scaled)")
     axis.set_xlim(50, 160)
-    axis.set_xlabel("Time (ns)")
-    axis.set_ylabel("Collector current (mA)")
-    axis.set_title("Wake-up at tt, extracted core", fontsize=9)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8, ncol=3)
-    save(figure, output / "wakeup.png")
+    finish(figure, axis, output / "wakeup.png", "Time (ns)", "Collector current (mA)",
+           "Wake-up at tt, extracted core", ncol=3)
 
 
 # Gain and rejection over the resonator's RS
@@ -153,12 +155,7 @@ def plot_rs_sweep(model, output):
     sweep = read_csv(model / "tt" / "rs_sweep.csv", ["rs_ohm", "s21_min_db", "rejection_db"])
     axis.semilogx(sweep["rs_ohm"], sweep["s21_min_db"], label="S21, least over 76 to 81 GHz")
     axis.semilogx(sweep["rs_ohm"], sweep["rejection_db"], label="S21(79 GHz) less S21(55 GHz)")
-    axis.set_xlabel("RS (ohm)")
-    axis.set_ylabel("dB")
-    axis.set_title("Cascade model at tt", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8)
-    save(figure, output / "rs_sweep.png")
+    finish(figure, axis, output / "rs_sweep.png", "RS (ohm)", "dB", "Cascade model at tt")
 
 
 # Characteristics table, one line a row of every configuration
@@ -205,24 +202,17 @@ def characteristics(signoff_dir):
         "|---|---|---|---|---|---|---|---|",
     ]
     for config in CONFIGS:
-        values_path = signoff_dir / config / "spec" / "values.csv"
-        if not values_path.is_file():
-            raise MeasurementError(f"{values_path}: file not found")
-        with values_path.open() as handle:
-            measured = list(csv.DictReader(handle))
+        measured = read_values(signoff_dir / config / "spec" / "values.csv")
         for row in rows_of(config):
-            found = [entry for entry in measured if entry["row"] == row["name"] and entry["value"] != ""]
-            try:
-                figures = [float(entry["value"]) for entry in found]
-            except ValueError:
-                raise MeasurementError(f"{values_path}: row {row['name']} has a value that is not a number") from None
-            typical = [value for entry, value in zip(found, figures) if entry["where"].split()[0] == "tt"
-                       and "sample" not in entry["where"]]
+            found = measured.get(row["name"], [])
+            figures = [figure for _, figure, _ in found]
+            typical = [figure for where, figure, _ in found if where.split()[0] == "tt" and "sample" not in where]
             bench = row["figure"].split(".")[0]
             if not found:
                 source = "not measured"
             else:
-                source = BENCH_SOURCES.get(bench, SOURCES.get(found[0]["netlist"], found[0]["netlist"]))
+                netlist = found[0][2]
+                source = BENCH_SOURCES.get(bench, SOURCES.get(netlist, netlist))
             about = row.get("about", row["name"]).split(". ")[0].rstrip(".")
             lines.append("| {} | {} | {} | {} | {} | {} | {} | {} |".format(
                 about.replace("|", "\\|"),
