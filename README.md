@@ -154,4 +154,4 @@ Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --cor
 | model | 6.9 | one ngspice run: the six sections both ways, their .noise at six sources, the chain, and the filter's elements |
 | flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
 
-`signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the 154 tests, the layouts, the flow and the three sign-off runs) took 6 min 35 s of wall time (20 min 50 s of CPU time) on this 8-core machine, of which the flow took 33 s.
+`signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the 154 tests, the layouts, the flow and the three sign-off runs) took 6 min 40 s of wall time (20 min 56 s of CPU time) on this 8-core machine, of which the flow took 33 s.

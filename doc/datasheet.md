@@ -88,7 +88,7 @@ The table lists every row of the specification and of the project, with its leas
 | Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 18.8 | 27 | 32.8 | dB | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
 | S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 22.8 |  | 25.9 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.00411 | 0.00927 | 0.0155 | dB | model, from sections of the extracted core and filter | `signoff run signoff/rostra_lna.toml` |
+| \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.000121 | 0.00998 | 0.0154 | dB | model, from sections of the extracted core and filter | `signoff run signoff/rostra_lna.toml` |
 | Failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.75 | 6.75 | 6.75 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
