@@ -10,6 +10,10 @@ rostra-lna S-parameters, 1 to 150 GHz
 .param cut=0
 * supply feed inductance, each chain on its own feed
 .param lsup=0
+* gain step: 0 high gain, 1 low gain
+.param gs=0
+* ground inductance between the chain's VSS and the bench's ground
+.param lg=0
 .param ron=1m roff=1G
 
 * supply feeds, bias references and control pins held awake
@@ -24,6 +28,7 @@ LSUPR vsup vsuprl {lsup}
 RSUPR vsuprl vccr 0.3
 VPD pd 0 0
 VFC fc 0 0
+VGS gsn 0 {gs*vdd}
 
 * 50 ohm ports, switched onto the two-port under test
 * A port source is also 50 ohm to ground at DC, and a stage's input node
@@ -36,7 +41,9 @@ CB2 p2s p2 1n
 
 * whole amplifier
 IREF 0 iref 2.4m
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna ladder={ladder}
+XDUT rfin rfout vcc vssc iref pd fc gsn rostra_lna ladder={ladder}
+* ngspice takes lg = 0 as a plain short
+LG vssc 0 {lg}
 RP1C p1 rfin {cut==0 ? ron : roff}
 RP2C p2 rfout {cut==0 ? ron : roff}
 
@@ -56,6 +63,7 @@ CWF1 f1 0 5f
 CWF2 f2 0 5f
 CWF3 f3 0 5f
 CWF4 f4 0 5f
+XGS n2b n3b n4a gsn 0 lna_gain_step
 RL1 n1a n1b {cut==1 ? roff : ron}
 RL2 n2a n2b {cut==1 || cut==2 ? roff : ron}
 RL3 n3a n3b {cut==2 || cut==3 ? roff : ron}
@@ -87,37 +95,72 @@ CWRF1 rf1 0 5f
 CWRF2 rf2 0 5f
 CWRF3 rf3 0 5f
 CWRF4 rf4 0 5f
+XRGS rn2 rn3 rn4 gsn 0 lna_gain_step
 RP1R p1 rin {cut==5 ? ron : roff}
 RP2R p2 rout {cut==5 ? ron : roff}
 
 .control
 set num_threads=1
 
-* every two-port with each coil variant on each supply feed
-foreach ladder 0 1
-  alterparam ladder=$ladder
-  set coil = fixed
-  if $ladder = 1
-    set coil = ladder
+* every two-port with each coil variant on each supply feed, in each mode
+foreach gs 0 1
+  alterparam gs=$gs
+  set mode = ""
+  if $gs = 1
+    set mode = _low
   end
-  foreach feed 0 100p 1n
-    alterparam lsup=$feed
-    foreach cut 0 1 2 3 4 5
-      alterparam cut=$cut
-      set part = stage$cut
-      if $cut = 0
-        set part = chain
+  foreach ladder 0 1
+    alterparam ladder=$ladder
+    set coil = fixed
+    if $ladder = 1
+      set coil = ladder
+    end
+    foreach feed 0 100p 1n
+      alterparam lsup=$feed
+      foreach cut 0 1 2 3 4 5
+        alterparam cut=$cut
+        set part = stage$cut
+        if $cut = 0
+          set part = chain
+        end
+        if $cut = 5
+          set part = reference
+        end
+        reset
+        sp lin 150 1e9 150e9
+        let Rbase = 50
+        wrs2p {$part}_{$coil}_lsup{$feed}{$mode}.s2p
       end
-      if $cut = 5
-        set part = reference
-      end
-      reset
-      sp lin 150 1e9 150e9
-      let Rbase = 50
-      wrs2p {$part}_{$coil}_lsup{$feed}.s2p
     end
   end
 end
+
+* the chain on the bond wire over a common ground inductance, in each mode
+alterparam cut=0
+alterparam lsup=1n
+foreach gs 0 1
+  alterparam gs=$gs
+  set mode = high
+  if $gs = 1
+    set mode = low
+  end
+  foreach ladder 0 1
+    alterparam ladder=$ladder
+    set coil = fixed
+    if $ladder = 1
+      set coil = ladder
+    end
+    foreach inductance 0.5p 1p 2p 5p
+      alterparam lg=$inductance
+      reset
+      sp lin 150 1e9 150e9
+      let Rbase = 50
+      wrs2p ground_{$coil}_lg{$inductance}_{$mode}.s2p
+    end
+  end
+end
+alterparam lg=0
+alterparam gs=0
 
 * voltage gain of each section at 79 GHz, from the interstage nodes
 alterparam ladder=0

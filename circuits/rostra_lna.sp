@@ -1,7 +1,7 @@
 * rostra-lna top level
 
-* Decks include coil.sp and this file. lna_core and lna_filter come from
-* their own files, which the sign-off flow supplies as cells.
+* Decks include coil.sp and this file. lna_core, lna_filter and lna_step come
+* from their own files, which the sign-off flow supplies as cells.
 
 * cap_cmim with its plate and feed parasitics
 * The kit's cap_cmim has none. The series inductance of cap_rfcmim with 2 um
@@ -132,6 +132,21 @@ XB IN VSS lna_branch ladder={ladder}
 XC IN OUT VSS lna_coupler
 .ends lna_resonator
 
+* gain step
+* The switches shunt N2, N3 and N4 to VSS while GS is high. N2 and N3 sit at
+* one VBE through their shunt coils, so their switches hang behind DC-block
+* caps. Each cap with its plate inductance is series-resonant near 50 GHz,
+* so a closed switch also holds the 55 GHz gain down.
+.subckt lna_gain_step N2 N3 N4 GS VSS
+XSW D2 D3 N4 GS VSS lna_step
+XCG2 N2 D2 lna_mim side=20    $ 600 fF
+XCG3 N3 D3 lna_mim side=20    $ 600 fF
+* switch feeds, estimate
+CWD2 D2 VSS 2f
+CWD3 D3 VSS 2f
+CWD4 N4 VSS 2f
+.ends lna_gain_step
+
 * output section
 * LO's cold end is grounded by cap_cmim with an rppd across, which damps S22
 * below the band and keeps |Delta| clear of 1 at a few GHz.
@@ -144,7 +159,7 @@ XLOS IN RFOUT coil l=5p ladder={ladder}
 CWPAD RFOUT VSS 8f
 .ends lna_output
 
-.subckt rostra_lna RFIN RFOUT VCC VSS IREF PD FC params: ladder=0
+.subckt rostra_lna RFIN RFOUT VCC VSS IREF PD FC GS params: ladder=0
 XCORE C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS IREF PD FC lna_core
 XIN RFIN N1 VSS lna_input ladder={ladder}
 XS1 N1 N2 B1 E1 C1 F1 VCC VSS lna_stage1 ladder={ladder}
@@ -153,6 +168,7 @@ XS3 N3 N4 B3 E3 C3 F3 VCC VSS lna_stage3 ladder={ladder}
 XR N4 N4B VSS lna_resonator ladder={ladder}
 XS4 N4B N5 B4 E4 C4 F4 VCC VSS lna_stage4 ladder={ladder}
 XOUT N5 RFOUT VSS lna_output ladder={ladder}
+XGS N2 N3 N4 GS VSS lna_gain_step
 * bias feed wiring from the core to each shunt coil, estimate
 CWF1 F1 VSS 5f
 CWF2 F2 VSS 5f
