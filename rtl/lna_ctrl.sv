@@ -9,8 +9,10 @@ module lna_ctrl #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic gs_req,
     output logic pd,
     output logic fc,
+    output logic gs,
     output logic ready
 );
 
@@ -59,11 +61,13 @@ module lna_ctrl #(
         if (!reset_n) begin
             pd    <= 1'b1;
             fc    <= 1'b0;
+            gs    <= 1'b0;
             ready <= 1'b0;
             count <= '0;
         end else if (!en) begin
             pd    <= 1'b1;
             fc    <= 1'b0;
+            gs    <= 1'b0;
             ready <= 1'b0;
             count <= '0;
         end else begin
@@ -71,6 +75,10 @@ module lna_ctrl #(
             fc    <= count_next < WIDTH'(FC_CYCLES);
             ready <= count_next >= WIDTH'(WAKE_CYCLES);
             count <= count_next;
+
+            // Take the gain step at the wake edge only
+            if (pd)
+                gs <= gs_req;
         end
 
 endmodule
