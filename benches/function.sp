@@ -24,7 +24,12 @@ RRST rsts rst_n 50
 VEN ens 0 pwl(0 0 25.5n 0 25.55n {vdd})
 REN ens en 50
 
-XCTRL clk rst_n en pd fc ready vcc 0 lna_ctrl_cosim
+* gain-step request held low through 50 ohm
+VGSREQ gsreqs 0 0
+RGSREQ gsreqs gs_req 50
+
+XCTRL clk rst_n en gs_req pd fc gs ready vcc 0 lna_ctrl_cosim
+CGS gs 0 10f    $ stands for the GS pin until the chain takes gs
 
 * -40 dBm available from 50 ohm (6.325 mV EMF), gated on at 110 ns
 VSRC vsrc 0 dc 0 sin(0 6.325m 79e9 110n)

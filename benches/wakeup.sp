@@ -28,7 +28,12 @@ RRST rsts rst_n 50
 VEN ens 0 pwl(0 0 65.5n 0 65.55n {vdd})
 REN ens en 50
 
-XCTRL clk rst_n en pd fc ready vcc 0 lna_ctrl_cosim
+* gain-step request held low through 50 ohm
+VGSREQ gsreqs 0 0
+RGSREQ gsreqs gs_req 50
+
+XCTRL clk rst_n en gs_req pd fc gs ready vcc 0 lna_ctrl_cosim
+CGS gs 0 10f    $ stands for the GS pin until the chain takes gs
 XDUT rfin rfout vcc 0 iref pd fc rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
