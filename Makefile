@@ -26,9 +26,6 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[test]
 	@touch $@
 
-# The routed netlist is converted with the project's own package
-$(FLOW_WORK)/lna_ctrl.sp: | $(VENV)/.done
-
 # Drawn cells, from their scripts with the kit's PCells
 layout:
 	@mkdir -p build/gds

@@ -24,10 +24,16 @@ RRST rsts rst_n 50
 VEN ens 0 0
 REN ens en 50
 
-* routed sequencer from the flow, with the kit cells at transistor level
-.include $ROOT/build/flow/lna_ctrl.sp
-XCTRL clk en fc pd ready rst_n vcc 0 lna_ctrl
+* gain-step request held low through 50 ohm
+VGSREQ gsreqs 0 0
+RGSREQ gsreqs gs_req 50
+
+* routed sequencer from the flow's own write_cdl, with the kit cells at
+* transistor level
+.include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
+XCTRL clk en fc gs gs_req pd ready rst_n vcc 0 lna_ctrl
 CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
+CGS gs 0 10f    $ stands for the GS pin until the chain takes gs
 
 XDUT rfin rfout vcc 0 iref pd fc rostra_lna
 RSRC rfin 0 50

@@ -13,11 +13,9 @@ endif
 
 FLOW_HOME   ?= /opt/orfs/flow
 FLOW_CORES  ?= 2
-FLOW_PYTHON ?= $(FLOW_TOP)build/venv/bin/python
 FLOW_DESIGN := $(FLOW_TOP)flow/lna_ctrl
 FLOW_WORK   := $(FLOW_TOP)build/flow
 FLOW_RESULT := $(FLOW_WORK)/results/ihp-sg13g2/lna_ctrl/base
-FLOW_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 FLOW_INPUTS := $(FLOW_TOP)rtl/lna_ctrl.sv $(filter-out %/timing.tcl,$(wildcard $(FLOW_DESIGN)/*))
 
 FLOW_MAKE = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
@@ -26,25 +24,32 @@ FLOW_MAKE = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 
 .PHONY: flow flow-clean
 
-flow: $(FLOW_WORK)/lna_ctrl.sp
+# Pins of the routed subcircuit in the order benches/powerdown.sp uses
+FLOW_PINS := clk en fc gs gs_req pd ready rst_n VDD VSS
+
+# Check the routed netlist's pins on every call
+# write_cdl takes the pin order from the routed design, so a new port can
+# move the others. The bench must then be changed with it.
+flow: $(FLOW_RESULT)/6_final.cdl
+	@grep -qx '.SUBCKT lna_ctrl $(FLOW_PINS)' $< || { \
+	    echo "flow: $< does not start with .SUBCKT lna_ctrl $(FLOW_PINS)" >&2; \
+	    grep -i '^.subckt' $< >&2; exit 1; }
+	@echo "flow: routed netlist in $<"
 
 # Run the whole flow afresh whenever the RTL or the design files change
-# The work folder is the current one, because the final stage writes a
+# The flow's own write_cdl writes the routed netlist with the cells' power
+# pins. The work folder is the current one, because the final stage writes a
 # scratch file there.
-$(FLOW_RESULT)/6_final.v: $(FLOW_INPUTS)
+$(FLOW_RESULT)/6_final.cdl: $(FLOW_INPUTS)
 	@test -f $(FLOW_HOME)/Makefile || { echo "flow: no OpenROAD flow under $(FLOW_HOME)" >&2; exit 1; }
 	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
 	@echo "flow: lna_ctrl on ihp-sg13g2 in $(FLOW_WORK)"
 	@start=$$(date +%s); \
-	cd $(FLOW_WORK) && $(FLOW_MAKE) finish > flow.log 2>&1; \
+	cd $(FLOW_WORK) && $(FLOW_MAKE) finish $(abspath $@) > flow.log 2>&1; \
 	status=$$?; \
 	echo "flow: $$(( $$(date +%s) - start )) s, log in $(FLOW_WORK)/flow.log"; \
 	if [ $$status -ne 0 ]; then tail -n 30 flow.log; echo "flow: failed" >&2; fi; \
 	exit $$status
-
-# Write the routed netlist as a subcircuit of the kit cells
-$(FLOW_WORK)/lna_ctrl.sp: $(FLOW_RESULT)/6_final.v $(FLOW_TOP)rostra_lna/netlist.py
-	@$(FLOW_PYTHON) -m rostra_lna.netlist $< $(FLOW_CELLS) $@
 
 flow-clean:
 	rm -rf $(FLOW_WORK)

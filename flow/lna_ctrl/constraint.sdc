@@ -12,11 +12,11 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Budget the ports
-# en comes from logic on clk, and rst_n is released on clk as well.
-set_input_delay -clock clk -max 2.0 [get_ports {en rst_n}]
-set_input_delay -clock clk -min 0.2 [get_ports {en rst_n}]
-set_output_delay -clock clk -max 2.0 [get_ports {pd fc ready}]
-set_output_delay -clock clk -min 0.0 [get_ports {pd fc ready}]
+# en and gs_req come from logic on clk, and rst_n is released on clk as well.
+set_input_delay -clock clk -max 2.0 [get_ports {en gs_req rst_n}]
+set_input_delay -clock clk -min 0.2 [get_ports {en gs_req rst_n}]
+set_output_delay -clock clk -max 2.0 [get_ports {pd fc gs ready}]
+set_output_delay -clock clk -min 0.0 [get_ports {pd fc gs ready}]
 
 # Propagate the clock once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

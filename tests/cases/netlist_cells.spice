@@ -1,13 +1,0 @@
-* Three cells in the kit's pin order
-
-.subckt sg13g2_inv_1 Y A VDD VSS
-MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-.ends
-
-.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B
-+ VDD VSS
-.ends
-
-.subckt sg13g2_tiehi L_HI VDD VSS
-.ends
