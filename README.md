@@ -109,8 +109,8 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | IREF | in | Reference current of 2.4 mA sourced into the pin, which sits at one VBE |
 | PD | in | 1.2 V CMOS, high powers the chain down |
 | FC | in | 1.2 V CMOS, high shorts the bias feed resistors while the chain wakes |
-| clk, rst_n, en | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, synchronous release), frame enable |
-| pd, fc, ready | out | lna_ctrl: power-down and fast-charge for the chain, and ready after ten clocks |
+| clk, rst_n, en, gs_req | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, synchronous release), frame enable, gain-step request taken at each wake |
+| pd, fc, gs, ready | out | lna_ctrl: power-down, fast-charge and gain step for the chain, and ready after ten clocks |
 
 The sequencer is described in rtl/README.md.
 
@@ -122,13 +122,13 @@ The sequencer is described in rtl/README.md.
 | circuits/lna_filter.sp | RS, RP and CF of the resonator |
 | circuits/coil.sp | Lumped coil of Q 15 at 79 GHz, fixed and ladder loss |
 | circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output |
-| circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd and fc |
+| circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd, fc and gs |
 | flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
 | layout/ | Layout scripts of lna_core and lna_filter, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
-| rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms), the flow bench's timing and route figures, and the converter of the routed netlist to SPICE |
+| rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
 | tools/rs_sweep.py | The resonator's RS sweep |
 | tools/datasheet.py | The datasheet's plots and characteristics table |

@@ -2,13 +2,17 @@
 
 The sequencer wakes the four-stage LNA when the frame enable `en` rises and puts it back into power-down when `en` falls. It registers `en` on the 100 MHz clock, so `pd` falls at the first rising edge of `clk` after `en` rises. `fc` rises on that same edge and stays high for `FC_CYCLES` clock cycles. `ready` rises `WAKE_CYCLES` edges after that first edge. At the first edge after `en` falls, `pd` rises and `fc` and `ready` fall. Every output comes straight from a register, so the analog switches never see a decode glitch.
 
+The gain-step request `gs_req` is registered at the wake edge, the edge at which `pd` falls, and `gs` then holds that value for the whole frame. `gs` falls at the edge at which `pd` rises, and it is low while the chain is powered down and after reset. A change of `gs_req` inside a frame is ignored. It takes effect at the next wake edge, so the chain's gain never steps in the middle of a frame.
+
 | Port | Direction | Function |
 | --- | --- | --- |
 | `clk` | input | 100 MHz clock, free-running |
 | `rst_n` | input | Reset, active low, asserted asynchronously and released synchronously |
 | `en` | input | Frame enable, synchronous to `clk` |
+| `gs_req` | input | Gain-step request for the next frame, synchronous to `clk`, high for the low-gain mode |
 | `pd` | output | Power-down, high while the chain sleeps |
 | `fc` | output | High for the first `FC_CYCLES` cycles of a wake |
+| `gs` | output | Gain step for the chain's GS input, `gs_req` as it was at the wake edge, low in power-down |
 | `ready` | output | High from `WAKE_CYCLES` edges after the wake edge until `en` falls |
 
 | Parameter | Default | Meaning |
@@ -18,12 +22,12 @@ The sequencer wakes the four-stage LNA when the frame enable `en` rises and puts
 
 With the defaults and `en` rising between edges, the outputs move as follows, counting the wake edge as edge 0.
 
-| Edge | `pd` | `fc` | `ready` |
-| --- | --- | --- | --- |
-| 0 | falls | rises | low |
-| 1 | low | falls | low |
-| 10 | low | low | rises |
-| first edge after `en` falls | rises | low | falls |
+| Edge | `pd` | `fc` | `gs` | `ready` |
+| --- | --- | --- | --- | --- |
+| 0 | falls | rises | takes `gs_req` | low |
+| 1 | low | falls | holds | low |
+| 10 | low | low | holds | rises |
+| first edge after `en` falls | rises | low | falls | falls |
 
 ## Registers and clock gating
 
@@ -32,6 +36,7 @@ With the defaults and `en` rising between edges, the outputs move as follows, co
 | `reset_sync[1:0]` | `00`, cleared by `rst_n` | Reset release synchroniser, drives `reset_n` |
 | `pd` | 1 | Registered `en`, inverted |
 | `fc` | 0 | Output |
+| `gs` | 0 | Output, loaded from `gs_req` at the wake edge alone and cleared with `pd` |
 | `ready` | 0 | Output |
 | `count` | 0 | Edges since the wake edge, saturating at the larger parameter |
 
@@ -59,20 +64,28 @@ You need Icarus Verilog 13 on the `PATH` and `PDK_ROOT` pointing at the kit. The
 
 Icarus does not support the kit's edge-sensitive `ifnone` paths and prints a "sorry" line for each of them. The build hides those lines and the other kit warnings, and shows everything else.
 
-The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2 and `WAKE_CYCLES` = 5, and compares them with a cycle model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy. The stimulus asserts reset with the clock running, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. It ends with exactly these two lines.
+The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2 and `WAKE_CYCLES` = 5, and compares them with a cycle model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy. The model registers `gs_req` at the wake edge and clears it with `pd`. The stimulus asserts reset with the clock running and `gs_req` high, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. Before that last wake it runs the gain-step cases, each with a named check of `pd` and `gs` on top of the model comparison:
+
+- `gs` low and known after reset, and low in power-down with `gs_req` high
+- a frame with `gs_req` high at the wake edge and one with it low, with `gs_req` toggled at the edge after the wake edge and at every edge after it
+- `gs` falling at the edge at which `pd` rises, with `gs_req` high
+- a new request taken at the wake edge after a one-cycle drop of `en`
+- `gs` cleared at once when reset is asserted during a frame with `gs` high
+
+It ends with exactly these two lines.
 
 ```
 failures = 0
 unknown_outputs = 0
 ```
 
-The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted fault in tests/faults/fc_one_cycle_late.patch would then read as a broken bench rather than a failing row.
+The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted faults would then read as a broken bench rather than a failing row. tests/faults/fc_one_cycle_late.patch releases `fc` a cycle late, and tests/faults/gs_passthrough.patch loads `gs` at every edge of a frame, so a change of `gs_req` inside the frame reaches `gs`. With the second patch applied to a copy, `ctrl-bench` printed `failures = 24` and `ctrl-cosim` failed its `gs_fall` measurement.
 
 The SPICE targets copy the kit's `.spiceinit` into a run folder under `build/rtl/run`, replace `$ROOT` in the deck with the project root and run `ngspice -b run.sp` there with `PDK=ihp-sg13g2`, as the bench harness does.
 
 ## Co-simulation in ngspice
 
-`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en pd fc ready vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges. The d_cosim instance runs the compiled logic, and 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on `pd` and `fc`, so the switches see a real driver and every output follows the supply. `ready` is driven from the scaled bridge without a buffer.
+`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en gs_req pd fc gs ready vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges. The d_cosim instance runs the compiled logic, and 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on `pd`, `fc` and `gs`, so the switches see a real driver and every output follows the supply. `ready` is driven from the scaled bridge without a buffer.
 
 The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the kit's `.spiceinit` sets. The deck that uses the subcircuit must define the d_cosim model at top level, with the path to the compiled logic.
 
@@ -84,7 +97,7 @@ The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the
 
 Icarus opens the file relative to the folder that ngspice runs in. The sign-off benches run six folders below the project root (build/signoff/NAME/spec/BENCH/CORNER), so their decks climb six levels. An absolute path through `$ROOT` would break wherever the root has a capital letter, because ngspice folds the `.model` line to lower case. The test decks under tests/cases, which the make targets run in build/rtl/run/NAME, use `$ROOT` and so need a root in lower case. The subcircuit finds the top-level model by name.
 
-The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows the chain awake with `fc` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Icarus then raises `pd` at the first clock edge while reset is asserted, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pd` is driven high and an unknown `fc` or `ready` low.
+The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows the chain awake with `fc` and `gs` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Icarus then raises `pd` at the first clock edge while reset is asserted, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pd` is driven high and an unknown `fc`, `gs` or `ready` low.
 
 Keep these limits in mind when you write a deck:
 
@@ -95,17 +108,19 @@ Keep these limits in mind when you write a deck:
 
 ## Results
 
-`ctrl_cosim` runs at the typical corner, 1.2 V and 27 C. The clock rises at 10 ns and every 10 ns after, `rst_n` is released at 22 ns, and `en` is high from 45 ns to 175 ns. Times are taken at `vcc/2` on the buffer outputs.
+`ctrl_cosim` runs at the typical corner, 1.2 V and 27 C. The clock rises at 10 ns and every 10 ns after, `rst_n` is released at 22 ns, `en` is high from 45 ns to 175 ns and `gs_req` is high from 35 ns to 95 ns. Times are taken at `vcc/2` on the buffer outputs. The `gs` edges are measured only from 50 ns to 51 ns and from 179 ns to 181 ns, so a `gs` edge anywhere else fails the run.
 
 | Event | Time (ns) |
 | --- | --- |
 | `pd` falls | 50.165 |
-| `fc` rises | 50.169 |
+| `fc` rises | 50.170 |
+| `gs` rises | 50.170 |
 | `fc` falls | 60.164 |
 | `ready` rises | 150.064 |
+| `gs` falls | 180.165 |
 | `pd` rises | 180.170 |
 
-`pd` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. The two buffers draw 0.17 nA from `vcc` while idle. At 1.14 V and 1.26 V the outputs swing to the supply and the edges move by about 10 ps.
+`gs` stays at 1.198 V or above from 51 ns to 180 ns, through the withdrawn request at 95 ns. `pd` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. The three buffers draw 0.27 nA from `vcc` while idle. At 1.14 V and 1.26 V, in runs made before `gs` was added, the outputs swung to the supply and the edges moved by about 10 ps.
 
 `ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line. Each supply comes through 1 nH and 0.3 ohm. The `mos_tt` row is from the deck with those feeds, and the other rows from the deck before they were added.
 
@@ -119,7 +134,7 @@ The power-down budget for the logic is 2.5 uA. With the clock stopped the clock 
 
 ## Place and route
 
-`make flow` takes `rtl/lna_ctrl.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, /opt/orfs/flow by default) on the ihp-sg13g2 platform at 100 MHz. It runs the flow's own Makefile with `WORK_HOME` set to build/flow and two threads, and writes nothing into `$FLOW_HOME`. It then writes the routed netlist as the SPICE subcircuit `build/flow/lna_ctrl.sp`. The whole flow runs again whenever the RTL or a design file in flow/lna_ctrl changes, and `make flow-clean` removes its output. The flow's `make lvs` fails as installed and is not used.
+`make flow` takes `rtl/lna_ctrl.sv` through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, /opt/orfs/flow by default) on the ihp-sg13g2 platform at 100 MHz. It runs the flow's own Makefile with `WORK_HOME` set to build/flow and two threads, and writes nothing into `$FLOW_HOME`. It ends with the flow's own CDL target, which writes the routed netlist as the subcircuit `build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl`. The whole flow runs again whenever the RTL or a design file in flow/lna_ctrl changes, and `make flow-clean` removes its output. The flow's `make lvs` fails as installed and is not used.
 
 | File in flow/lna_ctrl | Content |
 | --- | --- |
@@ -144,46 +159,51 @@ The die is set by the stock power grid, whose TopMetal straps need a core of abo
 | Port | Constraint |
 | --- | --- |
 | `clk` | 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| `en`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
-| `pd`, `fc`, `ready` | Output delay 0 ns to 2.0 ns, 20 fF load |
+| `en`, `gs_req`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
+| `pd`, `fc`, `gs`, `ready` | Output delay 0 ns to 2.0 ns, 20 fF load |
 
 The clock gate stays the instantiated `sg13g2_lgcp_1` named `clock_gate`, and `clk` reaches nothing else, so the tree is built on `gated_clk` alone.
 
 | Cells of the routed netlist | Count |
 | --- | --- |
-| `sg13g2_dfrbpq_1` flip-flops | 9 |
+| `sg13g2_dfrbpq_1` flip-flops | 10 |
 | `sg13g2_lgcp_1` clock gate | 1 |
-| `sg13g2_buf_2` clock buffers and one `sg13g2_inv_1` clock load | 4 |
-| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `rst_n` and between the synchroniser's stages | 3 |
-| `sg13g2_buf_1` port buffers | 5 |
+| `sg13g2_buf_2` clock buffers | 3 |
+| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `gs_req`, `rst_n` and between the synchroniser's stages | 4 |
+| `sg13g2_buf_1` port buffers | 7 |
+| `sg13g2_buf_1` on the synchronised reset, from placement | 1 |
 | `sg13g2_tiehi` | 1 |
-| Logic gates | 21 |
+| Logic gates | 24 |
 
-The flow leaves its fill cells out of `6_final.v`, and their SPICE subcircuits hold no devices. It placed no tap, decap or antenna cell.
+The flow leaves its fill cells out of `6_final.v` and `6_final.cdl`, and their SPICE subcircuits hold no devices. It placed no tap, decap or antenna cell.
 
 ### Routed netlist in SPICE
 
-`python -m rostra_lna.netlist VERILOG LIBRARY OUTPUT` writes a flat gate netlist as a subcircuit of the cells in a SPICE library, with each instance's pins in the order of the library's `.subckt` line. The subcircuit's pins are the module's ports followed by `VDD` and `VSS`, to which every cell's power pins go. Bus bits and escaped names become plain names, with `_` for every other character, and a pin left open gets a node of its own. The converter stops with an error on an `assign`, a constant on a pin, an unknown cell or pin, a statement it cannot read, or two nets whose SPICE names would fold together.
+The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (`platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl`). Its subcircuit, as the benches instantiate it, is `lna_ctrl clk en fc gs gs_req pd ready rst_n VDD VSS`. The ports come in the routed design's order, which is alphabetical, and every cell's power pins go to `VDD` and `VSS`. A new port can move the others, so `make flow` checks this `.SUBCKT` line on every call and stops if it differs. benches/powerdown.sp must then be changed with it.
 
-The power-down bench (benches/powerdown.sp) runs `build/flow/lna_ctrl.sp` with the kit cells at transistor level from `sg13g2_stdcell.spice`. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns and `en` stays low, so the sequencer's own `pd` and `fc` hold the chain in power-down. The flow buffers `pd` and `fc` with its own `sg13g2_buf_1` cells, so they drive PD and FC directly. The co-simulation deck keeps its two buffers, because its outputs come from ideal bridges.
+ngspice reads the file as it is written, with the kit cells from `sg13g2_stdcell.spice`. The CDL masters and the kit's SPICE cells have the same pin order for all 84 cells. ngspice takes the upper-case `.SUBCKT` and `.ENDS`, the `+` continuation lines and escaped bus names such as `count\[0\]` as they are. The `$` inside instance names such as `Xpd$_DFF_PN1_` is kept too, because `$` starts a comment only after a blank. Before the bench was moved to the CDL, it was compared instance by instance with the netlist that the project's own converter wrote from `6_final.v`. The two held the same 51 instances on the same nets, and the converter was then removed.
+
+The power-down bench (benches/powerdown.sp) runs `6_final.cdl` with the kit cells at transistor level. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, and `en` and `gs_req` stay low, so the sequencer's own `pd` and `fc` hold the chain in power-down. The flow buffers `pd`, `fc` and `gs` with its own `sg13g2_buf_1` cells, so `pd` and `fc` drive PD and FC directly. `gs` is loaded by 10 fF and drives nothing else yet, because the chain has no GS pin. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
 
 ### Results
 
-The flow figures come from `make flow` in an empty build/flow, followed by `signoff sim signoff/rostra_lna.toml flow --corner tt -j 2 --out build/work/flow`. The bench runs `python -m rostra_lna.flow build/flow`, which times `6_final.odb` with the flow's extracted `6_final.spef` at both corners in one openroad session, with derates of 0.95 early and 1.05 late. Both corners read the same SPEF, because the flow's extraction rules hold one corner. The violations are the router's own count, which must agree with its DRC report.
+The flow figures come from `make flow` in an empty build/flow, followed by `signoff sim signoff/rostra_lna.toml flow --corner tt`. The bench runs `python -m rostra_lna.flow build/flow`, which times `6_final.odb` with the flow's extracted `6_final.spef` at both corners in one openroad session, with derates of 0.95 early and 1.05 late. Both corners read the same SPEF, because the flow's extraction rules hold one corner. The violations are the router's own count, which must agree with its DRC report.
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
-| `setup_slack_ns` | 6.753 | at least 0 | `en` to the gating check at `clock_gate`, slow corner |
-| `hold_slack_ns` | 0.129 | at least 0 | `pd` to the `fc` flip-flop, fast corner |
+| `setup_slack_ns` | 6.693 | at least 0 | `pd` flip-flop to the `pd` port, slow corner |
+| `hold_slack_ns` | 0.138 | at least 0 | `gs` flip-flop to its own enable path, fast corner |
 | `route_violations` | 0 | 0 | |
 
-`make flow` took 31 s to 37 s on two threads in four runs, about 10 s of it in the stages that the flow's own time table lists.
+Before `gs` was added, the setup slack was 6.753 ns and the hold slack 0.129 ns. `make flow` took 41 s on two threads, the CDL included, on a shared machine. Earlier runs without `gs` and without the CDL took 31 s to 37 s.
 
-The power-down current into VCC, chain and sequencer together, comes from `signoff sim signoff/rostra_lna.toml powerdown --corner CORNER -j 2 --out build/work/flow`, at 1.26 V and 125 C, averaged from 41 ns to 81 ns. `pd` stays at the supply in every run (at least 1.259 V) and `fc` stays below 0.1 mV. One corner takes about 33 s.
+The power-down current into VCC, chain and sequencer together, comes from `signoff sim signoff/rostra_lna.toml powerdown --corner CORNER` after `make layout`, at 1.26 V and 125 C, averaged from 41 ns to 81 ns. `pd` stays at the supply in every run (at least 1.259 V) and `fc` stays below 0.1 mV. One corner takes about 38 s.
 
-| Corner | Current into VCC (uA) |
-| --- | --- |
-| `tt` | 1.565 |
-| `slow_cold` | 1.314 |
-| `slow_hot` | 1.314 |
-| `fast_cold` | 2.637 |
+Only `tt` was run with `gs` in the netlist. The other rows are from the netlist without `gs` and must be run again.
+
+| Corner | Current into VCC (uA), with `gs` | Without `gs` |
+| --- | --- | --- |
+| `tt` | 1.603 | 1.565 |
+| `slow_cold` | not run | 1.314 |
+| `slow_hot` | not run | 1.314 |
+| `fast_cold` | not run | 2.637 |
