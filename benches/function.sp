@@ -29,12 +29,11 @@ VGSREQ gsreqs 0 0
 RGSREQ gsreqs gs_req 50
 
 XCTRL clk rst_n en gs_req pd fc gs ready vcc 0 lna_ctrl_cosim
-CGS gs 0 10f    $ stands for the GS pin until the chain takes gs
 
 * -40 dBm available from 50 ohm (6.325 mV EMF), gated on at 110 ns
 VSRC vsrc 0 dc 0 sin(0 6.325m 79e9 110n)
 RSRC vsrc rfin 50
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
 RLOAD rfout 0 50
 
 .options method=gear

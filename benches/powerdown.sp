@@ -33,9 +33,8 @@ RGSREQ gsreqs gs_req 50
 .include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
 XCTRL clk en fc gs gs_req pd ready rst_n vcc 0 lna_ctrl
 CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
-CGS gs 0 10f    $ stands for the GS pin until the chain takes gs
 
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
 
@@ -50,9 +49,11 @@ tran 10p 81n 0 20p
 meas tran iavg avg i(VCC) from=41n to=81n
 meas tran pd_min_v min v(pd) from=41n to=81n
 meas tran fc_max_v max v(fc) from=41n to=81n
+meas tran gs_max_v max v(gs) from=41n to=81n
 let idd_ua = -iavg * 1e6
 print idd_ua
 print pd_min_v
 print fc_max_v
+print gs_max_v
 .endc
 .end

@@ -33,8 +33,7 @@ VGSREQ gsreqs 0 0
 RGSREQ gsreqs gs_req 50
 
 XCTRL clk rst_n en gs_req pd fc gs ready vcc 0 lna_ctrl_cosim
-CGS gs 0 10f    $ stands for the GS pin until the chain takes gs
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
 

@@ -15,6 +15,14 @@ VARIANTS = ("fixed", "ladder")
 FEEDS = ("lsup0", "lsup100p", "lsup1n")
 RUNS = tuple((variant, feed) for variant in VARIANTS for feed in FEEDS)
 STAGES = (1, 2, 3, 4)
+MODES = ("", "_low")
+GROUND_HENRIES = ("0.5p", "1p", "2p", "5p")
+GROUND_MODES = ("high", "low")
+
+# What the chain must keep over a common ground inductance
+GROUND_K_MIN = 1.0
+GROUND_DELTA_MAX = 1.0
+GROUND_S11_MAX_DB = -6.0
 
 # Allow for the rounding of frequencies in the file
 TOLERANCE = 1e-6
@@ -132,18 +140,74 @@ def stage_figures(networks, labels):
     }
 
 
-def measure_run(run_dir):
-    """Figures of the sp bench: each coil on each supply feed, worst reported."""
-    run_dir = Path(run_dir)
+def henries(text):
+    """'0.5p' as 0.5e-12."""
+    if not text.endswith("p"):
+        raise MeasurementError(f"inductance '{text}' is not given in pH")
+    return float(text[:-1]) * 1e-12
 
-    # Read every file before measuring anything
-    parts = ["chain", "reference"] + [f"stage{stage}" for stage in STAGES]
-    paths = {(part, variant, feed): run_dir / f"{part}_{variant}_{feed}.s2p"
-             for part in parts for variant, feed in RUNS}
+
+def ground_tolerance(figures_by_henries):
+    """Largest inductance up to which every smaller one keeps the chain stable and matched.
+
+    figures_by_henries maps each inductance in H to the chain figures there.
+    Zero means that even the least inductance fails.
+    """
+    tolerance = 0.0
+    for inductance in sorted(figures_by_henries):
+        values = figures_by_henries[inductance]
+        if (values["k_min"] <= GROUND_K_MIN or values["delta_max"] >= GROUND_DELTA_MAX
+                or values["s11_max_db"] > GROUND_S11_MAX_DB):
+            break
+        tolerance = inductance
+    return tolerance
+
+
+def read_all(run_dir, names):
+    """Read every named Touchstone file, failing on the first missing ones."""
+    paths = {key: run_dir / name for key, name in names.items()}
     missing = [path.name for path in paths.values() if not path.is_file()]
     if missing:
         raise MeasurementError(f"{run_dir}: missing {', '.join(missing)}")
-    networks = {key: read_two_port(path) for key, path in paths.items()}
+    return paths, {key: read_two_port(path) for key, path in paths.items()}
+
+
+def ground_figures(run_dir):
+    """Tolerance of the chain to a common ground inductance, in each mode, in pH."""
+    names = {(variant, inductance, mode): f"ground_{variant}_lg{inductance}_{mode}.s2p"
+             for variant in VARIANTS for inductance in GROUND_HENRIES for mode in GROUND_MODES}
+    paths, networks = read_all(run_dir, names)
+
+    figures = {}
+    for mode in GROUND_MODES:
+        by_henries = {}
+        for inductance in GROUND_HENRIES:
+            runs = [chain_figures(networks[variant, inductance, mode], paths[variant, inductance, mode].name)
+                    for variant in VARIANTS]
+            by_henries[henries(inductance)] = worst_of(runs)
+            label = inductance.replace(".", "p")[:-1] if "." in inductance else inductance[:-1]
+            for name in ("k_min", "s11_max_db"):
+                figures[f"ground_{mode}_{name}_{label}ph"] = by_henries[henries(inductance)][name]
+        figures[f"ground_tolerance_ph_{mode}"] = ground_tolerance(by_henries) * 1e12
+    figures["ground_tolerance_ph"] = min(figures[f"ground_tolerance_ph_{mode}"] for mode in GROUND_MODES)
+    return figures
+
+
+def step_figures(chains, lowgain, labels):
+    """Least drop of S21 at 79 GHz from high to low gain over the runs."""
+    steps = []
+    for high, low, label in zip(chains, lowgain, labels):
+        steps.append(value_at(high.f, decibels(high.s[:, 1, 0]), PASS_FREQUENCY, label)
+                     - value_at(low.f, decibels(low.s[:, 1, 0]), PASS_FREQUENCY, label))
+    return min(steps)
+
+
+def measure_mode(run_dir, mode):
+    """Chain, filter and stage figures of one gain mode, worst over coils and feeds."""
+    parts = ["chain", "reference"] + [f"stage{stage}" for stage in STAGES]
+    names = {(part, variant, feed): f"{part}_{variant}_{feed}{mode}.s2p"
+             for part in parts for variant, feed in RUNS}
+    paths, networks = read_all(run_dir, names)
 
     # Measure the chain and the filter in each run and keep the worst
     chains, filters = {}, {}
@@ -163,4 +227,29 @@ def measure_run(run_dir):
         values = stage_figures([networks[part, variant, feed] for variant, feed in RUNS],
                                [paths[part, variant, feed].name for variant, feed in RUNS])
         figures.update({f"{part}_{name}": value for name, value in values.items()})
+    return figures, [networks["chain", variant, feed] for variant, feed in RUNS], \
+        [paths["chain", variant, feed].name for variant, feed in RUNS]
+
+
+def measure_run(run_dir):
+    """Figures of the sp bench: each coil on each supply feed in each gain mode, worst reported.
+
+    High gain keeps the plain names. Low gain prints the chain's figures and
+    each stage's stability with the prefix lowgain_, the least step at 79 GHz
+    and the tolerance to a common ground inductance.
+    """
+    run_dir = Path(run_dir)
+    figures, high, labels = measure_mode(run_dir, "")
+    low_figures, low, _ = measure_mode(run_dir, "_low")
+
+    # Keep the low-gain chain and stage stability
+    for name in WORSE:
+        figures[f"lowgain_{name}"] = low_figures[name]
+    figures["lowgain_stage_k_min"] = min(low_figures[f"stage{stage}_k_min"] for stage in STAGES)
+    figures["lowgain_stage_delta_max"] = max(low_figures[f"stage{stage}_delta_max"] for stage in STAGES)
+    figures["lowgain_s21_db_79"] = min(value_at(network.f, decibels(network.s[:, 1, 0]), PASS_FREQUENCY, label)
+                                       for network, label in zip(low, labels))
+
+    figures["gain_step_db"] = step_figures(high, low, labels)
+    figures.update(ground_figures(run_dir))
     return figures

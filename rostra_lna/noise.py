@@ -17,14 +17,25 @@ def noise_factor(input_noise, source_ohms):
     return 1 + input_noise**2 / (4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms)
 
 
-def measure_run(run_dir, frequency, source_ohms=50.0, variants=None):
-    """Figures of the noise bench from noise.txt, or the worse of noise_VARIANT.txt."""
-    if variants:
-        figures = {}
-        for variant in variants:
-            figures[f"nf_db_{variant}"] = measure_file(Path(run_dir) / f"noise_{variant}.txt", frequency, source_ohms)
-        return {"nf_db": max(figures.values()), **figures}
-    return {"nf_db": measure_file(Path(run_dir) / "noise.txt", frequency, source_ohms)}
+def measure_run(run_dir, frequency, source_ohms=50.0, variants=None, lowgain=False):
+    """Figures of the noise bench from noise.txt, or the worse of noise_VARIANT.txt.
+
+    With lowgain, the worse of noise_lowgain_VARIANT.txt is printed as
+    lowgain_nf_db as well.
+    """
+    if lowgain and not variants:
+        raise MeasurementError("the low-gain noise figure needs the coil variants")
+    if not variants:
+        return {"nf_db": measure_file(Path(run_dir) / "noise.txt", frequency, source_ohms)}
+
+    figures = {}
+    for prefix in ("", "lowgain_") if lowgain else ("",):
+        values = {f"{prefix}nf_db_{variant}": measure_file(Path(run_dir) / f"noise_{prefix}{variant}.txt",
+                                                           frequency, source_ohms)
+                  for variant in variants}
+        figures[f"{prefix}nf_db"] = max(values.values())
+        figures.update(values)
+    return figures
 
 
 def measure_file(path, frequency, source_ohms):

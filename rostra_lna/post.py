@@ -13,10 +13,10 @@ BENCHES = ("sp", "wakeup", "function", "p1db", "noise", "filter")
 # Options each bench accepts beyond the run folder
 OPTIONS = {
     "sp": set(),
-    "wakeup": set(),
+    "wakeup": {"tone_stop"},
     "function": {"freq", "start", "stop"},
     "p1db": {"freq", "start", "stop", "pin_dbm"},
-    "noise": {"freq", "rs", "variants"},
+    "noise": {"freq", "rs", "variants", "lowgain"},
     "filter": set(),
 }
 
@@ -42,6 +42,11 @@ def build_parser():
     parser.add_argument("--rs", type=float, help="source resistance of the noise bench in ohm (default 50)")
     parser.add_argument("--variants", type=lambda text: [word for word in text.split(",") if word],
                         help="noise bench: read noise_VARIANT.txt for each and print the worse as nf_db")
+    parser.add_argument("--tone-stop", type=float,
+                        help="wakeup bench: also read tone.txt, whose tone stops at this time in s, and print "
+                             "wake_ns as the later of the currents' and the tone's settling")
+    parser.add_argument("--lowgain", action="store_true", default=None,
+                        help="noise bench: also read noise_lowgain_VARIANT.txt and print the worse as lowgain_nf_db")
     return parser
 
 
@@ -52,14 +57,20 @@ def measure(arguments):
     if arguments.bench == "sp":
         return band.measure_run(run_dir)
     if arguments.bench == "wakeup":
-        return settling.measure_run(run_dir)
+        figures = settling.measure_run(run_dir)
+        if arguments.tone_stop is not None:
+            figures["current_wake_ns"] = figures["wake_ns"]
+            figures.update(settling.measure_tone(run_dir, arguments.tone_stop))
+            figures["wake_ns"] = max(figures["current_wake_ns"], figures["tone_wake_ns"])
+        return figures
     if arguments.bench == "filter":
         return filter.measure_run(run_dir)
     if arguments.bench == "function":
         return tone.measure_function(run_dir, frequency, arguments.start, arguments.stop)
     if arguments.bench == "p1db":
         return tone.measure_p1db(run_dir, frequency, arguments.start, arguments.stop, arguments.pin_dbm)
-    return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants)
+    return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants,
+                             bool(arguments.lowgain))
 
 
 def main(argv=None):
@@ -67,7 +78,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Refuse options the bench would ignore
-    given = {name for name in ("freq", "start", "stop", "pin_dbm", "rs", "variants") if getattr(arguments, name) is not None}
+    given = {name for name in ("freq", "start", "stop", "pin_dbm", "rs", "variants", "lowgain", "tone_stop")
+             if getattr(arguments, name) is not None}
     unused = given - OPTIONS[arguments.bench]
     if unused:
         flags = ", ".join("--" + name.replace("_", "-") for name in sorted(unused))

@@ -6,11 +6,20 @@ import numpy as np
 
 from .errors import MeasurementError
 from .table import read_table
+from .tone import fit_tone, resample
 
 BAND = 0.02
 CHARGE_LEVEL = 0.98
 MINIMUM_RUN = 200e-9
 CURRENTS = ("ic1", "ic2", "ic3", "ic4")
+
+# Output tone of the low-gain wake-up
+TONE_FREQUENCY = 79e9
+TONE_BAND_DB = 0.5
+TONE_PERIODS = 40            # about 0.5 ns a window
+TONE_SETTLED = 10e-9         # settled amplitude from the tone's last 10 ns
+TONE_MINIMUM = 100e-9        # settled window starts this long after the enable edge
+TONE_DRIFT_DB = 0.1          # greatest spread allowed inside the settled window
 
 
 def first_rise(time, signal, level, after):
@@ -71,6 +80,60 @@ def settling_time(time, signals, finals, band, after, names=None):
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
     return max(exits) - after
+
+
+def tone_envelope(time, signal, frequency, start, stop, periods=TONE_PERIODS):
+    """Window ends and fitted tone amplitudes over whole windows from start to stop."""
+    width = periods / frequency
+    count = int(np.floor((stop - start) / width + 1e-9))
+    if count < 1:
+        raise MeasurementError(f"no whole window of {periods} periods between {start * 1e9:.6g} and {stop * 1e9:.6g} ns")
+    ends, amplitudes = [], []
+    for index in range(count):
+        begin = start + index * width
+        grid, samples = resample(time, signal, frequency, begin, periods)
+        ends.append(begin + width)
+        amplitudes.append(fit_tone(grid, samples, frequency).amplitude)
+    return np.array(ends), np.array(amplitudes)
+
+
+def tone_settling(time, signal, enabled, stop, frequency=TONE_FREQUENCY):
+    """Time from the enable edge until the tone's amplitude stays within TONE_BAND_DB of its settled value.
+
+    The settled value is the mean amplitude over the tone's last TONE_SETTLED,
+    which must start at least TONE_MINIMUM after the enable edge.
+    """
+    if stop > time[-1]:
+        raise MeasurementError(f"tone stops at {stop * 1e9:.6g} ns, after the run's end")
+    if stop - TONE_SETTLED - enabled < TONE_MINIMUM:
+        raise MeasurementError(
+            f"tone stops {(stop - enabled) * 1e9:.4g} ns after the enable edge, "
+            f"needs {(TONE_MINIMUM + TONE_SETTLED) * 1e9:g} ns"
+        )
+    ends, amplitudes = tone_envelope(time, signal, frequency, enabled, stop)
+    window = ends > stop - TONE_SETTLED
+    settled = float(np.mean(amplitudes[window]))
+    if settled <= 0:
+        raise MeasurementError("settled tone amplitude is zero")
+    error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / settled))
+    drift = float(np.max(error_db[window]))
+    if drift > TONE_DRIFT_DB:
+        raise MeasurementError(f"tone not settled: it moves {drift:.3g} dB inside its last {TONE_SETTLED * 1e9:g} ns")
+    outside = np.flatnonzero(error_db > TONE_BAND_DB)
+    settle = ends[outside[-1]] - enabled if outside.size else 0.0
+    return settle, settled
+
+
+def measure_tone(run_dir, stop):
+    """Tone settling of the low-gain wakeup bench from tone.txt."""
+    path = Path(run_dir) / "tone.txt"
+    table = read_table(path, ["time", "en", "vout"])
+    try:
+        enabled = enable_edge(table["time"], table["en"])
+        settle, amplitude = tone_settling(table["time"], table["vout"], enabled, stop)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return {"tone_wake_ns": settle * 1e9, "tone_settled_mv": amplitude * 1e3}
 
 
 def measure_run(run_dir):

@@ -148,3 +148,60 @@ def test_missing_file_fails(tmp_path, post):
     code, _, error = post("wakeup", tmp_path)
     assert code == 1
     assert "wake.txt: file not found" in error
+
+
+# Low-gain wake-up: the output tone's envelope
+TONE_STOP = 176 * NS
+SETTLE_TO_HALF_DB = -np.log(1 - 10 ** (-0.5 / 20))
+
+
+def tone_columns(tau, stop=180 * NS, amplitude=0.01, step=0.4e-12, seed=2):
+    """A 79 GHz tone whose envelope rises as 1 - exp(-t / tau) from the enable edge and stops at TONE_STOP."""
+    rng = np.random.default_rng(seed)
+    time = np.cumsum(rng.uniform(0.5, 1.5, int(stop / step)) * step)
+    time = np.concatenate([[0], time[time < stop]])
+    envelope = amplitude * (1 - np.exp(-np.clip(time - ENABLE_AT, 0, None) / tau)) * (time < TONE_STOP)
+    return {"time": time, "en": enable(time), "vout": envelope * np.sin(2 * np.pi * 79e9 * time)}
+
+
+@pytest.mark.parametrize("tau", [2, 5])
+def test_tone_settles_to_half_db(tmp_path, write_table, post, tau):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid()))
+    write_table(tmp_path / "tone.txt", tone_columns(tau * NS))
+    code, figures, error = post("wakeup", tmp_path, "--tone-stop", str(TONE_STOP))
+    assert code == 0, error
+    assert figures["tone_wake_ns"] == pytest.approx(SETTLE_TO_HALF_DB * tau, abs=0.6)
+    assert figures["tone_settled_mv"] == pytest.approx(10, rel=0.01)
+    assert figures["current_wake_ns"] == pytest.approx(SETTLE_TO_2_PERCENT * 10, rel=0.01)
+    assert figures["wake_ns"] == max(figures["current_wake_ns"], figures["tone_wake_ns"])
+
+
+def test_slow_tone_sets_the_wake_up(tmp_path, write_table, post):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid(), taus=(1, 1, 1, 1)))
+    write_table(tmp_path / "tone.txt", tone_columns(8 * NS))
+    code, figures, error = post("wakeup", tmp_path, "--tone-stop", str(TONE_STOP))
+    assert code == 0, error
+    assert figures["wake_ns"] == figures["tone_wake_ns"] == pytest.approx(SETTLE_TO_HALF_DB * 8, abs=0.6)
+
+
+def test_unsettled_tone_fails(tmp_path, write_table, post):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid()))
+    write_table(tmp_path / "tone.txt", tone_columns(100 * NS))
+    code, _, error = post("wakeup", tmp_path, "--tone-stop", str(TONE_STOP))
+    assert code == 1
+    assert "tone not settled" in error
+
+
+def test_early_tone_stop_fails(tmp_path, write_table, post):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid()))
+    write_table(tmp_path / "tone.txt", tone_columns(2 * NS))
+    code, _, error = post("wakeup", tmp_path, "--tone-stop", str(100 * NS))
+    assert code == 1
+    assert "needs 110 ns" in error
+
+
+def test_missing_tone_file_fails(tmp_path, write_table, post):
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid()))
+    code, _, error = post("wakeup", tmp_path, "--tone-stop", str(TONE_STOP))
+    assert code == 1
+    assert "tone.txt: file not found" in error

@@ -29,6 +29,7 @@ HEADER = f"""rostra-lna resonator RS sweep
 .param rsl=0.5
 .include {ROOT}/circuits/coil.sp
 .include {ROOT}/circuits/lna_core.sp
+.include {ROOT}/circuits/lna_step.sp
 .include {ROOT}/circuits/rostra_lna.sp
 """
 
@@ -44,10 +45,11 @@ RSUP vsupl vcc 0.3
 IREF 0 iref 2.4m
 VPD pd 0 0
 VFC fc 0 0
+VGS gs 0 0
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .param ladder=0
-XDUT rfin rfout vcc 0 iref pd fc rostra_lna ladder={ladder}
+XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna ladder={ladder}
 """
 
 

@@ -1,0 +1,59 @@
+rostra-lna power-down current with the gain step requested
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/rostra_lna.sp
+.include sg13g2_stdcell.spice
+
+* supply pin shared by the chain and the routed sequencer, fed through a
+* bond wire
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
+
+* bench reference off
+IREF 0 iref 0
+
+* 100 MHz clock through 50 ohm with 50 ps edges
+VCLK clks 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+RCLK clks clk 50
+
+* reset held at the operating point and released at 4 ns, en low
+VRST rsts 0 pulse(0 {vdd} 4n 50p 50p 1 2)
+RRST rsts rst_n 50
+VEN ens 0 0
+REN ens en 50
+
+* gain-step request held high through 50 ohm, which must not reach GS
+VGSREQ gsreqs 0 {vdd}
+RGSREQ gsreqs gs_req 50
+
+* routed sequencer from the flow's own write_cdl, with the kit cells at
+* transistor level
+.include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
+XCTRL clk en fc gs gs_req pd ready rst_n vcc 0 lna_ctrl
+CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
+
+XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+RSRC rfin 0 50
+RLOAD rfout 0 50
+
+.options method=gear
+.control
+set num_threads=1
+tran 10p 81n 0 20p
+
+* average over four whole clock periods once the gate has closed
+* The second clock edge after the release, at 21 ns, sets the reset
+* synchroniser's output, so the gate lets no edge through from 31 ns.
+meas tran iavg avg i(VCC) from=41n to=81n
+meas tran pd_min_v min v(pd) from=41n to=81n
+meas tran fc_max_v max v(fc) from=41n to=81n
+meas tran gs_max_v max v(gs) from=41n to=81n
+let idd_ua = -iavg * 1e6
+print idd_ua
+print pd_min_v
+print fc_max_v
+print gs_max_v
+.endc
+.end
