@@ -117,3 +117,7 @@ A first cut of the model put every section on its own ports in one `.sp` analysi
 ## Noise fit that did not close
 
 With a 1 F DC block or a zero-ohm resistor in the noise source, ngspice's AC solution was off by about 0.1 %, and the noise-parameter fit missed by 0.4 % of F - 1. Every source now has a 1 nF block and at least 1 pH, both taken exactly into the source impedance, and the fit closes to 1e-9. After `noise`, the current plot is the integrated one, so the deck returns to the spectrum with `setplot previous`.
+
+## Substrate taps under the gain-step bleed resistors
+
+The first drawing of lna_step failed DRC with seven rules (pSD.b, EXTB.c, Cnt.j, CntB.b2, CntB.c, CntB.j and Rppd.c), all at the lower heads of the two bleed resistors. Those heads reach into the VSS rail, and the rail's evenly spaced ptap1 cells landed on them, so tap diffusion lay under the resistor's poly head and the taps' pSD ran into its EXTBlock. The rppd PCell's EXTBlock reaches 0.2 um beside the body and 0.18 um past each head, and EXTB.c wants 0.31 um from it to any pSD. The layout script now leaves out every rail tap that comes within about 0.6 um of a bleed resistor's body.
