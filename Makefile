@@ -35,16 +35,20 @@ layout:
 pictures: layout
 	@set -e; for cell in $(CELLS); do $(PYTHON_EXE) layout/png.py $$cell; done
 
-# Every bench once at one corner
-BENCHES := sp noise wakeup powerdown function p1db model
+# Every bench once at one corner, side by side
+# Each bench is judged by the exit status of signoff sim, which is non-zero
+# when a run fails. Every ngspice run is one thread.
+BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain p1db p1db_lowgain model
+BENCH_JOBS ?= $(shell nproc)
 
 benches: setup layout flow
-	@set -e; for bench in $(BENCHES); do \
-	    echo "benches: $$bench at $(CORNER)"; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) | tee build/bench_$$bench.$(CORNER).log | grep -v '^row '; \
-	    if grep -q "^$$bench $(CORNER)[^:]*: .*\(error\|failed\|exited\)" build/bench_$$bench.$(CORNER).log; then \
-	        echo "benches: $$bench failed at $(CORNER)"; exit 1; fi; \
-	done
+	@$(MAKE) --no-print-directory -j $(BENCH_JOBS) $(addprefix bench-,$(BENCHES))
+
+bench-%:
+	@echo "benches: $* at $(CORNER)"
+	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) > build/bench_$*.$(CORNER).log 2>&1; status=$$?; \
+	grep -v '^row ' build/bench_$*.$(CORNER).log; \
+	if [ $$status -ne 0 ]; then echo "benches: $* failed at $(CORNER) (exit $$status)"; exit 1; fi
 
 # Touchstone views of the chain, one folder a corner
 touchstone:

@@ -28,10 +28,6 @@ ac lin 1 79e9 79e9
 let ron_d2_ohm = real(1 / (-i(VON2)))
 let ron_d3_ohm = real(1 / (-i(VON3)))
 let ron_d4_ohm = real(1 / (-i(VON4)))
-let ron = vector(2)
-let ron[0] = ron_d3_ohm
-let ron[1] = ron_d4_ohm
-let ron_ohm = vecmax(ron)
 
 * Take each drain's capacitance with GS low
 let omega = 2 * pi * 79e9
@@ -45,7 +41,6 @@ let coff[2] = coff_d4_ff
 let coff_ff = vecmax(coff)
 
 print ron_d2_ohm ron_d3_ohm ron_d4_ohm
-print ron_ohm
 print coff_d2_ff coff_d3_ff coff_d4_ff
 print coff_ff
 .endc

@@ -9,9 +9,11 @@
 * N2 switch, small: with its off capacitance it also tunes N2
 XM2 D2 G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
 
-* N3 and N4 switches carry most of the step
-XM3 D3 G3 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56e-12 as=5.46e-12 pd=27.04u ps=33.64u
-XM4 D4 G4 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 ad=4.56e-12 as=6.36e-12 pd=25.52u ps=38.12u
+* N3 switch carries most of the step
+* N4's switch is kept small because a shunt there also loads the resonator
+* branch at 55 GHz and takes the low-gain rejection with it.
+XM3 D3 G3 VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08e-12 as=7.28e-12 pd=35.04u ps=43.64u
+XM4 D4 G4 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28e-12 as=3.18e-12 pd=13.52u ps=20.12u
 
 * gate resistors, 5.2 kohm each
 * Each gate floats at RF behind its own resistor, so the off switches see

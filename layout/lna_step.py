@@ -9,8 +9,8 @@ import kit  # noqa: E402
 # Device sizes, as in circuits/lna_step.sp
 SWITCH_SIZES = {
     2: dict(w="8u", l="0.13u", ng="4"),
-    3: dict(w="24u", l="0.13u", ng="8"),
-    4: dict(w="24u", l="0.13u", ng="4"),
+    3: dict(w="32u", l="0.13u", ng="8"),
+    4: dict(w="12u", l="0.13u", ng="4"),
 }
 R_WIDTH = "0.5u"
 R_LENGTH = "10u"

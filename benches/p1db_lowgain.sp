@@ -1,0 +1,43 @@
+rostra-lna input 1 dB compression at 79 GHz in low gain
+
+.include $ROOT/circuits/coil.sp
+.include $ROOT/circuits/rostra_lna.sp
+
+* source EMF for each available input level, in volts
+.param emf=1m
+
+* supply through a bond wire
+.param lsup=1n
+VCC vsup 0 {vdd}
+LSUP vsup vfeed {lsup}
+RSUP vfeed vcc 0.3
+IREF 0 iref 2.4m
+VPD pd 0 0
+VFC fc 0 0
+VGS gs 0 {vdd}
+
+VSRC vsrc 0 dc 0 sin(0 {emf} 79e9 0)
+RSRC vsrc rfin 50
+XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+RLOAD rfout 0 50
+
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep the level from -35 to 0 dBm, 8 ns a point so that bias and self-heating settle
+set index = 0
+foreach emf 0.0112468 0.0502377 0.100237 0.158866 0.224404 0.316979 0.447744 0.632456
+  alterparam emf=$emf
+  reset
+  tran 0.2p 8n 5n 0.8p
+  let vsrc = v(vsrc)
+  let vout = v(rfout)
+  wrdata p1db_{$index}.txt vsrc vout
+  let next = $index + 1
+  set index = "$&next"
+end
+.endc
+.end
