@@ -57,7 +57,7 @@ def measure(arguments):
     if arguments.bench == "sp":
         return band.measure_run(run_dir)
     if arguments.bench == "wakeup":
-        figures = settling.measure_run(run_dir)
+        figures = settling.measure_run(run_dir, None if arguments.tone_stop is None else 1 / settling.TONE_FREQUENCY)
         if arguments.tone_stop is not None:
             figures["current_wake_ns"] = figures["wake_ns"]
             figures.update(settling.measure_tone(run_dir, arguments.tone_stop))

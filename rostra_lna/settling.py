@@ -136,17 +136,35 @@ def measure_tone(run_dir, stop):
     return {"tone_wake_ns": settle * 1e9, "tone_settled_mv": amplitude * 1e3}
 
 
-def measure_run(run_dir):
+def period_average(time, signal, period):
+    """Mean over the period that ends at each sample, from the trapezoidal integral.
+
+    Samples less than one period into the run keep their own value.
+    """
+    integral = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) / 2 * np.diff(time))])
+    averaged = signal.astype(float).copy()
+    late = time >= time[0] + period
+    averaged[late] = (integral[late] - np.interp(time[late] - period, time, integral)) / period
+    return averaged
+
+
+def measure_run(run_dir, average_period=None):
     """Figures of the wakeup bench from wake.txt.
 
     The first sample is the chain's own awake operating point, which gives
     each final value. The chain must then be powered down at the enable edge.
+    With average_period, each current after the first sample is first
+    averaged over that period, so that a tone's own collector current is not
+    taken for an unsettled bias.
     """
     path = Path(run_dir) / "wake.txt"
     table = read_table(path, ["time", "en", *CURRENTS, "vm"])
     time = table["time"]
     if time[0] != 0:
         raise MeasurementError(f"{path}: first sample at {time[0]:.6g} s, not the operating point at 0 s")
+    if average_period is not None:
+        for name in CURRENTS:
+            table[name] = np.concatenate([table[name][:1], period_average(time[1:], table[name][1:], average_period)])
 
     # Find the enable edge and check the run length
     try:

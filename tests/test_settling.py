@@ -205,3 +205,20 @@ def test_missing_tone_file_fails(tmp_path, write_table, post):
     code, _, error = post("wakeup", tmp_path, "--tone-stop", str(TONE_STOP))
     assert code == 1
     assert "tone.txt: file not found" in error
+
+
+def test_tone_ripple_is_averaged_out_of_the_currents(tmp_path, write_table, post):
+    """A 79 GHz ripple of 10 % on every current would hold them out of the 2 % band without the average."""
+    time = np.arange(0, 300 * NS, 1.25e-12)
+    columns = wake_columns(time)
+    ripple = 1 + 0.1 * np.sin(2 * np.pi * 79e9 * time) * (time > ENABLE_AT) * (time < TONE_STOP)
+    for number in range(1, 5):
+        columns[f"ic{number}"] = np.where(time > 0, columns[f"ic{number}"] * ripple, columns[f"ic{number}"])
+    write_table(tmp_path / "wake.txt", columns)
+    write_table(tmp_path / "tone.txt", tone_columns(2 * NS))
+    code, figures, error = post("wakeup", tmp_path, "--tone-stop", str(TONE_STOP))
+    assert code == 0, error
+    assert figures["current_wake_ns"] == pytest.approx(SETTLE_TO_2_PERCENT * 10, rel=0.02)
+    code, figures, error = post("wakeup", tmp_path)
+    assert code == 0, error
+    assert figures["wake_ns"] > 150
