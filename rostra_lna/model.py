@@ -29,6 +29,9 @@ SECTIONS = ("input", "stage1", "stage2", "stage3", "stage4", "output")
 CHAIN_ORDER = ("input", "stage1", "stage2", "stage3", "resonator", "stage4", "output")
 STAGES = {"stage1": 1, "stage2": 2, "stage3": 3, "stage4": 4}
 
+# Gain modes and the suffix of their files, GS at 0 and at the supply
+MODES = {"high": "", "low": "_low"}
+
 # Source impedances of the noise runs (R, L, C in series)
 # Every source keeps 1 pH and a 1 nF block, which enter the fit exactly. With
 # a 1 F block or a zero-ohm resistor in the source, ngspice's AC solution was
@@ -211,6 +214,12 @@ def check_grid(frequency, path):
         raise MeasurementError(f"{path}: sweep is not {SWEEP[0] / 1e9:g} to {SWEEP[1] / 1e9:g} GHz in {SWEEP[2]} points")
 
 
+def mode_suffix(mode):
+    if mode not in MODES:
+        raise MeasurementError(f"gain mode '{mode}' is not one of {', '.join(MODES)}")
+    return MODES[mode]
+
+
 def port_voltages(path, parts):
     """Both port voltages of each part from one AC run."""
     columns = ["frequency"] + [f"{part}_{port}_{side}" for part in parts for port in ("v1", "v2") for side in ("re", "im")]
@@ -220,16 +229,17 @@ def port_voltages(path, parts):
                    table[f"{part}_v2_re"] + 1j * table[f"{part}_v2_im"]) for part in parts}
 
 
-def read_two_ports(run_dir, parts, frequency=None):
-    """S parameters of each part from a forward and a reverse run.
+def read_two_ports(run_dir, parts, frequency=None, mode="high"):
+    """S parameters of each part from a forward and a reverse run in one gain mode.
 
     Each part sits between two 50 ohm ports. The forward run drives port 1
     with an EMF of 1 V and the reverse run drives port 2, so S11 = 2 V1 - 1
     and S21 = 2 V2 forward, S12 = 2 V1 and S22 = 2 V2 - 1 reverse.
     """
     frequency = frequency_grid() if frequency is None else frequency
-    forward = port_voltages(Path(run_dir) / "ac_forward.txt", parts)
-    reverse = port_voltages(Path(run_dir) / "ac_reverse.txt", parts)
+    suffix = mode_suffix(mode)
+    forward = port_voltages(Path(run_dir) / f"ac_forward{suffix}.txt", parts)
+    reverse = port_voltages(Path(run_dir) / f"ac_reverse{suffix}.txt", parts)
     networks = {}
     for part in parts:
         (v1, v2), (u1, u2) = forward[part], reverse[part]
@@ -237,11 +247,12 @@ def read_two_ports(run_dir, parts, frequency=None):
     return networks
 
 
-def read_factors(run_dir, part):
+def read_factors(run_dir, part, mode="high"):
     """F of one section at each source impedance, against 4 k T0 R of the source."""
+    suffix = mode_suffix(mode)
     factors = []
     for index, (ohms, _, _) in enumerate(SOURCES):
-        path = Path(run_dir) / f"noise_{part}_z{index}.txt"
+        path = Path(run_dir) / f"noise_{part}_z{index}{suffix}.txt"
         table = read_table(path, ["frequency", "inoise"])
         check_grid(table["frequency"], path)
         factors.append(1 + table["inoise"] ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * ohms))
@@ -254,8 +265,8 @@ def source_impedances(frequency):
     return ohms + 1j * omega * henries + 1 / (1j * omega * farads)
 
 
-def add_noise(network, run_dir, part):
-    factors = read_factors(run_dir, part)
+def add_noise(network, run_dir, part, mode="high"):
+    factors = read_factors(run_dir, part, mode)
     impedances = source_impedances(network.f)
     fits = [fit_noise(impedances[point], factors[:, point]) for point in range(len(network.f))]
     rn, c12, c22 = (np.array(values) for values in zip(*fits))
@@ -289,9 +300,9 @@ def read_elements(run_dir):
     return values
 
 
-def chain_factor(run_dir):
+def chain_factor(run_dir, mode="high"):
     """F of the whole chain from a noiseless 50 ohm source."""
-    path = Path(run_dir) / "noise_chain.txt"
+    path = Path(run_dir) / f"noise_chain{mode_suffix(mode)}.txt"
     table = read_table(path, ["frequency", "inoise"])
     check_grid(table["frequency"], path)
     return 1 + table["inoise"] ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * REFERENCE_OHMS)
@@ -364,18 +375,26 @@ def write_csv(path, columns, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_mode(run_dir, mode, frequency):
+    """The chain, its sections with their noise, and the chain's F in one gain mode."""
+    networks = read_two_ports(run_dir, ("chain",) + SECTIONS, frequency, mode)
+    sections = {part: add_noise(networks[part], run_dir, part, mode) for part in SECTIONS}
+    return sections, networks["chain"], chain_factor(run_dir, mode)
+
+
 def measure_run(run_dir, kelvin):
-    """Figures of the model bench from the files of one run; writes the two CSVs."""
+    """Figures of the model bench from the files of one run; writes the three CSVs."""
     run_dir = Path(run_dir)
     frequency = frequency_grid()
-    networks = read_two_ports(run_dir, ("chain",) + SECTIONS, frequency)
-    sections = {part: add_noise(networks[part], run_dir, part) for part in SECTIONS}
     elements = read_elements(run_dir)
-    chain, factor = networks["chain"], chain_factor(run_dir)
+    sections, chain, factor = read_mode(run_dir, "high", frequency)
+    low_sections, low_chain, low_factor = read_mode(run_dir, "low", frequency)
 
     model = model_chain(sections, elements, kelvin)
+    low_model = model_chain(low_sections, elements, kelvin)
     reference = model_chain(sections, elements, kelvin, branch=False)
     write_csv(run_dir / "model_curves.csv", CURVE_COLUMNS, curves(model))
+    write_csv(run_dir / "model_curves_low.csv", CURVE_COLUMNS, curves(low_model))
     write_csv(run_dir / "rs_sweep.csv", SWEEP_COLUMNS, rs_sweep(sections, elements, kelvin))
 
     ours, theirs = gain_figures(model), gain_figures(chain)
@@ -401,6 +420,21 @@ def measure_run(run_dir, kelvin):
     for part in SECTIONS:
         figures[f"{part}_s21_79_db"] = at(frequency.f, decibels(sections[part].s[:, 1, 0]), PASS_FREQUENCY)
         figures[f"{part}_nfmin_79_db"] = at(frequency.f, sections[part].nfmin_db, PASS_FREQUENCY)
+
+    # Low gain, GS at the supply
+    low_ours, low_theirs = gain_figures(low_model), gain_figures(low_chain)
+    figures.update({
+        "lowgain_model_s21_79_db": low_ours["s21_79_db"],
+        "lowgain_chain_s21_79_db": low_theirs["s21_79_db"],
+        "lowgain_s21_error_db": abs(low_ours["s21_79_db"] - low_theirs["s21_79_db"]),
+        "lowgain_model_rejection_db": low_ours["rejection_db"],
+        "lowgain_chain_rejection_db": low_theirs["rejection_db"],
+        "lowgain_model_nf_db": at(frequency.f, noise_figure_db(low_model), PASS_FREQUENCY),
+        "lowgain_chain_nf_db": at(frequency.f, 10 * np.log10(low_factor), PASS_FREQUENCY),
+        "model_gain_step_db": ours["s21_79_db"] - low_ours["s21_79_db"],
+    })
+    for part in ("stage2", "stage3"):
+        figures[f"lowgain_{part}_s21_79_db"] = at(frequency.f, decibels(low_sections[part].s[:, 1, 0]), PASS_FREQUENCY)
     return figures
 
 
@@ -429,6 +463,10 @@ def section_lines(prefix):
         else:
             lines.append(f"X{part.upper()}{prefix} {node_in} {node_out} 0 lna_{part} ladder=0")
     lines += [f"CWF{stage}{prefix} {prefix}f{stage} 0 5f" for stage in range(1, 5)]
+
+    # The N2 and N3 switches sit at the inputs of stages 2 and 3, and the N4
+    # switch at stage 3's output, so the resonator section stays closed form.
+    lines.append(f"XGS{prefix} {prefix}stage2_in {prefix}stage3_in {prefix}stage3_out gsn 0 lna_gain_step")
     return lines
 
 
@@ -458,8 +496,7 @@ def voltage_lines(parts, name):
 
 
 def deck(header, netlist, root):
-    """One deck: the element copies, the chain and its sections for S parameters and for noise."""
-    start, stop, points = SWEEP
+    """One deck: the element copies, the chain and its sections for S parameters and for noise, in both gain modes."""
     lines = [
         "rostra-lna cascade model blocks",
         f".include {header}",
@@ -478,6 +515,10 @@ def deck(header, netlist, root):
         "VPD pd 0 0",
         "VFC fc 0 0",
         "",
+        "* gain step, 0 high gain and 1 low gain",
+        ".param gs=0",
+        "VGS gsn 0 {gs*vdd}",
+        "",
         "* lna_filter and CR's plates, one port driven at a time",
         f"VTOP etop 0 dc {ELEMENT_VOLTS} ac 1",
         "XFTOP etop 0 0 0 lna_filter",
@@ -492,7 +533,7 @@ def deck(header, netlist, root):
         "LSUPA vsup vsupa {lsup}",
         "RSUPA vsupa vcca 0.3",
         "IREFA 0 irefa 2.4m",
-        "XCHAIN schain_in schain_out vcca 0 irefa pd fc rostra_lna ladder=0",
+        "XCHAIN schain_in schain_out vcca 0 irefa pd fc gsn rostra_lna ladder=0",
     ]
     chain_ports, ports = port_lines("s", "chain", False)
     lines += chain_ports
@@ -532,7 +573,7 @@ def deck(header, netlist, root):
         "IREFC 0 irefc 2.4m",
         "VNC c_src 0 dc 0 ac 1",
         "RNC c_src c_in 50 noisy=0",
-        "XCHAINN c_in c_out vccc 0 irefc pd fc rostra_lna ladder=0",
+        "XCHAINN c_in c_out vccc 0 irefc pd fc gsn rostra_lna ladder=0",
         "RLC c_out 0 50 noisy=0",
         "",
         ".control",
@@ -551,13 +592,26 @@ def deck(header, netlist, root):
         "let lb_im = imag(-i(VLB))",
         "let coupler_im = imag(-i(VCR))",
         "wrdata elements_ac.txt top_im la_im lb_im coupler_im",
+    ]
+    for mode, suffix in MODES.items():
+        lines += mode_lines(nodes, mode, suffix)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mode_lines(nodes, mode, suffix):
+    """Control lines of one gain mode: both AC runs, then every noise run."""
+    start, stop, points = SWEEP
+    lines = ["", f"* switch to {mode} gain"]
+    lines += [f"alterparam gs={int(mode == 'low')}", "alterparam forward=1", "reset"]
+    lines += [
         "",
         "* write the port voltages, port 1 driven then port 2",
         f"ac lin {points} {start:g} {stop:g}",
     ]
-    lines += voltage_lines(nodes, "ac_forward.txt")
+    lines += voltage_lines(nodes, f"ac_forward{suffix}.txt")
     lines += ["alterparam forward=0", "reset", f"ac lin {points} {start:g} {stop:g}"]
-    lines += voltage_lines(nodes, "ac_reverse.txt")
+    lines += voltage_lines(nodes, f"ac_reverse{suffix}.txt")
 
     for index, (ohms, henries, farads) in enumerate(SOURCES):
         lines += ["", f"* write each section's input noise from source {index}"]
@@ -568,7 +622,7 @@ def deck(header, netlist, root):
                 f"noise v(n{part}_out) VN{part} lin {points} {start:g} {stop:g}",
                 "setplot previous",
                 "let inoise = inoise_spectrum",
-                f"wrdata noise_{part}_z{index}.txt inoise",
+                f"wrdata noise_{part}_z{index}{suffix}.txt inoise",
                 "destroy all",
             ]
     lines += [
@@ -577,12 +631,9 @@ def deck(header, netlist, root):
         f"noise v(c_out) VNC lin {points} {start:g} {stop:g}",
         "setplot previous",
         "let inoise = inoise_spectrum",
-        "wrdata noise_chain.txt inoise",
-        ".endc",
-        ".end",
-        "",
+        f"wrdata noise_chain{suffix}.txt inoise",
     ]
-    return "\n".join(lines)
+    return lines
 
 
 def simulate(run_dir, header, netlist, root):
