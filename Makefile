@@ -81,7 +81,7 @@ slow-hot: setup layout
 rs-sweep: setup
 	$(PYTHON) tools/rs_sweep.py
 
-# The cascade model's curves and RS sweep at every corner, for the datasheet
+# The cascade model's curves in both gain modes and its RS sweep at every corner, for the datasheet
 MODEL_CORNERS := tt slow_cold slow_hot fast_cold
 
 model-curves: setup layout
@@ -89,6 +89,7 @@ model-curves: setup layout
 	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/signoff/rostra_lna.sim.model | grep -v '^row '; \
 	    mkdir -p build/model/$$corner; \
 	    cp build/signoff/rostra_lna.sim.model/spec/model/$$corner/model_curves.csv \
+	       build/signoff/rostra_lna.sim.model/spec/model/$$corner/model_curves_low.csv \
 	       build/signoff/rostra_lna.sim.model/spec/model/$$corner/rs_sweep.csv build/model/$$corner/; \
 	    echo "model-curves: build/model/$$corner"; \
 	done
