@@ -281,3 +281,160 @@ def test_factor_uses_reference_temperature(pads):
     factors = model.read_factors(pads, "first")
     print(f"F from 4 k 290 K R: {factors.min():.8f} to {factors.max():.8f}")
     assert factors == pytest.approx(np.full_like(factors, 2.0), rel=1e-7)
+
+
+# Both gain modes
+
+# Section losses of the synthetic run in dB, every section a matched pad
+LOSSES = {
+    "high": {part: 1.0 for part in model.SECTIONS},
+    "low": {part: {"stage2": 5.0, "stage3": 10.0}.get(part, 1.0) for part in model.SECTIONS},
+}
+
+# The chain's S21 against the model's and its F, in each mode
+CHAIN_OFFSETS = {"high": -0.25, "low": 0.6}
+CHAIN_FACTORS = {"high": 2.0, "low": 25.0}
+
+
+def matched_pad(frequency, loss_db):
+    gain = 10 ** (-loss_db / 20)
+    return model.passive_noise(model.two_port(frequency, 0, gain, gain, 0), 290.0)
+
+
+def port_columns(frequency, networks):
+    """Port voltages of each part, forward and reverse, as the deck writes them."""
+    forward, reverse = {"frequency": frequency.f}, {"frequency": frequency.f}
+    for part, network in networks.items():
+        s = network.s
+        voltages = {
+            "forward": ((s[:, 0, 0] + 1) / 2, s[:, 1, 0] / 2),
+            "reverse": (s[:, 0, 1] / 2, (s[:, 1, 1] + 1) / 2),
+        }
+        for columns, direction in ((forward, "forward"), (reverse, "reverse")):
+            for port, value in zip(("v1", "v2"), voltages[direction]):
+                columns[f"{part}_{port}_re"] = value.real
+                columns[f"{part}_{port}_im"] = value.imag
+    return forward, reverse
+
+
+def noise_density(factor, ohms):
+    return np.sqrt((factor - 1) * 4 * BOLTZMANN * 290.0 * ohms)
+
+
+@pytest.fixture
+def synthetic_run(tmp_path, write_table):
+    """A run folder of matched pads in both modes, with a chain a known step off the model."""
+    frequency = model.frequency_grid()
+    omega = 2 * np.pi * model.ELEMENT_FREQUENCY
+
+    # Element copies
+    write_table(tmp_path / "elements_dc.txt", {"v-sweep": [0.1], "top_amps": [0.1 / 4.5], "lb_amps": [0.1 / 1690]})
+    write_table(tmp_path / "elements_ac.txt", {
+        "frequency": [model.ELEMENT_FREQUENCY],
+        "top_im": [omega * 1e-15],
+        "la_im": [omega * 1e-15],
+        "lb_im": [omega * 48e-15],
+        "coupler_im": [omega * 40e-15],
+    })
+    elements = model.read_elements(tmp_path)
+    resonator = model.resonator_section(frequency, elements, 290.0).s[:, 1, 0]
+
+    # Sections and chain of each mode
+    impedances = model.source_impedances(frequency.f)
+    for mode, suffix in model.MODES.items():
+        networks = {part: matched_pad(frequency, loss) for part, loss in LOSSES[mode].items()}
+        total = sum(LOSSES[mode].values())
+        s21 = resonator * 10 ** ((CHAIN_OFFSETS[mode] - total) / 20)
+        networks = {"chain": model.two_port(frequency, 0, s21, s21, 0), **networks}
+        forward, reverse = port_columns(frequency, networks)
+        write_table(tmp_path / f"ac_forward{suffix}.txt", forward)
+        write_table(tmp_path / f"ac_reverse{suffix}.txt", reverse)
+
+        for part in model.SECTIONS:
+            for index, (ohms, _, _) in enumerate(model.SOURCES):
+                factor = networks[part].nf(impedances[:, index]).real
+                write_table(tmp_path / f"noise_{part}_z{index}{suffix}.txt",
+                            {"frequency": frequency.f, "inoise": noise_density(factor, ohms)})
+        factor = np.full(len(frequency.f), CHAIN_FACTORS[mode])
+        write_table(tmp_path / f"noise_chain{suffix}.txt",
+                    {"frequency": frequency.f, "inoise": noise_density(factor, model.REFERENCE_OHMS)})
+    return tmp_path
+
+
+def test_both_modes_known_answer(synthetic_run):
+    print("measuring a synthetic run of matched pads in both modes")
+    figures = model.measure_run(synthetic_run, 290.0)
+    for name in ("model_s21_79_db", "lowgain_model_s21_79_db", "s21_error_db", "lowgain_s21_error_db",
+                 "model_nf_db", "lowgain_model_nf_db", "model_gain_step_db"):
+        print(f"{name} = {figures[name]:.6f}")
+
+    # Hand values: stages 2 and 3 lose 4 and 9 dB more in low gain
+    assert figures["s21_error_db"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["lowgain_s21_error_db"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["model_gain_step_db"] == pytest.approx(13.0, abs=1e-6)
+    assert figures["lowgain_chain_s21_79_db"] - figures["chain_s21_79_db"] == pytest.approx(-12.15, abs=1e-6)
+    assert figures["lowgain_stage2_s21_79_db"] == pytest.approx(-5.0, abs=1e-6)
+    assert figures["lowgain_stage3_s21_79_db"] == pytest.approx(-10.0, abs=1e-6)
+    assert figures["stage3_s21_79_db"] == pytest.approx(-1.0, abs=1e-6)
+
+    # A passive cascade at 290 K has F = 1 / Ga, so the step shows in the noise too
+    assert figures["lowgain_model_nf_db"] - figures["model_nf_db"] == pytest.approx(13.0, abs=0.05)
+    assert figures["chain_nf_db"] == pytest.approx(10 * np.log10(2.0), abs=1e-6)
+    assert figures["lowgain_chain_nf_db"] == pytest.approx(10 * np.log10(25.0), abs=1e-6)
+
+
+def test_low_gain_curves(synthetic_run):
+    figures = model.measure_run(synthetic_run, 290.0)
+    for name, key in (("model_curves.csv", "model_s21_79_db"), ("model_curves_low.csv", "lowgain_model_s21_79_db")):
+        lines = (synthetic_run / name).read_text().splitlines()
+        assert lines[0] == ",".join(model.CURVE_COLUMNS)
+        rows = np.array([[float(value) for value in line.split(",")] for line in lines[1:]])
+        point = rows[np.argmin(np.abs(rows[:, 0] - 79.0))]
+        print(f"{name}: {len(rows)} rows, S21 {point[1]:.4f} dB at {point[0]:g} GHz")
+        assert len(rows) == model.SWEEP[2]
+        assert point[1] == pytest.approx(figures[key], abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["ac_forward_low.txt", "ac_reverse_low.txt", "noise_stage3_z4_low.txt",
+                                  "noise_chain_low.txt"])
+def test_missing_low_gain_file(synthetic_run, name):
+    (synthetic_run / name).unlink()
+    print(f"measuring without {name}")
+    with pytest.raises(MeasurementError, match=f"{name}: file not found"):
+        model.measure_run(synthetic_run, 290.0)
+
+
+def test_unknown_mode(pads):
+    with pytest.raises(MeasurementError, match="gain mode 'middle'"):
+        model.read_two_ports(pads, ("first",), mode="middle")
+
+
+def test_deck_cuts_and_switches_as_the_chain():
+    text = model.deck("header.spice", "cells.spice", "/root")
+    lines = text.splitlines()
+
+    # GS reaches both chains, and the switches hang on the cut sections
+    assert "VGS gsn 0 {gs*vdd}" in lines
+    assert ".param gs=0" in lines
+    assert "XCHAIN schain_in schain_out vcca 0 irefa pd fc gsn rostra_lna ladder=0" in lines
+    assert "XCHAINN c_in c_out vccc 0 irefc pd fc gsn rostra_lna ladder=0" in lines
+    for prefix in ("s", "n"):
+        line = f"XGS{prefix} {prefix}stage2_in {prefix}stage3_in {prefix}stage3_out gsn 0 lna_gain_step"
+        print(line)
+        assert lines.count(line) == 1
+    assert sum("lna_gain_step" in line for line in lines) == 2
+    assert not any("lna_gain_step" in line and "resonator" in line for line in lines)
+
+    # Every file is written in its own mode, and both modes write the same set
+    mode, written = None, {"high": set(), "low": set()}
+    for line in lines:
+        if line.startswith("alterparam gs="):
+            mode = {"alterparam gs=0": "high", "alterparam gs=1": "low"}[line]
+        elif line.startswith("wrdata ") and not line.startswith("wrdata elements_"):
+            name = line.split()[1]
+            assert mode is not None, f"{name} is written before GS is set"
+            assert name.endswith("_low.txt") == (mode == "low"), f"{name} is written in {mode} gain"
+            written[mode].add(name.replace("_low.txt", ".txt"))
+    print(f"{len(written['high'])} files in each mode")
+    assert written["high"] == written["low"]
+    assert len(written["high"]) == 2 + len(model.SECTIONS) * len(model.SOURCES) + 1
