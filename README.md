@@ -55,7 +55,18 @@ The drawn cells have their own configurations. `signoff run signoff/lna_core.tom
 
 ### Model
 
-`rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model's S21 at 79 GHz agrees with the chain's within 0.0001 to 0.015 dB over the corners, and its noise figure within 0.002 dB (`signoff run signoff/rostra_lna.toml`). `make model-curves` runs the model at every corner and keeps its curves from 50 to 110 GHz and its RS sweep in build/model, and `make datasheet` plots them with the sign-off run's own curves.
+`rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model follows the chain closely.
+
+The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from `signoff sim signoff/rostra_lna.toml model --corner NAME`.
+
+| Corner | Model S21, high gain | Error | Model S21, low gain | Error | Low-gain NF, model and chain |
+|---|---|---|---|---|---|
+| tt | 27.59 dB | 0.015 dB | 4.41 dB | 0.009 dB | 11.12 and 11.13 dB |
+| slow_cold | 26.04 dB | 0.017 dB | 4.44 dB | 0.011 dB | 10.38 and 10.39 dB |
+| slow_hot | 19.15 dB | 0.017 dB | 1.88 dB | 0.012 dB | 13.28 and 13.29 dB |
+| fast_cold | 33.98 dB | 0.014 dB | 6.77 dB | 0.009 dB | 9.10 and 9.10 dB |
+
+In high gain the model's noise figure is within 0.002 dB of the chain's. `make model-curves` runs the model at every corner and keeps its RS sweep and its curves from 50 to 110 GHz in build/model, with model_curves.csv for high gain and model_curves_low.csv, in the same columns, for low gain. `make datasheet` plots them with the sign-off run's own curves.
 
 ### Resonator
 
