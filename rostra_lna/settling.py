@@ -139,7 +139,9 @@ def measure_tone(run_dir, stop):
 def period_average(time, signal, period):
     """Mean over the period that ends at each sample, from the trapezoidal integral.
 
-    Samples less than one period into the run keep their own value.
+    Samples less than one period into the run keep their own value. For one
+    period after a tone stops, the mean still holds part of a period of it,
+    at most its amplitude over pi.
     """
     integral = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) / 2 * np.diff(time))])
     averaged = signal.astype(float).copy()

@@ -166,16 +166,34 @@ def expected_chain(gain_db, slope_db, s11, s22, s12):
     }
 
 
-def write_run(folder, write_touchstone, chains, references=None):
-    """chains and references map each (variant, feed) run to amplifier arguments."""
+GROUND_RUNS = [(variant, henries, mode) for variant in ("fixed", "ladder")
+               for henries in ("0.5p", "1p", "2p", "5p") for mode in ("high", "low")]
+# S11 of 0.6 is -4.4 dB, outside the -6 dB that a ground must keep
+MISMATCHED = dict(VARIANT_A, s11=0.6)
+
+
+def write_run(folder, write_touchstone, chains, references=None, lowgain=None, ground=None):
+    """chains, references and lowgain map each (variant, feed) run to amplifier arguments.
+
+    Low gain defaults to each chain 18 dB down, and every ground run to
+    VARIANT_A unless ground maps it to other arguments.
+    """
     references = references or {run: REFERENCE for run in RUNS}
-    for index, (variant, feed) in enumerate(RUNS):
-        chain = chains[variant, feed]
-        write_touchstone(folder / f"chain_{variant}_{feed}.s2p", SWEEP, amplifier(**chain))
-        write_touchstone(folder / f"reference_{variant}_{feed}.s2p", SWEEP, amplifier(**references[variant, feed]))
-        for stage in range(1, 5):
-            write_touchstone(folder / f"stage{stage}_{variant}_{feed}.s2p", SWEEP,
-                             amplifier(**dict(chain, gain_db=stage + 5.0 - index)))
+    lowgain = lowgain or {run: dict(chain, gain_db=chain["gain_db"] - 18) for run, chain in chains.items()}
+    ground = ground or {}
+    for mode, sets in (("", chains), ("_low", lowgain)):
+        for index, (variant, feed) in enumerate(RUNS):
+            chain = sets[variant, feed]
+            write_touchstone(folder / f"chain_{variant}_{feed}{mode}.s2p", SWEEP, amplifier(**chain))
+            write_touchstone(folder / f"reference_{variant}_{feed}{mode}.s2p", SWEEP,
+                             amplifier(**references[variant, feed]))
+            for stage in range(1, 5):
+                write_touchstone(folder / f"stage{stage}_{variant}_{feed}{mode}.s2p", SWEEP,
+                                 amplifier(**dict(chain, gain_db=stage + 5.0 - index)))
+    for run in GROUND_RUNS:
+        variant, henries, mode = run
+        write_touchstone(folder / f"ground_{variant}_lg{henries}_{mode}.s2p", SWEEP,
+                         amplifier(**ground.get(run, VARIANT_A)))
     return folder
 
 
@@ -295,3 +313,57 @@ def test_short_reference_sweep_fails(tmp_path, write_touchstone):
     reference = write_touchstone(tmp_path / "reference.s2p", short, amplifier(**REFERENCE, frequency=short))
     with pytest.raises(MeasurementError, match="reference: sweep 1 to 100 GHz does not cover"):
         filter_figures(read_two_port(chain), read_two_port(reference), ("chain", "reference"))
+
+
+# Low gain and the step between the modes
+@pytest.mark.parametrize("place", [0, 4])
+def test_step_is_the_least_over_runs(tmp_path, write_touchstone, post, place):
+    chains = {run: VARIANT_A for run in RUNS}
+    lowgain = {run: dict(VARIANT_A, gain_db=3.0) for run in RUNS}
+    lowgain[RUNS[place]] = dict(VARIANT_B, gain_db=4.5)
+    code, figures, error = post("sp", write_run(tmp_path, write_touchstone, chains, lowgain=lowgain))
+    assert code == 0, error
+    assert figures["gain_step_db"] == pytest.approx(20 - 4.5, abs=1e-3)
+    assert figures["lowgain_s21_db_79"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["lowgain_s21_min_db"] == pytest.approx(3.0 - 3 * VARIANT_A["slope_db"], abs=1e-3)
+    assert figures["lowgain_s11_max_db"] == pytest.approx(20 * np.log10(VARIANT_A["s11"]), abs=1e-3)
+    assert figures["lowgain_rejection_db"] == pytest.approx(24 * VARIANT_A["slope_db"], abs=1e-3)
+    assert figures["s21_min_db"] == pytest.approx(20 - 3 * VARIANT_A["slope_db"], abs=1e-3)
+
+
+# Tolerance to a common ground inductance
+@pytest.mark.parametrize("failing, expected", [
+    ({("ladder", "2p", "high"), ("fixed", "5p", "high")}, (1, 5, 1)),
+    ({("fixed", "1p", "low")}, (5, 0.5, 0.5)),
+    ({("ladder", "0.5p", "low"), ("fixed", "5p", "low")}, (5, 0, 0)),
+    # A failure at 1 pH ends the range even though 2 and 5 pH pass
+    ({("fixed", "1p", "high")}, (0.5, 5, 0.5)),
+])
+def test_ground_tolerance(tmp_path, write_touchstone, post, failing, expected):
+    ground = {run: MISMATCHED for run in failing}
+    folder = write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS}, ground=ground)
+    code, figures, error = post("sp", folder)
+    assert code == 0, error
+    high, low, both = expected
+    assert figures["ground_tolerance_ph_high"] == pytest.approx(high)
+    assert figures["ground_tolerance_ph_low"] == pytest.approx(low)
+    assert figures["ground_tolerance_ph"] == pytest.approx(both)
+
+
+def test_ground_tolerance_judges_k(tmp_path, write_touchstone, post):
+    # S12 of 0.2 at 20 dB of gain puts k near 0.1
+    ground = {("ladder", "2p", "high"): dict(VARIANT_A, s12=0.2)}
+    folder = write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS}, ground=ground)
+    code, figures, error = post("sp", folder)
+    assert code == 0, error
+    assert figures["ground_high_k_min_2ph"] < 1
+    assert figures["ground_tolerance_ph"] == pytest.approx(1)
+
+
+@pytest.mark.parametrize("name", ["chain_ladder_lsup1n_low.s2p", "ground_fixed_lg5p_low.s2p"])
+def test_missing_mode_file_fails(tmp_path, write_touchstone, post, name):
+    write_run(tmp_path, write_touchstone, {run: VARIANT_A for run in RUNS})
+    (tmp_path / name).unlink()
+    code, figures, error = post("sp", tmp_path)
+    assert code == 1 and figures == {}
+    assert f"missing {name}" in error

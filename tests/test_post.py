@@ -11,7 +11,11 @@ import pytest
 
 ROOT = Path(__file__).parent.parent
 RUNS = [f"{variant}_{feed}" for variant in ("fixed", "ladder") for feed in ("lsup0", "lsup100p", "lsup1n")]
-NAMES = [f"{part}_{run}.s2p" for part in ["chain", "reference", "stage1", "stage2", "stage3", "stage4"] for run in RUNS]
+NAMES = [f"{part}_{run}{mode}.s2p" for part in ["chain", "reference", "stage1", "stage2", "stage3", "stage4"]
+         for run in RUNS for mode in ("", "_low")]
+NAMES += [f"ground_{variant}_lg{henries}_{mode}.s2p" for variant in ("fixed", "ladder")
+          for henries in ("0.5p", "1p", "2p", "5p") for mode in ("high", "low")]
+GROUND_LABELS = ("0p5", "1", "2", "5")
 
 
 def run_post(*arguments):
@@ -43,7 +47,17 @@ def test_sp_prints_every_figure(pad_run):
     expected = chain + ["filter_suppression_db", "filter_inband_loss_db"]
     expected += [f"{name}_{run}" for run in RUNS for name in chain]
     expected += [f"stage{number}_{name}" for number in range(1, 5) for name in stage]
+    expected += [f"lowgain_{name}" for name in chain]
+    expected += ["lowgain_stage_k_min", "lowgain_stage_delta_max", "lowgain_s21_db_79", "gain_step_db"]
+    for mode in ("high", "low"):
+        expected += [f"ground_{mode}_{name}_{label}ph" for label in GROUND_LABELS for name in ("k_min", "s11_max_db")]
+        expected += [f"ground_tolerance_ph_{mode}"]
+    expected += ["ground_tolerance_ph"]
     assert list(figures) == expected
+
+    # The pad is the same in both modes and on every ground
+    assert figures["gain_step_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["ground_tolerance_ph"] == pytest.approx(5)
 
     # Hand values of the 20, 100, 30 ohm pad
     assert figures["s21_min_db"] == pytest.approx(20 * np.log10(0.485437), abs=1e-4)

@@ -208,10 +208,14 @@ def test_missing_tone_file_fails(tmp_path, write_table, post):
 
 
 def test_tone_ripple_is_averaged_out_of_the_currents(tmp_path, write_table, post):
-    """A 79 GHz ripple of 10 % on every current would hold them out of the 2 % band without the average."""
+    """A 79 GHz ripple of 5 % on every current would hold them out of the 2 % band without the average.
+
+    Where the tone stops, the average still sees part of a period for one
+    period, at most 5 % / pi, which stays inside the band.
+    """
     time = np.arange(0, 300 * NS, 1.25e-12)
     columns = wake_columns(time)
-    ripple = 1 + 0.1 * np.sin(2 * np.pi * 79e9 * time) * (time > ENABLE_AT) * (time < TONE_STOP)
+    ripple = 1 + 0.05 * np.sin(2 * np.pi * 79e9 * time) * (time > ENABLE_AT) * (time < TONE_STOP)
     for number in range(1, 5):
         columns[f"ic{number}"] = np.where(time > 0, columns[f"ic{number}"] * ripple, columns[f"ic{number}"])
     write_table(tmp_path / "wake.txt", columns)
