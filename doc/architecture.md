@@ -15,7 +15,8 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n --> lna_ctrl (clock gated) --> kit buffers --> PD, FC --> lna_core switches
+en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
+GS --> lna_step: NMOS shunts at N2 and N3 (behind DC-block caps CG2, CG3) and at N4
 ```
 
 Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector coil LCk to VCC, a series coupling cap CSk, and on its input a shunt coil LBk from the base-side node Nk to the feed node Fk. The bypass cap CBk at Fk is the RF ground of LBk. An R-C stabilising pair (rppd across cap_cmim) sits in series with each base. The interstage network between two stages is therefore a shunt coil, a series cap and a shunt coil, a high-pass pi. LCk returns to the stage's decoupled node Dk rather than to VCC.
@@ -27,6 +28,7 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 | rostra_lna | circuits/rostra_lna.sp | Top level as named sections: lna_input, lna_stage1 to lna_stage4, lna_resonator, lna_output, wired by rostra_lna | no (coils and section passives stay schematic with wire loads) |
 | lna_core | circuits/lna_core.sp | Q1 to Q4, the master mirror QM with its base-compensation resistor RBM, RB1 to RB4, CB1 to CB4, the master bypass CM, the PD and FC switches and the FC inverter | yes, by layout/lna_core.py |
 | lna_filter | circuits/lna_filter.sp | RS, RP and CF of the resonator (the coil LF is outside) | yes, by layout/lna_filter.py |
+| lna_step | circuits/lna_step.sp | The gain-step switches: three NMOS shunts to VSS with their gate resistors, and the bleed resistors of the two DC-blocked drains | yes, by layout/lna_step.py |
 | coil | circuits/coil.sp | Lumped coil or line with Q of 15 at 79 GHz in two variants, a fixed series R = 2 pi 79 GHz L / 15, and a ladder L1 + (L2 across R2) whose resistance rises about as the square root of frequency | never |
 | lna_ctrl | rtl/lna_ctrl.sv | Wake sequencer with the kit clock gate, synthesisable SystemVerilog | through the stock OpenROAD flow |
 
@@ -48,12 +50,49 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 | IREF | rostra_lna | in | Bench reference current M IU = 2.4 mA sourced into the pin, which sits at one VBE |
 | PD | rostra_lna | in | 1.2 V CMOS, high powers the chain down |
 | FC | rostra_lna | in | 1.2 V CMOS, high shorts RB1 to RB4 |
+| GS | rostra_lna | in | 1.2 V CMOS, high selects low gain |
 | clk | lna_ctrl | in | 100 MHz |
 | rst_n | lna_ctrl | in | Asynchronous assert, synchronous release |
 | en | lna_ctrl | in | Frame enable, synchronous to clk |
-| pd, fc, ready | lna_ctrl | out | pd = not awake. fc high for FC_CYCLES clocks after en rises. ready after WAKE_CYCLES clocks |
+| gs_req | lna_ctrl | in | Gain-step request, synchronous to clk, taken at the wake edge of each frame |
+| pd, fc, gs, ready | lna_ctrl | out | pd = not awake. fc high for FC_CYCLES clocks after en rises. gs = gs_req as registered at the wake edge, low while pd is high. ready after WAKE_CYCLES clocks |
 
 lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with every kit cell at transistor level and the clock running.
+
+## Gain step
+
+A strong echo from a target a metre away compresses the chain, whose input P1dB is about -23 dBm at tt and -29 dBm at fast_cold. GS high drops the gain by at least 15 dB and gains about as much in headroom. The step must leave the high-gain mode, which is the amplifier of the specification, within 0.5 dB of its least in-band S21 and 0.2 dB of its noise figure before the step, at every corner, and must draw no DC current in either mode.
+
+The step shunts three interstage nodes to VSS with lv NMOS switches (gate at GS, source at VSS, VGS of the full supply when closed). N2 and N3 sit at one VBE through their shunt coils, so their switches hang behind DC-block caps CG2 and CG3 (600 fF each, lna_mim of 20 um, series-resonant near 50 GHz with their plate inductance), and a 5.2 kohm bleed rppd holds each drain at VSS while the switch is open, so closing it moves no charge into the bias feeds. N4 carries no DC, because the resonator branch returns it to VSS through RP, so its switch sits on the node itself. Each gate is driven from GS through its own 5.2 kohm rppd, which leaves it floating at RF, so an open switch presents Cgd in series with Cgs and the three nodes share no RF path along GS. The switch carries no current in either mode, and the bias is untouched. A current step or a stage switched off was rejected: a pull-down at a feed node Fk draws about 4 mA through RBk from the master node and starves every stage, and a series switch in a feed adds its on-resistance to the base-current compensation.
+
+| Switch | Node | Size | On-resistance at 79 GHz, tt | Off capacitance, tt |
+|---|---|---|---|---|
+| XM2 | N2, behind CG2 | 8 um, 4 fingers | 76 ohm | 6.1 fF |
+| XM3 | N3, behind CG3 | 32 um, 8 fingers | 19 ohm | 20.5 fF |
+| XM4 | N4 | 12 um, 4 fingers | 51 ohm | 7.8 fF |
+
+The figures are those of the drawn cell, extracted (`signoff run signoff/lna_step.toml`, bench step at tt).
+
+The split follows three limits. A shunt at N2 costs the most noise figure in low gain, because only stage 1 is in front of it, but its open capacitance retunes N2 and buys back the gain that the other two cost. A shunt at N4 also loads the resonator branch, whose suppression depends on N4 being a high impedance at 55 GHz, so a large N4 switch takes the low-gain rejection with it (7.9 dB at slow_cold with 24 um there). N3 carries most of the step. The step is placed after stage 1 and before stage 4, so in low gain every later stage sees the attenuated signal and the input P1dB moves up by about the step.
+
+The switch's on-resistance rises at slow_hot, where the chain also has the least gain, so the step is least there (about 16 dB) and the low-gain S21 stays above 0 dB. At fast_cold the step is about 25 dB.
+
+| Figure | Limit | Plan at typical | Worst corner |
+|---|---|---|---|
+| Step at 79 GHz, high less low | at least 15 dB | about 21 dB | about 16 dB at slow_hot |
+| Least in-band S21, low gain | at least 0 dB | about 6 dB | about 2.5 dB at slow_hot |
+| Noise figure at 79 GHz, low gain | at most 15 dB | about 11 dB | about 13.6 dB at slow_hot |
+| Rejection, low gain | at least 8 dB | about 13 dB | about 9.4 dB at slow_cold, ladder coil |
+| S11, low gain | at most -6 dB | about -14 dB | about -12 dB at fast_cold |
+| Input P1dB at 79 GHz, low gain | at least -15 dBm at tt and fast_cold | above -10 dBm | about -4 dBm at fast_cold |
+| High-gain S21 and NF, against the chain before the step | within 0.5 dB and 0.2 dB | 26.8 dB and 4.3 dB (26.8 dB and 4.41 dB before) | 18.4 dB at slow_hot (18.4 dB before) |
+| DC current, either mode | at most 0.5 mA more than before | none | none |
+
+lna_ctrl registers gs_req at the wake edge, the clock edge at which pd falls, holds gs until en falls, and clears it with pd, so the chain is never in low gain while powered down and a change of gs_req inside a frame does not reach GS. GS is driven by a kit sg13g2_buf_1 like PD and FC. In the transient benches the locked rows judge high gain with gs_req held low, and the low-gain rows come from copies of the wake-up, function, power-down and P1dB benches with gs_req (or GS) high. The low-gain wake-up also carries a -40 dBm 79 GHz tone from the enable edge and is met when every collector current is within 2 % of its final value (each averaged over one tone period) and the tone within 0.5 dB of its settled amplitude. The settled amplitude is the mean over the tone's last 10 ns, which start 100 ns after the enable edge.
+
+## Ground
+
+Every bench ties the chain's VSS, the ports' grounds, the supply's return and the reference to one node. Through a common inductance LG between the chain's VSS and that node, the output current returns through the input's ground, and at 79 GHz 2 pH is 1 ohm against about 30 dB of gain. The sp bench runs the chain on its 1 nH feed with LG of 0.5, 1, 2 and 5 pH in both modes and with each coil, and prints ground_tolerance_ph, the largest LG up to which k stays above 1, |Delta| below 1 and S11 at or below -6 dB. The project holds it to at least 1 pH at every corner. fast_cold, with the most gain, is the limit (1 pH in high gain). Low gain stands 5 pH at every corner.
 
 ## Bias and wake-up
 
