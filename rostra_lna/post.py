@@ -8,7 +8,7 @@ from . import band, filter, noise, settling, tone
 from .errors import MeasurementError
 from .table import print_figures
 
-BENCHES = ("sp", "wakeup", "function", "p1db", "noise", "filter")
+BENCHES = ("sp", "wakeup", "function", "p1db", "noise", "filter", "switch")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
@@ -18,6 +18,7 @@ OPTIONS = {
     "p1db": {"freq", "start", "stop", "pin_dbm"},
     "noise": {"freq", "rs", "variants", "lowgain"},
     "filter": set(),
+    "switch": set(),
 }
 
 
@@ -65,6 +66,8 @@ def measure(arguments):
         return figures
     if arguments.bench == "filter":
         return filter.measure_run(run_dir)
+    if arguments.bench == "switch":
+        return settling.measure_switch(run_dir)
     if arguments.bench == "function":
         return tone.measure_function(run_dir, frequency, arguments.start, arguments.stop)
     if arguments.bench == "p1db":

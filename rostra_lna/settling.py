@@ -207,3 +207,51 @@ def measure_run(run_dir, average_period=None):
     for number, current in enumerate(final_currents, start=1):
         figures[f"ic{number}_ma"] = current * 1e3
     return figures
+
+
+def switch_time(time, signal, edge, settled_from, settled_to, frequency=TONE_FREQUENCY, periods=8):
+    """Time from a GS edge until the tone stays within TONE_BAND_DB of its amplitude over the settled window."""
+    ends, amplitudes = tone_envelope(time, signal, frequency, edge, settled_to, periods)
+    window = ends > settled_from
+    if not np.any(window):
+        raise MeasurementError("no whole window in the settled span")
+    settled = float(np.mean(amplitudes[window]))
+    if settled <= 0:
+        raise MeasurementError("settled tone amplitude is zero")
+    error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / settled))
+    drift = float(np.max(error_db[window]))
+    if drift > TONE_DRIFT_DB:
+        raise MeasurementError(f"tone not settled: it moves {drift:.3g} dB in its settled span")
+    outside = np.flatnonzero(error_db > TONE_BAND_DB)
+    return (ends[outside[-1]] - edge if outside.size else 0.0), settled
+
+
+def measure_switch(run_dir, settled_span=1e-9):
+    """Switching time of the gain step in both directions from switch.txt.
+
+    GS must rise once and fall once. Each direction settles to the tone's
+    mean amplitude over the settled_span before the next edge or the run's end.
+    """
+    path = Path(run_dir) / "switch.txt"
+    table = read_table(path, ["time", "gs", "vout"])
+    time, gs = table["time"], table["gs"]
+    half = np.max(gs) / 2
+    if half <= 0:
+        raise MeasurementError(f"{path}: GS never rises")
+    high = gs > half
+    changes = np.flatnonzero(np.diff(high.astype(int)))
+    if len(changes) != 2 or high[0] or not high[changes[0] + 1]:
+        raise MeasurementError(f"{path}: GS must rise once and then fall once, it changes {len(changes)} times")
+    rise, fall = (time[index] + (half - gs[index]) / (gs[index + 1] - gs[index]) * (time[index + 1] - time[index])
+                  for index in changes)
+    try:
+        on, low_amplitude = switch_time(time, table["vout"], rise, fall - settled_span, fall)
+        off, high_amplitude = switch_time(time, table["vout"], fall, time[-1] - settled_span, time[-1])
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return {
+        "gs_switch_ns": max(on, off) * 1e9,
+        "gs_on_ns": on * 1e9,
+        "gs_off_ns": off * 1e9,
+        "gs_step_db": 20 * np.log10(high_amplitude / low_amplitude),
+    }

@@ -226,3 +226,50 @@ def test_tone_ripple_is_averaged_out_of_the_currents(tmp_path, write_table, post
     code, figures, error = post("wakeup", tmp_path)
     assert code == 0, error
     assert figures["wake_ns"] > 150
+
+
+# Gain-step switching on the awake chain
+RISE, FALL, SWITCH_STOP = 3 * NS, 7 * NS, 11 * NS
+
+
+def switch_columns(tau_on, tau_off, ratio=8.0, amplitude=0.04, step=0.4e-12):
+    """A tone that falls by ratio with tau_on after GS rises and recovers with tau_off after it falls."""
+    time = np.arange(0, SWITCH_STOP + step / 2, step)
+    low = amplitude / ratio
+    envelope = np.full_like(time, amplitude)
+    on = (time >= RISE) & (time < FALL)
+    envelope[on] = low + (amplitude - low) * np.exp(-(time[on] - RISE) / tau_on)
+    after = time >= FALL
+    at_fall = low + (amplitude - low) * np.exp(-(FALL - RISE) / tau_on)
+    envelope[after] = amplitude - (amplitude - at_fall) * np.exp(-(time[after] - FALL) / tau_off)
+    gs = np.interp(time, [RISE - 25e-12, RISE + 25e-12, FALL - 25e-12, FALL + 25e-12], [0, 1.2, 1.2, 0])
+    return {"time": time, "gs": gs, "vout": envelope * np.sin(2 * np.pi * 79e9 * time)}
+
+
+@pytest.mark.parametrize("tau_on, tau_off", [(0.2, 0.3), (0.3, 0.1)])
+def test_switch_times_both_directions(tmp_path, write_table, post, tau_on, tau_off):
+    write_table(tmp_path / "switch.txt", switch_columns(tau_on * NS, tau_off * NS))
+    code, figures, error = post("switch", tmp_path)
+    assert code == 0, error
+    on = tau_on * np.log(7 / (10 ** (0.5 / 20) - 1))
+    off = tau_off * np.log((7 / 8) / (1 - 10 ** (-0.5 / 20)))
+    assert figures["gs_on_ns"] == pytest.approx(on, abs=0.12)
+    assert figures["gs_off_ns"] == pytest.approx(off, abs=0.12)
+    assert figures["gs_switch_ns"] == max(figures["gs_on_ns"], figures["gs_off_ns"])
+    assert figures["gs_step_db"] == pytest.approx(20 * np.log10(8), abs=0.05)
+
+
+def test_switch_without_a_fall_fails(tmp_path, write_table, post):
+    columns = switch_columns(0.2 * NS, 0.2 * NS)
+    columns["gs"] = np.where(columns["time"] > RISE, 1.2, 0.0)
+    write_table(tmp_path / "switch.txt", columns)
+    code, _, error = post("switch", tmp_path)
+    assert code == 1
+    assert "GS must rise once and then fall once" in error
+
+
+def test_unsettled_switch_fails(tmp_path, write_table, post):
+    write_table(tmp_path / "switch.txt", switch_columns(2 * NS, 0.2 * NS))
+    code, _, error = post("switch", tmp_path)
+    assert code == 1
+    assert "tone not settled" in error
