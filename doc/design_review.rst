@@ -283,3 +283,78 @@ These were found while the model and the flow were built, on the circuits and be
      - The routed sequencer's flip-flops and hold buffers leak at 125 C, which the bench with the gate cell alone left out.
      - The power-down bench runs the routed netlist with every kit cell at transistor level.
      - Row powerdown_current: 2.64 uA at fast_cold (run), 2.39 uA at the fast, hot, low-supply crossing (``make crossings``).
+
+Findings on the landed chain
+----------------------------
+
+These were found on the chain as signed off before the gain step: the README's commands in a new clone, and a plain ngspice deck outside the project (.sp analysis, 50 ohm ports, VCC through 1 nH and 0.3 ohm, the extracted lna_core and lna_filter, fixed coil unless said), which reproduced the README's 26.79 dB, k of 23.9 and S11 of -11.18 dB at tt and 18.45 dB at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - serious
+     - In a new clone with an empty HOME, ``make`` ran every bench at tt in 9 min 17 s and then stopped with "benches: model failed at tt" (exit 2), although the model bench had printed its figures. The Makefile took any line that held the word "error" for a failure, and s21_error_db is a figure's name.
+     - Each bench is judged by the exit status of ``signoff sim``, which is non-zero when a run fails, and the benches run side by side, one ngspice thread each. ``.ci/run`` runs ``make`` before ``make test``.
+     - ``.ci/run`` (the README's main command on every landing).
+   * - L2
+     - moderate
+     - Every bench tied the chain's VSS, the ports' grounds and the supply's return to one ideal node. With an inductance LG between the chain's VSS and the rest: at tt 1 pH gave k of 4.98 and S11 of -9.1 dB, 2 pH k of 2.09 and -7.7 dB, 5 pH k of 0.28 at 85 GHz and S11 of -2.6 dB. At fast_cold 1 pH gave k of 2.44 and S11 of -6.31 dB (-6.37 dB with the ladder coil), and 2 pH k of 0.75 and -4.6 dB.
+     - The sp bench runs the chain on its 1 nH feed with LG of 0.5, 1, 2 and 5 pH, in both gain modes and with each coil, and prints ground_tolerance_ph. The datasheet's operating conditions state the ground that the chain needs at each corner.
+     - Project row ground_tolerance, at least 1 pH at every corner. tests/test_band.py (the range ends at the first inductance that fails, in either mode).
+   * - L3
+     - moderate
+     - The gain spreads 13.5 dB over the corners, so the receiver is either short of headroom at fast_cold (input P1dB of -28.8 dBm in one run) or near its 15 dB floor at slow_hot (2.0 dB of margin at the crossing of slow transistors and fast passives).
+     - The gain step answers the first. Its step is least at slow_hot, where the chain has the least gain, and most at fast_cold.
+     - Project row lowgain_p1db at tt and fast_cold, and the README's P1dB at fast_cold in both modes (``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`` and ``p1db_lowgain``).
+   * - L4
+     - minor
+     - rostra_lna/netlist.py, about 180 lines with tests, converted the routed Verilog to SPICE by hand, while the stock flow writes the routed netlist with power pins itself (its 6_final.cdl target).
+     - The power-down benches include the flow's own 6_final.cdl. Its cells have the same pins in the same order as the kit's SPICE cells, which ngspice reads with the upper-case .SUBCKT lines and escaped names as they are. The converter and its tests were removed, and ``make flow`` stops if the routed cell's pin order changes.
+     - Rows powerdown_current and lowgain_powerdown_current on the routed netlist from 6_final.cdl (run).
+
+Findings on the gain-step and second-channel plan
+-------------------------------------------------
+
+One fresh reviewer read the plans of the gain step and of the second channel and worked cases by hand. The second channel is not built yet, so G1 and G2 have no run yet and stand in signoff/pending with that channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - serious
+     - Through a common ground inductance LG, one channel's output current drives the other's input. Isolation is about 200 / abs(S21) for 1 pH at 79 GHz, some 14 dB at fast_cold, so 40 dB needs about 0.05 pH.
+     - The two-channel isolation is judged on the shared supply feed, printed against LG of 0.05 to 1 pH, and the datasheet states what ground 40 dB needs.
+     - None yet: the second channel is not built (signoff/pending).
+   * - G2
+     - serious
+     - Identical antennas drive both inputs in phase, so both output currents cross LG and each channel sees twice it: 1 pH common behaves like the single chain on 2 pH (k of 0.75, S11 of -4.6 dB at fast_cold).
+     - A two-channel row on the even-mode two-port, at least 0.5 pH.
+     - None yet: the second channel is not built (signoff/pending). The single chain's own figure is row ground_tolerance.
+   * - G3
+     - serious
+     - N1 to N3 and N4B sit at one VBE through their shunt coils, so a DC shunt there turns its stage off and pulls the reference away from the master mirror, and a DC-blocked one detunes its node.
+     - The switches at N2 and N3 hang behind DC-block caps with bleed resistors, the N4 switch sits on a node with no DC, and no switch carries current in either mode. The high-gain cost is held against the figures signed off before the step.
+     - Project rows highgain_gain_typical (at least 26.3 dB) and highgain_nf_typical (at most 4.6 dB) at tt, the locked rows at every corner, and the README's comparison before and after the step (run).
+   * - G4
+     - serious
+     - With gs_req high the function row's tone gain falls well under 15 dB, and a wake-up whose final currents come from the operating point (GS low) would misjudge a current step. The sequencer moves GS only at the wake edge, so a row on a GS edge while awake would time an edge that the IP with its sequencer never makes.
+     - The locked benches hold gs_req low. Copies with gs_req high carry the low-gain rows, and the low-gain wake-up also waits for a 79 GHz tone to settle. The switches take no DC, so the operating point's currents are the final ones in both modes. gs_switch_ns is printed at tt for a user who drives GS directly, and has no row.
+     - Project rows lowgain_function, lowgain_wakeup and lowgain_powerdown_current (run), and the bench gs_switch (``signoff sim signoff/rostra_lna.toml gs_switch --corner tt``).
+   * - G5
+     - moderate
+     - The low-gain transients, the low-gain P1dB at two corners and a second configuration add some 35 min of CPU, which puts CI near 20 to 25 min.
+     - CI is held under 25 min of wall time on 8 cores, and longer sweeps are make targets with recorded results.
+     - The CI time in the README.

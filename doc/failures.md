@@ -121,3 +121,19 @@ With a 1 F DC block or a zero-ohm resistor in the noise source, ngspice's AC sol
 ## Substrate taps under the gain-step bleed resistors
 
 The first drawing of lna_step failed DRC with seven rules (pSD.b, EXTB.c, Cnt.j, CntB.b2, CntB.c, CntB.j and Rppd.c), all at the lower heads of the two bleed resistors. Those heads reach into the VSS rail, and the rail's evenly spaced ptap1 cells landed on them, so tap diffusion lay under the resistor's poly head and the taps' pSD ran into its EXTBlock. The rppd PCell's EXTBlock reaches 0.2 um beside the body and 0.18 um past each head, and EXTB.c wants 0.31 um from it to any pSD. The layout script now leaves out every rail tap that comes within about 0.6 um of a bleed resistor's body.
+
+## Gain step across a collector coil
+
+The first gain step closed a PMOS across one stage's collector coil, from Ck to its decoupled node Dk, which needs no DC block. The collector already sees the low impedance of the next stage's input through its coupling cap, so the step was only 2.6 to 7.4 dB for 20 to 60 um of PMOS at tt, and the open switch's capacitance cost up to 2.3 dB of high gain. The step is now made by shunts to VSS at the interstage nodes N2, N3 and N4.
+
+## Low-gain noise figure with the step at N2
+
+With the step at N2 and N3 alone, a step of 16 dB at slow_hot brought the low-gain noise figure to about 15.5 dB, because only stage 1 is in front of N2. The N2 switch was cut to 8 um and most of the step moved to N3 and N4, which gave 13.4 dB at slow_hot.
+
+## Low-gain rejection with a large switch at N4
+
+With 24 um at N4 the low-gain rejection was 7.85 dB at slow_cold with the ladder coil, below the 8 dB row. A shunt at N4 lowers the node's impedance at 55 GHz as well, and the resonator branch suppresses only against a high node impedance there. Moving that switch to N4B kept the rejection but gave too little step. N4's switch is now 12 um and N3's 32 um, which gives 9.4 dB at slow_cold and a step of 16.1 dB at slow_hot.
+
+## Tone current in the low-gain wake-up
+
+The first low-gain wake-up read 110.5 ns at tt: the 79 GHz tone's own current in the collector coils, about 2 % of the bias in stage 4, kept the currents out of their 2 % band until the tone stopped. Each current is now averaged over one tone period before it is judged, and the run gives 19.7 ns. Where the tone stops, the average still holds part of a period for one period, at most the tone's share over pi, so the tone is stopped at a whole number of periods.
