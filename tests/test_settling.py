@@ -273,3 +273,16 @@ def test_unsettled_switch_fails(tmp_path, write_table, post):
     code, _, error = post("switch", tmp_path)
     assert code == 1
     assert "tone not settled" in error
+
+
+def test_slow_tail_in_the_settled_window_fails(tmp_path, write_table, post):
+    """A tone that settles with tau = 60 ns, stopped 110 ns after the enable edge as in the bench.
+
+    Against the mean of its last 10 ns it would read about 91 ns and pass,
+    but it rises 0.3 dB inside that window, 0.15 dB either side of the mean.
+    """
+    write_table(tmp_path / "wake.txt", wake_columns(time_grid()))
+    write_table(tmp_path / "tone.txt", tone_columns(60 * NS))
+    code, _, error = post("wakeup", tmp_path, "--tone-stop", str(ENABLE_AT + 110 * NS))
+    assert code == 1
+    assert "tone not settled: it moves 0.15" in error
