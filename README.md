@@ -1,6 +1,6 @@
 # rostra-lna
 
-rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames.
+rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, a gain-step mode for close-in targets, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames.
 
 ```
           F1            F2            F3                           F4
@@ -13,7 +13,8 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n --> lna_ctrl (clock gated) --> kit buffers --> PD, FC --> lna_core switches
+en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
+GS --> lna_step: NMOS shunts to VSS at N2 and N3 (behind CG2, CG3) and at N4
 ```
 
 Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 13 dB or more off the 55 GHz gain. Stage 2's emitter coil trades gain for input P1dB, and stage 3's holds its own two-port stable. A cascade model in scikit-rf, built from each section's simulation at the same corner and the resonator's closed form, agrees with the transistors within 0.02 dB, and the sequencer is routed by the stock OpenROAD flow. lna_core and lna_filter are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
@@ -120,6 +121,7 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | IREF | in | Reference current of 2.4 mA sourced into the pin, which sits at one VBE |
 | PD | in | 1.2 V CMOS, high powers the chain down |
 | FC | in | 1.2 V CMOS, high shorts the bias feed resistors while the chain wakes |
+| GS | in | 1.2 V CMOS, high selects low gain |
 | clk, rst_n, en, gs_req | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, synchronous release), frame enable, gain-step request taken at each wake |
 | pd, fc, gs, ready | out | lna_ctrl: power-down, fast-charge and gain step for the chain, and ready after ten clocks |
 
