@@ -358,3 +358,38 @@ One fresh reviewer read the plans of the gain step and of the second channel and
      - The low-gain transients, the low-gain P1dB at two corners and a second configuration add some 35 min of CPU, which puts CI near 20 to 25 min.
      - CI is held under 25 min of wall time on 8 cores, and longer sweeps are make targets with recorded results.
      - The CI time in the README.
+
+Findings on the plan with the gain step
+---------------------------------------
+
+One fresh reviewer read the specification and the plan with the gain step (rostra-lna architecture, doc/architecture.md) and nothing else, and worked cases by hand and with small decks of kit devices. Figures marked "run" come from ``signoff run signoff/rostra_lna.toml`` with lna_core, lna_filter and lna_step extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - GR1
+     - serious
+     - A low-gain wake-up that carries a 79 GHz tone for 110 ns after the enable edge costs some 550,000 steps of about 0.2 ps, 15 to 30 minutes a corner by the function bench's rate, and the low-gain P1dB adds 9 to 18 minutes a corner. The low-gain power-down copy judges the same circuit state as the high-gain one.
+     - The row asks for the tone, so the bench keeps it, from 64 ns to 176 ns, and the solver takes long steps again once it stops. The long low-gain rows come first in the configuration, so that their runs start early, no low-gain transient runs over the mismatch samples, and the low-gain P1dB runs six levels. The power-down copy stays: it shows at transistor level that a gs_req held high does not reach GS while the chain sleeps.
+     - Measured: wakeup_lowgain 7 min 21 s at tt (``signoff sim``), p1db_lowgain 7 min 16 s at tt with eight levels (run), and the whole of CI in the README.
+   * - GR2
+     - moderate
+     - The settled amplitude is the mean over the tone's last 10 ns, 100 to 110 ns after the enable edge. A tone whose envelope rises as 1 - exp(-t / 60 ns) enters 0.5 dB of that mean at 91 ns and passes, although it is 0.5 dB from its true final value only at 173 ns.
+     - The measurement fails a tone that moves more than 0.1 dB inside its settled window. That tone moves 0.3 dB there. The collector currents are still judged on the 290 ns run and fail if their last sample is outside the band.
+     - tests/test_settling.py, test_slow_tail_in_the_settled_window_fails (that case, stopped 110 ns after the enable edge) and test_unsettled_tone_fails.
+   * - GR3
+     - moderate
+     - The loop through a common ground inductance has a gain of about abs(S21) x 0.5 ohm per pH / 50 ohm, 0.35 at 1 pH with 31 dB of gain, so fast_cold sits at the row's 1 pH with no margin, and the grid of 0.5, 1, 2 and 5 pH reads any slip below 1 pH as 0.5 pH. A drawn ground strip of 20 um by 10 um already has about 7 pH, and extraction carries no inductance.
+     - The row and its grid stand as set. The sp bench prints k and S11 at each inductance in both modes, so the margin at 1 pH is seen. The datasheet tells the user that the input's and the output's ground returns must share less than 1 pH, for example by joining them to the plane at one point beside the chain. A finer search and a floorplan estimate of the shared ground are not done.
+     - Row ground_tolerance: 1 pH at fast_cold, 2 pH at tt and slow_cold, 5 pH at slow_hot (run). At fast_cold with 1 pH in high gain, k is 1.94 and S11 -8.37 dB, and 2 pH fails (sp post, run).
+   * - GR4
+     - minor
+     - In high gain, CG2 and CG3 charge at wake through the 5.2 kohm bleeds (3.1 ns), and the charging current crosses RB2 and RB3 after the fast-charge window has closed. In the reviewer's deck stages 2 and 3 came within 2 % at 17.4 ns, against 10.1 ns without the caps.
+     - Accepted. Driving the switch gates with gs or fc would charge the caps through the closed switches during the fast-charge window, but would make GS high for the first clock of every frame, and the wake-up keeps 66 ns of margin. Low gain is not affected, because the caps charge through the closed switches.
+     - Row wakeup: 25.5 to 33.8 ns over the corners, against 18.2 to 26.8 ns before the step (run). Row lowgain_wakeup: 19.7 to 27.6 ns (run).

@@ -16,12 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rostra_lna.band import decibels, rollett_k  # noqa: E402
 from rostra_lna.errors import MeasurementError  # noqa: E402
+from rostra_lna.settling import TONE_FREQUENCY, tone_envelope  # noqa: E402
 from rostra_lna.table import read_table  # noqa: E402
 from rostra_lna.touchstone import read_two_port  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
 CHAIN = "chain_fixed_lsup1n.s2p"
+CHAIN_LOW = "chain_fixed_lsup1n_low.s2p"
 PLOT_BAND = (50e9, 110e9)
 LIMIT_BYTES = 200_000
 
@@ -56,12 +58,12 @@ def read_values(path):
     return rows
 
 
-def chain(run, corner):
-    return read_two_port(run / "sp" / corner / CHAIN)
+def chain(run, corner, name=CHAIN):
+    return read_two_port(run / "sp" / corner / name)
 
 
-def model_curves(model, corner):
-    return read_csv(model / corner / "model_curves.csv", ["freq_ghz", "s21_db", "s11_db", "s22_db", "k", "nf_db"])
+def model_curves(model, corner, name="model_curves.csv"):
+    return read_csv(model / corner / name, ["freq_ghz", "s21_db", "s11_db", "s22_db", "k", "nf_db"])
 
 
 def save(figure, path):
@@ -109,6 +111,28 @@ def plot_sparameters(run, model, output):
     save(figure, output / "sparameters.png")
 
 
+# Low-gain S21 and S11 against frequency
+def plot_lowgain(run, model, output):
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for corner in CORNERS:
+        network = chain(run, corner, CHAIN_LOW)
+        keep = (network.f >= PLOT_BAND[0]) & (network.f <= PLOT_BAND[1])
+        ghz = network.f[keep] / 1e9
+        curves = model_curves(model, corner, "model_curves_low.csv")
+        for axis, (i, j), name in zip(axes, [(1, 0), (0, 0)], ["s21_db", "s11_db"]):
+            axis.plot(ghz, decibels(network.s[keep, i, j]), color=COLOURS[corner], label=corner)
+            axis.plot(curves["freq_ghz"], curves[name], color=COLOURS[corner], linestyle="--", linewidth=0.8)
+
+    for axis, label in zip(axes, ["S21 (dB)", "S11 (dB)"]):
+        shade_band(axis)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=8, ncol=4, loc="lower center")
+    axes[0].set_title("Low gain (GS high): extracted chain (solid) and cascade model (dashed)", fontsize=9)
+    axes[-1].set_xlabel("Frequency (GHz)")
+    save(figure, output / "sparameters_low.png")
+
+
 # Noise figure against frequency
 def plot_noise(run, model, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -149,6 +173,40 @@ def plot_wakeup(run, output):
            "Wake-up at tt, extracted core", ncol=3)
 
 
+# Output tone through a GS pulse on the awake chain
+def plot_gs_switch(switch, output):
+    table = read_table(switch / "switch.txt", ["time", "gs", "vout"])
+    time, gs, vout = table["time"], table["gs"], table["vout"]
+    if np.max(gs) <= 0:
+        raise MeasurementError(f"{switch / 'switch.txt'}: GS never rises")
+
+    # Fit the tone over windows of eight periods for its envelope
+    periods = 8
+    try:
+        ends, amplitudes = tone_envelope(time, vout, TONE_FREQUENCY, time[0], time[-1], periods)
+    except MeasurementError as error:
+        raise MeasurementError(f"{switch / 'switch.txt'}: {error}") from None
+    centres = (ends - periods / TONE_FREQUENCY / 2) * 1e9
+    power_dbm = 10 * np.log10(np.maximum(amplitudes, 1e-12) ** 2 / 2 / 50 / 1e-3)
+
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    nanoseconds = time * 1e9
+    scale = np.max(np.abs(vout)) * 1e3 / np.max(gs)
+    axes[0].plot(nanoseconds, vout * 1e3, color="tab:blue", linewidth=0.3, label="RFOUT")
+    axes[0].plot(nanoseconds, gs * scale, color="0.3", linestyle=":", label="GS (scaled)")
+    axes[0].set_ylabel("RFOUT (mV)")
+    axes[0].legend(fontsize=8, loc="lower left")
+    axes[0].set_title(f"GS switched on the awake chain at {switch.name}, -40 dBm at 79 GHz "
+                      "(signoff sim signoff/rostra_lna.toml gs_switch)", fontsize=9)
+
+    axes[1].plot(centres, power_dbm, color="tab:blue", marker=".", markersize=2, linewidth=0.8)
+    axes[1].set_ylabel("79 GHz output tone (dBm)")
+    axes[1].set_xlabel("Time (ns)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    save(figure, output / "gs_switch.png")
+
+
 # Gain and rejection over the resonator's RS
 def plot_rs_sweep(model, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -159,16 +217,16 @@ def plot_rs_sweep(model, output):
 
 
 # Characteristics table, one line a row of every configuration
-CONFIGS = ("rostra_lna", "lna_core", "lna_filter")
+CONFIGS = ("rostra_lna", "lna_core", "lna_filter", "lna_step")
 TABLE_START = "<!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->"
 TABLE_END = "<!-- end of characteristics -->"
 SOURCES = {
     "layout": "extracted cell",
-    "configured": "extracted core and filter",
-    "schematic": "extracted core and filter, kit logic cells from their SPICE",
+    "configured": "extracted core, filter and step",
+    "schematic": "extracted core, filter and step, kit logic cells from their SPICE",
 }
 BENCH_SOURCES = {
-    "model": "model, from sections of the extracted core and filter",
+    "model": "model, from sections of the extracted core, filter and step",
     "ctrl": "RTL in Icarus",
     "flow": "routed lna_ctrl",
 }
@@ -243,13 +301,17 @@ def main(argv=None):
     parser.add_argument("--model", type=Path, default=ROOT / "build" / "model")
     parser.add_argument("--output", type=Path, default=ROOT / "doc")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--switch", type=Path,
+                        default=ROOT / "build" / "signoff" / "rostra_lna.sim.gs_switch" / "spec" / "gs_switch" / "tt")
     arguments = parser.parse_args(argv)
 
     try:
         plot_sparameters(arguments.run, arguments.model, arguments.output)
+        plot_lowgain(arguments.run, arguments.model, arguments.output)
         plot_noise(arguments.run, arguments.model, arguments.output)
         plot_stability(arguments.run, arguments.output)
         plot_wakeup(arguments.run, arguments.output)
+        plot_gs_switch(arguments.switch, arguments.output)
         plot_rs_sweep(arguments.model, arguments.output)
         write_table(arguments.signoff, arguments.output / "datasheet.md")
     except MeasurementError as error:

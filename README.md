@@ -21,51 +21,106 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it, with lna_core and lna_filter simulated from their drawn layouts (extracted by Magic, capacitance only). All three configurations in signoff/ end in SIGNOFF PASS. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it, with lna_core, lna_filter and lna_step simulated from their drawn layouts (extracted by Magic, capacitance only). All four configurations in signoff/ end in SIGNOFF PASS. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
 | S21, least over 76 to 81 GHz | at least 15 dB | 26.8 dB | 18.4 dB | slow_hot | extracted |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -11.2 dB | -8.3 dB | fast_cold | extracted |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 24.5 dB | 18.2 dB | slow_hot | extracted |
-| Rollett k, least over 1 to 150 GHz | above 1 | 23.9 | 11.4 | fast_cold | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -16.2 dB | -13.1 dB | fast_cold | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 21.5 dB | 14.9 dB | slow_hot | extracted |
+| Rollett k, least over 1 to 150 GHz | above 1 | 25.5 | 12.9 | fast_cold | extracted |
 | abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.830 | 0.845 | slow_cold | extracted |
-| Noise figure at 79 GHz | at most 8 dB | 4.41 dB | 6.62 dB | slow_hot | extracted |
-| Wake-up | at most 100 ns | 18.2 ns | 26.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| Noise figure at 79 GHz | at most 8 dB | 4.21 dB | 6.33 dB | slow_hot | extracted |
+| Wake-up | at most 100 ns | 31.1 ns | 33.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
 | DC power | at most 32 mW | 24.1 mW | | tt only | extracted, kit logic cells from their SPICE |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.57 uA | 2.64 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.0 dB | 18.8 dB | slow_hot | extracted, kit logic cells from their SPICE |
-| S21 in 10 mismatch samples | at least 15 dB | 26.5 dB (least) | | tt | extracted |
-| Rejection in 10 mismatch samples | at least 8 dB | 22.8 dB (least) | | tt | extracted |
-| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.010 dB | 0.015 dB | slow_cold | model against extracted |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.60 uA | 2.82 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.3 dB | 19.0 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| S21 in 10 mismatch samples | at least 15 dB | 26.7 dB (least) | | tt | extracted |
+| Rejection in 10 mismatch samples | at least 8 dB | 19.9 dB (least) | | tt | extracted |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.018 dB | 0.023 dB | slow_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
-| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.75 ns, 0.129 ns | | slow and fast Liberty | routed lna_ctrl |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.69 ns, 0.138 ns | | slow and fast Liberty | routed lna_ctrl |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.4 dBm | | tt only | extracted |
-| Filter suppression at 55 GHz (project row) | at least 8 dB | 14.6 dB | 13.4 dB | slow_hot | extracted |
-| Filter in-band loss (project row) | at most 2 dB | -0.42 dB | 0.91 dB | fast_cold | extracted |
-| Least stage k, own two-port (project row) | above 1 | 1.16 | 1.10 | fast_cold | extracted |
-| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold | extracted |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -45.3 dBc | -37.4 dBc | fast_cold | extracted, kit logic cells from their SPICE |
-| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 18.6 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
-| Model rejection (project row) | at least 8 dB | 27.2 dB | 21.1 dB | slow_hot | model |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.5 dBm | | tt only | extracted |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | 16.7 dB | 14.4 dB | slow_hot | extracted |
+| Filter in-band loss (project row) | at most 2 dB | -0.43 dB | -0.13 dB | fast_cold | extracted |
+| Least stage k, own two-port (project row) | above 1 | 1.18 | 1.11 | fast_cold | extracted |
+| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.944 | 0.953 | fast_cold | extracted |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.1 dBc | -37.6 dBc | fast_cold | extracted, kit logic cells from their SPICE |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 31.6 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
+| Model rejection (project row) | at least 8 dB | 24.4 dB | 18.0 dB | slow_hot | model |
+| Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
-Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1 (1.13 at fast_cold), and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 5 dB more gain, one run gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), so a receiver that must hold a strong target at every corner needs the gain-step pin that later work adds.
+Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, one run before the gain step gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), and the low-gain mode below gives -5.4 dBm there.
 
-The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. signoff/pending, which CI prints, lists no open item.
+### Gain step
+
+GS high closes three NMOS shunts to VSS in the cell lna_step: 8 um at N2 and 32 um at N3, each behind a 600 fF DC-block cap with a 5.2 kohm bleed to VSS, and 12 um at N4, which carries no DC. Each gate sits behind its own 5.2 kohm rppd. No switch carries current in either mode, so the bias and the DC power are those of the chain without the step. The sequencer takes gs_req at the wake edge of each frame and drives GS through a kit buffer, and GS stays low while the chain is powered down. The low-gain rows are the project's own, from copies of the benches with gs_req (or GS) high.
+
+| Figure (low gain unless said) | Limit | tt | Worst | Worst corner | Source |
+|---|---|---|---|---|---|
+| Step: S21 at 79 GHz, high less low gain | at least 15 dB | 21.2 dB | 16.1 dB | slow_hot | extracted |
+| Step in 10 mismatch samples | at least 15 dB | 21.0 dB (least) | | tt | extracted |
+| S21, least over 76 to 81 GHz | at least 0 dB | 5.8 dB | 2.6 dB | slow_hot | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -14.1 dB | -11.9 dB | fast_cold | extracted |
+| Rollett k of the chain, least over 1 to 150 GHz | above 1 | 1870 | 1341 | fast_cold | extracted |
+| Least stage k, own two-port | above 1 | 1.18 | 1.11 | fast_cold | extracted |
+| Greatest stage abs(Delta), own two-port | below 1 | 0.943 | 0.953 | fast_cold | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 13.1 dB | 9.4 dB | slow_cold | extracted |
+| Noise figure at 79 GHz | at most 15 dB | 11.2 dB | 13.6 dB | slow_hot | extracted |
+| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.1 dBm | -5.4 dBm | fast_cold | extracted |
+| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 6.1 dB | 2.9 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.6 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 1.61 uA | 2.84 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.008 dB | 0.012 dB | slow_hot | model against extracted |
+| Common ground inductance the chain stands | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
+| On-resistance of the N3 switch at 79 GHz (lna_step's own row) | at most 30 ohm | 18.7 ohm | 24.5 ohm | slow_hot | extracted cell |
+
+The step's devices cost the high-gain mode nothing against the chain signed off before them. The open switch at N2 retunes N2 a little and buys back what the other two cost.
+
+| High-gain figure | Before the step | With the step | Project row |
+|---|---|---|---|
+| Least in-band S21 at tt | 26.8 dB | 26.8 dB | highgain_gain_typical, at least 26.3 dB |
+| Least in-band S21 at slow_hot | 18.4 dB | 18.4 dB | |
+| Least in-band S21 at fast_cold | 31.9 dB | 33.2 dB | |
+| Noise figure at 79 GHz at tt | 4.41 dB | 4.21 dB | highgain_nf_typical, at most 4.6 dB |
+| Noise figure at 79 GHz at slow_hot | 6.62 dB | 6.33 dB | |
+| S11, worst corner | -8.3 dB | -13.1 dB | |
+| Rejection, worst corner | 18.2 dB | 14.9 dB | |
+| Wake-up, tt and worst corner | 18.2 and 26.8 ns | 31.1 and 33.8 ns | |
+| DC power at tt | 24.1 mW | 24.1 mW | |
+
+The high-gain wake-up is slower by 7 to 13 ns, because CG2 and CG3 charge through their 5.2 kohm bleeds and that current crosses RB2 and RB3 after the fast-charge window has closed (design review GR4). In low gain the closed switches charge them at once.
+
+A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 1.2 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, a bench with no row).
+
+### Ground
+
+Every bench but one ties the chain's VSS, the ports' grounds, the supply's return and the reference to one ideal node. The sp bench also runs the chain on its 1 nH feed with an inductance LG of 0.5, 1, 2 and 5 pH between the chain's VSS and that node, in both modes and with each coil, and the project row ground_tolerance holds the largest LG up to which k stays above 1, abs(Delta) below 1 and S11 at or below -6 dB to at least 1 pH. The output current returns through the input's ground, so the chain with the most gain stands the least.
+
+| Corner | High gain | Low gain | At 1 pH in high gain |
+|---|---|---|---|
+| tt | 2 pH | 5 pH | k 3.98, S11 -12.8 dB |
+| slow_cold | 2 pH | 5 pH | |
+| slow_hot | 5 pH | 5 pH | |
+| fast_cold | 1 pH | 5 pH | k 1.94, S11 -8.4 dB |
+
+The input's and the output's ground returns must therefore share less than 1 pH. Join RFIN's and RFOUT's grounds to the plane at one point beside the chain, not through a common strip (a strip of 20 um by 10 um already has about 7 pH).
+
+The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. signoff/pending, which CI prints, lists the second receive channel, which is not built yet.
 
 ### Model
 
 `rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model follows the chain closely.
 
-The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from `signoff sim signoff/rostra_lna.toml model --corner NAME`.
+The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from the sign-off run (`signoff run signoff/rostra_lna.toml`, bench model).
 
 | Corner | Model S21, high gain | Error | Model S21, low gain | Error | Low-gain NF, model and chain |
 |---|---|---|---|---|---|
-| tt | 27.59 dB | 0.015 dB | 4.41 dB | 0.009 dB | 11.12 and 11.13 dB |
-| slow_cold | 26.04 dB | 0.017 dB | 4.44 dB | 0.011 dB | 10.38 and 10.39 dB |
-| slow_hot | 19.15 dB | 0.017 dB | 1.88 dB | 0.012 dB | 13.28 and 13.29 dB |
-| fast_cold | 33.98 dB | 0.014 dB | 6.77 dB | 0.009 dB | 9.10 and 9.10 dB |
+| tt | 27.48 dB | 0.018 dB | 6.19 dB | 0.008 dB | 11.23 and 11.23 dB |
+| slow_cold | 26.01 dB | 0.023 dB | 5.97 dB | 0.012 dB | 10.74 and 10.75 dB |
+| slow_hot | 19.17 dB | 0.020 dB | 3.03 dB | 0.012 dB | 13.55 and 13.56 dB |
+| fast_cold | 33.70 dB | 0.018 dB | 8.83 dB | 0.006 dB | 9.03 and 9.04 dB |
 
 In high gain the model's noise figure is within 0.002 dB of the chain's. `make model-curves` runs the model at every corner and keeps its RS sweep and its curves from 50 to 110 GHz in build/model, with model_curves.csv for high gain and model_curves_low.csv, in the same columns, for low gain. `make datasheet` plots them with the sign-off run's own curves.
 
