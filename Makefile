@@ -104,6 +104,7 @@ datasheet: setup
 rfcmim-run: setup layout
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	$(SIGNOFF) extract signoff/lna_filter.toml lna_filter
+	$(SIGNOFF) extract signoff/lna_step.toml lna_step
 	$(PYTHON) tools/rfcmim_run.py
 
 clean:

@@ -17,7 +17,7 @@ en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
 GS --> lna_step: NMOS shunts to VSS at N2 and N3 (behind CG2, CG3) and at N4
 ```
 
-Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 13 dB or more off the 55 GHz gain. Stage 2's emitter coil trades gain for input P1dB, and stage 3's holds its own two-port stable. A cascade model in scikit-rf, built from each section's simulation at the same corner and the resonator's closed form, agrees with the transistors within 0.02 dB, and the sequencer is routed by the stock OpenROAD flow. lna_core and lna_filter are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
+Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 13 dB or more off the 55 GHz gain. Stage 2's emitter coil trades gain for input P1dB, and stage 3's holds its own two-port stable. With GS high, NMOS shunts at N2, N3 and N4 drop the gain by 16 to 25 dB over the corners for close-in targets, and raise the input P1dB by as much. A cascade model in scikit-rf, built from each section's simulation at the same corner and the resonator's closed form, agrees with the transistors within 0.03 dB in both modes, and the sequencer is routed by the stock OpenROAD flow. lna_core, lna_filter and lna_step are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
 
 ## Results
 
@@ -161,10 +161,10 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 | Command | What it does |
 |---|---|
-| `make` | Takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner, and copies the chain's Touchstone files to build/touchstone/tt |
-| `make test` | Runs the Python tests, draws lna_core and lna_filter, takes lna_ctrl through the stock flow, then `signoff run` on every configuration in signoff/: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
+| `make` | Draws the three cells, takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
+| `make test` | Runs the Python tests, draws lna_core, lna_filter and lna_step, takes lna_ctrl through the stock flow, then `signoff run` on every configuration in signoff/: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner. `make layout` draws the two cells into build/gds, `make pictures` redraws doc/lna_core.png and doc/lna_filter.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
+`make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the three cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_filter.png and doc/lna_step.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
 
 ## Ports
 
@@ -188,13 +188,14 @@ The sequencer is described in rtl/README.md.
 |---|---|
 | circuits/lna_core.sp | Q1 to Q4, the master mirror, feed resistors, bypass caps, PD and FC switches |
 | circuits/lna_filter.sp | RS, RP and CF of the resonator |
+| circuits/lna_step.sp | The gain-step switches with their gate and bleed resistors |
 | circuits/coil.sp | Lumped coil of Q 15 at 79 GHz, fixed and ladder loss |
-| circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output |
+| circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output, and the gain step with its DC-block caps |
 | circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd, fc and gs |
 | flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
-| layout/ | Layout scripts of lna_core and lna_filter, their shared kit helpers, and the cell pictures' script |
+| layout/ | Layout scripts of lna_core, lna_filter and lna_step, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
-| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db |
+| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, and each drawn cell's own bench |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
 | rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
@@ -204,7 +205,7 @@ The sequencer is described in rtl/README.md.
 | crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Datasheet, architecture, design review, design failures and the plots |
 
-In the wake-up and function benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD and FC. The power-down bench runs the sequencer's routed netlist from the stock OpenROAD flow (`make flow`, described in rtl/README.md) with every kit cell at transistor level and the clock running, so the leakage of every flip-flop and the clock gate's own switching are counted.
+In the wake-up and function benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD, FC and GS. The power-down bench runs the sequencer's routed netlist from the stock OpenROAD flow (`make flow`, described in rtl/README.md) with every kit cell at transistor level and the clock running, so the leakage of every flip-flop and the clock gate's own switching are counted.
 
 ## Run times
 

@@ -88,7 +88,9 @@ The switch's on-resistance rises at slow_hot, where the chain also has the least
 | High-gain S21 and NF, against the chain before the step | within 0.5 dB and 0.2 dB | 26.8 dB and 4.3 dB (26.8 dB and 4.41 dB before) | 18.4 dB at slow_hot (18.4 dB before) |
 | DC current, either mode | at most 0.5 mA more than before | none | none |
 
-lna_ctrl registers gs_req at the wake edge, the clock edge at which pd falls, holds gs until en falls, and clears it with pd, so the chain is never in low gain while powered down and a change of gs_req inside a frame does not reach GS. GS is driven by a kit sg13g2_buf_1 like PD and FC. In the transient benches the locked rows judge high gain with gs_req held low, and the low-gain rows come from copies of the wake-up, function, power-down and P1dB benches with gs_req (or GS) high. The low-gain wake-up also carries a -40 dBm 79 GHz tone from the enable edge and is met when every collector current is within 2 % of its final value (each averaged over one tone period) and the tone within 0.5 dB of its settled amplitude. The settled amplitude is the mean over the tone's last 10 ns, which start 100 ns after the enable edge.
+lna_ctrl registers gs_req at the wake edge, the clock edge at which pd falls, holds gs until en falls, and clears it with pd, so the chain is never in low gain while powered down and a change of gs_req inside a frame does not reach GS. GS is driven by a kit sg13g2_buf_1 like PD and FC. In the transient benches the locked rows judge high gain with gs_req held low, and the low-gain rows come from copies of the wake-up, function, power-down and P1dB benches with gs_req (or GS) high. The low-gain wake-up also carries a -40 dBm 79 GHz tone from just before the enable edge and is met when every collector current is within 2 % of its final value (each averaged over one tone period) and the tone within 0.5 dB of its settled amplitude. The currents are judged over the whole 290 ns run as in high gain. The settled amplitude is the mean over the tone's last 10 ns, which start 100 ns after the enable edge, and a tone that still moves more than 0.1 dB inside that window fails. The tone then stops at a whole number of periods, so the solver takes long steps again.
+
+In high gain CG2 and CG3 charge at wake through their bleeds (3.1 ns), and that current crosses RB2 and RB3 after the fast-charge window has closed, which adds 7 to 13 ns to the high-gain wake-up (about 31 ns at tt). Driving the switch gates with gs or fc would charge them through the closed switches, but would make GS high for the first clock of every frame, so the plan carries the longer wake-up instead.
 
 ## Ground
 
@@ -112,7 +114,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Filter suppression at 55 GHz (project row) | at least 8 dB | about 15 dB | 7 dB |
 | Filter in-band loss (project row) | at most 2 dB | about -1.1 dB (the branch raises the gain a little) | 3 dB |
 | Rollett k, 1 to 150 GHz | above 1 | at least 10 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
-| Wake-up | at most 100 ns | about 20 ns, with the units' thermal tail about 30 ns at fast_cold | 70 ns |
+| Wake-up | at most 100 ns | about 31 ns with the gain step's DC-block caps, 34 ns at fast_cold | 66 ns |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.6 uA, most of it the clock gate's own clock inverters and the leakage of the routed logic | ff, 2.6 uA |
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -23 dBm, set by the output stage at 27 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB, with the model's sections and the chain each on a 1 nH feed | 1 dB |
@@ -127,15 +129,18 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 
 | Bench | Kind | Figures |
 |---|---|---|
-| sp | deck, ngspice's .sp from 1 to 150 GHz, 50 ohm portnum ports, the chain at three supply feeds, the reference chain without the resonator branch, and each stage cut at its interstage nodes, each coil variant to a Touchstone file, read by the post script with scikit-rf | s21_min_db, s11_max_db, rejection_db, k_min, delta_max (each the worst over coils and supply feeds), filter_suppression_db, filter_inband_loss_db, and stageK_k_min, stageK_delta_max |
-| noise | deck, .noise at 79 GHz with each coil, noiseless source and load | nf_db (the worse coil) |
+| sp | deck, ngspice's .sp from 1 to 150 GHz, 50 ohm portnum ports, the chain at three supply feeds, the reference chain without the resonator branch, and each stage cut at its interstage nodes, each coil variant to a Touchstone file, in both gain modes, and the chain over a common ground inductance, read by the post script with scikit-rf | s21_min_db, s11_max_db, rejection_db, k_min, delta_max (each the worst over coils and supply feeds), filter_suppression_db, filter_inband_loss_db, stageK_k_min, stageK_delta_max, the same with the prefix lowgain_, gain_step_db and ground_tolerance_ph |
+| noise | deck, .noise at 79 GHz with each coil in both modes, noiseless source and load | nf_db and lowgain_nf_db (the worse coil) |
 | wakeup | deck, transient with lna_ctrl in d_cosim, whose operating point is the chain awake; also run over 10 mismatch samples at tt | wake_ns, power_mw, ic1_ma to ic4_ma, charge_ns |
 | powerdown | deck, transient with IREF off, the routed lna_ctrl at transistor level holding PD high with the clock running and en low | idd_ua, pd_min_v, fc_max_v |
 | function | deck, transient: en rises, the logic wakes the chain, a -40 dBm 79 GHz tone is gated on at 110 ns | gain_db, spur_dbc |
 | p1db | deck, transient power sweep at 79 GHz, 8 points | ip1db_dbm |
+| wakeup_lowgain, function_lowgain, powerdown_lowgain, p1db_lowgain | the same decks with gs_req (or GS) high; the wake-up also carries a 79 GHz tone from 64 to 176 ns and the P1dB runs 6 levels up to 0 dBm | wake_ns (currents and tone), gain_db, idd_ua, ip1db_dbm |
+| gs_switch | deck, the awake chain with a 79 GHz tone, GS from a kit buffer rising at 3 ns and falling at 7 ns; no row | gs_on_ns, gs_off_ns, gs_switch_ns |
+| step (lna_step alone) | deck, each drain of the drawn cell driven at 79 GHz with GS high and low | ron_d2_ohm to ron_d4_ohm, coff_d2_ff to coff_d4_ff |
 | mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |
 | filter (lna_filter alone) | deck, the drawn branch with its coil through a 50 ohm port, and the cell's own RS, RP, CF and terminal capacitance measured at its ports | branch_error_pct against the closed form |
-| model | command, one deck of its own: each section's two-port both ways and its .noise at six source impedances, the filter's elements and the whole chain at the same corner, cascaded in scikit-rf with the closed-form resonator | s21_error_db, model_rejection_db |
+| model | command, one deck of its own: each section's two-port both ways and its .noise at six source impedances, the filter's elements and the whole chain at the same corner, in both modes, cascaded in scikit-rf with the closed-form resonator | s21_error_db, lowgain_s21_error_db, model_rejection_db |
 | ctrl | command, Icarus, no corners | failures, unknown_outputs |
 | flow | command, stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |
 
@@ -143,10 +148,11 @@ Each stage's own two-port is cut at the interstage nodes N1 to N5 (N4 and N4B ar
 
 ## Layout
 
-lna_core and lna_filter are drawn by short scripts (layout/lna_core.py and layout/lna_filter.py, with layout/kit.py) from the kit's fixed npn13G2 cell and its PCells, with the wires drawn by hand. In lna_core the HBTs stand in two rows of nine units at the fixed cell's pitch. Row A holds Q1, one unit of QM and Q2, and row B holds Q3, the other unit of QM and Q4, so every stage has a mirror unit beside it in the same orientation. The bias resistors and switches sit between the rows, and the bypass plates above and below. Each cell has its own configuration of kind analog (DRC, LVS, extraction and one row on the cell alone), and the chain's configuration simulates both cells from their extracted netlists (capacitance only), without the estimated wire loads that stood for the core's wiring. The coils, the section caps and the decoupling stay schematic.
+lna_core, lna_filter and lna_step are drawn by short scripts (layout/lna_core.py, layout/lna_filter.py and layout/lna_step.py, with layout/kit.py) from the kit's fixed npn13G2 cell and its PCells, with the wires drawn by hand. In lna_core the HBTs stand in two rows of nine units at the fixed cell's pitch. Row A holds Q1, one unit of QM and Q2, and row B holds Q3, the other unit of QM and Q4, so every stage has a mirror unit beside it in the same orientation. The bias resistors and switches sit between the rows, and the bypass plates above and below. Each cell has its own configuration of kind analog (DRC, LVS, extraction and one row on the cell alone), and the chain's configuration simulates every drawn cell from its extracted netlist (capacitance only), without the estimated wire loads that stood for the core's wiring. The coils, the section caps and the decoupling stay schematic.
 
 ## Steps
 
 1. The whole chain at typical, every bench, the measurement code with tests, the configuration with the typical function row met, and one run of sp and noise at slow_hot outside CI.
 2. Every row at every corner and in mismatch, the supply decoupling and the resonator retune, the crossing runs, then the layout of lna_core and lna_filter, DRC and LVS clean, and the benches rerun on the extracted netlists.
 3. The model, lna_ctrl's self-checking bench and OpenROAD flow, and the datasheet.
+4. The gain step: the switches on the sp bench, gs_req through the sequencer with its testbench and flow, the cell lna_step drawn, the low-gain rows at every corner, the model in both modes, and the ground tolerance.
