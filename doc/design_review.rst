@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, and once more after the architecture changed. Every finding is listed here with the test or run that covers it. Figures name the command that made them. "Run at tt" figures come from ``signoff run signoff/rostra_lna.toml`` (its table is ``build/signoff/rostra_lna/spec/table.md``) unless another command is named.
+The plan was reviewed twice before design work, once more after the architecture changed, and again for the gain step. Every finding is listed here with the test or run that covers it. Figures name the command that made them. Figures marked "run" come from ``signoff run signoff/rostra_lna.toml`` on the chain with the gain step (its table is ``build/signoff/rostra_lna/spec/table.md``) unless another command is named. A failing case keeps the figures of the circuit in which it was found.
 
 Findings on the first plan
 --------------------------
@@ -19,12 +19,12 @@ Findings on the first plan
      - serious
      - Four stages of 5.5 dB less 2 dB of resonator loss give 20 dB at typical. At slow_hot a 0.4 mA unit loses fT and beta, about 7 dB over the chain, which leaves 10 to 12 dB.
      - Each unit runs at about 1.2 mA, where the kit model's gain at 80 GHz is within 0.5 dB of its peak, and each stage has four units. Stage 2 carries 50 pH of emitter degeneration for the input P1dB and stage 3 18 pH for its own stability (M1), and the chain has 26.8 dB at typical (run).
-     - Rows gain and gain_mismatch at every corner: 18.4 dB at slow_hot (run), and 17.0 dB at the crossing of slow transistors with fast passives (``make crossings``). The voltage gains at 79 GHz between interstage nodes in that run are 10.3, -2.0, 5.3, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 11.5, 0.1, 8.0, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
+     - Rows gain and gain_mismatch at every corner: 18.4 dB at slow_hot (run), and 17.8 dB at the crossing of slow transistors with fast passives (``make crossings``). The voltage gains at 79 GHz between interstage nodes in that run are 10.3, -2.0, 5.3, -3.7 (resonator section) and 8.3 dB for stages 1, 2, 3, the resonator and stage 4 at slow_hot, against 11.5, 0.1, 8.0, -5.1 and 11.0 dB at tt. The resonator section's loss at 79 GHz is the divider of CS3, N4 and CR, not the branch: without the branch the least in-band S21 is lower (row filter_inband_loss).
    * - DR2
      - serious
      - With RS = 100 ohm the resonator discriminates 0.15 dB between 55 and 79 GHz, while each transistor has 1.5 to 3.8 dB more gain at 55 GHz.
      - The resonator branch sits at N4, between two series caps, where the node presents about 82 ohm at 55 GHz without it, and RS is a few ohms of rsil (C1). The interstage networks are high-pass pi sections.
-     - Rows rejection and rejection_mismatch: 24.5 dB at tt, 18.2 dB at slow_hot, and at least 22.8 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 30.3 to 7.4 dB as RS rises, so RS is 4.5 ohm of rsil.
+     - Rows rejection and rejection_mismatch: 21.5 dB at tt, 14.9 dB at slow_hot, and at least 19.9 dB in the mismatch samples (run). ``make rs-sweep`` runs the chain at typical with a 100 pH feed for RS from 3 to 448 ohm: rejection falls from 30.1 to 8.8 dB as RS rises (30.3 to 7.4 dB before the gain step), so RS is 4.5 ohm of rsil.
    * - DR3
      - moderate
      - A closed-form Z2 without the coil's own 2.8 ohm understates in-band resonator loss by 0.8 to 1.4 dB.
@@ -39,7 +39,7 @@ Findings on the first plan
      - serious
      - Q1's NFmin, the input loss and the stage gain all worsen at slow_hot, so 6.0 dB at typical becomes 8.8 dB.
      - Typical noise figure well under the plan's 5.2 dB.
-     - Row noise_figure at every corner: 4.41 dB at tt and 6.62 dB at slow_hot (run), and 6.84 dB at the crossing of slow transistors with fast passives (``make crossings``).
+     - Row noise_figure at every corner: 4.21 dB at tt and 6.33 dB at slow_hot (run), and 6.45 dB at the crossing of slow transistors with fast passives (``make crossings``).
    * - DR6
      - moderate
      - A first-entry measurement reports a collector current that overshoots through its band as settled.
@@ -49,17 +49,17 @@ Findings on the first plan
      - moderate
      - A 10 mV step across RB with tau of 8 ns and the thermal tail reach 84 ns at slow_cold.
      - RBk CBk is at most 0.9 ns and the step about 6 mV. Fast-charge is held for one clock period (C3).
-     - Row wakeup at every corner: 18.4 ns at slow_cold and 26.8 ns at fast_cold, the worst (run).
+     - Row wakeup at every corner: 31.9 ns at slow_cold and 33.8 ns at fast_cold, the worst, with the gain step's DC-block caps (run, GR4).
    * - DR8
      - moderate
      - IREF feeds every base, QM runs cooler than the stage units, and stages of fractional unit counts cannot be built.
      - M = 2, whole units, and RBk plus each stage's stabilising rppd equal to 600 ohm with 2 RBM = 4 x 600 ohm.
-     - The wakeup bench prints each collector current: 4.55, 4.36, 4.70 and 4.69 mA at tt against 4.8 mA (run). Stages 2 and 3 are low because the fixed-loss coil model puts their emitter coils' 79 GHz loss, 1.7 and 0.6 ohm, in the DC path as well. Row dc_power (24.1 mW) and gain_mismatch (least 26.5 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
+     - The wakeup bench prints each collector current: 4.55, 4.36, 4.70 and 4.69 mA at tt against 4.8 mA (run). Stages 2 and 3 are low because the fixed-loss coil model puts their emitter coils' 79 GHz loss, 1.7 and 0.6 ohm, in the DC path as well. Row dc_power (24.1 mW) and gain_mismatch (least 26.7 dB). The drawn core's own row holds each current within 7.3 % of twice the reference (``signoff run signoff/lna_core.toml``).
    * - DR9
      - serious
      - A free-running clock into about seven flip-flops draws about 21 uA in power-down, which d_cosim does not show.
      - The sequencer's clock passes the kit clock gate sg13g2_lgcp_1, closed in power-down.
-     - Row powerdown_current at 125 C and 1.26 V: the routed lna_ctrl at transistor level, with the drawn core, draws 1.57 uA at tt and 2.64 uA at fast_cold (run).
+     - Row powerdown_current at 125 C and 1.26 V: the routed lna_ctrl at transistor level, with the drawn core, draws 1.60 uA at tt and 2.82 uA at fast_cold (run).
    * - DR10
      - moderate
      - ngspice's default maximum step follows TSTEP, so an RF transient takes about 500,000 steps a corner.
@@ -74,12 +74,12 @@ Findings on the first plan
      - serious
      - Four stages isolate about 70 dB, so the chain's k stays high while one stage is only conditionally stable.
      - Each stage's own two-port is cut at its interstage nodes and held to k above 1 and abs(Delta) below 1.
-     - Project rows stage1_stability_k to stage4_stability_delta. With every cut stage biased (M1), the least stage k is 1.10 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -37.4 dBc at worst (fast_cold).
+     - Project rows stage1_stability_k to stage4_stability_delta. With every cut stage biased (M1), the least stage k is 1.11 (stage 2, fast_cold) and the greatest stage abs(Delta) 0.953 (stage 4, fast_cold) (run). Project row function_spur holds the largest output tone away from 79 GHz under -15 dBc: -37.6 dBc at worst (fast_cold).
    * - DR13
      - moderate
      - Bypass caps sized up to the tau limit (about 70 pF) take 40 ns to charge from IREF at slow_cold.
      - CB1 to CB4 are 1.95 pF and CM 3.8 pF, about 5 ns of charge.
-     - The wakeup bench prints charge_ns, the time from the enable edge until the master node is within 2 % of its final value: 13.5 ns at tt (run), 4 ns after the first clock edge.
+     - The wakeup bench prints charge_ns, the time from the enable edge until the master node is within 2 % of its final value: 13.7 ns at tt (run), 4 ns after the first clock edge.
 
 Cases from the second review
 ----------------------------
@@ -117,7 +117,7 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - serious
      - In a mismatch run the twin chain draws its own devices, so its currents differ from the chain's by about 12 % and the 2 % band can never be met.
      - The twin is gone. Each final value is the chain's own awake operating point in the same run and sample (C6).
-     - Project row wakeup_mismatch over 10 samples at tt: 18.2 to 18.8 ns (run).
+     - Project row wakeup_mismatch over 10 samples at tt: 30.0 to 31.6 ns (run).
    * - R2
      - serious (size estimated)
      - Gear integration at a 0.8 ps step shifts and damps every tuned section at 79 GHz, so the function bench could read several dB low and hide an oscillation above 100 GHz.
@@ -127,7 +127,7 @@ The architecture changed in three ways: units at 1.2 mA in stages of four, the r
      - moderate
      - cap_cmim has no plate inductance. The kit's cap_rfcmim gives a 1.97 pF bypass cap about +j11 ohm at 79 GHz, and the resonator's CF acts as about 149 fF.
      - Every cap of the top level is an lna_mim, with its plate and feed inductance and 0.5 ohm of feed resistance as explicit parasitics. Each bypass cap in lna_core is eight 12.7 um plates in parallel, and the chain was tuned again.
-     - ``make rfcmim-run`` adds the inductance to every plate of the extracted lna_core. With the ladder coil, at tt and with a 100 pH supply feed, the chain keeps 27.9 dB of least in-band S21, 25.0 dB of rejection and k of 14.5, against 27.7, 26.0 and 15.1 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
+     - ``make rfcmim-run`` adds the inductance to every plate of the extracted lna_core. With the ladder coil, at tt and with a 100 pH supply feed, the chain with the gain step keeps 27.1 dB of least in-band S21, 20.5 dB of rejection and k of 25.1, against 27.0, 21.5 and 25.5 without. The first run of the original tuning with every plate's inductance gave k of 0.45 and -7.4 dB of rejection (see the design failures).
    * - R4
      - moderate
      - The power-down bench runs the clock gate and buffers at transistor level, but the flip-flops only as RTL, which leaves an estimated 0.8 to 1.0 uA uncounted.
@@ -182,7 +182,7 @@ The landed netlists were run outside the project in plain ngspice decks at tt wi
      - moderate
      - Least in-band S21 spanned 22.5 dB at slow_hot to 40.5 dB at fast_cold, and the excess gain at fast_cold sets the input P1dB there.
      - Stage 2 takes 80 pH of emitter degeneration, which moves 5.5 dB from gain to input P1dB at every corner. The p1db bench was run once at fast_cold before it.
-     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain, before the degeneration. Stretch row input_p1db at tt: -29.8 dBm with 5 pH, -26.7 dBm with 40 pH (``signoff sim signoff/rostra_lna.toml p1db --corner tt``), and -24.1 dBm with 80 pH, which met it. Stage 2 has 50 pH since stage 3 took 18 pH (M1), and the row reads -23.4 dBm (run).
+     - ``signoff sim signoff/rostra_lna.toml p1db --corner fast_cold``: -37.9 dBm at 41.5 dB of small-signal gain, before the degeneration. Stretch row input_p1db at tt: -29.8 dBm with 5 pH, -26.7 dBm with 40 pH (``signoff sim signoff/rostra_lna.toml p1db --corner tt``), and -24.1 dBm with 80 pH, which met it. Stage 2 has 50 pH since stage 3 took 18 pH (M1), and the row reads -23.5 dBm (run).
    * - C5
      - minor
      - Per-stage abs(Delta) was close to 1 below the band (stage 4: 0.9935 at slow_hot).
@@ -212,22 +212,22 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - moderate
      - Suppression moves with abs(Z2(55 GHz)). An rsil RS at wcs and 125 C with cap_cmim 10 % off raises abs(Z2(55 GHz)) by about 2.2 dB and moves fr2 by 3 GHz, which would use up a 2 dB allowance on a 10 dB design.
      - The branch was tuned to more than 14 dB of suppression at every corner, against the row's 8 dB.
-     - Row filter_suppression: 13.4 dB at slow_hot (run), and 13.2 dB at the fast, hot, low-supply crossing. The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
+     - Row filter_suppression: 14.4 dB at slow_hot (run), and 15.2 dB at the fast, hot, low-supply crossing. The crossings with slow transistors and fast passives, and the reverse, are run by ``make crossings`` (README).
    * - P2
      - moderate
      - The closed-form Z2 leaves out CF's plate inductance (11.2 pH in the chain), so its fr2 lies above the branch in the chain, and the filter bench, built from the extracted cell with capacitance only, cannot see it. lna_mim's 0.5 ohm feed is below the 0.70 to 0.75 ohm of the kit's cap_rfcmim.
      - The model's closed form takes LF plus CF's plate inductance, the drawn cell's own capacitance at TOP and LA, and CR with its plate inductance and feed resistance. The feed stays at lna_mim's 0.5 ohm.
-     - Row model_agreement: at most 0.015 dB at every corner (run), so the feed's 0.2 ohm cannot matter. The drawn branch's own row against the same closed form: at most 0.71 % (``signoff run signoff/lna_filter.toml``).
+     - Row model_agreement: at most 0.023 dB at every corner (run), so the feed's 0.2 ohm cannot matter. The drawn branch's own row against the same closed form: at most 0.71 % (``signoff run signoff/lna_filter.toml``).
    * - P3
      - minor
      - The units' electro-thermal tail (thermal time constant about 4.9 ns) adds to the wake-up, about 30 ns at fast_cold in place of 20 ns.
      - None needed. FC_CYCLES was chosen from runs at tt and slow_cold, and the row is run at every corner.
-     - Row wakeup: 26.8 ns at fast_cold (run).
+     - Row wakeup: 33.8 ns at fast_cold (run).
    * - P4
      - minor
      - The PD switch holds the master node at 0.35 V at slow_hot and 0.22 V at slow_cold, not under 0.2 V as the plan said.
      - The plan and the core's comment give the measured voltages. 0.35 V keeps every unit off.
-     - Row powerdown_current: at most 2.64 uA, with the routed logic (run).
+     - Row powerdown_current: at most 2.82 uA, with the routed logic (run).
    * - P5
      - minor
      - RFOUT is not DC-blocked. LOS, LO and RO make about 50 ohm to VSS.
@@ -237,7 +237,7 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - minor
      - The power-down bench runs the flip-flops of lna_ctrl as RTL, about 1 uA uncounted at ff and 125 C.
      - The routed netlist goes into the bench with the flow (R4).
-     - Row powerdown_current with the routed lna_ctrl at transistor level: 1.57 uA at tt and 2.64 uA at fast_cold (run).
+     - Row powerdown_current with the routed lna_ctrl at transistor level: 1.60 uA at tt and 2.82 uA at fast_cold (run).
 
 Findings on the built chain, the model and the logic
 ----------------------------------------------------
@@ -257,12 +257,12 @@ These were found while the model and the flow were built, on the circuits and be
      - serious
      - The sp bench switched its 50 ohm ports straight onto each stage's nodes. A port source is also 50 ohm to ground at DC, so every cut stage lost its bias through the shunt coil and read -12 to -17 dB at 79 GHz, and the per-stage k rows judged stages that were off. Biased, stage 3 (5 pH of emitter wiring) had k of 0.84 at tt and 0.67 at fast_cold.
      - Both ports reach the cut through 1 nF. Stage 3 takes an 18 pH emitter coil, and stage 2's degeneration goes from 80 to 50 pH to keep the gain at slow_hot.
-     - Project rows stage1_stability_k to stage4_stability_delta: least stage k 1.10 (stage 2, fast_cold), stage 3 1.13 (run), and 1.09 at the fast crossing with slow passives (``make crossings``). The model bench prints each section's S21 at 79 GHz from DC-blocked ports: 6.1, 2.9, 6.3 and 7.3 dB at tt.
+     - Project rows stage1_stability_k to stage4_stability_delta: least stage k 1.11 (stage 2, fast_cold), stage 3 1.15 (run), and 1.09 at the fast crossing with slow passives (``make crossings``). The model bench prints each section's S21 at 79 GHz from DC-blocked ports: 6.1, 3.1, 6.7 and 7.3 dB at tt (run).
    * - M2
      - moderate
      - A cascade of sections cannot follow one stage reaching another through a shared supply feed, so the model could miss what the 1 nH bond wire does to the chain.
      - The model's sections and its chain are each fed through 1 nH and 0.3 ohm, as in every other bench. Each collector coil returns to its own decoupled node, so the stages share next to nothing through the feed.
-     - Row model_agreement at every corner on the 1 nH feed: 0.0001 to 0.015 dB (``signoff sim signoff/rostra_lna.toml model --corner NAME``).
+     - Row model_agreement at every corner on the 1 nH feed: 0.018 to 0.023 dB (``signoff sim signoff/rostra_lna.toml model --corner NAME``).
    * - M3
      - moderate
      - ngspice's .sp noise figure does not follow the circuit temperature, and a section's noise figure in 50 ohm does not cascade when the interstage impedances are far from 50 ohm.
@@ -282,7 +282,7 @@ These were found while the model and the flow were built, on the circuits and be
      - minor
      - The routed sequencer's flip-flops and hold buffers leak at 125 C, which the bench with the gate cell alone left out.
      - The power-down bench runs the routed netlist with every kit cell at transistor level.
-     - Row powerdown_current: 2.64 uA at fast_cold (run), 2.39 uA at the fast, hot, low-supply crossing (``make crossings``).
+     - Row powerdown_current: 2.82 uA at fast_cold (run), 2.56 uA at the fast, hot, low-supply crossing (``make crossings``).
 
 Findings on the landed chain
 ----------------------------

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rostra_lna.band import decibels, rollett_k  # noqa: E402
 from rostra_lna.errors import MeasurementError  # noqa: E402
-from rostra_lna.settling import TONE_FREQUENCY, tone_envelope  # noqa: E402
+from rostra_lna.settling import TONE_FREQUENCY, measure_switch, tone_envelope  # noqa: E402
 from rostra_lna.table import read_table  # noqa: E402
 from rostra_lna.touchstone import read_two_port  # noqa: E402
 
@@ -170,15 +170,14 @@ def plot_wakeup(run, output):
     axis.plot(nanoseconds, table["en"] * 4, color="0.5", linestyle=":", label="en (scaled)")
     axis.set_xlim(50, 160)
     finish(figure, axis, output / "wakeup.png", "Time (ns)", "Collector current (mA)",
-           "Wake-up at tt, extracted core", ncol=3)
+           "Wake-up at tt, extracted core, filter and step", ncol=3)
 
 
 # Output tone through a GS pulse on the awake chain
 def plot_gs_switch(switch, output):
     table = read_table(switch / "switch.txt", ["time", "gs", "vout"])
     time, gs, vout = table["time"], table["gs"], table["vout"]
-    if np.max(gs) <= 0:
-        raise MeasurementError(f"{switch / 'switch.txt'}: GS never rises")
+    times = measure_switch(switch)
 
     # Fit the tone over windows of eight periods for its envelope
     periods = 8
@@ -196,10 +195,13 @@ def plot_gs_switch(switch, output):
     axes[0].plot(nanoseconds, gs * scale, color="0.3", linestyle=":", label="GS (scaled)")
     axes[0].set_ylabel("RFOUT (mV)")
     axes[0].legend(fontsize=8, loc="lower left")
-    axes[0].set_title(f"GS switched on the awake chain at {switch.name}, -40 dBm at 79 GHz "
-                      "(signoff sim signoff/rostra_lna.toml gs_switch)", fontsize=9)
+    axes[0].set_title(f"GS switched on the awake chain at {switch.name}, -40 dBm at 79 GHz in\n"
+                      f"signoff sim signoff/rostra_lna.toml gs_switch --corner {switch.name}", fontsize=9)
 
-    axes[1].plot(centres, power_dbm, color="tab:blue", marker=".", markersize=2, linewidth=0.8)
+    label = (f"settled within 0.5 dB: {times['gs_on_ns']:.2f} ns after GS rises, "
+             f"{times['gs_off_ns']:.2f} ns after it falls")
+    axes[1].plot(centres, power_dbm, color="tab:blue", marker=".", markersize=2, linewidth=0.8, label=label)
+    axes[1].legend(fontsize=8, loc="center right")
     axes[1].set_ylabel("79 GHz output tone (dBm)")
     axes[1].set_xlabel("Time (ns)")
     for axis in axes:
@@ -251,7 +253,9 @@ def limit_text(row):
 
 
 def figure_text(value):
-    return "" if value is None else f"{value:.3g}"
+    if value is None:
+        return ""
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.3g}"
 
 
 def characteristics(signoff_dir):

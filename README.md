@@ -138,20 +138,27 @@ The branch hangs at N4, between stage 3's coupling cap CS3 and the series cap CR
 | abs(Z2) at 79 GHz | 58.8 ohm |
 | fr2 | 52.3 GHz, where abs(Z2) is 13.6 ohm |
 
-Without the branch, N4 presented about 82 ohm at 55 GHz at tt before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain, outside the project). The branch takes 13.4 to 15.2 dB off the 55 GHz gain over the corners (row filter_suppression). The model measures the drawn cell at each corner, so its CF reads 48.1 fF at tt with the wiring at LB, and its fr2 with the cell's terminal capacitance is 50.8 GHz. `make rs-sweep` runs the chain at tt with a 100 pH feed for RS from 3.1 to 448 ohm of rsil, and the rejection falls from 30.3 to 7.4 dB. The model's own RS sweep (doc/rs_sweep.png) changes RS alone, without the longer rsil's capacitance, and keeps 12 dB at 1 kohm. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
+Without the branch, N4 presented about 82 ohm at 55 GHz at tt before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain, outside the project). The branch takes 14.4 to 16.7 dB off the 55 GHz gain over the corners (row filter_suppression). The model measures the drawn cell at each corner, so its CF reads 48.1 fF at tt with the wiring at LB, and its fr2 with the cell's terminal capacitance is 50.8 GHz. `make rs-sweep` runs the chain at tt with a 100 pH feed for RS from 3.1 to 448 ohm of rsil, and the rejection falls from 30.1 to 8.8 dB. The model's own RS sweep (doc/rs_sweep.png) changes RS alone, without the longer rsil's capacitance, and keeps 7.6 dB at 1 kohm. The reference paper "An E-band low-noise amplifier MMIC with an impedance-controllable filter" (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss.
 
 ### Crossings
 
-`make crossings` runs the S-parameter, noise and power-down benches once at the crossings that the specification's ranges allow, outside CI, with the drawn cells extracted. The configuration is crossings/rostra_lna_crossings.toml. Its last run ended in SIGNOFF PASS, and every row held.
+`make crossings` runs the S-parameter, noise and power-down benches once at the crossings that the specification's ranges allow, outside CI, with the drawn cells extracted. The configuration is crossings/rostra_lna_crossings.toml, and it holds the low-gain rows of the S-parameter and noise benches and the ground tolerance too. Its last run ended in SIGNOFF PASS, and every row held.
 
 | Crossing | Process | Supply | Temperature | Resistors and caps | S21 least | Rejection | k least | Stage k least | Suppression | NF |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | ss | 1.26 V | -40 C | wcs | 25.6 dB | 20.0 dB | 20.7 | 1.14 | 15.2 dB | 4.24 dB |
-| fast_hot_low | ff | 1.14 V | 125 C | bcs | 26.0 dB | 28.8 dB | 27.1 | 1.15 | 13.2 dB | 4.88 dB |
-| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 17.0 dB | 26.1 dB | 71.9 | 1.29 | 13.4 dB | 6.84 dB |
-| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 33.6 dB | 21.3 dB | 10.6 | 1.09 | 15.3 dB | 2.89 dB |
+| slow_cold_high | ss | 1.26 V | -40 C | wcs | 25.4 dB | 16.4 dB | 20.6 | 1.14 | 16.6 dB | 4.07 dB |
+| fast_hot_low | ff | 1.14 V | 125 C | bcs | 27.2 dB | 26.6 dB | 30.7 | 1.17 | 15.2 dB | 4.63 dB |
+| slow_fast_passives | ss (HBT wcs) | 1.14 V | 125 C | bcs | 17.8 dB | 23.6 dB | 78.8 | 1.31 | 15.2 dB | 6.45 dB |
+| fast_slow_passives | ff (HBT bcs) | 1.26 V | -40 C | wcs | 33.8 dB | 18.5 dB | 11.1 | 1.09 | 17.3 dB | 2.78 dB |
 
-S11 stays at -9.1 dB or below, abs(Delta) at 0.845 or below and the filter's in-band loss at 1.34 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed lna_ctrl, is 2.39 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.0 dB of gain margin and 1.2 dB of noise margin.
+| Crossing | Step at 79 GHz | Low-gain S21 least | Low-gain rejection | Low-gain NF | Low-gain S11 | Ground tolerance |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 22.6 dB | 3.2 dB | 9.1 dB | 12.3 dB | -13.5 dB | 2 pH |
+| fast_hot_low | 18.4 dB | 8.9 dB | 18.1 dB | 10.1 dB | -14.5 dB | 2 pH |
+| slow_fast_passives | 16.7 dB | 1.2 dB | 16.8 dB | 14.2 dB | -16.8 dB | 5 pH |
+| fast_slow_passives | 23.9 dB | 10.1 dB | 9.2 dB | 8.4 dB | -11.9 dB | 1 pH |
+
+S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and the filter's in-band loss at 0.25 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed lna_ctrl, is 2.56 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.8 dB of gain margin and 1.5 dB of noise margin in high gain, and 1.2 dB of gain margin and 0.8 dB of noise margin in low gain.
 
 ## Getting started
 

@@ -119,7 +119,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -23 dBm, set by the output stage at 27 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB, with the model's sections and the chain each on a 1 nH feed | 1 dB |
 
-The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), where RL is the coil's own loss. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC (a branch hung directly on a base-side node would draw the stage's bias through RP). How much a shunt branch suppresses at N4 depends on the impedance Zn that the rest of the chain presents there, through Z2 / (Z2 + Zn). In the first chain CS3, in series with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and the branch did nothing: the rejection came from that plain L-C notch in stage 3's collector network. Stage 3's output network is therefore tuned so that N4 presents an impedance at 55 GHz that is large against |Z2(55 GHz)| and small against |Z2(79 GHz)|, the branch resonates near 55 GHz with a low RS (rsil), and LF is large enough that the branch is well inductive in the band. The sp bench builds a reference chain from the same sections with the branch left out and prints filter_suppression_db (S21 at 55 GHz without the branch less with it) and filter_inband_loss_db (least in-band S21 without the branch less with it). The project holds them to at least 8 dB and at most 2 dB at every corner, with the worse coil and supply feed. The reference paper on the E-band LNA (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss. CS3 with LC3 now resonates near 20 GHz, so N4 presented about 82 ohm at 55 GHz without the branch before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain at tt, outside the project). The branch is RS of 4.5 ohm (rsil), LF of 194 pH with 11.2 pH of CF's plate inductance, CF of 45 fF (cap_cmim, 5.45 um) and RP of 1.69 kohm (rppd), with abs(Z2) of 15.2 ohm at 55 GHz, 58.8 ohm at 79 GHz and its least, 13.6 ohm, at fr2 = 52.3 GHz. The RS sweep (`make rs-sweep`) shows rejection falling from 30.3 dB at 3.1 ohm to 7.4 dB at 448 ohm.
+The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), where RL is the coil's own loss. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC (a branch hung directly on a base-side node would draw the stage's bias through RP). How much a shunt branch suppresses at N4 depends on the impedance Zn that the rest of the chain presents there, through Z2 / (Z2 + Zn). In the first chain CS3, in series with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and the branch did nothing: the rejection came from that plain L-C notch in stage 3's collector network. Stage 3's output network is therefore tuned so that N4 presents an impedance at 55 GHz that is large against |Z2(55 GHz)| and small against |Z2(79 GHz)|, the branch resonates near 55 GHz with a low RS (rsil), and LF is large enough that the branch is well inductive in the band. The sp bench builds a reference chain from the same sections with the branch left out and prints filter_suppression_db (S21 at 55 GHz without the branch less with it) and filter_inband_loss_db (least in-band S21 without the branch less with it). The project holds them to at least 8 dB and at most 2 dB at every corner, with the worse coil and supply feed. The reference paper on the E-band LNA (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss. CS3 with LC3 now resonates near 20 GHz, so N4 presented about 82 ohm at 55 GHz without the branch before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain at tt, outside the project). The branch is RS of 4.5 ohm (rsil), LF of 194 pH with 11.2 pH of CF's plate inductance, CF of 45 fF (cap_cmim, 5.45 um) and RP of 1.69 kohm (rppd), with abs(Z2) of 15.2 ohm at 55 GHz, 58.8 ohm at 79 GHz and its least, 13.6 ohm, at fr2 = 52.3 GHz. The RS sweep (`make rs-sweep`) shows rejection falling from 30.1 dB at 3.1 ohm to 8.8 dB at 448 ohm.
 
 The output coil LO is grounded through a cap_cmim (about 1 pF) with a 50 ohm rppd across. Without it both ports of the chain are almost lossless reflections at a few GHz, and |Delta| of the chain reaches 0.998 at 1 GHz with the ladder coil.
 

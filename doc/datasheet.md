@@ -1,8 +1,10 @@
 # rostra-lna datasheet
 
-rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver on IHP SG13G2. It runs from 1.2 V and gives at least 15 dB of gain across the band at every corner of process, supply and temperature, while a resonator between its third and fourth stages takes the strong 55 GHz gain of the chain down. A small sequencer wakes the amplifier from power-down within 27 ns of the frame enable at every corner, so you can duty-cycle it between chirp frames.
+rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver on IHP SG13G2. It runs from 1.2 V and gives at least 15 dB of gain across the band at every corner of process, supply and temperature, while a resonator between its third and fourth stages takes the strong 55 GHz gain of the chain down. A small sequencer wakes the amplifier from power-down within 34 ns of the frame enable at every corner, so you can duty-cycle it between chirp frames.
 
-The amplifier has four common-emitter stages of four npn13G2 units each, with emitter coils, R-C stabilising pairs in series with the bases, and high-pass interstage sections of coils and cap_cmim. Each stage is biased by a current mirror from the reference current at IREF, and each collector coil returns to its own decoupled supply node. The bias has a power-down input (PD) and a fast-charge input (FC) that shorts the bias feed resistors while the base bypass caps charge. The sequencer lna_ctrl drives PD and FC from the frame enable en.
+For close-in targets the amplifier has a gain-step mode. With GS high its gain drops by 16 to 25 dB over the corners and its input P1dB rises by about as much. The high-gain mode is the amplifier of the specification, and at tt it stays within 0.5 dB of the gain and 0.2 dB of the noise figure that the chain had before the step. The step draws no DC current in either mode.
+
+The amplifier has four common-emitter stages of four npn13G2 units each, with emitter coils, R-C stabilising pairs in series with the bases, and high-pass interstage sections of coils and cap_cmim. Each stage is biased by a current mirror from the reference current at IREF, and each collector coil returns to its own decoupled supply node. The bias has a power-down input (PD) and a fast-charge input (FC) that shorts the bias feed resistors while the base bypass caps charge. The gain step (cell lna_step) closes three NMOS shunt switches to VSS at the interstage nodes N2 and N3, each behind a 600 fF DC-block cap, and at N4. The sequencer lna_ctrl drives PD, FC and GS from the frame enable en and the gain-step request gs_req.
 
 ## Block diagram
 
@@ -17,7 +19,8 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n --> lna_ctrl (clock gated) --> output buffers --> PD, FC --> lna_core switches
+en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
+GS --> lna_step: NMOS shunts to VSS at N2 and N3 (behind CG2, CG3) and at N4
 ```
 
 The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 fF of cap_cmim) in parallel with RP (1.69 kohm of rppd). Its impedance is least near 52 GHz and about 59 ohm, inductive, at 79 GHz, so it shunts the 55 GHz signal at N4 and leaves the band nearly untouched.
@@ -33,10 +36,12 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 | IREF | amplifier | input | Reference current, sourced into the pin, which sits at one VBE (about 0.87 V) |
 | PD | amplifier | input | 1.2 V CMOS. High powers the chain down |
 | FC | amplifier | input | 1.2 V CMOS. High shorts the bias feed resistors |
+| GS | amplifier | input | 1.2 V CMOS. High selects low gain. Draws no DC current |
 | clk | lna_ctrl | input | 100 MHz clock, free-running |
 | rst_n | lna_ctrl | input | Reset, asserted low asynchronously and released synchronously |
 | en | lna_ctrl | input | Frame enable, synchronous to clk |
-| pd, fc | lna_ctrl | output | Drive PD and FC, each through a kit buffer |
+| gs_req | lna_ctrl | input | Gain-step request for the next frame, synchronous to clk. High requests low gain |
+| pd, fc, gs | lna_ctrl | output | Drive PD, FC and GS, each through a kit buffer. gs is low in power-down and after reset |
 | ready | lna_ctrl | output | High from ten clock edges after the wake edge until en falls |
 
 ## Operating conditions
@@ -45,6 +50,7 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 |---|---|
 | Supply VCC | 1.2 V +-5 % (1.14 to 1.26 V) |
 | Supply feed | Every figure below was taken with VCC fed through 1 nH and 0.3 ohm. The S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH |
+| Ground | At most 1 pH of inductance common to the input's and the output's ground returns |
 | Reference current IREF | 2.4 mA, from a current source of high output impedance, off in power-down |
 | Temperature | -40 to 125 C |
 | Clock | 100 MHz, 50 ps edges through 50 ohm in the benches |
@@ -52,95 +58,156 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 
 The corners are tt (27 C, 1.2 V), slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). The slow corners take the kit's worst-case resistors, capacitors and HBTs, and the fast one the best case.
 
+### Ground
+
+With about 30 dB of gain at 79 GHz, any inductance that the chain's VSS shares with the ground of RFIN, RFOUT, the supply and the reference feeds the output current back to the input. The sp bench of `signoff run signoff/rostra_lna.toml` inserts a common inductance LG of 0.5, 1, 2 and 5 pH between the chain's VSS and that shared ground, with each coil model, and finds the largest LG up to which k stays above 1, |Delta| below 1 and S11 at or below -6 dB (row ground_tolerance, and ground_tolerance_ph_high and ground_tolerance_ph_low in each corner's sp/CORNER/post.log).
+
+| Corner | High gain | Low gain |
+|---|---|---|
+| tt | 2 pH | 5 pH |
+| slow_cold | 2 pH | 5 pH |
+| slow_hot | 5 pH | 5 pH |
+| fast_cold | 1 pH | 5 pH |
+
+fast_cold, with the most gain, sets the limit. There 2 pH in high gain leaves k at 0.50 and S11 at -3.1 dB. You must keep the inductance shared by the input's and the output's ground returns below 1 pH, for example by joining the grounds of RFIN and RFOUT to the ground plane at one point beside the chain.
+
 ## Sequencing
 
-The sequencer registers en on the rising edge of clk. At the first edge after en rises, pd falls and fc rises. fc falls one clock later, and ready rises ten edges after the wake edge. At the first edge after en falls, pd rises and fc and ready fall. After rst_n rises, the sequencer needs two clock edges before it registers en.
+The sequencer registers en on the rising edge of clk. At the first edge after en rises (the wake edge), pd falls, fc rises and gs takes the value of gs_req. fc falls one clock later, and ready rises ten edges after the wake edge. gs holds its value for the whole frame, so a change of gs_req inside a frame does not reach GS and takes effect at the next wake edge. At the first edge after en falls, pd rises and fc, gs and ready fall, so the chain is never in low gain while powered down. After rst_n rises, the sequencer needs two clock edges before it registers en.
 
 | Event | Time |
 |---|---|
-| en rises to pd falls | up to one clock period (10 ns) |
+| en rises to pd falls and gs takes gs_req | up to one clock period (10 ns) |
 | fc high | one clock period |
-| en rises to every collector current within 2 % of its final value | 18.2 ns at tt, 26.8 ns at fast_cold |
+| en rises to every collector current within 2 % of its final value, high gain | 31.1 ns at tt, 33.8 ns at fast_cold |
+| en rises to every collector current within 2 % and the 79 GHz tone within 0.5 dB, low gain | 19.7 ns at tt, 27.6 ns at fast_cold |
 | en rises to ready | ten to eleven clock periods (100 to 110 ns) |
-| en falls to pd rises | up to one clock period |
+| en falls to pd rises and gs falls | up to one clock period |
 
-The wake-up figures come from the wakeup bench of `signoff run signoff/rostra_lna.toml`, with the sequencer as RTL in Icarus through ngspice's d_cosim, its clock gate and two kit buffers at transistor level, and the chain's core and resonator cells extracted. The collector currents through a wake-up at tt are shown below. The fast-charge window holds each current a few percent high for one clock period, and the currents settle once FC opens. Note that ready is a clock count, and it comes some 80 ns after the currents have settled, so you can use the amplifier before ready if your frame timing needs it.
+The wake-up figures come from the wakeup and wakeup_lowgain benches of `signoff run signoff/rostra_lna.toml`, with the sequencer as RTL in Icarus through ngspice's d_cosim (its clock gate from the kit's Verilog model), the three kit buffers at transistor level, and the chain's core, resonator and step cells extracted. Both benches raise en 0.5 ns after a clock edge, so the wake edge comes 9.5 ns after en. The low-gain bench also carries a -40 dBm tone at 79 GHz. The collector currents through a wake-up at tt are shown below (wakeup bench of the same run). The currents rise while FC is high and approach their final values from below once it opens. Stage 3's current is the last to come within 2 %, about 22 ns after the wake edge. Note that ready is a clock count that comes nearly 80 ns after the currents have settled, so you can use the amplifier before ready if your frame timing needs it.
 
 ![Collector currents through a wake-up](wakeup.png)
 
+If you drive GS directly instead of through lna_ctrl, you can step the gain inside a frame. In `signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, with the chain awake, a -40 dBm tone at 79 GHz and GS driven by a kit sg13g2_buf_1, the output tone settles within 0.5 dB of its new amplitude 1.22 ns after GS crosses half the supply on its way up and 0.41 ns after it crosses on its way down. The step in that run is 21.6 dB. The plot below is drawn from the same run.
+
+![Output tone through a GS pulse at tt](gs_switch.png)
+
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core and resonator cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration.
+The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration.
 
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 | 18.4 | 26.8 | 31.9 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| S11, greatest over 76 to 81 GHz, with the lumped input match | at most -6 | -15.7 | -11.2 | -8.26 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 | 18.2 | 24.5 | 30.2 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Rollett k, least over 1 to 150 GHz | at least 1 | 11.4 | 23.9 | 68.7 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\|, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz, from .noise | at most 8 | 3 | 4.41 | 6.62 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 18.2 | 18.2 | 26.8 | ns | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| DC power once awake | at most 32 | 24.1 | 24.1 | 24.1 | mW | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Current into the supply pin when powered down, with the bench reference off | at most 5 | 1.31 | 1.57 | 2.64 | uA | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain, typical corner | at least 15 | 27 | 27 | 27 | dB | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 18.8 | 27 | 32.8 | dB | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 22.8 |  | 25.9 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.000121 | 0.00998 | 0.0154 | dB | model, from sections of the extracted core and filter | `signoff run signoff/rostra_lna.toml` |
+| S21, least over 76 to 81 GHz | at least 15 | 18.4 | 26.8 | 33.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S11, greatest over 76 to 81 GHz, with the lumped input match | at most -6 | -24.2 | -16.2 | -13.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 | 14.9 | 21.5 | 28.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k, least over 1 to 150 GHz | at least 1 | 12.9 | 25.5 | 66.5 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\|, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz, from .noise | at most 8 | 2.85 | 4.21 | 6.33 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 25.5 | 31.1 | 33.8 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| DC power once awake | at most 32 | 24.1 | 24.1 | 24.1 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Current into the supply pin when powered down, with the bench reference off | at most 5 | 1.32 | 1.6 | 2.82 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain, typical corner | at least 15 | 27.3 | 27.3 | 27.3 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 19 | 27.3 | 33.6 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.7 |  | 27.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 19.9 |  | 23.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.0181 | 0.0184 | 0.0229 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
-| Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.75 | 6.75 | 6.75 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
-| Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.129 | 0.129 | 0.129 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
+| Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.69 | 6.69 | 6.69 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
+| Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.138 | 0.138 | 0.138 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Violations left after detailed routing of the control logic | at most 0 | 0 | 0 | 0 |  | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
-| Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -23.4 | -23.4 | -23.4 | dBm | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 1's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 1's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.919 | 0.933 | 0.943 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 2's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.1 | 1.16 | 1.28 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 2's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.879 | 0.879 | 0.885 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 3's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.13 | 1.25 | 1.51 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 3's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.879 | 0.894 | 0.911 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 4's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.16 | 1.32 | 1.64 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 4's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 13.4 | 14.6 | 15.2 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.666 | -0.422 | 0.907 | dB | extracted core and filter | `signoff run signoff/rostra_lna.toml` |
-| Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -58.1 | -45.3 | -37.4 | dBc | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 18.1 |  | 18.6 | ns | extracted core and filter, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz of the cascade model, whose resonator is the closed form of the elements measured at the corner | at least 8 | 21.1 | 27.2 | 32.3 | dB | model, from sections of the extracted core and filter | `signoff run signoff/rostra_lna.toml` |
+| Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -23.5 | -23.5 | -23.5 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Input 1 dB compression point at 79 GHz in low gain | at least -15 | -5.39 | -3.12 | -3.12 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain in low gain | at least 0 | 2.89 | 6.11 | 8.78 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 1's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 1's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.919 | 0.933 | 0.943 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 2's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.11 | 1.18 | 1.3 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 2's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.878 | 0.878 | 0.884 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 3's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.15 | 1.27 | 1.53 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 3's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.877 | 0.894 | 0.911 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 4's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.16 | 1.32 | 1.64 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 4's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 14.3 | 16.7 | 16.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.631 | -0.427 | -0.132 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -57.4 | -46.1 | -37.6 | dBc | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 30 |  | 31.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz of the cascade model, whose resonator is the closed form of the elements measured at the corner | at least 8 | 17.9 | 24.4 | 30.4 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|S21 of the model less S21 of the transistors\| at 79 GHz in low gain | at most 1.5 | 0.00607 | 0.00832 | 0.012 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, least over coils and supply feeds | at least 15 | 16.1 | 21.2 | 24.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, in each mismatch sample | at least 15 | 21 |  | 22.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 in low gain, least over 76 to 81 GHz | at least 0 | 2.56 | 5.83 | 8.5 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S11 in low gain, greatest over 76 to 81 GHz | at most -6 | -17.6 | -14.1 | -11.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of the chain in low gain, least over 1 to 150 GHz | at least 1 | 1341 | 1870 | 2585 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of the chain in low gain, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of each stage's own two-port in low gain, least over the four stages and 1 to 150 GHz | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of each stage's own two-port in low gain, greatest over the four stages and 1 to 150 GHz | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz in low gain | at least 8 | 9.37 | 13.1 | 16.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz in low gain, from .noise | at most 15 | 9.04 | 11.2 | 13.6 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 in high gain, least over 76 to 81 GHz, within 0.5 dB of the 26.8 dB signed off before the step | at least 26.3 | 26.8 | 26.8 | 26.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz in high gain, within 0.2 dB of the 4.41 dB signed off before the step | at most 4.6 | 4.21 | 4.21 | 4.21 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Current into the supply pin when powered down with gs_req high, with the bench reference off | at most 5 | 1.32 | 1.61 | 2.84 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Largest common ground inductance of 0.5, 1, 2 and 5 pH up to which k > 1, \|Delta\| < 1 and S11 <= -6 dB hold in both modes, worse coil | at least 1 | 1 | 2 | 5 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Worst \|Ick / (2 IREF) - 1\| over the four stages, PD and FC low | at most 10 | 2 | 3.01 | 7.3 | % | extracted cell | `signoff run signoff/lna_core.toml` |
 | Worst error of the drawn branch's \|Z\| (RS, LF with its RL, CF in parallel with RP, and the cell's capacitance at TOP and LA) against the closed form of the cell's own measured elements, at 55 and 79 GHz | at most 2 | 0.666 | 0.694 | 0.714 | % | extracted cell | `signoff run signoff/lna_filter.toml` |
+| On-resistance of the N3 switch at 79 GHz, GS high | at most 30 | 16 | 18.7 | 24.5 | ohm | extracted cell | `signoff run signoff/lna_step.toml` |
 <!-- end of characteristics -->
+
+## Gain step
+
+GS high closes the three shunt switches. The step is placed after stage 1 and before stage 4, so every later stage sees the attenuated signal and the input P1dB rises by about the step. The switches carry no current in either mode and leave the bias untouched. The step is least at slow_hot, where the switches' on-resistance rises and the chain has the least gain, and greatest at fast_cold.
+
+| Figure | High gain, tt | High gain, worst | Low gain, tt | Low gain, worst |
+|---|---|---|---|---|
+| S21 at 79 GHz, high less low | | | 21.2 dB | 16.1 dB (slow_hot) |
+| S21, least over 76 to 81 GHz | 26.8 dB | 18.4 dB (slow_hot) | 5.8 dB | 2.6 dB (slow_hot) |
+| S11, greatest over 76 to 81 GHz | -16.2 dB | -13.1 dB (fast_cold) | -14.1 dB | -11.9 dB (fast_cold) |
+| S21 at 79 GHz less S21 at 55 GHz | 21.5 dB | 14.9 dB (slow_hot) | 13.1 dB | 9.4 dB (slow_cold) |
+| Noise figure at 79 GHz | 4.2 dB | 6.3 dB (slow_hot) | 11.2 dB | 13.6 dB (slow_hot) |
+| Input P1dB at 79 GHz | -23.5 dBm | -29.2 dBm (fast_cold) | -3.1 dBm | -5.4 dBm (fast_cold) |
+| Gain of a 79 GHz tone after wake-up | 27.3 dB | 19.0 dB (slow_hot) | 6.1 dB | 2.9 dB (slow_hot) |
+| Ground inductance held | 2 pH | 1 pH (fast_cold) | 5 pH | 5 pH |
+
+The figures come from `signoff run signoff/rostra_lna.toml`, except the high-gain input P1dB at fast_cold, which the sign-off runs at tt alone and which comes from `signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`. The low-gain P1dB is run at tt and fast_cold. In high gain a strong echo compresses the chain about 6 dB earlier at fast_cold than at tt, which misses the -25 dBm of the tt row. In low gain the input P1dB moves up by 20.3 dB at tt and 23.8 dB at fast_cold.
 
 ## Typical curves
 
-The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml`, beside the cascade model at the same corner (`make model-curves`). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz for comparison. These plots and the wake-up plot are drawn by tools/datasheet.py (`make datasheet`) from those runs.
+The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml`, beside the cascade model at the same corner (`make model-curves`). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz from the same sign-off run for comparison. Every plot is drawn by tools/datasheet.py (`make datasheet`) from those runs.
 
-![S21, S11 and S22 at the corners](sparameters.png)
+![S21, S11 and S22 in high gain at the corners](sparameters.png)
+
+The low-gain curves come from the same sp bench (chain_fixed_lsup1n_low.s2p at each corner) and from the model's low-gain run (model_curves_low.csv).
+
+![S21 and S11 in low gain at the corners](sparameters_low.png)
 
 ![Noise figure at the corners](noise_figure.png)
 
 ![Rollett k at the corners](stability.png)
 
-The resonator's RS sets the trade between rejection and in-band gain. The curves below are the model's at tt, with the other elements held.
+The resonator's RS sets the trade between rejection and in-band gain. The curves below are the model's at tt (`make model-curves`), with the other elements held.
 
 ![Gain and rejection over RS](rs_sweep.png)
 
 ## Layout
 
-The active core (lna_core) and the resonator's resistors and capacitor (lna_filter) are drawn from the kit's device generators and pass DRC and LVS. The coils, the section caps, the supply decoupling and the output network are lumped models of Q 15 outside the drawn cells. The pictures are drawn from the built layouts by layout/png.py (`make pictures`).
+The active core (lna_core), the resonator's resistors and capacitor (lna_filter) and the gain-step switches with their gate and bleed resistors (lna_step) are drawn from the kit's device generators and pass DRC and LVS. The coils, the section caps, the step's DC-block caps, the supply decoupling and the output network are lumped models of Q 15 outside the drawn cells. The pictures are drawn from the built layouts by layout/png.py (`make pictures`).
 
 ![Drawn lna_core](lna_core.png)
 
 ![Drawn lna_filter](lna_filter.png)
 
+![Drawn lna_step](lna_step.png)
+
 ## Limitations
 
 Every row of the table is met at every corner and sample that it is run at. Note the following points, which the figures do not cover.
 
-- The coils, the section caps, the supply decoupling and the output network are lumped models, and every coil has a Q of 15. The figures hold for coils of that Q, with either a fixed loss or one that rises as the square root of frequency. They were not drawn or simulated in an EM solver.
-- The input P1dB row is specified and run at tt alone. At fast_cold, where the chain has about 5 dB more gain, one run of the same bench gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), so a receiver that must hold a strong target at every corner needs more margin than the stretch row gives.
-- The wake-up, power-down and function figures take the kit's logic cells from their own SPICE netlists, without the parasitics of a drawn layout. The sign-off table marks them "met on the schematic" for that reason. The power-down bench runs the sequencer's routed netlist, so every flip-flop's leakage is counted.
+- The ground is ideal in every bench except the ground sweep of the sp bench, which covers S-parameters and stability alone. The noise, wake-up, power-down, function, P1dB and GS switching benches tie every ground to one node.
+- The coils, the section caps, the gain step's DC-block caps, the supply decoupling and the output network are lumped models outside the drawn cells, and every coil has a Q of 15. The figures hold for coils of that Q, with either a fixed loss or one that rises as the square root of frequency. They were not drawn or simulated in an EM solver.
+- The high-gain input P1dB row is specified and run at tt alone. At fast_cold it was run once outside the sign-off (see Gain step), and a receiver that must hold a strong target there must use the low-gain mode.
+- The wake-up, power-down, function and gain-step switching figures take the kit's logic cells from their own SPICE netlists, without the parasitics of a drawn layout. The sign-off table marks them "met on the schematic" for that reason. The power-down benches run the sequencer's routed netlist, so every flip-flop's leakage is counted.
+- The GS switching times come from one run at tt and have no row in the specification.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise figure is that of the awake chain from .noise, and the clock of the sequencer, which runs while the amplifier is awake, is not in it.
-- RFOUT is not DC-blocked, so the next stage must be AC-coupled.
-- The hold slack of the routed sequencer is 0.13 ns at the fast corner, with the flow's hold margin of 0.1 ns.
+- The hold slack of the routed sequencer is 0.14 ns at the fast corner, with the flow's hold margin of 0.1 ns.

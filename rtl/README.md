@@ -183,7 +183,7 @@ The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (
 
 ngspice reads the file as it is written, with the kit cells from `sg13g2_stdcell.spice`. The CDL masters and the kit's SPICE cells have the same pin order for all 84 cells. ngspice takes the upper-case `.SUBCKT` and `.ENDS`, the `+` continuation lines and escaped bus names such as `count\[0\]` as they are. The `$` inside instance names such as `Xpd$_DFF_PN1_` is kept too, because `$` starts a comment only after a blank. Before the bench was moved to the CDL, it was compared instance by instance with the netlist that the project's own converter wrote from `6_final.v`. The two held the same 51 instances on the same nets, and the converter was then removed.
 
-The power-down bench (benches/powerdown.sp) runs `6_final.cdl` with the kit cells at transistor level. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, and `en` and `gs_req` stay low, so the sequencer's own `pd` and `fc` hold the chain in power-down. The flow buffers `pd`, `fc` and `gs` with its own `sg13g2_buf_1` cells, so `pd` and `fc` drive PD and FC directly. `gs` is loaded by 10 fF and drives nothing else yet, because the chain has no GS pin. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
+The power-down bench (benches/powerdown.sp) runs `6_final.cdl` with the kit cells at transistor level. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, and `en` and `gs_req` stay low, so the sequencer's own `pd` and `fc` hold the chain in power-down. The flow buffers `pd`, `fc` and `gs` with its own `sg13g2_buf_1` cells, so `pd` and `fc` drive PD and FC directly. `gs` drives the chain's GS pin, the gates of the gain-step switches behind their 5.2 kohm resistors. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
 
 ### Results
 
@@ -197,13 +197,11 @@ The flow figures come from `make flow` in an empty build/flow, followed by `sign
 
 Before `gs` was added, the setup slack was 6.753 ns and the hold slack 0.129 ns. `make flow` took 41 s on two threads, the CDL included, on a shared machine. Earlier runs without `gs` and without the CDL took 31 s to 37 s.
 
-The power-down current into VCC, chain and sequencer together, comes from `signoff sim signoff/rostra_lna.toml powerdown --corner CORNER` after `make layout`, at 1.26 V and 125 C, averaged from 41 ns to 81 ns. `pd` stays at the supply in every run (at least 1.259 V) and `fc` stays below 0.1 mV. One corner takes about 38 s.
+The power-down current into VCC, chain and sequencer together, comes from the sign-off run (`signoff run signoff/rostra_lna.toml`, rows powerdown_current and lowgain_powerdown_current), at 1.26 V and 125 C, averaged from 41 ns to 81 ns. `pd` stays at the supply in every run and `fc` and `gs` stay below 0.1 mV. The second bench holds `gs_req` high, which must not reach `gs` while the chain sleeps. One corner takes about 45 s.
 
-Only `tt` was run with `gs` in the netlist. The other rows are from the netlist without `gs` and must be run again.
-
-| Corner | Current into VCC (uA), with `gs` | Without `gs` |
-| --- | --- | --- |
-| `tt` | 1.603 | 1.565 |
-| `slow_cold` | not run | 1.314 |
-| `slow_hot` | not run | 1.314 |
-| `fast_cold` | not run | 2.637 |
+| Corner | Current into VCC (uA), `gs_req` low | `gs_req` high | Before `gs` was added |
+| --- | --- | --- | --- |
+| `tt` | 1.603 | 1.607 | 1.565 |
+| `slow_cold` | 1.321 | 1.321 | 1.314 |
+| `slow_hot` | 1.321 | 1.321 | 1.314 |
+| `fast_cold` | 2.817 | 2.844 | 2.637 |
