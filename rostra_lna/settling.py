@@ -20,6 +20,7 @@ TONE_PERIODS = 40            # about 0.5 ns a window
 TONE_SETTLED = 10e-9         # settled amplitude from the tone's last 10 ns
 TONE_MINIMUM = 100e-9        # settled window starts this long after the enable edge
 TONE_DRIFT_DB = 0.1          # greatest spread allowed inside the settled window
+SWITCH_PERIODS = 8           # about 0.1 ns a window across a GS edge
 
 
 def first_rise(time, signal, level, after):
@@ -97,6 +98,28 @@ def tone_envelope(time, signal, frequency, start, stop, periods=TONE_PERIODS):
     return np.array(ends), np.array(amplitudes)
 
 
+def envelope_settling(time, signal, start, settled_from, stop, periods, frequency=TONE_FREQUENCY):
+    """Time from start until the tone's amplitude stays within TONE_BAND_DB of its mean from settled_from to stop.
+
+    A tone that moves more than TONE_DRIFT_DB inside that settled window fails.
+    """
+    ends, amplitudes = tone_envelope(time, signal, frequency, start, stop, periods)
+    window = ends > settled_from
+    if not np.any(window):
+        raise MeasurementError("no whole window in the settled span")
+    settled = float(np.mean(amplitudes[window]))
+    if settled <= 0:
+        raise MeasurementError("settled tone amplitude is zero")
+    error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / settled))
+    drift = float(np.max(error_db[window]))
+    if drift > TONE_DRIFT_DB:
+        raise MeasurementError(
+            f"tone not settled: it moves {drift:.3g} dB inside its last {(stop - settled_from) * 1e9:.3g} ns"
+        )
+    outside = np.flatnonzero(error_db > TONE_BAND_DB)
+    return (ends[outside[-1]] - start if outside.size else 0.0), settled
+
+
 def tone_settling(time, signal, enabled, stop, frequency=TONE_FREQUENCY):
     """Time from the enable edge until the tone's amplitude stays within TONE_BAND_DB of its settled value.
 
@@ -110,18 +133,7 @@ def tone_settling(time, signal, enabled, stop, frequency=TONE_FREQUENCY):
             f"tone stops {(stop - enabled) * 1e9:.4g} ns after the enable edge, "
             f"needs {(TONE_MINIMUM + TONE_SETTLED) * 1e9:g} ns"
         )
-    ends, amplitudes = tone_envelope(time, signal, frequency, enabled, stop)
-    window = ends > stop - TONE_SETTLED
-    settled = float(np.mean(amplitudes[window]))
-    if settled <= 0:
-        raise MeasurementError("settled tone amplitude is zero")
-    error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / settled))
-    drift = float(np.max(error_db[window]))
-    if drift > TONE_DRIFT_DB:
-        raise MeasurementError(f"tone not settled: it moves {drift:.3g} dB inside its last {TONE_SETTLED * 1e9:g} ns")
-    outside = np.flatnonzero(error_db > TONE_BAND_DB)
-    settle = ends[outside[-1]] - enabled if outside.size else 0.0
-    return settle, settled
+    return envelope_settling(time, signal, enabled, stop - TONE_SETTLED, stop, TONE_PERIODS, frequency)
 
 
 def measure_tone(run_dir, stop):
@@ -209,23 +221,6 @@ def measure_run(run_dir, average_period=None):
     return figures
 
 
-def switch_time(time, signal, edge, settled_from, settled_to, frequency=TONE_FREQUENCY, periods=8):
-    """Time from a GS edge until the tone stays within TONE_BAND_DB of its amplitude over the settled window."""
-    ends, amplitudes = tone_envelope(time, signal, frequency, edge, settled_to, periods)
-    window = ends > settled_from
-    if not np.any(window):
-        raise MeasurementError("no whole window in the settled span")
-    settled = float(np.mean(amplitudes[window]))
-    if settled <= 0:
-        raise MeasurementError("settled tone amplitude is zero")
-    error_db = np.abs(20 * np.log10(np.maximum(amplitudes, 1e-30) / settled))
-    drift = float(np.max(error_db[window]))
-    if drift > TONE_DRIFT_DB:
-        raise MeasurementError(f"tone not settled: it moves {drift:.3g} dB in its settled span")
-    outside = np.flatnonzero(error_db > TONE_BAND_DB)
-    return (ends[outside[-1]] - edge if outside.size else 0.0), settled
-
-
 def measure_switch(run_dir, settled_span=1e-9):
     """Switching time of the gain step in both directions from switch.txt.
 
@@ -245,8 +240,9 @@ def measure_switch(run_dir, settled_span=1e-9):
     rise, fall = (time[index] + (half - gs[index]) / (gs[index + 1] - gs[index]) * (time[index + 1] - time[index])
                   for index in changes)
     try:
-        on, low_amplitude = switch_time(time, table["vout"], rise, fall - settled_span, fall)
-        off, high_amplitude = switch_time(time, table["vout"], fall, time[-1] - settled_span, time[-1])
+        on, low_amplitude = envelope_settling(time, table["vout"], rise, fall - settled_span, fall, SWITCH_PERIODS)
+        off, high_amplitude = envelope_settling(time, table["vout"], fall, time[-1] - settled_span, time[-1],
+                                                SWITCH_PERIODS)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
     return {
