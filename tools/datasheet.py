@@ -89,48 +89,30 @@ def finish(figure, axis, path, xlabel, ylabel, title, ncol=1):
     save(figure, path)
 
 
-# S21, S11 and S22 against frequency
-def plot_sparameters(run, model, output):
-    figure, axes = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
+# S-parameters against frequency, chain and model, one panel a parameter
+PARAMETERS = {"s21_db": ((1, 0), "S21 (dB)"), "s11_db": ((0, 0), "S11 (dB)"), "s22_db": ((1, 1), "S22 (dB)")}
+
+
+def plot_sparameters(run, model, output, names, touchstone, curve_file, title, path):
+    figure, axes = plt.subplots(len(names), 1, figsize=(6.4, 1.4 + 1.9 * len(names)), sharex=True)
     for corner in CORNERS:
-        network = chain(run, corner)
+        network = chain(run, corner, touchstone)
         keep = (network.f >= PLOT_BAND[0]) & (network.f <= PLOT_BAND[1])
         ghz = network.f[keep] / 1e9
-        curves = model_curves(model, corner)
-        for axis, (i, j), name in zip(axes, [(1, 0), (0, 0), (1, 1)], ["s21_db", "s11_db", "s22_db"]):
+        curves = model_curves(model, corner, curve_file)
+        for axis, name in zip(axes, names):
+            (i, j), _ = PARAMETERS[name]
             axis.plot(ghz, decibels(network.s[keep, i, j]), color=COLOURS[corner], label=corner)
             axis.plot(curves["freq_ghz"], curves[name], color=COLOURS[corner], linestyle="--", linewidth=0.8)
 
-    for axis, label in zip(axes, ["S21 (dB)", "S11 (dB)", "S22 (dB)"]):
+    for axis, name in zip(axes, names):
         shade_band(axis)
-        axis.set_ylabel(label)
+        axis.set_ylabel(PARAMETERS[name][1])
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=8, ncol=4, loc="lower center")
-    axes[0].set_title("Extracted chain (solid) and cascade model (dashed)", fontsize=9)
+    axes[0].set_title(title, fontsize=9)
     axes[-1].set_xlabel("Frequency (GHz)")
-    save(figure, output / "sparameters.png")
-
-
-# Low-gain S21 and S11 against frequency
-def plot_lowgain(run, model, output):
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    for corner in CORNERS:
-        network = chain(run, corner, CHAIN_LOW)
-        keep = (network.f >= PLOT_BAND[0]) & (network.f <= PLOT_BAND[1])
-        ghz = network.f[keep] / 1e9
-        curves = model_curves(model, corner, "model_curves_low.csv")
-        for axis, (i, j), name in zip(axes, [(1, 0), (0, 0)], ["s21_db", "s11_db"]):
-            axis.plot(ghz, decibels(network.s[keep, i, j]), color=COLOURS[corner], label=corner)
-            axis.plot(curves["freq_ghz"], curves[name], color=COLOURS[corner], linestyle="--", linewidth=0.8)
-
-    for axis, label in zip(axes, ["S21 (dB)", "S11 (dB)"]):
-        shade_band(axis)
-        axis.set_ylabel(label)
-        axis.grid(True, linewidth=0.3)
-    axes[0].legend(fontsize=8, ncol=4, loc="lower center")
-    axes[0].set_title("Low gain (GS high): extracted chain (solid) and cascade model (dashed)", fontsize=9)
-    axes[-1].set_xlabel("Frequency (GHz)")
-    save(figure, output / "sparameters_low.png")
+    save(figure, output / path)
 
 
 # Noise figure against frequency
@@ -310,8 +292,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        plot_sparameters(arguments.run, arguments.model, arguments.output)
-        plot_lowgain(arguments.run, arguments.model, arguments.output)
+        plot_sparameters(arguments.run, arguments.model, arguments.output, ["s21_db", "s11_db", "s22_db"],
+                         CHAIN, "model_curves.csv", "Extracted chain (solid) and cascade model (dashed)",
+                         "sparameters.png")
+        plot_sparameters(arguments.run, arguments.model, arguments.output, ["s21_db", "s11_db"],
+                         CHAIN_LOW, "model_curves_low.csv",
+                         "Low gain (GS high): extracted chain (solid) and cascade model (dashed)", "sparameters_low.png")
         plot_noise(arguments.run, arguments.model, arguments.output)
         plot_stability(arguments.run, arguments.output)
         plot_wakeup(arguments.run, arguments.output)
