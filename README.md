@@ -51,7 +51,7 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Model rejection (project row) | at least 8 dB | 24.4 dB | 18.0 dB | slow_hot | model |
 | Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
-Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, one run before the gain step gave -28.8 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`), and the low-gain mode below gives -5.4 dBm there.
+Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, the high-gain input P1dB is -29.2 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`, -28.8 dBm before the gain step), so a receiver that must hold a strong target there uses the low-gain mode below, which gives -5.4 dBm at fast_cold and -3.1 dBm at tt (row lowgain_p1db).
 
 ### Gain step
 
