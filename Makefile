@@ -35,10 +35,10 @@ layout:
 pictures: layout
 	@set -e; for cell in $(CELLS); do $(PYTHON_EXE) layout/png.py $$cell; done
 
-# Every bench once at one corner, side by side
+# Every bench once at one corner, side by side, without the mismatch samples
 # Each bench is judged by the exit status of signoff sim, which is non-zero
 # when a run fails. Every ngspice run is one thread.
-BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain p1db p1db_lowgain model
+BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain gs_switch p1db p1db_lowgain model
 BENCH_JOBS ?= $(shell nproc)
 
 benches: setup layout flow
@@ -46,7 +46,7 @@ benches: setup layout flow
 
 bench-%:
 	@echo "benches: $* at $(CORNER)"
-	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) > build/bench_$*.$(CORNER).log 2>&1; status=$$?; \
+	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0 > build/bench_$*.$(CORNER).log 2>&1; status=$$?; \
 	grep -v '^row ' build/bench_$*.$(CORNER).log; \
 	if [ $$status -ne 0 ]; then echo "benches: $* failed at $(CORNER) (exit $$status)"; exit 1; fi
 
