@@ -56,18 +56,23 @@ touchstone:
 	cp build/signoff/rostra_lna.sim.sp/spec/sp/$(CORNER)/chain_*.s2p build/touchstone/$(CORNER)/
 	@echo "touchstone: build/touchstone/$(CORNER)"
 
-# Tests, then the whole sign-off run
-test: pytest signoff
+# Tests beside the whole sign-off run
+test:
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest tests
 
-# Run every configuration, then fail if any of them failed
+# Run every configuration side by side, each one's output kept together
+# -k lets every configuration finish, and make still fails if any failed.
+SIGNOFF_RUNS := $(addprefix signoff-,$(basename $(notdir $(CONFIGS))))
+
 signoff: setup layout flow
-	@status=0; for config in $(CONFIGS); do \
-	    echo "signoff: $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	@echo "signoff: signoff/$*.toml"
+	@$(SIGNOFF) run signoff/$*.toml
 
 # Shortest benches at the crossings, outside CI
 crossings: setup layout flow

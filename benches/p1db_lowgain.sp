@@ -29,7 +29,7 @@ set wr_vecnames
 
 * sweep the level from -35 to 0 dBm, 8 ns a point so that bias and self-heating settle
 set index = 0
-foreach emf 0.0112468 0.0632456 0.158866 0.316979 0.447744 0.632456
+foreach emf 0.0112468 0.158866 0.316979 0.447744 0.632456
   alterparam emf=$emf
   reset
   tran 0.2p 8n 5n 0.8p

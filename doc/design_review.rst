@@ -376,7 +376,7 @@ One fresh reviewer read the specification and the plan with the gain step (rostr
    * - GR1
      - serious
      - A low-gain wake-up that carries a 79 GHz tone for 110 ns after the enable edge costs some 550,000 steps of about 0.2 ps, 15 to 30 minutes a corner by the function bench's rate, and the low-gain P1dB adds 9 to 18 minutes a corner. The low-gain power-down copy judges the same circuit state as the high-gain one.
-     - The row asks for the tone, so the bench keeps it, from 64 ns to 176 ns, and the solver takes long steps again once it stops. The long low-gain rows come first in the configuration, so that their runs start early, no low-gain transient runs over the mismatch samples, and the low-gain P1dB runs six levels. The power-down copy stays: it shows at transistor level that a gs_req held high does not reach GS while the chain sleeps.
+     - The row asks for the tone, so the bench keeps it, from 64 ns to 176 ns, and the solver takes long steps again once it stops. The long low-gain rows come first in the configuration, so that their runs start early, no low-gain transient runs over the mismatch samples, and the low-gain P1dB runs five levels. The power-down copy stays: it shows at transistor level that a gs_req held high does not reach GS while the chain sleeps.
      - Measured: wakeup_lowgain 7 min 21 s at tt (``signoff sim``), p1db_lowgain 7 min 16 s at tt with eight levels (run), and the whole of CI in the README.
    * - GR2
      - moderate

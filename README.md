@@ -169,7 +169,7 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | Command | What it does |
 |---|---|
 | `make` | Draws the three cells, takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
-| `make test` | Runs the Python tests, draws lna_core, lna_filter and lna_step, takes lna_ctrl through the stock flow, then `signoff run` on every configuration in signoff/: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
+| `make test` | Draws lna_core, lna_filter and lna_step, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
 `make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the three cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_filter.png and doc/lna_step.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
 
@@ -216,18 +216,21 @@ In the wake-up and function benches and the logic's testbench, the sequencer run
 
 ## Run times
 
-Each bench was timed at tt with `signoff sim signoff/rostra_lna.toml BENCH --corner tt` on this 8-core machine, one bench at a time, with the drawn cells extracted. The sp, noise, wakeup, function, p1db and ctrl times are from an earlier chain with the same benches, and the model, flow and powerdown times from the committed one. `make signoff`, the three sign-off runs after the layouts and the flow, took 6 min 4 s of wall time (21 min 35 s of CPU time), the planted faults' reruns included.
+Each bench's time at tt below is that of its run at tt in the sign-off run of the committed circuits (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
 
-| Bench | Seconds | Notes |
+| Bench | Seconds at tt | Notes |
 |---|---|---|
-| sp | 23 | tt and its 10 mismatch samples, 36 sweeps of 150 points each: the chain, the chain without the branch and the four stages, on three supply feeds, with each coil |
-| noise | 2.4 | both coils |
-| wakeup | 14 | tt and its 10 mismatch samples, 290 ns each with a 50 ps maximum step |
-| powerdown | 34 | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
-| function | 67 to 95 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
-| p1db | 209 | 8 levels of 8 ns, 0.8 ps maximum step |
+| sp | 44 | 88 sweeps of 150 points: the chain, the chain without the branch and the four stages, on three supply feeds, with each coil, in both modes, and the chain over four ground inductances in both modes with each coil. Its 10 mismatch samples take about as long each |
+| noise | under 1 | both coils in both modes |
+| wakeup | 9 | and each of its 10 mismatch samples, 290 ns with a 50 ps maximum step |
+| wakeup_lowgain | 573 | 290 ns, with a 79 GHz tone from 64 to 176 ns, during which the step is about 0.2 ps (7 min 21 s alone) |
+| powerdown, powerdown_lowgain | 54, 48 | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
+| function, function_lowgain | 147, 69 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
+| gs_switch | 38 (alone) | 11 ns with the tone on throughout, no row |
+| p1db | 346 | 8 levels of 8 ns, 0.8 ps maximum step |
+| p1db_lowgain | 436 | then 8 levels of 8 ns, now 5 |
+| model | 11 | one ngspice run: the six sections both ways in both modes, their .noise at six sources, the chain, and the filter's elements |
 | ctrl | 0.7 | Icarus |
-| model | 6.9 | one ngspice run: the six sections both ways, their .noise at six sources, the chain, and the filter's elements |
 | flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
 
-`signoff run signoff/lna_core.toml` takes about 8 s and `signoff run signoff/lna_filter.toml` about 5 s. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the 154 tests, the layouts, the flow and the three sign-off runs) took 6 min 40 s of wall time (20 min 56 s of CPU time) on this 8-core machine, of which the flow took 33 s.
+`signoff run signoff/lna_core.toml` takes about 8 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took CI_TIME of wall time on this 8-core machine. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.

@@ -135,7 +135,7 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 | powerdown | deck, transient with IREF off, the routed lna_ctrl at transistor level holding PD high with the clock running and en low | idd_ua, pd_min_v, fc_max_v |
 | function | deck, transient: en rises, the logic wakes the chain, a -40 dBm 79 GHz tone is gated on at 110 ns | gain_db, spur_dbc |
 | p1db | deck, transient power sweep at 79 GHz, 8 points | ip1db_dbm |
-| wakeup_lowgain, function_lowgain, powerdown_lowgain, p1db_lowgain | the same decks with gs_req (or GS) high; the wake-up also carries a 79 GHz tone from 64 to 176 ns and the P1dB runs 6 levels up to 0 dBm | wake_ns (currents and tone), gain_db, idd_ua, ip1db_dbm |
+| wakeup_lowgain, function_lowgain, powerdown_lowgain, p1db_lowgain | the same decks with gs_req (or GS) high; the wake-up also carries a 79 GHz tone from 64 to 176 ns and the P1dB runs 5 levels up to 0 dBm | wake_ns (currents and tone), gain_db, idd_ua, ip1db_dbm |
 | gs_switch | deck, the awake chain with a 79 GHz tone, GS from a kit buffer rising at 3 ns and falling at 7 ns; no row | gs_on_ns, gs_off_ns, gs_switch_ns |
 | step (lna_step alone) | deck, each drain of the drawn cell driven at 79 GHz with GS high and low | ron_d2_ohm to ron_d4_ohm, coff_d2_ff to coff_d4_ff |
 | mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |
