@@ -18,7 +18,9 @@ FLOW_WORK   := $(FLOW_TOP)build/flow
 FLOW_RESULT := $(FLOW_WORK)/results/ihp-sg13g2/lna_ctrl/base
 FLOW_INPUTS := $(FLOW_TOP)rtl/lna_ctrl.sv $(filter-out %/timing.tcl,$(wildcard $(FLOW_DESIGN)/*))
 
-FLOW_MAKE = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+# Run the stock flow on one job slot, because its stages are not safe under
+# a parallel make from above.
+FLOW_MAKE = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(FLOW_ROOT)/flow/lna_ctrl/config.mk \
 	WORK_HOME=$(FLOW_ROOT)/build/flow NUM_CORES=$(FLOW_CORES)
 

@@ -137,3 +137,7 @@ With 24 um at N4 the low-gain rejection was 7.85 dB at slow_cold with the ladder
 ## Tone current in the low-gain wake-up
 
 The first low-gain wake-up read 110.5 ns at tt: the 79 GHz tone's own current in the collector coils, about 2 % of the bias in stage 4, kept the currents out of their 2 % band until the tone stopped. Each current is now averaged over one tone period before it is judged, and the run gives 19.7 ns. Where the tone stops, the average still holds part of a period for one period, at most the tone's share over pi, so the tone is stopped at a whole number of periods.
+
+## The stock flow under a parallel make
+
+When `make test` first ran the Python tests beside the sign-off runs with `-j 2`, the job slots reached the stock flow's own make, which then ran its stages side by side and stopped with "No rule to make target 2_1_floorplan.sdc". The flow now runs with `-j1` whatever the make above it does.
