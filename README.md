@@ -233,4 +233,4 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | ctrl | 0.7 | Icarus |
 | flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
 
-`signoff run signoff/lna_core.toml` takes about 8 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took CI_TIME of wall time on this 8-core machine. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.
+`signoff run signoff/lna_core.toml` takes about 8 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 47 s of wall time (135 min of CPU time) on this 8-core machine, at commit 33d47b1. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.
