@@ -168,13 +168,13 @@ alterparam lsup=0
 alterparam cut=0
 reset
 ac lin 1 79e9 79e9
-let input_gain_db = db(v(xdut.n1)/v(rfin))
-let stage1_gain_db = db(v(xdut.n2)/v(xdut.n1))
-let stage2_gain_db = db(v(xdut.n3)/v(xdut.n2))
-let stage3_gain_db = db(v(xdut.n4)/v(xdut.n3))
-let resonator_gain_db = db(v(xdut.n4b)/v(xdut.n4))
-let stage4_gain_db = db(v(xdut.n5)/v(xdut.n4b))
-let output_gain_db = db(v(rfout)/v(xdut.n5))
+let input_gain_db = db(v(xdut.xch.n1)/v(rfin))
+let stage1_gain_db = db(v(xdut.xch.n2)/v(xdut.xch.n1))
+let stage2_gain_db = db(v(xdut.xch.n3)/v(xdut.xch.n2))
+let stage3_gain_db = db(v(xdut.xch.n4)/v(xdut.xch.n3))
+let resonator_gain_db = db(v(xdut.xch.n4b)/v(xdut.xch.n4))
+let stage4_gain_db = db(v(xdut.xch.n5)/v(xdut.xch.n4b))
+let output_gain_db = db(v(rfout)/v(xdut.xch.n5))
 print input_gain_db stage1_gain_db stage2_gain_db stage3_gain_db resonator_gain_db stage4_gain_db output_gain_db
 .endc
 .end

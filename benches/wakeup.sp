@@ -42,15 +42,15 @@ RLOAD rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en iref vsup vcc#branch @r.xdut.xs1.xs.xlc.rs[i] @r.xdut.xs2.xs.xlc.rs[i] @r.xdut.xs3.xs.xlc.rs[i] @r.xdut.xs4.xs.xlc.rs[i]
+save en iref vsup vcc#branch @r.xdut.xch.xs1.xs.xlc.rs[i] @r.xdut.xch.xs2.xs.xlc.rs[i] @r.xdut.xch.xs3.xs.xlc.rs[i] @r.xdut.xch.xs4.xs.xlc.rs[i]
 tran 50p 290n 0 50p
 
 * collector currents through each collector coil's loss
 * The first sample is the awake operating point, which gives the final values.
-let ic1 = -@r.xdut.xs1.xs.xlc.rs[i]
-let ic2 = -@r.xdut.xs2.xs.xlc.rs[i]
-let ic3 = -@r.xdut.xs3.xs.xlc.rs[i]
-let ic4 = -@r.xdut.xs4.xs.xlc.rs[i]
+let ic1 = -@r.xdut.xch.xs1.xs.xlc.rs[i]
+let ic2 = -@r.xdut.xch.xs2.xs.xlc.rs[i]
+let ic3 = -@r.xdut.xch.xs3.xs.xlc.rs[i]
+let ic4 = -@r.xdut.xch.xs4.xs.xlc.rs[i]
 let vm = v(iref)
 let en = v(en)
 wrdata wake.txt en ic1 ic2 ic3 ic4 vm

@@ -48,16 +48,16 @@ RLOAD rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en iref vsup vcc#branch rfout @r.xdut.xs1.xs.xlc.rs[i] @r.xdut.xs2.xs.xlc.rs[i] @r.xdut.xs3.xs.xlc.rs[i] @r.xdut.xs4.xs.xlc.rs[i]
+save en iref vsup vcc#branch rfout @r.xdut.xch.xs1.xs.xlc.rs[i] @r.xdut.xch.xs2.xs.xlc.rs[i] @r.xdut.xch.xs3.xs.xlc.rs[i] @r.xdut.xch.xs4.xs.xlc.rs[i]
 * Cap the step at 5 ps and let the error control resolve the tone.
 tran 0.2p 290n 0 5p
 
 * collector currents through each collector coil's loss
 * The first sample is the awake operating point, which gives the final values.
-let ic1 = -@r.xdut.xs1.xs.xlc.rs[i]
-let ic2 = -@r.xdut.xs2.xs.xlc.rs[i]
-let ic3 = -@r.xdut.xs3.xs.xlc.rs[i]
-let ic4 = -@r.xdut.xs4.xs.xlc.rs[i]
+let ic1 = -@r.xdut.xch.xs1.xs.xlc.rs[i]
+let ic2 = -@r.xdut.xch.xs2.xs.xlc.rs[i]
+let ic3 = -@r.xdut.xch.xs3.xs.xlc.rs[i]
+let ic4 = -@r.xdut.xch.xs4.xs.xlc.rs[i]
 let vm = v(iref)
 let en = v(en)
 wrdata wake.txt en ic1 ic2 ic3 ic4 vm

@@ -159,8 +159,10 @@ XLOS IN RFOUT coil l=5p ladder={ladder}
 CWPAD RFOUT VSS 8f
 .ends lna_output
 
-.subckt rostra_lna RFIN RFOUT VCC VSS IREF PD FC GS params: ladder=0
-XCORE C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS IREF PD FC lna_core
+* one receive chain: every section but the active core
+* The core's nodes are ports, so that the single channel takes the drawn
+* lna_core and the two-channel IP the drawn lna_core2, around the same chain.
+.subckt lna_chain RFIN RFOUT C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS GS params: ladder=0
 XIN RFIN N1 VSS lna_input ladder={ladder}
 XS1 N1 N2 B1 E1 C1 F1 VCC VSS lna_stage1 ladder={ladder}
 XS2 N2 N3 B2 E2 C2 F2 VCC VSS lna_stage2 ladder={ladder}
@@ -174,4 +176,9 @@ CWF1 F1 VSS 5f
 CWF2 F2 VSS 5f
 CWF3 F3 VSS 5f
 CWF4 F4 VSS 5f
+.ends lna_chain
+
+.subckt rostra_lna RFIN RFOUT VCC VSS IREF PD FC GS params: ladder=0
+XCORE C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS IREF PD FC lna_core
+XCH RFIN RFOUT C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS GS lna_chain ladder={ladder}
 .ends rostra_lna
