@@ -4,15 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import band, filter, noise, settling, tone
+from . import band, filter, fourport, noise, settling, tone
 from .errors import MeasurementError
 from .table import print_figures
 
-BENCHES = ("sp", "wakeup", "function", "p1db", "noise", "filter", "switch")
+BENCHES = ("sp", "rx2_sp", "rx2_match", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db", "noise", "filter", "switch")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
     "sp": set(),
+    "rx2_sp": set(),
+    "rx2_match": set(),
+    "rx2_wakeup": set(),
+    "rx2_function": {"freq", "start", "stop"},
     "wakeup": {"tone_stop"},
     "function": {"freq", "start", "stop"},
     "p1db": {"freq", "start", "stop", "pin_dbm"},
@@ -57,6 +61,13 @@ def measure(arguments):
 
     if arguments.bench == "sp":
         return band.measure_run(run_dir)
+    if arguments.bench == "rx2_sp":
+        return fourport.measure_run(run_dir)
+    if arguments.bench == "rx2_match":
+        return fourport.measure_match(run_dir)
+    if arguments.bench == "rx2_wakeup":
+        currents = [f"ic{stage}_{number}" for number in (1, 2) for stage in (1, 2, 3, 4)]
+        return settling.measure_run(run_dir, None, currents, ("vm1", "vm2"))
     if arguments.bench == "wakeup":
         figures = settling.measure_run(run_dir, None if arguments.tone_stop is None else 1 / settling.TONE_FREQUENCY)
         if arguments.tone_stop is not None:
@@ -70,6 +81,11 @@ def measure(arguments):
         return settling.measure_switch(run_dir)
     if arguments.bench == "function":
         return tone.measure_function(run_dir, frequency, arguments.start, arguments.stop)
+    if arguments.bench == "rx2_function":
+        figures = tone.measure_function(run_dir, frequency, arguments.start, arguments.stop, "func2.txt")
+        asleep = tone.measure_function(run_dir, frequency, arguments.start, arguments.stop, "func1.txt")
+        figures["asleep_gain_db"] = asleep["gain_db"]
+        return figures
     if arguments.bench == "p1db":
         return tone.measure_p1db(run_dir, frequency, arguments.start, arguments.stop, arguments.pin_dbm)
     return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants,

@@ -162,22 +162,23 @@ def period_average(time, signal, period):
     return averaged
 
 
-def measure_run(run_dir, average_period=None):
+def measure_run(run_dir, average_period=None, currents=CURRENTS, masters=("vm",)):
     """Figures of the wakeup bench from wake.txt.
 
     The first sample is the chain's own awake operating point, which gives
     each final value. The chain must then be powered down at the enable edge.
     With average_period, each current after the first sample is first
     averaged over that period, so that a tone's own collector current is not
-    taken for an unsettled bias.
+    taken for an unsettled bias. currents names the collector currents and
+    masters the master nodes, one for each channel.
     """
     path = Path(run_dir) / "wake.txt"
-    table = read_table(path, ["time", "en", *CURRENTS, "vm"])
+    table = read_table(path, ["time", "en", *currents, *masters])
     time = table["time"]
     if time[0] != 0:
         raise MeasurementError(f"{path}: first sample at {time[0]:.6g} s, not the operating point at 0 s")
     if average_period is not None:
-        for name in CURRENTS:
+        for name in currents:
             table[name] = np.concatenate([table[name][:1], period_average(time[1:], table[name][1:], average_period)])
 
     # Find the enable edge and check the run length
@@ -192,8 +193,8 @@ def measure_run(run_dir, average_period=None):
         )
 
     # Check the chain was asleep when enabled
-    final_currents = [float(table[name][0]) for name in CURRENTS]
-    for name, final in zip(CURRENTS, final_currents):
+    final_currents = [float(table[name][0]) for name in currents]
+    for name, final in zip(currents, final_currents):
         asleep = float(np.interp(enabled, time, table[name]))
         if abs(asleep) > BAND * abs(final):
             raise MeasurementError(
@@ -202,22 +203,24 @@ def measure_run(run_dir, average_period=None):
 
     # Measure settling of the collector currents
     try:
-        wake = settling_time(time, [table[name] for name in CURRENTS], final_currents, BAND, enabled, CURRENTS)
+        wake = settling_time(time, [table[name] for name in currents], final_currents, BAND, enabled, currents)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
 
-    # Measure charging of the master node
-    master = float(table["vm"][0])
-    try:
-        if master <= 0:
-            raise MeasurementError(f"awake master node at {master:.6g} V")
-        charged = first_rise(time, table["vm"] / master, CHARGE_LEVEL, enabled)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: vm against {CHARGE_LEVEL:.0%} of its awake value: {error}") from None
+    # Measure charging of each master node
+    charges = []
+    for name in masters:
+        master = float(table[name][0])
+        try:
+            if master <= 0:
+                raise MeasurementError(f"awake master node at {master:.6g} V")
+            charges.append(first_rise(time, table[name] / master, CHARGE_LEVEL, enabled) - enabled)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {name} against {CHARGE_LEVEL:.0%} of its awake value: {error}") from None
 
-    figures = {"wake_ns": wake * 1e9, "charge_ns": (charged - enabled) * 1e9}
-    for number, current in enumerate(final_currents, start=1):
-        figures[f"ic{number}_ma"] = current * 1e3
+    figures = {"wake_ns": wake * 1e9, "charge_ns": max(charges) * 1e9}
+    for name, current in zip(currents, final_currents):
+        figures[f"{name}_ma"] = current * 1e3
     return figures
 
 

@@ -123,9 +123,9 @@ def fit_file(path, frequency, start, stop):
     return grid, output, fit_tone(grid, source, frequency), fit_tone(grid, output, frequency)
 
 
-def measure_function(run_dir, frequency, start=None, stop=None):
-    """Figures of the function bench from func.txt."""
-    path = Path(run_dir) / "func.txt"
+def measure_function(run_dir, frequency, start=None, stop=None, name="func.txt"):
+    """Figures of the function bench from func.txt, or the named file."""
+    path = Path(run_dir) / name
     grid, output, source_tone, output_tone = fit_file(path, frequency, start, stop)
 
     try:

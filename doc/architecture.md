@@ -30,6 +30,8 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 | lna_filter | circuits/lna_filter.sp | RS, RP and CF of the resonator (the coil LF is outside) | yes, by layout/lna_filter.py |
 | lna_step | circuits/lna_step.sp | The gain-step switches: three NMOS shunts to VSS with their gate resistors, and the bleed resistors of the two DC-blocked drains | yes, by layout/lna_step.py |
 | coil | circuits/coil.sp | Lumped coil or line with Q of 15 at 79 GHz in two variants, a fixed series R = 2 pi 79 GHz L / 15, and a ladder L1 + (L2 across R2) whose resistance rises about as the square root of frequency | never |
+| rostra_lna_rx2 | circuits/rostra_lna_rx2.sp | Two channels: two lna_chain instances around lna_core2 on one VCC and VSS | no |
+| lna_core2 | circuits/lna_core2.sp | The two channels' cores, lna_core twice, with a VSS guard between them | yes, by layout/lna_core2.py |
 | lna_ctrl | rtl/lna_ctrl.sv | Wake sequencer with the kit clock gate, synthesisable SystemVerilog | through the stock OpenROAD flow |
 
 The kit's cap_cmim model has no inductance, while its cap_rfcmim model of the same plates has about 8.8 pH + 0.45 pH per um of side in series at 79 GHz with 2 um feeds. Every cap in the top level is therefore an lna_mim, a cap_cmim with that inductance and the model's 0.5 ohm of feed resistance in series as explicit estimated parasitics, and the resonator section carries CF's own 12.4 pH beside its 73 pH coil. The caps inside lna_core cannot carry such an element without breaking LVS, so each bypass cap CBk is eight plates of 12.7 um in parallel, series-resonant near 85 GHz, and the chain is run once more with every core plate's inductance added (`make rfcmim-run`).
@@ -96,6 +98,61 @@ In high gain CG2 and CG3 charge at wake through their bleeds (3.1 ns), and that 
 
 Every bench ties the chain's VSS, the ports' grounds, the supply's return and the reference to one node. Through a common inductance LG between the chain's VSS and that node, the output current returns through the input's ground, and at 79 GHz 2 pH is 1 ohm against about 30 dB of gain. The sp bench runs the chain on its 1 nH feed with LG of 0.5, 1, 2 and 5 pH in both modes and with each coil, and prints ground_tolerance_ph, the largest LG up to which k stays above 1, |Delta| below 1 and S11 at or below -6 dB. The project holds it to at least 1 pH at every corner. fast_cold, with the most gain, is the limit (1 pH in high gain). Low gain stands 5 pH at every corner.
 
+## Second receive channel
+
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin. Each channel is the single channel's lna_chain (input section, four stages with their own decoupled collector nodes D1 to D4, resonator, gain step and output section), unchanged. The two active cores are drawn as one cell, lna_core2, which places lna_core twice in the same orientation with a VSS guard (ptap) between them and on the outer sides, so that each channel's devices see the same neighbours. Both resonators use the drawn lna_filter and both gain steps the drawn lna_step.
+
+```
+RFIN1 --> lna_chain (channel 1) --> RFOUT1        RFIN2 --> lna_chain (channel 2) --> RFOUT2
+               |  C, B, E, F of four stages            |
+               +-------- lna_core2: core 1 | VSS guard | core 2 --------+
+IREF1, PD1, FC1 --> core 1        IREF2, PD2, FC2 --> core 2        GS1, GS2 --> each chain's lna_step
+VCC --> RDk of every stage of both channels (eight decoupled nodes)   VSS: one net, both channels and the guard
+en, ch1_en, ch2_en, gs_req --> lna_ctrl --> pd1, fc1, gs1, pd2, fc2, gs2
+```
+
+Each channel keeps its own reference pin, master mirror, power-down and fast-charge switches. The PD switch pulls its master node to VSS, so a master node shared by both channels would let one channel's PD take the other's bias, and a frame could not wake one channel alone. Reusing the single core unchanged also keeps each channel's bias, wake-up and power-down figures those of the single channel. The user feeds IREF1 and IREF2 from two matched outputs of one reference, and the benches feed each 2.4 mA from its own ideal source, so the gain and phase match below covers the chain's own devices and not the reference's match. A 1 % error between the two references moves the gain by about 0.04 dB (a stage's gain moves about 0.4 dB for 10 % of collector current, in the single core's sign-off notes, and the four stages move together). GS is per channel, so that the sequencer can leave a sleeping channel's switches open.
+
+lna_ctrl gets ch1_en and ch2_en, registered at the wake edge of each frame as gs_req is. Channel k wakes in a frame only if chk_en was high at that edge. pdk falls, fck is high for FC_CYCLES clocks and gsk carries the registered gs_req for the awake channels alone. A sleeping channel keeps pdk high and fck and gsk low. The single channel uses channel 1 with ch1_en held high and ch2_en low.
+
+### Coupling between the channels
+
+The channels meet in four places:
+
+- The supply. Every stage of both channels hangs on the one VCC node behind its own RDk (about 10 ohm) and CDk (1.95 pF, series-resonant near 85 GHz). A stage's RF collector current reaches VCC through the divider of RDk and CDk, and the other channel picks it up through its own divider, so the supply path is two such dividers in series, each some 30 dB at 79 GHz, on the 1 nH feed. It is simulated in every two-channel bench.
+- The ground. Both channels return to one VSS. Through a common inductance LG, channel 2's output current flows in channel 1's input ground. At 79 GHz LG of 1 pH is 0.5 ohm, and with the output current about abs(S21) times the input's, the isolation is roughly 200 / abs(S21) for 1 pH, some 14 dB at fast_cold (31 dB of gain) and 19 dB at tt, so 40 dB needs about 0.05 pH. rx2_isolation is judged with the ground ideal, the sp bench prints the isolation at LG of 0.05, 0.1, 0.5 and 1 pH, and the datasheet states what ground 40 dB needs.
+- The even mode. Identical antennas drive both inputs in phase, so both output currents cross LG and each channel sees twice LG. The single chain stands 1 pH at fast_cold (ground_tolerance), so 0.5 pH common is the most that the two channels can stand without a retune, and rx2_ground_tolerance holds the even-mode two-port to at least 0.5 pH.
+- The drawn core. lna_core2 is extracted with capacitance only, so the coupling between the cores through wiring capacitance is in every two-channel bench, and the substrate between them is not. The coils and section caps are lumped models, so the magnetic coupling between the two channels' coils is not in any bench. The datasheet states both.
+
+### Budgets of the two channels
+
+| Figure | Limit | Plan at typical | Allowance |
+|---|---|---|---|
+| Isolation, 76 to 81 GHz, ideal ground, 1 nH feed | at least 40 dB | above 60 dB through two supply dividers | 20 dB |
+| Even-mode ground tolerance | at least 0.5 pH | 0.5 pH at fast_cold, 1 pH elsewhere (twice the single chain's 1 pH and 2 pH) | none at fast_cold |
+| Gain match at 79 GHz | at most 0.5 dB | under 0.1 dB in mismatch, about 0 nominal | 0.4 dB |
+| Phase match at 79 GHz | at most 5 degrees | about 1 degree in mismatch | 4 degrees |
+| DC power at tt, both awake | at most 64 mW | twice 24.1 mW, 48.2 mW | 16 mW |
+| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | the single channel's 1.6 uA (2.8 uA at ff) plus a second chain's share, about 0.3 uA, since most of it is the routed logic | 2 uA |
+| Wake-up, both channels | at most 100 ns | the single channel's 26 to 34 ns, the two references charging their own cores | 66 ns |
+
+Each channel is also held, worst of the two, to the single channel's S21, S11, rejection, stability, noise and gain-step limits.
+
+### Benches of the two channels
+
+| Bench | Kind | Figures |
+|---|---|---|
+| rx2_sp | deck, ngspice's .sp from 1 to 150 GHz with four 50 ohm ports (RFIN1, RFOUT1, RFIN2, RFOUT2), one 1 nH and 0.3 ohm feed, both coils, both gain modes, ideal ground, then a common LG of 0.05 to 1 pH (isolation) and of 0.25 to 2 pH (even mode), read by the post script | each channel's band figures, the worse channel, isolation_db, isolation at each LG, even_ground_tolerance_ph |
+| rx2_match | deck, the four-port at 79 GHz alone, nominal at every corner and over 10 mismatch samples at tt | gain_match_db, phase_match_deg |
+| rx2_noise | deck, .noise at 79 GHz of each channel with each coil | nf_db (worst channel and coil) |
+| rx2_wakeup | deck, transient with lna_ctrl in d_cosim waking both channels, no tone | wake_ns (every collector current of both channels), power_mw |
+| rx2_powerdown | deck, both references off, the routed lna_ctrl holding both PDs high with the clock running, at 125 C and 1.26 V | idd_ua |
+| core2_mirror (lna_core2 alone) | deck, both drawn cores with their bases fed through the stabilising rppd | core2_current_match_pct (channel 2 against channel 1, worst stage) |
+
+The planted fault of the two channels is a slip in the top level that wires channel 2's stage-3 collector coil to channel 1's collector node, caught by rx2_gain_match on the short rx2_match bench.
+
+The two-channel sp bench runs 16 four-port sweeps of two chains (about two minutes a corner), and the wake-up needs no tone, so the second configuration adds about 15 minutes of CPU to CI, which stays under 25 minutes on 8 cores.
+
 ## Bias and wake-up
 
 QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. RB2 is the kit's shortest legal rppd (0.5 um), which puts stage 2 at 611 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node at 0.22 V at slow_cold and 0.35 V at slow_hot, low enough to keep every unit off. FC closes a PMOS switch across each RBk through an inverter.
@@ -156,3 +213,4 @@ lna_core, lna_filter and lna_step are drawn by short scripts (layout/lna_core.py
 2. Every row at every corner and in mismatch, the supply decoupling and the resonator retune, the crossing runs, then the layout of lna_core and lna_filter, DRC and LVS clean, and the benches rerun on the extracted netlists.
 3. The model, lna_ctrl's self-checking bench and OpenROAD flow, and the datasheet.
 4. The gain step: the switches on the sp bench, gs_req through the sequencer with its testbench and flow, the cell lna_step drawn, the low-gain rows at every corner, the model in both modes, and the ground tolerance.
+5. The second receive channel: the two-channel top level and its benches, lna_ctrl with per-channel outputs through the flow again, lna_core2 drawn, the two-channel configuration at every corner and in mismatch, and xschem symbols of both IPs.
