@@ -101,6 +101,36 @@ def test_wakeup_bench(tmp_path, write_table, post, taus):
     assert [figures[f"ic{number}_ma"] for number in range(1, 5)] == pytest.approx([1, 2, 3, 4])
 
 
+def two_channel_columns(time, slow_channel):
+    """Eight collector currents and two master nodes, one channel's stage 3 the slowest."""
+    columns = {"time": time, "en": enable(time)}
+    for channel in (1, 2):
+        taus = (4, 6, 12 if channel == slow_channel else 5, 8)
+        for stage, tau in enumerate(taus, start=1):
+            columns[f"ic{stage}_{channel}"] = awake_then_step(time, stage * 1e-3, tau * NS)
+        columns[f"vm{channel}"] = awake_then_step(time, 0.9, (7 if channel == slow_channel else 5) * NS)
+    return columns
+
+
+@pytest.mark.parametrize("slow_channel", [1, 2])
+def test_two_channel_wakeup_takes_the_slower_channel(tmp_path, write_table, post, slow_channel):
+    write_table(tmp_path / "wake.txt", two_channel_columns(time_grid(), slow_channel))
+    code, figures, error = post("rx2_wakeup", tmp_path)
+    assert code == 0, error
+    assert figures["wake_ns"] == pytest.approx(SETTLE_TO_2_PERCENT * 12, rel=0.01)
+    assert figures["charge_ns"] == pytest.approx(SETTLE_TO_2_PERCENT * 7, rel=0.01)
+    assert figures["ic3_2_ma"] == pytest.approx(3)
+
+
+def test_two_channel_wakeup_needs_both_masters(tmp_path, write_table, post):
+    columns = two_channel_columns(time_grid(), 1)
+    del columns["vm2"]
+    write_table(tmp_path / "wake.txt", columns)
+    code, figures, error = post("rx2_wakeup", tmp_path)
+    assert code == 1 and figures == {}
+    assert "vm2" in error
+
+
 def test_short_run_fails(tmp_path, write_table, post):
     write_table(tmp_path / "wake.txt", wake_columns(time_grid(stop=150 * NS)))
     code, figures, error = post("wakeup", tmp_path)

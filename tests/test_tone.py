@@ -187,3 +187,23 @@ def test_falling_levels_fail(tmp_path, write_table, post):
     code, _, error = post("p1db", tmp_path)
     assert code == 1
     assert "does not rise" in error
+
+
+def test_two_channel_function_reads_each_output(tmp_path, write_table, post):
+    # Channel 2 awake at 13.98 dB, channel 1 asleep at 20 log10(0.01) = -40 dB
+    write_function(tmp_path, write_table, lambda time: 0.05 * np.cos(OMEGA * time - 1.1))
+    (tmp_path / "func.txt").rename(tmp_path / "func2.txt")
+    write_function(tmp_path, write_table, lambda time: 1e-4 * np.cos(OMEGA * time + 0.3))
+    (tmp_path / "func.txt").rename(tmp_path / "func1.txt")
+    code, figures, error = post("rx2_function", tmp_path, "--start", 0.1e-9, "--stop", 1.93e-9)
+    assert code == 0, error
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(5), abs=0.05)
+    assert figures["asleep_gain_db"] == pytest.approx(-40, abs=0.1)
+
+
+def test_two_channel_function_needs_both_outputs(tmp_path, write_table, post):
+    write_function(tmp_path, write_table, lambda time: 0.05 * np.cos(OMEGA * time - 1.1))
+    (tmp_path / "func.txt").rename(tmp_path / "func2.txt")
+    code, figures, error = post("rx2_function", tmp_path)
+    assert code == 1 and figures == {}
+    assert "func1.txt" in error
