@@ -47,10 +47,13 @@ def micron(value):
 class Cell:
     """One top cell drawn in um, with kit PCells and the fixed npn13G2."""
 
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
+    def __init__(self, name, layout=None):
+        """A new cell, in a layout of its own or in another Cell's layout (to place that cell in it)."""
+        if layout is None:
+            layout = db.Layout()
+            layout.technology_name = "sg13g2"
+            layout.dbu = 0.001
+        self.layout = layout
         self.top = self.layout.create_cell(name)
         self.library = db.Library.library_by_name("SG13_dev")
         self.npn_cell = None

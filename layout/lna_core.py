@@ -447,8 +447,8 @@ def draw_bypass(cell, risers):
         cell.box("Metal5", left, bottom.top - 0.1, left + 12.0, low + 0.1)
 
 
-def main():
-    cell = kit.Cell("lna_core")
+def draw(cell):
+    """Draw the core into a kit.Cell, port labels included."""
     print("lna_core: rows")
     draw_rows(cell)
     print("lna_core: mirror")
@@ -459,7 +459,11 @@ def main():
     draw_rails(cell)
     print("lna_core: bypass")
     draw_bypass(cell, risers)
-    cell.write(OUTPUT)
+    return cell
+
+
+def main():
+    draw(kit.Cell("lna_core")).write(OUTPUT)
 
 
 if __name__ == "__main__":
