@@ -7,7 +7,7 @@ SIGNOFF     ?= signoff
 PYTHON_EXE  ?= /opt/eda/bin/python3
 CONFIG      := signoff/rostra_lna.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS       := lna_core lna_filter lna_step
+CELLS       := lna_core lna_core2 lna_filter lna_step
 CORNER      ?= tt
 
 .PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run clean

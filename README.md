@@ -107,7 +107,7 @@ Every bench but one ties the chain's VSS, the ports' grounds, the supply's retur
 
 The input's and the output's ground returns must therefore share less than 1 pH. Join RFIN's and RFOUT's grounds to the plane at one point beside the chain, not through a common strip (a strip of 20 um by 10 um already has about 7 pH).
 
-The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. signoff/pending, which CI prints, lists the second receive channel, which is not built yet.
+The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. `signoff run signoff/lna_core2.toml` passes DRC and LVS on the two-channel core, which places lna_core twice by translation inside a VSS guard (doc/lna_core2.png), and holds every stage's collector current in channel 2 within 2 % of its twin in channel 1. The row simulates nominal devices, so it judges the drawing alone, and it reads 0 % at every corner because the two extracted channels carry the same capacitance on every net. The cell's two VCC buses must be joined by the level above. signoff/pending, which CI prints, lists the second receive channel, which is not built yet.
 
 ### Model
 
@@ -168,10 +168,10 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the three cells, takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
-| `make test` | Draws lna_core, lna_filter and lna_step, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
+| `make` | Draws the four cells, takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
+| `make test` | Draws lna_core, lna_core2, lna_filter and lna_step, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the three cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_filter.png and doc/lna_step.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
+`make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the four cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_core2.png, doc/lna_filter.png and doc/lna_step.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
 
 ## Ports
 
@@ -200,7 +200,7 @@ The sequencer is described in rtl/README.md.
 | circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output, and the gain step with its DC-block caps |
 | circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd, fc and gs |
 | flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
-| layout/ | Layout scripts of lna_core, lna_filter and lna_step, their shared kit helpers, and the cell pictures' script |
+| layout/ | Layout scripts of lna_core, lna_core2, lna_filter and lna_step, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, and each drawn cell's own bench |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
@@ -233,4 +233,4 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | ctrl | 0.7 | Icarus |
 | flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
 
-`signoff run signoff/lna_core.toml` takes about 8 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 47 s of wall time (135 min of CPU time) on this 8-core machine, at commit 33d47b1. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.
+`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 47 s of wall time (135 min of CPU time) on this 8-core machine, at commit 33d47b1. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.

@@ -141,3 +141,11 @@ The first low-gain wake-up read 110.5 ns at tt: the 79 GHz tone's own current in
 ## The stock flow under a parallel make
 
 When `make test` first ran the Python tests beside the sign-off runs with `-j 2`, the job slots reached the stock flow's own make, which then ran its stages side by side and stopped with "No rule to make target 2_1_floorplan.sdc". The flow now runs with `-j1` whatever the make above it does.
+
+## Two-channel guard strip against channel 1
+
+The first lna_core2 put the guard strip between the cores against channel 1's bounding box and 4 um from channel 2, because the strip's upper edge was taken for its lower one. The strip was ptap1 and Metal1 alone, so DRC passed, and the error showed only when the strip got its upper metals and failed M5.b, M5.f and TM1.b 0.08 um from CM's plates. The strip now lies GAP below channel 1 and GAP above channel 2.
+
+## Two-channel surroundings unequal on the upper metals
+
+With a guard of ptap1 and Metal1 alone, the extracted lna_core2 coupled channel 2's F1 and F2 to channel 1's IREF by 0.46 fF each, across the strip between the cores, and channel 1's F1 and F2 had that capacitance to VSS instead. The strips above, between and below the cores now carry Metal2 to TopMetal1 tied to their Metal1, and every net of channel 2 extracts with the same capacitance as its twin in channel 1.
