@@ -162,7 +162,7 @@ S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and th
 
 ## Getting started
 
-You need the machine's own tools on the `PATH`: ngspice 45, Icarus Verilog 13, GNU make, Python 3.11, Magic, netgen, KLayout, Yosys and OpenROAD, the OpenROAD flow scripts with their ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command that judges this project. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
+You need the machine's own tools on the `PATH`: ngspice 45, Icarus Verilog 13, GNU make, Python 3.11, Magic, netgen, KLayout, xschem 3.4, Yosys and OpenROAD, the OpenROAD flow scripts with their ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command that judges this project. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 Two commands do all the set-up on a fresh machine. Each makes a Python environment in build/venv (numpy, scipy, scikit-rf, pytest) and compiles the logic with Icarus first.
 
@@ -189,6 +189,23 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 The sequencer is described in rtl/README.md.
 
+## Schematic symbols
+
+You can place the amplifier in an xschem schematic with the symbols in symbols/, one for each top level. Each is a plain box with the RF inputs on the left, the RF outputs on the right, VCC at the top, and VSS and the control pins along the bottom. Its pins are netlisted in exactly the order of the subcircuit's ports. The instance passes no parameters, and ladder keeps its default of 0 (fixed coil loss). Because the symbols have no schematic, xschem writes only their instance lines. Your testbench must therefore include the kit's models and the circuit files: circuits/coil.sp, lna_core.sp, lna_filter.sp, lna_step.sp and rostra_lna.sp, and for two channels lna_core2.sp and rostra_lna_rx2.sp as well.
+
+| Symbol | Subcircuit | Pins in netlist order |
+|---|---|---|
+| symbols/rostra_lna.sym | rostra_lna | RFIN RFOUT VCC VSS IREF PD FC GS |
+| symbols/rostra_lna_rx2.sym | rostra_lna_rx2 | RFIN1 RFOUT1 RFIN2 RFOUT2 VCC VSS IREF1 IREF2 PD1 PD2 FC1 FC2 GS1 GS2 |
+
+To make xschem find them, add the folder to its library path in the xschemrc of your project (or in ~/.xschem/xschemrc), with the path of your clone:
+
+```
+append XSCHEM_LIBRARY_PATH :/path/to/rostra-lna/symbols
+```
+
+tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of each, with xschem in batch mode, its own rc file (tests/cases/xschemrc) and an empty HOME, and checks every instance's nets against the `.subckt` line in circuits/.
+
 ## Files
 
 | Path | Contents |
@@ -205,6 +222,7 @@ The sequencer is described in rtl/README.md.
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, and each drawn cell's own bench |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
 | rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
+| symbols/ | xschem symbols of rostra_lna and rostra_lna_rx2 |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
 | tools/rs_sweep.py | The resonator's RS sweep |
 | tools/datasheet.py | The datasheet's plots and characteristics table |

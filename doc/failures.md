@@ -141,3 +141,7 @@ The first low-gain wake-up read 110.5 ns at tt: the 79 GHz tone's own current in
 ## The stock flow under a parallel make
 
 When `make test` first ran the Python tests beside the sign-off runs with `-j 2`, the job slots reached the stock flow's own make, which then ran its stages side by side and stopped with "No rule to make target 2_1_floorplan.sdc". The flow now runs with `-j1` whatever the make above it does.
+
+## Empty subcircuits from the first symbols
+
+The first xschem symbols had type=subcircuit alone. xschem found no schematic beside them and wrote an empty `.subckt rostra_lna` and `.subckt rostra_lna_rx2` into the netlist after the instance lines. ngspice keeps the first definition of a name and ignores later ones with a warning, so the empty body would have replaced the real chain in any deck that read it first. The symbols now set spice_primitive=true, which makes xschem write the instance lines alone, and tests/test_symbols.py fails on any `.subckt` in the netlist.
