@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rostra_lna.band import decibels, rollett_k  # noqa: E402
 from rostra_lna.errors import MeasurementError  # noqa: E402
+from rostra_lna.fourport import read_four_port  # noqa: E402
 from rostra_lna.settling import TONE_FREQUENCY, measure_switch, tone_envelope  # noqa: E402
 from rostra_lna.table import read_table  # noqa: E402
 from rostra_lna.touchstone import read_two_port  # noqa: E402
@@ -115,6 +116,30 @@ def plot_sparameters(run, model, output, names, touchstone, curve_file, title, p
     save(figure, output / path)
 
 
+# Two channels: each channel's S21 and the transmission between them
+RX2_FILE = "rx2_fixed_lsup1n_high.txt"
+
+
+def plot_rx2(run, output):
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for corner in CORNERS:
+        network = read_four_port(run / "rx2_sp" / corner / RX2_FILE)
+        keep = (network.f >= PLOT_BAND[0]) & (network.f <= PLOT_BAND[1])
+        ghz = network.f[keep] / 1e9
+        axes[0].plot(ghz, decibels(network.s[keep, 1, 0]), color=COLOURS[corner], label=f"{corner}, channel 1")
+        axes[0].plot(ghz, decibels(network.s[keep, 3, 2]), color=COLOURS[corner], linestyle="--", linewidth=0.8)
+        axes[1].plot(ghz, decibels(network.s[keep, 3, 0]), color=COLOURS[corner], label=f"{corner}, 1 to 2")
+        axes[1].plot(ghz, decibels(network.s[keep, 1, 2]), color=COLOURS[corner], linestyle="--", linewidth=0.8)
+    for axis, label in zip(axes, ("S21 of each channel (dB)", "Between channels (dB)")):
+        shade_band(axis)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7, ncol=2, loc="lower center")
+    axes[0].set_title("Two channels, extracted, 1 nH feed, ideal ground: channel 1 solid, channel 2 dashed", fontsize=9)
+    axes[1].set_xlabel("Frequency (GHz)")
+    save(figure, output / "rx2_sparameters.png")
+
+
 # Noise figure against frequency
 def plot_noise(run, model, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -201,7 +226,7 @@ def plot_rs_sweep(model, output):
 
 
 # Characteristics table, one line a row of every configuration
-CONFIGS = ("rostra_lna", "lna_core", "lna_filter", "lna_step")
+CONFIGS = ("rostra_lna", "lna_core", "lna_filter", "lna_step", "rostra_lna_rx2", "lna_core2")
 TABLE_START = "<!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->"
 TABLE_END = "<!-- end of characteristics -->"
 SOURCES = {
@@ -284,6 +309,7 @@ def write_table(signoff_dir, datasheet):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "rostra_lna" / "spec")
+    parser.add_argument("--rx2", type=Path, default=ROOT / "build" / "signoff" / "rostra_lna_rx2" / "spec")
     parser.add_argument("--model", type=Path, default=ROOT / "build" / "model")
     parser.add_argument("--output", type=Path, default=ROOT / "doc")
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff")
@@ -303,6 +329,7 @@ def main(argv=None):
         plot_wakeup(arguments.run, arguments.output)
         plot_gs_switch(arguments.switch, arguments.output)
         plot_rs_sweep(arguments.model, arguments.output)
+        plot_rx2(arguments.rx2, arguments.output)
         write_table(arguments.signoff, arguments.output / "datasheet.md")
     except MeasurementError as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -149,6 +149,7 @@ The first lna_core2 put the guard strip between the cores against channel 1's bo
 ## Two-channel surroundings unequal on the upper metals
 
 With a guard of ptap1 and Metal1 alone, the extracted lna_core2 coupled channel 2's F1 and F2 to channel 1's IREF by 0.46 fF each, across the strip between the cores, and channel 1's F1 and F2 had that capacitance to VSS instead. The strips above, between and below the cores now carry Metal2 to TopMetal1 tied to their Metal1, and every net of channel 2 extracts with the same capacitance as its twin in channel 1.
+
 ## Empty subcircuits from the first symbols
 
 The first xschem symbols had type=subcircuit alone. xschem found no schematic beside them and wrote an empty `.subckt rostra_lna` and `.subckt rostra_lna_rx2` into the netlist after the instance lines. ngspice keeps the first definition of a name and ignores later ones with a warning, so the empty body would have replaced the real chain in any deck that read it first. The symbols now set spice_primitive=true, which makes xschem write the instance lines alone, and tests/test_symbols.py fails on any `.subckt` in the netlist.
