@@ -28,7 +28,14 @@ REN ens en 50
 VGSREQ gsreqs 0 0
 RGSREQ gsreqs gs_req 50
 
-XCTRL clk rst_n en gs_req pd fc gs ready vcc 0 lna_ctrl_cosim
+* channel 1 serves the chain, channel 2 held off, both through 50 ohm
+VCH1 ch1s 0 {vdd}
+RCH1 ch1s ch1_en 50
+VCH2 ch2s 0 0
+RCH2 ch2s ch2_en 50
+
+* channel 2's outputs are left open
+XCTRL clk rst_n en ch1_en ch2_en gs_req pd fc gs pd2 fc2 gs2 ready vcc 0 lna_ctrl_cosim
 
 * -40 dBm available from 50 ohm (6.325 mV EMF), gated on at 110 ns
 VSRC vsrc 0 dc 0 sin(0 6.325m 79e9 110n)

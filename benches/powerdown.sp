@@ -28,10 +28,18 @@ REN ens en 50
 VGSREQ gsreqs 0 0
 RGSREQ gsreqs gs_req 50
 
+* channel 1 serves the chain, channel 2 held off, both through 50 ohm
+VCH1 ch1s 0 {vdd}
+RCH1 ch1s ch1_en 50
+VCH2 ch2s 0 0
+RCH2 ch2s ch2_en 50
+
 * routed sequencer from the flow's own write_cdl, with the kit cells at
 * transistor level
 .include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
-XCTRL clk en fc gs gs_req pd ready rst_n vcc 0 lna_ctrl
+* The pins come in the routed design's alphabetical order, and channel 2's
+* outputs are left open.
+XCTRL ch1_en ch2_en clk en fc fc2 gs gs2 gs_req pd pd2 ready rst_n vcc 0 lna_ctrl
 CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
 
 XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna

@@ -32,7 +32,14 @@ REN ens en 50
 VGSREQ gsreqs 0 {vdd}
 RGSREQ gsreqs gs_req 50
 
-XCTRL clk rst_n en gs_req pd fc gs ready vcc 0 lna_ctrl_cosim
+* channel 1 serves the chain, channel 2 held off, both through 50 ohm
+VCH1 ch1s 0 {vdd}
+RCH1 ch1s ch1_en 50
+VCH2 ch2s 0 0
+RCH2 ch2s ch2_en 50
+
+* channel 2's outputs are left open
+XCTRL clk rst_n en ch1_en ch2_en gs_req pd fc gs pd2 fc2 gs2 ready vcc 0 lna_ctrl_cosim
 * -40 dBm available at 79 GHz from 64 to 176 ns
 * The second source starts a whole number of periods after the first and
 * cancels it, so the tone stops cleanly and the solver can take long steps

@@ -13,40 +13,49 @@
 * deck that reads it again only draws redefinition warnings.
 .include sg13g2_stdcell.spice
 
-.subckt lna_ctrl_cosim clk rst_n en gs_req pd fc gs ready vcc vss
+.subckt lna_ctrl_cosim clk rst_n en ch1_en ch2_en gs_req pd1 fc1 gs1 pd2 fc2 gs2 ready
++ vcc vss
 
 * Derive the mid-rail threshold
 ehalf half vss vcc vss 0.5
 
 * Bridge the inputs
-ain [%vd(clk half) %vd(rst_n half) %vd(en half) %vd(gs_req half)]
-+ [clk_d rst_n_d en_d gs_req_d] lna_ctrl_in
+ain [%vd(clk half) %vd(rst_n half) %vd(en half) %vd(ch1_en half) %vd(ch2_en half)
++ %vd(gs_req half)] [clk_d rst_n_d en_d ch1_en_d ch2_en_d gs_req_d] lna_ctrl_in
 .model lna_ctrl_in adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 
 * Run the sequencer
 * d_cosim holds every output at 0 through the operating point, so the
-* operating point reads as awake (pd, fc and gs low). Reset raises pd at
-* the first clock edge of the transient.
-alogic [clk_d rst_n_d en_d gs_req_d] [pd_d fc_d gs_d ready_d] lna_ctrl_logic
+* operating point reads as both channels awake (pd, fc and gs low). Reset
+* raises pd1 and pd2 at the first clock edge of the transient.
+alogic [clk_d rst_n_d en_d ch1_en_d ch2_en_d gs_req_d]
++ [pd1_d fc1_d gs1_d pd2_d fc2_d gs2_d ready_d] lna_ctrl_logic
 
 * Bridge the outputs
 * The bridges swing 0 to 1 V and are scaled to the rails, so the buffer
-* inputs follow vcc at every corner and add no leakage. An unknown pd is
-* driven high and an unknown fc, gs or ready low.
-apd [pd_d] [pd_unit] lna_ctrl_high
-aout [fc_d gs_d ready_d] [fc_unit gs_unit ready_unit] lna_ctrl_low
+* inputs follow vcc at every corner and add no leakage. An unknown pd1 or
+* pd2 is driven high and an unknown fc, gs or ready low.
+apd [pd1_d pd2_d] [pd1_unit pd2_unit] lna_ctrl_high
+aout [fc1_d gs1_d fc2_d gs2_d ready_d] [fc1_unit gs1_unit fc2_unit gs2_unit ready_unit]
++ lna_ctrl_low
 .model lna_ctrl_high dac_bridge out_low=0 out_high=1 out_undef=1
 + t_rise=50p t_fall=50p
 .model lna_ctrl_low dac_bridge out_low=0 out_high=1 out_undef=0
 + t_rise=50p t_fall=50p
-bpd pd_in vss v = v(pd_unit) * v(vcc, vss)
-bfc fc_in vss v = v(fc_unit) * v(vcc, vss)
-bgs gs_in vss v = v(gs_unit) * v(vcc, vss)
+bpd1 pd1_in vss v = v(pd1_unit) * v(vcc, vss)
+bfc1 fc1_in vss v = v(fc1_unit) * v(vcc, vss)
+bgs1 gs1_in vss v = v(gs1_unit) * v(vcc, vss)
+bpd2 pd2_in vss v = v(pd2_unit) * v(vcc, vss)
+bfc2 fc2_in vss v = v(fc2_unit) * v(vcc, vss)
+bgs2 gs2_in vss v = v(gs2_unit) * v(vcc, vss)
 bready ready vss v = v(ready_unit) * v(vcc, vss)
 
 * Buffer the switch drivers
-xpd pd pd_in vcc vss sg13g2_buf_1
-xfc fc fc_in vcc vss sg13g2_buf_1
-xgs gs gs_in vcc vss sg13g2_buf_1
+xpd1 pd1 pd1_in vcc vss sg13g2_buf_1
+xfc1 fc1 fc1_in vcc vss sg13g2_buf_1
+xgs1 gs1 gs1_in vcc vss sg13g2_buf_1
+xpd2 pd2 pd2_in vcc vss sg13g2_buf_1
+xfc2 fc2 fc2_in vcc vss sg13g2_buf_1
+xgs2 gs2 gs2_in vcc vss sg13g2_buf_1
 
 .ends lna_ctrl_cosim

@@ -27,15 +27,21 @@ FLOW_MAKE = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 .PHONY: flow flow-clean
 
 # Pins of the routed subcircuit in the order benches/powerdown.sp uses
-FLOW_PINS := clk en fc gs gs_req pd ready rst_n VDD VSS
+FLOW_PINS := ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req pd1 pd2 ready rst_n VDD VSS
 
 # Check the routed netlist's pins on every call
 # write_cdl takes the pin order from the routed design, so a new port can
-# move the others. The bench must then be changed with it.
+# move the others. The bench must then be changed with it. The header is
+# joined with its continuation lines first, because write_cdl wraps it.
+FLOW_HEADER = awk '/^\.SUBCKT / { header = $$0; open = 1; next } \
+	open && /^\+/ { sub(/^\+ */, ""); header = header " " $$0; next } \
+	open { print header; exit }'
+
 flow: $(FLOW_RESULT)/6_final.cdl
-	@grep -qx '.SUBCKT lna_ctrl $(FLOW_PINS)' $< || { \
+	@header="$$($(FLOW_HEADER) $<)"; \
+	test "$$header" = ".SUBCKT lna_ctrl $(FLOW_PINS)" || { \
 	    echo "flow: $< does not start with .SUBCKT lna_ctrl $(FLOW_PINS)" >&2; \
-	    grep -i '^.subckt' $< >&2; exit 1; }
+	    echo "$$header" >&2; exit 1; }
 	@echo "flow: routed netlist in $<"
 
 # Run the whole flow afresh whenever the RTL or the design files change

@@ -49,7 +49,7 @@ define rtl_spice
 	@sed 's|\$$ROOT|$(RTL_ROOT)|g' $(RTL_ROOT)/tests/cases/$(1).sp > $(RTL_RUNS)/$(1)/run.sp
 	@echo "rtl: running $(1) in $(RTL_RUNS)/$(1)"
 	@cd $(RTL_RUNS)/$(1) && PDK=ihp-sg13g2 $(NGSPICE) -b run.sp > run.log 2>&1; \
-	status=$$?; grep -E '^[a-z_]+ += ' run.log; \
+	status=$$?; grep -E '^[a-z][a-z0-9_]* += ' run.log; \
 	if grep -q -e 'failed!' -e 'Unable to open' run.log; then \
 	    grep -e 'failed!' -e 'Unable to open' run.log; status=1; \
 	fi; \

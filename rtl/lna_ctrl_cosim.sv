@@ -4,17 +4,22 @@
 
 // d_cosim starts every output at 0 and holds it there through the operating
 // point, before Icarus has run. With the outputs exported as they are, that
-// start reads as the chain awake with fast-charge and the gain step off,
+// start reads as both channels awake with fast-charge and the gain step off,
 // which the wake-up bench takes as each collector current's final value.
-// Reset then raises pd at the first clock edge of the transient.
+// Reset then raises pd1 and pd2 at the first clock edge of the transient.
 module lna_ctrl_cosim (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic ch1_en,
+    input  logic ch2_en,
     input  logic gs_req,
-    output logic pd,
-    output logic fc,
-    output logic gs,
+    output logic pd1,
+    output logic fc1,
+    output logic gs1,
+    output logic pd2,
+    output logic fc2,
+    output logic gs2,
     output logic ready
 );
 
@@ -22,10 +27,15 @@ module lna_ctrl_cosim (
         .clk    (clk),
         .rst_n  (rst_n),
         .en     (en),
+        .ch1_en (ch1_en),
+        .ch2_en (ch2_en),
         .gs_req (gs_req),
-        .pd     (pd),
-        .fc     (fc),
-        .gs     (gs),
+        .pd1    (pd1),
+        .fc1    (fc1),
+        .gs1    (gs1),
+        .pd2    (pd2),
+        .fc2    (fc2),
+        .gs2    (gs2),
         .ready  (ready)
     );
 

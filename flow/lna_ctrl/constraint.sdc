@@ -12,11 +12,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Budget the ports
-# en and gs_req come from logic on clk, and rst_n is released on clk as well.
-set_input_delay -clock clk -max 2.0 [get_ports {en gs_req rst_n}]
-set_input_delay -clock clk -min 0.2 [get_ports {en gs_req rst_n}]
-set_output_delay -clock clk -max 2.0 [get_ports {pd fc gs ready}]
-set_output_delay -clock clk -min 0.0 [get_ports {pd fc gs ready}]
+# en, ch1_en, ch2_en and gs_req come from logic on clk, and rst_n is released
+# on clk as well.
+set_input_delay -clock clk -max 2.0 [get_ports {en ch1_en ch2_en gs_req rst_n}]
+set_input_delay -clock clk -min 0.2 [get_ports {en ch1_en ch2_en gs_req rst_n}]
+set_output_delay -clock clk -max 2.0 [get_ports {pd1 fc1 gs1 pd2 fc2 gs2 ready}]
+set_output_delay -clock clk -min 0.0 [get_ports {pd1 fc1 gs1 pd2 fc2 gs2 ready}]
 
 # Propagate the clock once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
