@@ -13,7 +13,7 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
+en, clk, rst_n, ch1_en, ch2_en, gs_req --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
 GS --> lna_step: NMOS shunts to VSS at N2 and N3 (behind CG2, CG3) and at N4
 ```
 
@@ -185,7 +185,9 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | FC | in | 1.2 V CMOS, high shorts the bias feed resistors while the chain wakes |
 | GS | in | 1.2 V CMOS, high selects low gain |
 | clk, rst_n, en, gs_req | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, synchronous release), frame enable, gain-step request taken at each wake |
-| pd, fc, gs, ready | out | lna_ctrl: power-down, fast-charge and gain step for the chain, and ready after ten clocks |
+| ch1_en, ch2_en | in | lna_ctrl: channel enables taken at each wake. Hold ch1_en high and ch2_en low for the single chain |
+| pd1, fc1, gs1, ready | out | lna_ctrl: power-down, fast-charge and gain step for the chain, and ready after ten clocks |
+| pd2, fc2, gs2 | out | lna_ctrl: the second channel's outputs, left open with the single chain |
 
 The sequencer is described in rtl/README.md.
 

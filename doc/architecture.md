@@ -15,7 +15,7 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
+en, clk, rst_n, ch1_en, ch2_en, gs_req --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
 GS --> lna_step: NMOS shunts at N2 and N3 (behind DC-block caps CG2, CG3) and at N4
 ```
 
@@ -55,7 +55,9 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 | rst_n | lna_ctrl | in | Asynchronous assert, synchronous release |
 | en | lna_ctrl | in | Frame enable, synchronous to clk |
 | gs_req | lna_ctrl | in | Gain-step request, synchronous to clk, taken at the wake edge of each frame |
-| pd, fc, gs, ready | lna_ctrl | out | pd = not awake. fc high for FC_CYCLES clocks after en rises. gs = gs_req as registered at the wake edge, low while pd is high. ready after WAKE_CYCLES clocks |
+| ch1_en, ch2_en | lna_ctrl | in | Channel enables, synchronous to clk, taken at the wake edge of each frame. The single chain is channel 1 |
+| pd1, fc1, gs1, pd2, fc2, gs2 | lna_ctrl | out | pdk = not awake, high all frame in a channel not enabled at the wake edge. fck high for FC_CYCLES clocks after the wake edge. gsk = gs_req as registered at the wake edge, low while pdk is high |
+| ready | lna_ctrl | out | High WAKE_CYCLES clocks after the wake edge, in a frame with no channel enabled too |
 
 lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with every kit cell at transistor level and the clock running.
 

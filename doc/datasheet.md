@@ -19,7 +19,7 @@ RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n, gs_req --> lna_ctrl (clock gated) --> kit buffers --> PD, FC, GS
+en, clk, rst_n, ch1_en, ch2_en, gs_req --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
 GS --> lna_step: NMOS shunts to VSS at N2 and N3 (behind CG2, CG3) and at N4
 ```
 
@@ -41,7 +41,9 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 | rst_n | lna_ctrl | input | Reset, asserted low asynchronously and released synchronously |
 | en | lna_ctrl | input | Frame enable, synchronous to clk |
 | gs_req | lna_ctrl | input | Gain-step request for the next frame, synchronous to clk. High requests low gain |
-| pd, fc, gs | lna_ctrl | output | Drive PD, FC and GS, each through a kit buffer. gs is low in power-down and after reset |
+| ch1_en, ch2_en | lna_ctrl | input | Channel enables for the next frame, synchronous to clk. Hold ch1_en high and ch2_en low for the single chain |
+| pd1, fc1, gs1 | lna_ctrl | output | Drive PD, FC and GS, each through a kit buffer. gs1 is low in power-down and after reset |
+| pd2, fc2, gs2 | lna_ctrl | output | The second channel's outputs, left open with the single chain |
 | ready | lna_ctrl | output | High from ten clock edges after the wake edge until en falls |
 
 ## Operating conditions

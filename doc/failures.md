@@ -141,3 +141,11 @@ The first low-gain wake-up read 110.5 ns at tt: the 79 GHz tone's own current in
 ## The stock flow under a parallel make
 
 When `make test` first ran the Python tests beside the sign-off runs with `-j 2`, the job slots reached the stock flow's own make, which then ran its stages side by side and stopped with "No rule to make target 2_1_floorplan.sdc". The flow now runs with `-j1` whatever the make above it does.
+
+## Routed pin check tripped by a wrapped header
+
+With the second channel's ports, `make flow` stopped after a clean flow and reported that 6_final.cdl did not start with the expected `.SUBCKT` line, although the pins were in the expected order. write_cdl had wrapped the longer header onto a `+` continuation line, and the check compared the first line alone. The check now joins the header with its continuation lines before it compares them.
+
+## Co-simulated wake-up run from too shallow a folder
+
+`signoff sim` of the wake-up bench with `--out build/sim_wakeup` gave no figure, and ngspice reported that it could not open build/rtl/lna_ctrl.vvp. The run folder was five levels below the root, and the deck's path to the compiled logic climbs six. The bench was run again from build/sims/sim_wakeup, and rtl/README.md now says where a folder of your own must be placed.

@@ -1,46 +1,57 @@
 # lna_ctrl wake sequencer
 
-The sequencer wakes the four-stage LNA when the frame enable `en` rises and puts it back into power-down when `en` falls. It registers `en` on the 100 MHz clock, so `pd` falls at the first rising edge of `clk` after `en` rises. `fc` rises on that same edge and stays high for `FC_CYCLES` clock cycles. `ready` rises `WAKE_CYCLES` edges after that first edge. At the first edge after `en` falls, `pd` rises and `fc` and `ready` fall. Every output comes straight from a register, so the analog switches never see a decode glitch.
+The sequencer wakes the receive channels of the LNA when the frame enable `en` rises and puts them back into power-down when `en` falls. It serves two channels, each with its own power-down, fast-charge and gain-step outputs, and a frame wakes channel 1, channel 2, both or neither. It registers `en` on the 100 MHz clock, so the first rising edge of `clk` after `en` rises is the wake edge. At the wake edge the channel enables `ch1_en` and `ch2_en` and the gain-step request `gs_req` are registered, and they hold for the whole frame.
 
-The gain-step request `gs_req` is registered at the wake edge, the edge at which `pd` falls, and `gs` then holds that value for the whole frame. `gs` falls at the edge at which `pd` rises, and it is low while the chain is powered down and after reset. A change of `gs_req` inside a frame is ignored. It takes effect at the next wake edge, so the chain's gain never steps in the middle of a frame.
+In an awake channel k, `pdk` falls at the wake edge, `fck` rises on that same edge and stays high for `FC_CYCLES` clock cycles, and `gsk` takes the registered `gs_req`. A channel whose enable was low at the wake edge keeps `pdk` high and `fck` and `gsk` low for the whole frame. `ready` rises `WAKE_CYCLES` edges after the wake edge. At the first edge after `en` falls, every `pdk` rises and every `fck`, `gsk` and `ready` falls. Every output comes straight from a register, so the analog switches never see a decode glitch.
+
+A change of `ch1_en`, `ch2_en` or `gs_req` inside a frame is ignored. It takes effect at the next wake edge, so a channel never wakes or steps its gain in the middle of a frame. After reset and while `en` is low, both `pd1` and `pd2` are high and every `fck` and `gsk` is low.
 
 | Port | Direction | Function |
 | --- | --- | --- |
 | `clk` | input | 100 MHz clock, free-running |
 | `rst_n` | input | Reset, active low, asserted asynchronously and released synchronously |
 | `en` | input | Frame enable, synchronous to `clk` |
+| `ch1_en` | input | Wakes channel 1 in the next frame, synchronous to `clk` |
+| `ch2_en` | input | Wakes channel 2 in the next frame, synchronous to `clk` |
 | `gs_req` | input | Gain-step request for the next frame, synchronous to `clk`, high for the low-gain mode |
-| `pd` | output | Power-down, high while the chain sleeps |
-| `fc` | output | High for the first `FC_CYCLES` cycles of a wake |
-| `gs` | output | Gain step for the chain's GS input, `gs_req` as it was at the wake edge, low in power-down |
+| `pd1`, `pd2` | output | Power-down of channel 1 and 2, high while the channel sleeps |
+| `fc1`, `fc2` | output | Fast-charge, high for the first `FC_CYCLES` cycles of a wake of the channel |
+| `gs1`, `gs2` | output | Gain step for the channel's GS input, `gs_req` as it was at the wake edge, low while the channel sleeps |
 | `ready` | output | High from `WAKE_CYCLES` edges after the wake edge until `en` falls |
+
+The channel enables are scalar ports rather than a bus, so the routed netlist and the ngspice decks name each pin plainly.
 
 | Parameter | Default | Meaning |
 | --- | --- | --- |
-| `FC_CYCLES` | 1 | Cycles that `fc` stays high |
+| `FC_CYCLES` | 1 | Cycles that `fck` stays high |
 | `WAKE_CYCLES` | 10 | Edges from the wake edge to `ready` |
 
-With the defaults and `en` rising between edges, the outputs move as follows, counting the wake edge as edge 0.
+With the defaults and `en` rising between edges, the outputs of an awake channel move as follows, counting the wake edge as edge 0.
 
-| Edge | `pd` | `fc` | `gs` | `ready` |
+| Edge | `pdk` | `fck` | `gsk` | `ready` |
 | --- | --- | --- | --- | --- |
 | 0 | falls | rises | takes `gs_req` | low |
 | 1 | low | falls | holds | low |
 | 10 | low | low | holds | rises |
 | first edge after `en` falls | rises | low | falls | falls |
 
+### Frame with no channel enabled
+
+If both `ch1_en` and `ch2_en` are low at the wake edge, both channels stay in power-down, but the frame still runs and `ready` rises `WAKE_CYCLES` edges after the wake edge as in any other frame. `ready` therefore marks the frame's timing and does not depend on the channel selection. A frame controller that waits for `ready` will not stall on an empty frame, and `ready` keeps the logic and timing that it had before the second channel was added. If you need to know which channels are awake, take it from your own `ch1_en` and `ch2_en` at the wake edge.
+
 ## Registers and clock gating
 
 | Register | Reset value | Function |
 | --- | --- | --- |
 | `reset_sync[1:0]` | `00`, cleared by `rst_n` | Reset release synchroniser, drives `reset_n` |
-| `pd` | 1 | Registered `en`, inverted |
-| `fc` | 0 | Output |
-| `gs` | 0 | Output, loaded from `gs_req` at the wake edge alone and cleared with `pd` |
+| `asleep` | 1 | Registered `en`, inverted, marks the wake edge and the frame |
+| `pd1`, `pd2` | 1 | Output, loaded from the inverted `ch1_en` or `ch2_en` at the wake edge and set when `en` falls |
+| `fc1`, `fc2` | 0 | Output |
+| `gs1`, `gs2` | 0 | Output, loaded from `gs_req` and the channel's enable at the wake edge alone and cleared with `asleep` |
 | `ready` | 0 | Output |
 | `count` | 0 | Edges since the wake edge, saturating at the larger parameter |
 
-Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~pd | ~reset_n`. In power-down with reset released, the enable is low and only the clock gate sees the free-running clock.
+Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~asleep | ~reset_n`. In power-down with reset released, the enable is low and only the clock gate sees the free-running clock.
 
 The raw `en` is part of the enable, so the edge that registers `en` is already let through. `en` comes from logic on `clk`, so it is stable during the low phase in which the gate's latch is open. When `rst_n` falls, the synchroniser clears at once and `~reset_n` opens the gate, so the clock runs for as long as reset is held and the synchroniser is released by two gated edges. The latch is open only while `clk` is low, so the asynchronous change of `reset_n` cannot cut a pulse on `gated_clk` short.
 
@@ -48,6 +59,7 @@ Note these points when you take the block through synthesis and timing:
 
 - `clock_gate` must be kept as instantiated.
 - The path from `en` to the `GATE` pin is a clock-gating setup check against the rising edge of `clk`.
+- The frame is held in `asleep`, not in `pd1` or `pd2`, because both of those stay high in a frame with no channel enabled.
 - After `rst_n` rises, the sequencer needs two clock edges before it can register `en`.
 
 ## Building and testing
@@ -64,28 +76,46 @@ You need Icarus Verilog 13 on the `PATH` and `PDK_ROOT` pointing at the kit. The
 
 Icarus does not support the kit's edge-sensitive `ifnone` paths and prints a "sorry" line for each of them. The build hides those lines and the other kit warnings, and shows everything else.
 
-The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2 and `WAKE_CYCLES` = 5, and compares them with a cycle model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy. The model registers `gs_req` at the wake edge and clears it with `pd`. The stimulus asserts reset with the clock running and `gs_req` high, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. Before that last wake it runs the gain-step cases, each with a named check of `pd` and `gs` on top of the model comparison:
+The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2 and `WAKE_CYCLES` = 5, and compares every output of both with a cycle model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy. The model registers `ch1_en`, `ch2_en` and `gs_req` at the wake edge and clears them when `en` falls. The stimulus asserts reset with the clock running and `gs_req` high, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. Both channel enables are high through these cases and the gain-step cases that follow, each of which adds a named check of `pd1`, `gs1`, `pd2` and `gs2` to the model comparison:
 
-- `gs` low and known after reset, and low in power-down with `gs_req` high
+- `gs1` and `gs2` low and known after reset, and low in power-down with `gs_req` high
 - a frame with `gs_req` high at the wake edge and one with it low, with `gs_req` toggled at the edge after the wake edge and at every edge after it
-- `gs` falling at the edge at which `pd` rises, with `gs_req` high
+- `gs1` and `gs2` falling at the edge at which `pd1` and `pd2` rise, with `gs_req` high
 - a new request taken at the wake edge after a one-cycle drop of `en`
-- `gs` cleared at once when reset is asserted during a frame with `gs` high
+- `gs1` and `gs2` cleared at once when reset is asserted during a frame with both high
 
-It ends with exactly these two lines.
+The channel cases run one frame each. The selection and the request are set before the wake edge, inverted just after it and then toggled at every edge for eleven edges, so any of them that leaks into the frame shows. Each frame has named checks of `pdk`, `fck` and `gsk` of both channels at the wake edge, after the toggling and at the edge at which `en` falls, and of `ready`.
+
+| Case | `ch1_en`, `ch2_en` at the wake edge | `gs_req` at the wake edge | Expected in the frame |
+| --- | --- | --- | --- |
+| Channel 1 alone | 1, 0 | 1 and 0 | Channel 1 awake with `gs1` = `gs_req`, channel 2 asleep with `gs2` low |
+| Channel 2 alone | 0, 1 | 1 and 0 | Channel 2 awake with `gs2` = `gs_req`, channel 1 asleep with `gs1` low |
+| Both channels | 1, 1 | 1 and 0 | Both awake with the same gain step |
+| No channel | 0, 0 | 1 and 0 | Both asleep with `gs1` and `gs2` low, `ready` still rising |
+| Selection swapped in a one-cycle gap | 1, 0, then 0, 1 | 1 | Channel 1 in the first frame, both asleep in the gap, channel 2 in the second |
+| Reset during a wake of channel 2 alone | 0, 1 | 1 | Every output at its reset value at once |
+
+Reset is checked at power-up and in both reset cases, with every output of both instances compared with its reset value. An unknown bit there, or in any low phase after reset, counts in `unknown_outputs`. The testbench prints one line for each case as it starts and ends with exactly these two lines.
 
 ```
 failures = 0
 unknown_outputs = 0
 ```
 
-The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted faults would then read as a broken bench rather than a failing row. tests/faults/fc_one_cycle_late.patch releases `fc` a cycle late, and tests/faults/gs_passthrough.patch loads `gs` at every edge of a frame, so a change of `gs_req` inside the frame reaches `gs`. With the second patch applied to a copy, `ctrl-bench` printed `failures = 24` and `ctrl-cosim` failed its `gs_fall` measurement.
+The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted faults would then read as a broken bench rather than a failing row. tests/faults/fc_one_cycle_late.patch releases `fc1` and `fc2` a cycle late, and tests/faults/gs_passthrough.patch loads `gs1` and `gs2` at every edge of a frame, so a change of `gs_req` inside the frame reaches the gain step of each awake channel. Each patch was applied with `patch -p1` to a copy of the tree, where `ctrl-bench` exited with status 0 and printed the counts below.
+
+| Patch | `failures` | `unknown_outputs` |
+| --- | --- | --- |
+| fc_one_cycle_late.patch | 39 | 0 |
+| gs_passthrough.patch | 102 | 0 |
 
 The SPICE targets copy the kit's `.spiceinit` into a run folder under `build/rtl/run`, replace `$ROOT` in the deck with the project root and run `ngspice -b run.sp` there with `PDK=ihp-sg13g2`, as the bench harness does.
 
 ## Co-simulation in ngspice
 
-`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en gs_req pd fc gs ready vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges. The d_cosim instance runs the compiled logic, and 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on `pd`, `fc` and `gs`, so the switches see a real driver and every output follows the supply. `ready` is driven from the scaled bridge without a buffer.
+`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en ch1_en ch2_en gs_req pd1 fc1 gs1 pd2 fc2 gs2 ready vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges and reach the d_cosim instance as one input vector, and the compiled logic returns its outputs as one output vector, both in the port order of `rtl/lna_ctrl_cosim.sv`. 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on the six channel outputs, so the switches see a real driver and every output follows the supply. `ready` is driven from the scaled bridge without a buffer.
+
+The single-channel benches (wake-up, function and power-down, in both gain modes) drive the chain from channel 1. `ch1_en` is held high and `ch2_en` low, each through 50 ohm like `gs_req`, `pd1`, `fc1` and `gs1` drive the chain's PD, FC and GS, and `pd2`, `fc2` and `gs2` are left open.
 
 The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the kit's `.spiceinit` sets. The deck that uses the subcircuit must define the d_cosim model at top level, with the path to the compiled logic.
 
@@ -95,9 +125,9 @@ The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the
 + sim_args=["../../../../../../build/rtl/lna_ctrl.vvp"]
 ```
 
-Icarus opens the file relative to the folder that ngspice runs in. The sign-off benches run six folders below the project root (build/signoff/NAME/spec/BENCH/CORNER), so their decks climb six levels. An absolute path through `$ROOT` would break wherever the root has a capital letter, because ngspice folds the `.model` line to lower case. The test decks under tests/cases, which the make targets run in build/rtl/run/NAME, use `$ROOT` and so need a root in lower case. The subcircuit finds the top-level model by name.
+Icarus opens the file relative to the folder that ngspice runs in. The sign-off benches run six folders below the project root (build/signoff/NAME/spec/BENCH/CORNER), so their decks climb six levels. If you give `signoff sim` a folder of its own with `--out`, place it two levels below the root (for example build/sims/sim_wakeup), so that the run folder is again six levels down. An absolute path through `$ROOT` would break wherever the root has a capital letter, because ngspice folds the `.model` line to lower case. The test decks under tests/cases, which the make targets run in build/rtl/run/NAME, use `$ROOT` and so need a root in lower case. The subcircuit finds the top-level model by name.
 
-The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows the chain awake with `fc` and `gs` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Icarus then raises `pd` at the first clock edge while reset is asserted, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pd` is driven high and an unknown `fc`, `gs` or `ready` low.
+The compiled top is `lna_ctrl_cosim` in `rtl/lna_ctrl_cosim.sv`, which wraps `lna_ctrl` and exports its outputs unchanged. d_cosim holds every output at 0 through the operating point, before Icarus has run, so the operating point shows both channels awake with `fck` and `gsk` low. The wake-up bench takes each collector current's final value from that operating point, in the same sample. Icarus then raises `pd1` and `pd2` at the first clock edge while reset is asserted, so the chain is powered down long before `en` rises. Once Icarus runs, an unknown `pdk` is driven high and an unknown `fck`, `gsk` or `ready` low.
 
 Keep these limits in mind when you write a deck:
 
@@ -108,19 +138,19 @@ Keep these limits in mind when you write a deck:
 
 ## Results
 
-`ctrl_cosim` runs at the typical corner, 1.2 V and 27 C. The clock rises at 10 ns and every 10 ns after, `rst_n` is released at 22 ns, `en` is high from 45 ns to 175 ns and `gs_req` is high from 35 ns to 95 ns. Times are taken at `vcc/2` on the buffer outputs. The `gs` edges are measured only from 50 ns to 51 ns and from 179 ns to 181 ns, so a `gs` edge anywhere else fails the run.
+`ctrl_cosim` runs at the typical corner, 1.2 V and 27 C. The clock rises at 10 ns and every 10 ns after, `rst_n` is released at 22 ns and `en` is high from 45 ns to 175 ns. `ch1_en` and `gs_req` rise at 35 ns, and inside the frame, at 95 ns, `gs_req` falls and `ch2_en` rises. Channel 1 must therefore wake in the low-gain mode and channel 2 must sleep through the frame. Times are taken at `vcc/2` on the buffer outputs. The `gs1` edges are measured only from 50 ns to 51 ns and from 179 ns to 181 ns, so a `gs1` edge anywhere else fails the run.
 
 | Event | Time (ns) |
 | --- | --- |
-| `pd` falls | 50.165 |
-| `fc` rises | 50.170 |
-| `gs` rises | 50.170 |
-| `fc` falls | 60.164 |
+| `pd1` falls | 50.165 |
+| `fc1` rises | 50.170 |
+| `gs1` rises | 50.170 |
+| `fc1` falls | 60.164 |
 | `ready` rises | 150.064 |
-| `gs` falls | 180.165 |
-| `pd` rises | 180.170 |
+| `gs1` falls | 180.165 |
+| `pd1` rises | 180.169 |
 
-`gs` stays at 1.198 V or above from 51 ns to 180 ns, through the withdrawn request at 95 ns. `pd` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. The three buffers draw 0.27 nA from `vcc` while idle. At 1.14 V and 1.26 V, in runs made before `gs` was added, the outputs swung to the supply and the edges moved by about 10 ps.
+`gs1` stays at 1.198 V or above from 51 ns to 180 ns, through the withdrawn request at 95 ns. `pd1` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. From 15 ns to 200 ns `pd2` stays at 1.191 V or above, and `fc2` and `gs2` stay at 0.58 mV or below. The least `pd2` and the greatest `fc2` and `gs2` fall at 50.11 ns, as channel 1's buffers switch on the shared supply feed. The six buffers draw 0.54 nA from `vcc` while idle. At 1.14 V and 1.26 V, in runs made with the single-channel logic before `gs` was added, the outputs swung to the supply and the edges moved by about 10 ps.
 
 `ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line. Each supply comes through 1 nH and 0.3 ohm. The `mos_tt` row is from the deck with those feeds, and the other rows from the deck before they were added.
 
@@ -159,31 +189,32 @@ The die is set by the stock power grid, whose TopMetal straps need a core of abo
 | Port | Constraint |
 | --- | --- |
 | `clk` | 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| `en`, `gs_req`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
-| `pd`, `fc`, `gs`, `ready` | Output delay 0 ns to 2.0 ns, 20 fF load |
+| `en`, `ch1_en`, `ch2_en`, `gs_req`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
+| `pd1`, `fc1`, `gs1`, `pd2`, `fc2`, `gs2`, `ready` | Output delay 0 ns to 2.0 ns, 20 fF load |
 
 The clock gate stays the instantiated `sg13g2_lgcp_1` named `clock_gate`, and `clk` reaches nothing else, so the tree is built on `gated_clk` alone.
 
 | Cells of the routed netlist | Count |
 | --- | --- |
-| `sg13g2_dfrbpq_1` flip-flops | 10 |
+| `sg13g2_dfrbpq_1` flip-flops | 14 |
 | `sg13g2_lgcp_1` clock gate | 1 |
 | `sg13g2_buf_2` clock buffers | 3 |
-| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `gs_req`, `rst_n` and between the synchroniser's stages | 4 |
-| `sg13g2_buf_1` port buffers | 7 |
-| `sg13g2_buf_1` on the synchronised reset, from placement | 1 |
+| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `ch1_en`, `rst_n` and between the synchroniser's stages | 4 |
+| `sg13g2_buf_1` port buffers, 5 inputs and 7 outputs | 12 |
+| `sg13g2_buf_1` from placement, on the synchronised reset and one internal net | 2 |
 | `sg13g2_tiehi` | 1 |
-| Logic gates | 24 |
+| Logic gates | 34 |
+| Total | 71 |
 
 The flow leaves its fill cells out of `6_final.v` and `6_final.cdl`, and their SPICE subcircuits hold no devices. It placed no tap, decap or antenna cell.
 
 ### Routed netlist in SPICE
 
-The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (`platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl`). Its subcircuit, as the benches instantiate it, is `lna_ctrl clk en fc gs gs_req pd ready rst_n VDD VSS`. The ports come in the routed design's order, which is alphabetical, and every cell's power pins go to `VDD` and `VSS`. A new port can move the others, so `make flow` checks this `.SUBCKT` line on every call and stops if it differs. benches/powerdown.sp must then be changed with it.
+The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (`platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl`). Its subcircuit, as the benches instantiate it, is `lna_ctrl ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req pd1 pd2 ready rst_n VDD VSS`. The ports come in the routed design's order, which is alphabetical, and every cell's power pins go to `VDD` and `VSS`. write_cdl wraps this header onto a `+` continuation line. A new port can move the others, so `make flow` joins the header and checks it on every call, and stops if it differs. benches/powerdown.sp and benches/powerdown_lowgain.sp must then be changed with it.
 
 ngspice reads the file as it is written, with the kit cells from `sg13g2_stdcell.spice`. The CDL masters and the kit's SPICE cells have the same pin order for all 84 cells. ngspice takes the upper-case `.SUBCKT` and `.ENDS`, the `+` continuation lines and escaped bus names such as `count\[0\]` as they are. The `$` inside instance names such as `Xpd$_DFF_PN1_` is kept too, because `$` starts a comment only after a blank. Before the bench was moved to the CDL, it was compared instance by instance with the netlist that the project's own converter wrote from `6_final.v`. The two held the same 51 instances on the same nets, and the converter was then removed.
 
-The power-down bench (benches/powerdown.sp) runs `6_final.cdl` with the kit cells at transistor level. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, and `en` and `gs_req` stay low, so the sequencer's own `pd` and `fc` hold the chain in power-down. The flow buffers `pd`, `fc` and `gs` with its own `sg13g2_buf_1` cells, so `pd` and `fc` drive PD and FC directly. `gs` drives the chain's GS pin, the gates of the gain-step switches behind their 5.2 kohm resistors. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
+The power-down bench (benches/powerdown.sp) runs `6_final.cdl` with the kit cells at transistor level. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, `en` and `gs_req` stay low, `ch1_en` is held high and `ch2_en` low, so the sequencer's own `pd1` and `fc1` hold the chain in power-down. The flow buffers every output with its own `sg13g2_buf_1` cells, so `pd1` and `fc1` drive PD and FC directly, and `pd2`, `fc2` and `gs2` are left open. `gs1` drives the chain's GS pin, the gates of the gain-step switches behind their 5.2 kohm resistors. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
 
 ### Results
 
@@ -191,13 +222,15 @@ The flow figures come from `make flow` in an empty build/flow, followed by `sign
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
-| `setup_slack_ns` | 6.693 | at least 0 | `pd` flip-flop to the `pd` port, slow corner |
-| `hold_slack_ns` | 0.138 | at least 0 | `gs` flip-flop to its own enable path, fast corner |
+| `setup_slack_ns` | 6.661 | at least 0 | `en` port to the `GATE` pin of `clock_gate`, and `en` port to the `ready` flip-flop, slow corner |
+| `hold_slack_ns` | 0.103 | at least 0 | `gs_req` port to the `gs2` flip-flop, slow corner |
 | `route_violations` | 0 | 0 | |
 
-Before `gs` was added, the setup slack was 6.753 ns and the hold slack 0.129 ns. `make flow` took 41 s on two threads, the CDL included, on a shared machine. Earlier runs without `gs` and without the CDL took 31 s to 37 s.
+With the single-channel logic the setup slack was 6.693 ns and the hold slack 0.138 ns, and before `gs` was added they were 6.753 ns and 0.129 ns. `make flow` took 42 s on two threads with the two-channel logic, the CDL included, on a shared machine. Earlier runs took 31 s to 44 s.
 
-The power-down current into VCC, chain and sequencer together, comes from the sign-off run (`signoff run signoff/rostra_lna.toml`, rows powerdown_current and lowgain_powerdown_current), at 1.26 V and 125 C, averaged from 41 ns to 81 ns. `pd` stays at the supply in every run and `fc` and `gs` stay below 0.1 mV. The second bench holds `gs_req` high, which must not reach `gs` while the chain sleeps. One corner takes about 45 s.
+The power-down current into VCC, chain and sequencer together, is taken at 1.26 V and 125 C and averaged from 41 ns to 81 ns. The second bench holds `gs_req` high, which must not reach `gs1` while the chain sleeps. One corner takes about 45 s. With the two-channel logic, `signoff sim signoff/rostra_lna.toml powerdown --corner tt` read 1.720 uA (row powerdown_current), with `pd1` at 1.259 V and `fc1` and `gs1` at 0.053 mV and 0.041 mV or below. The low-gain bench has not been run with the two-channel logic.
+
+The table below is from the sign-off run with the single-channel logic (`signoff run signoff/rostra_lna.toml`, rows powerdown_current and lowgain_powerdown_current), in which `pd` stayed at the supply and `fc` and `gs` below 0.1 mV.
 
 | Corner | Current into VCC (uA), `gs_req` low | `gs_req` high | Before `gs` was added |
 | --- | --- | --- | --- |
