@@ -153,3 +153,11 @@ With a guard of ptap1 and Metal1 alone, the extracted lna_core2 coupled channel 
 ## Empty subcircuits from the first symbols
 
 The first xschem symbols had type=subcircuit alone. xschem found no schematic beside them and wrote an empty `.subckt rostra_lna` and `.subckt rostra_lna_rx2` into the netlist after the instance lines. ngspice keeps the first definition of a name and ignores later ones with a warning, so the empty body would have replaced the real chain in any deck that read it first. The symbols now set spice_primitive=true, which makes xschem write the instance lines alone, and tests/test_symbols.py fails on any `.subckt` in the netlist.
+
+## Routed pin check tripped by a wrapped header
+
+With the second channel's ports, `make flow` stopped after a clean flow and reported that 6_final.cdl did not start with the expected `.SUBCKT` line, although the pins were in the expected order. write_cdl had wrapped the longer header onto a `+` continuation line, and the check compared the first line alone. The check now joins the header with its continuation lines before it compares them.
+
+## Co-simulated wake-up run from too shallow a folder
+
+`signoff sim` of the wake-up bench with `--out build/sim_wakeup` gave no figure, and ngspice reported that it could not open build/rtl/lna_ctrl.vvp. The run folder was five levels below the root, and the deck's path to the compiled logic climbs six. The bench was run again from build/sims/sim_wakeup, and rtl/README.md now says where a folder of your own must be placed.
