@@ -161,3 +161,7 @@ With the second channel's ports, `make flow` stopped after a clean flow and repo
 ## Co-simulated wake-up run from too shallow a folder
 
 `signoff sim` of the wake-up bench with `--out build/sim_wakeup` gave no figure, and ngspice reported that it could not open build/rtl/lna_ctrl.vvp. The run folder was five levels below the root, and the deck's path to the compiled logic climbs six. The bench was run again from build/sims/sim_wakeup, and rtl/README.md now says where a folder of your own must be placed.
+
+## Channel 2's VCC left open in the two-channel run
+
+lna_core2 keeps each core's VCC bus as its own piece, which its own configuration lists as joined by the level above. The first two-channel configuration listed the cell without `joined`, and the extracted netlist then gave channel 2's VCC piece a net of its own (vcc_) that nothing fed. Channel 2's fast-charge switches and their inverter had no supply, so after each wake its collector currents sat about 2 % high and drifted down over hundreds of nanoseconds, and rx2_wakeup read 187 ns at tt against 31 ns for channel 1. The two-channel configuration now lists `joined = ["VCC"]` for lna_core2 as well, and the run gives 31.0 ns.
