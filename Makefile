@@ -6,11 +6,12 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 PYTHON_EXE  ?= /opt/eda/bin/python3
 CONFIG      := signoff/rostra_lna.toml
+RX2_CONFIG  := signoff/rostra_lna_rx2.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := lna_core lna_core2 lna_filter lna_step
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run clean
+.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run clean
 
 all: benches touchstone
 
@@ -39,16 +40,23 @@ pictures: layout
 # Each bench is judged by the exit status of signoff sim, which is non-zero
 # when a run fails. Every ngspice run is one thread.
 BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain gs_switch p1db p1db_lowgain model
+RX2_BENCHES := rx2_sp rx2_match rx2_noise rx2_wakeup rx2_function rx2_powerdown
 BENCH_JOBS ?= $(shell nproc)
 
 benches: setup layout flow
-	@$(MAKE) --no-print-directory -j $(BENCH_JOBS) $(addprefix bench-,$(BENCHES))
+	@$(MAKE) --no-print-directory -j $(BENCH_JOBS) $(addprefix bench-,$(BENCHES) $(RX2_BENCHES))
+
+bench-rx2_%:
+	@$(MAKE) --no-print-directory run-bench BENCH_CONFIG=$(RX2_CONFIG) BENCH=rx2_$*
 
 bench-%:
-	@echo "benches: $* at $(CORNER)"
-	@$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0 > build/bench_$*.$(CORNER).log 2>&1; status=$$?; \
-	grep -v '^row ' build/bench_$*.$(CORNER).log; \
-	if [ $$status -ne 0 ]; then echo "benches: $* failed at $(CORNER) (exit $$status)"; exit 1; fi
+	@$(MAKE) --no-print-directory run-bench BENCH_CONFIG=$(CONFIG) BENCH=$*
+
+run-bench:
+	@echo "benches: $(BENCH) at $(CORNER)"
+	@$(SIGNOFF) sim $(BENCH_CONFIG) $(BENCH) --corner $(CORNER) --samples 0 > build/bench_$(BENCH).$(CORNER).log 2>&1; status=$$?; \
+	grep -v '^row ' build/bench_$(BENCH).$(CORNER).log; \
+	if [ $$status -ne 0 ]; then echo "benches: $(BENCH) failed at $(CORNER) (exit $$status)"; exit 1; fi
 
 # Touchstone views of the chain, one folder a corner
 touchstone:

@@ -165,3 +165,17 @@ With the second channel's ports, `make flow` stopped after a clean flow and repo
 ## Channel 2's VCC left open in the two-channel run
 
 lna_core2 keeps each core's VCC bus as its own piece, which its own configuration lists as joined by the level above. The first two-channel configuration listed the cell without `joined`, and the extracted netlist then gave channel 2's VCC piece a net of its own (vcc_) that nothing fed. Channel 2's fast-charge switches and their inverter had no supply, so after each wake its collector currents sat about 2 % high and drifted down over hundreds of nanoseconds, and rx2_wakeup read 187 ns at tt against 31 ns for channel 1. The two-channel configuration now lists `joined = ["VCC"]` for lna_core2 as well, and the run gives 31.0 ns.
+
+## Phase match of the two channels
+
+The row rx2_phase_match asks for at most 5 degrees between the two channels' S21 phases at 79 GHz in every one of 10 mismatch samples at tt. The channels match to 0.01 degrees with nominal devices, but the mismatch samples spread by several degrees, and the row stays open. The kit's mismatch model draws each npn13G2 unit's area with a sigma of 10 % (agauss(1, 0.1, 1) in its HBT mismatch library), and the area scales the unit's junction capacitances and resistances as well as its current. Each stage has four units, so its area moves with a sigma of 5 %. A 5 % larger area in one stage of channel 2 moves the phase difference by 2.9, 1.9, 4.0 and 3.9 degrees for stages 1 to 4, and the same change in the master mirror by -1.6 degrees (decks outside the project, schematic, tt). Each channel's phase then moves with a sigma of about 6 degrees, and the difference of two channels with about 9.
+
+Three attempts were run outside the project on the two-channel schematic at tt, each over the same 10 seeds with the kit's mismatch libraries:
+
+| Attempt | Worst of 10 | RMS | Worst gain match |
+|---|---|---|---|
+| Each channel with its own reference and master mirror, as built | 12.8 deg | 8.1 deg | 0.33 dB |
+| One master mirror shared by both channels (both IREF nodes joined, 4.8 mA) | 14.7 deg | 8.9 deg | 0.36 dB |
+| Each unit's current held against its own area (IS scaled by one over the area, the limit of a degenerated or replica bias) | 15.4 deg | 9.5 deg | 0.65 dB |
+
+The bias does not set the spread. With every unit's current held, the phase moves as much, because the capacitances move with the area. Holding 5 degrees in every sample would need about a quarter of the spread, so sixteen times the units in every stage, and the two channels keep the single channel's stages unchanged. The sign-off run on the extracted core gives 18.9 degrees in its worst sample, with 3 of 10 samples over 5 degrees. The row is listed in signoff/pending with that figure. A receiver that forms beams from both channels must calibrate the phase between them, as it does for its antennas and feed lines.
