@@ -107,7 +107,41 @@ Every bench but one ties the chain's VSS, the ports' grounds, the supply's retur
 
 The input's and the output's ground returns must therefore share less than 1 pH. Join RFIN's and RFOUT's grounds to the plane at one point beside the chain, not through a common strip (a strip of 20 um by 10 um already has about 7 pH).
 
-The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. `signoff run signoff/lna_core2.toml` passes DRC and LVS on the two-channel core, which places lna_core twice by translation inside a VSS guard (doc/lna_core2.png), and holds every stage's collector current in channel 2 within 2 % of its twin in channel 1. The row simulates nominal devices, so it judges the drawing alone, and it reads 0 % at every corner because the two extracted channels carry the same capacitance on every net. The cell's two VCC buses must be joined by the level above. signoff/pending, which CI prints, lists the second receive channel, which is not built yet.
+The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. `signoff run signoff/lna_core2.toml` passes DRC and LVS on the two-channel core, which places lna_core twice by translation inside a VSS guard (doc/lna_core2.png), and holds every stage's collector current in channel 2 within 2 % of its twin in channel 1. The row simulates nominal devices, so it judges the drawing alone, and it reads 0 % at every corner because the two extracted channels carry the same capacitance on every net. The cell's two VCC buses must be joined by the level above. signoff/pending, which CI prints, lists the one row that stays open, the two channels' phase match (see Two receive channels).
+
+### Two receive channels
+
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Isolation, each channel's S21 less the transmission between channels, 76 to 81 GHz | at least 40 dB | 91.8 dB | 72.5 dB | fast_cold |
+| Even-mode ground tolerance (both inputs driven in phase) | at least 0.5 pH | 1 pH | 0.5 pH | fast_cold |
+| Gain match at 79 GHz, nominal and 10 mismatch samples at tt | at most 0.5 dB | 0.00 dB | 0.43 dB | tt sample 6 |
+| Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 18.9 deg | tt sample 6, open |
+| S21 of each channel, least in band | at least 15 dB | 26.8 dB | 18.4 dB | slow_hot |
+| S11 of each channel, greatest in band | at most -6 dB | -16.3 dB | -13.1 dB | fast_cold |
+| Rejection, 79 less 55 GHz | at least 8 dB | 21.5 dB | 14.9 dB | slow_hot |
+| k and abs(Delta) of each channel, 1 to 150 GHz | above 1, below 1 | 25.5, 0.830 | 12.9, 0.845 | fast_cold, slow_cold |
+| Noise figure of each channel at 79 GHz | at most 8 dB | 4.21 dB | 6.34 dB | slow_hot |
+| Gain step of each channel at 79 GHz | at least 15 dB | 21.2 dB | 16.1 dB | slow_hot |
+| Wake-up of both channels | at most 100 ns | 31.0 ns | 33.6 ns | fast_cold |
+| Power-down current, both channels, 125 C, 1.26 V, routed sequencer | at most 5 uA | 1.75 uA | 3.50 uA | fast_cold |
+| DC power, both channels awake | at most 64 mW | 48.2 mW | | tt only |
+| Gain of channel 2 woken alone by the sequencer | at least 15 dB | 27.3 dB | | tt only |
+
+The channel figures are the worse of the two channels, of the two coil models and of supply feeds of 0, 100 pH and 1 nH. With channel 1 left asleep in the frame that wakes channel 2, a tone at channel 1's input comes out 36.8 dB down. The phase match is met with nominal devices at every corner (0.01 degrees) but not over the mismatch samples. The kit draws each npn13G2 unit's area with a 10 % sigma, and the area moves each stage's junction capacitances. Three recorded attempts, a shared master mirror and a bias that holds every unit's current against its area among them, did not bring it near 5 degrees (doc/failures.md), so the row stays in signoff/pending and the verdict of this configuration is SIGNOFF OPEN. A receiver that forms beams from both channels must calibrate their phase difference, as it does for its antennas.
+
+The channels share the die's ground, and through a common inductance LG one channel's output current drives the other's input. The sp bench prints the isolation with LG between the die's VSS and the ground of the ports, the supply and the references:
+
+| Corner | 0.05 pH | 0.1 pH | 0.5 pH | 1 pH |
+|---|---|---|---|---|
+| tt | 44.9 dB | 38.8 dB | 24.5 dB | 18.0 dB |
+| slow_cold | 45.9 dB | 39.8 dB | 25.5 dB | 19.1 dB |
+| slow_hot | 52.5 dB | 46.5 dB | 32.4 dB | 26.2 dB |
+| fast_cold | 38.6 dB | 32.6 dB | 18.1 dB | 11.3 dB |
+
+40 dB of isolation at every corner therefore needs less than 0.04 pH common to the two channels' ground returns, far less than the 1 pH that one channel stands alone. Give each channel's input and output returns their own path to the plane, and keep the two channels' returns apart. Inductance shared by the channels' coils acts the same way, so a mutual inductance between any coil of one channel and any of the other must also stay below about 0.04 pH (a coupling factor of 4e-4 between two 100 pH coils). The benches leave out that magnetic coupling and the substrate between the channels, since the coils are lumped models and the extraction carries capacitance only. With both inputs driven in phase, both output currents cross LG, and the two channels stand 0.5 pH at fast_cold (k 1.94, S11 -8.4 dB) and 1 pH at tt.
 
 ### Model
 
