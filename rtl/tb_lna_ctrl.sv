@@ -266,6 +266,7 @@ module tb_lna_ctrl;
         expect_channels({name, ", wake edge"}, wake_one, wake_two);
         expect_ready({name, ", wake edge"}, 1'b0);
 
+        // Expect fast-charge over by the last toggle
         toggle_inputs(11);
         wake_one[1] = 1'b0;
         wake_two[1] = 1'b0;
