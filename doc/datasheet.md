@@ -174,6 +174,61 @@ GS high closes the three shunt switches. The step is placed after stage 1 and be
 
 The figures come from `signoff run signoff/rostra_lna.toml`, except the high-gain input P1dB at fast_cold, which the sign-off runs at tt alone and which comes from `signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`. The low-gain P1dB is run at tt and fast_cold. In high gain a strong echo compresses the chain about 6 dB earlier at fast_cold than at tt, which misses the -25 dBm of the tt row. In low gain the input P1dB moves up by 20.3 dB at tt and 23.8 dB at fast_cold.
 
+## Two receive channels
+
+rostra_lna_rx2 holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between its receive channels. Each channel is the single channel's chain, with its own decoupled collector nodes, resonator and gain step, and the two active cores are drawn as one cell, lna_core2, in the same orientation inside a VSS guard. Each channel has its own reference, master mirror and PD, FC and GS pins, so a frame can wake either channel alone or both.
+
+```
+RFIN1 --> chain 1 --> RFOUT1          RFIN2 --> chain 2 --> RFOUT2
+             |                                     |
+             +-- lna_core2: core 1 | VSS guard | core 2 --+
+IREF1, PD1, FC1 --> core 1    IREF2, PD2, FC2 --> core 2    GS1, GS2 --> each chain's lna_step
+VCC --> every stage of both channels through its own RDk     VSS: one net for both channels
+en, ch1_en, ch2_en, gs_req --> lna_ctrl --> pd1, fc1, gs1, pd2, fc2, gs2
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN1, RFIN2 | RF input | 50 ohm, DC-blocked inside |
+| RFOUT1, RFOUT2 | RF output | 50 ohm, not DC-blocked |
+| VCC, VSS | supply | 1.2 V and ground, shared by both channels and lna_ctrl |
+| IREF1, IREF2 | input | 2.4 mA each, from two matched outputs of one reference, off in power-down |
+| PD1, PD2, FC1, FC2, GS1, GS2 | input | 1.2 V CMOS, each channel's power-down, fast-charge and gain step, from lna_ctrl's pd1 to gs2 |
+
+At the wake edge the sequencer takes ch1_en, ch2_en and gs_req, and they hold for the whole frame. An awake channel k has pdk low, fck high for one clock period and gsk equal to the registered gs_req. A channel whose enable was low stays powered down, with fck and gsk low. ready rises ten edges after the wake edge in every frame, also in one that wakes no channel.
+
+The channels match to within 0.01 dB and 0.01 degrees with nominal devices at every corner, because both cores are drawn alike and extract with the same capacitance on every net. The reference currents come from ideal sources in every bench, so the gain match below is that of the amplifier alone. A 1 % difference between IREF1 and IREF2 moves the gain difference by about 0.02 dB and the phase difference by about 0.3 degrees (a 5 % change of channel 2's master mirror, in a deck outside the project at tt). The phase match over mismatch is not met (see Limitations), so a receiver that forms beams must calibrate the phase between the channels.
+
+| Figure | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Isolation between the channels, 76 to 81 GHz, ideal ground | at least 40 dB | 91.8 dB | 72.5 dB | fast_cold |
+| Gain match at 79 GHz, nominal and 10 mismatch samples at tt | at most 0.5 dB | 0.00 dB | 0.43 dB | tt sample 6 |
+| Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 18.9 deg | tt sample 6, not met |
+| Even-mode ground inductance held | at least 0.5 pH | 1 pH | 0.5 pH | fast_cold |
+| DC power, both channels awake | at most 64 mW | 48.2 mW | | tt only |
+| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 1.75 uA | 3.50 uA | fast_cold |
+| Wake-up of both channels | at most 100 ns | 31.0 ns | 33.6 ns | fast_cold |
+| Gain of channel 2 woken alone, 79 GHz tone | at least 15 dB | 27.3 dB | | tt only |
+
+Each channel also meets the single channel's S21, S11, rejection, stability, noise and gain-step rows at every corner (the characteristics table above). With channel 1 asleep in a frame that wakes channel 2, a tone at RFIN1 comes out of RFOUT1 36.8 dB down. The figures come from `signoff run signoff/rostra_lna_rx2.toml`, with lna_core2, lna_filter and lna_step extracted and VCC fed through one 1 nH and 0.3 ohm.
+
+### Ground of two channels
+
+Both channels return to one VSS. Any inductance LG that the two channels share carries one channel's output current into the other's input, and the isolation falls as LG grows:
+
+| Corner | 0.05 pH | 0.1 pH | 0.5 pH | 1 pH |
+|---|---|---|---|---|
+| tt | 44.9 dB | 38.8 dB | 24.5 dB | 18.0 dB |
+| slow_cold | 45.9 dB | 39.8 dB | 25.5 dB | 19.1 dB |
+| slow_hot | 52.5 dB | 46.5 dB | 32.4 dB | 26.2 dB |
+| fast_cold | 38.6 dB | 32.6 dB | 18.1 dB | 11.3 dB |
+
+For 40 dB of isolation at every corner you must keep the inductance common to the two channels' ground returns below 0.04 pH, and the mutual inductance between any coil of one channel and any coil of the other below the same 0.04 pH (a coupling factor of 4e-4 between two 100 pH coils). Give each channel's RF grounds their own path to the ground plane. When identical antennas drive both inputs in phase, both output currents cross the shared inductance, and the pair stays stable and matched up to 0.5 pH at fast_cold and 1 pH at tt (row rx2_ground_tolerance).
+
+![S21 of each channel and the transmission between channels at the corners](rx2_sparameters.png)
+
+![Drawn lna_core2](lna_core2.png)
+
 ## Typical curves
 
 The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml`, beside the cascade model at the same corner (`make model-curves`). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz from the same sign-off run for comparison. Every plot is drawn by tools/datasheet.py (`make datasheet`) from those runs.
@@ -204,7 +259,10 @@ The active core (lna_core), the resonator's resistors and capacitor (lna_filter)
 
 ## Limitations
 
-Every row of the table is met at every corner and sample that it is run at. Note the following points, which the figures do not cover.
+Every row of the table is met at every corner and sample that it is run at, except the phase match of the two channels. Note the following points, which the figures do not cover.
+
+- The two channels' S21 phases at 79 GHz differ by up to 18.9 degrees over the 10 mismatch samples at tt, against the row's 5 degrees. The kit draws each npn13G2 unit's area with a sigma of 10 %, which moves each stage's junction capacitances, and three recorded attempts at the bias did not bring the spread down, because the capacitances move with the area whatever the current. Calibrate the phase between the channels in the receiver.
+- The two-channel benches leave out the magnetic coupling between the channels' coils and the substrate between the channels, since the coils are lumped models and the extraction carries capacitance only.
 
 - The ground is ideal in every bench except the ground sweep of the sp bench, which covers S-parameters and stability alone. The noise, wake-up, power-down, function, P1dB and GS switching benches tie every ground to one node.
 - The coils, the section caps, the gain step's DC-block caps, the supply decoupling and the output network are lumped models outside the drawn cells, and every coil has a Q of 15. The figures hold for coils of that Q, with either a fixed loss or one that rises as the square root of frequency. They were not drawn or simulated in an EM solver.
