@@ -322,7 +322,7 @@ These were found on the chain as signed off before the gain step: the README's c
 Findings on the gain-step and second-channel plan
 -------------------------------------------------
 
-One fresh reviewer read the plans of the gain step and of the second channel and worked cases by hand. The second channel is not built yet, so G1 and G2 have no run yet and stand in signoff/pending with that channel.
+One fresh reviewer read the plans of the gain step and of the second channel and worked cases by hand. G1 and G2 are covered by the two-channel configuration, whose figures come from ``signoff run signoff/rostra_lna_rx2.toml`` (its table is ``build/signoff/rostra_lna_rx2/spec/table.md``).
 
 .. list-table::
    :header-rows: 1
@@ -337,12 +337,12 @@ One fresh reviewer read the plans of the gain step and of the second channel and
      - serious
      - Through a common ground inductance LG, one channel's output current drives the other's input. Isolation is about 200 / abs(S21) for 1 pH at 79 GHz, some 14 dB at fast_cold, so 40 dB needs about 0.05 pH.
      - The two-channel isolation is judged on the shared supply feed, printed against LG of 0.05 to 1 pH, and the datasheet states what ground 40 dB needs.
-     - None yet: the second channel is not built (signoff/pending).
+     - Row rx2_isolation: 72.5 dB at fast_cold, 91.8 dB at tt, ideal ground. The rx2_sp bench prints the isolation at 0.05, 0.1, 0.5 and 1 pH: 38.6, 32.6, 18.1 and 11.3 dB at fast_cold, 44.9, 38.8, 24.5 and 18.0 dB at tt, so the datasheet asks for less than 0.04 pH common to the channels' returns.
    * - G2
      - serious
      - Identical antennas drive both inputs in phase, so both output currents cross LG and each channel sees twice it: 1 pH common behaves like the single chain on 2 pH (k of 0.75, S11 of -4.6 dB at fast_cold).
      - A two-channel row on the even-mode two-port, at least 0.5 pH.
-     - None yet: the second channel is not built (signoff/pending). The single chain's own figure is row ground_tolerance.
+     - Row rx2_ground_tolerance: 0.5 pH at fast_cold (k 1.94, S11 -8.4 dB there, and k 0.51 at 1 pH), 1 pH at tt and slow_cold, 2 pH at slow_hot.
    * - G3
      - serious
      - N1 to N3 and N4B sit at one VBE through their shunt coils, so a DC shunt there turns its stage off and pulls the reference away from the master mirror, and a DC-blocked one detunes its node.
@@ -357,7 +357,7 @@ One fresh reviewer read the plans of the gain step and of the second channel and
      - moderate
      - The low-gain transients, the low-gain P1dB at two corners and a second configuration add some 35 min of CPU, which puts CI near 20 to 25 min.
      - CI is held under 25 min of wall time on 8 cores, and longer sweeps are make targets with recorded results.
-     - The CI time in the README.
+     - The CI time in the README. The two-channel configuration took 4 min 48 s of wall time and 12 min of CPU alone.
 
 Findings on the plan with the gain step
 ---------------------------------------
@@ -393,3 +393,63 @@ One fresh reviewer read the specification and the plan with the gain step (rostr
      - In high gain, CG2 and CG3 charge at wake through the 5.2 kohm bleeds (3.1 ns), and the charging current crosses RB2 and RB3 after the fast-charge window has closed. In the reviewer's deck stages 2 and 3 came within 2 % at 17.4 ns, against 10.1 ns without the caps.
      - Accepted. Driving the switch gates with gs or fc would charge the caps through the closed switches during the fast-charge window, but would make GS high for the first clock of every frame, and the wake-up keeps 66 ns of margin. Low gain is not affected, because the caps charge through the closed switches.
      - Row wakeup: 25.5 to 33.8 ns over the corners, against 18.2 to 26.8 ns before the step (run). Row lowgain_wakeup: 19.7 to 27.6 ns (run).
+
+Findings on the two-channel plan
+--------------------------------
+
+One fresh reviewer read the specification and the plan with its section on the second receive channel (rostra-lna architecture, doc/architecture.md) and nothing else, and worked cases by hand, with an ngspice run of both channels' mirrors on the kit's mismatch library and a circuit-node model of two amplifiers on one ground inductance. Figures marked "run" come from ``signoff run signoff/rostra_lna_rx2.toml`` with lna_core2, lna_filter and lna_step extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RX1
+     - serious
+     - The kit draws each npn13G2 unit's area with a 10 % sigma, so a two-unit master mirror moves every stage of its channel by 7 %. At the plan's 0.4 dB per 10 % of current per stage, the gain difference would have a sigma of 1.6 dB, and the phase match would suffer from the same cause.
+     - The gain moves far less with current than the plan's figure: 0.1 dB for 5 % of channel 2's master area and 0.03 to 0.07 dB for 5 % of one stage (decks outside the project, tt). The phase, though, moves 1.9 to 4.0 degrees per stage for 5 % of area, through the junction capacitances. Three attempts on the bias (a shared master mirror, and every unit's current held against its area) left the spread as it was, so rx2_phase_match stays open with its records.
+     - Row rx2_gain_match: 0.43 dB worst over 10 samples (run). Row rx2_phase_match: 18.9 degrees worst, 3 of 10 samples over 5, 0.01 degrees nominal at every corner (run, listed in signoff/pending). The attempts are recorded in doc/failures.md.
+   * - RX2
+     - serious
+     - A fault that ties channel 2's collector coil to channel 1's decoupled node D3 keeps both channels alike, so the gain match reads 0 dB and the isolation still passes.
+     - The planted fault ties channel 2's stage-3 collector coil to channel 1's collector node C3, not to D3, in the two-channel top level. Channel 2's third transistor then has an open collector and its gain collapses.
+     - The fault tests/faults/ch2_collector_to_ch1.patch, caught by rx2_gain_match on the rx2_match bench (run, faults). Channel 2's S21 falls to -104 dB (``signoff sim`` on the patched schematic at tt).
+   * - RX3
+     - serious
+     - With the clock gate's enable "en or not pd", a frame that wakes channel 2 alone would gate off the edge that ends it and leave channel 2 biased. If gs were loaded where pd1 falls, a frame waking channel 2 alone would keep the previous frame's gain step. A wake edge taken where a pd falls would let a channel wake in the middle of a frame.
+     - lna_ctrl keeps a frame state of its own (asleep), and the gate's enable is en or not asleep or not the synchronised reset. The wake edge is the first edge at which en is registered high, whatever the channel requests, and ch1_en, ch2_en and gs_req are taken there alone.
+     - Row ctrl_bench: the testbench runs frames that wake channel 1, channel 2, both and neither, channel 2 alone followed by en low, alternating channels and gs_req, and channel and gain-step requests changed inside a frame. Row rx2_function: channel 2 woken alone gives 27.3 dB with channel 1 asleep at -36.8 dB (run).
+   * - RX4
+     - moderate
+     - An isolation row on an ideal ground passes with 30 dB or more to spare, while 0.5 pH of common ground leaves 21 dB and coil coupling of 0.1 pH 38 dB, which no bench models.
+     - The row is judged on the ideal ground, as the plan sets it, and the bench prints the isolation against common LG. The datasheet states the ground and coil coupling that 40 dB needs (below 0.04 pH), and that the benches leave out coil coupling and the substrate.
+     - The isolation against LG in the README and the datasheet (run), and the datasheet's limitations.
+   * - RX5
+     - serious
+     - The low-gain wake-up with its tone costs some 17 to 33 min a corner, and the two-channel sp bench of 28 to 36 sweeps some 4 min a corner, which would break the CI time.
+     - Both were timed. The low-gain wake-up takes 7 min 21 s at tt alone, as recorded for the gain step, and the two-channel sp bench (22 four-port sweeps with the feeds added) about 5 s a corner, since ngspice's .sp solves each point once for all four ports.
+     - Bench times in the README's run-time table, and the CI time.
+   * - RX6
+     - moderate
+     - No two-channel bench runs the logic with a tone, or a frame that wakes one channel while the other sleeps, and the two-channel sp bench runs the 1 nH feed alone, while 15.6 pF of decoupling moves the feed's resonance.
+     - The bench rx2_function wakes channel 2 alone through the sequencer with a 79 GHz tone in both inputs, and rx2_sp runs every channel figure over feeds of 0, 100 pH and 1 nH. The low-gain P1dB, wake-up and power-down stay with the single channel, whose chain is the same.
+     - Row rx2_function at tt (run) and the feeds in every rx2_sp row (run).
+   * - RX7
+     - moderate
+     - The plan put a 1 % difference between the two references at 0.04 dB of gain, from a single stage's sensitivity, while all four stages move together.
+     - Measured: 5 % of channel 2's master mirror moves the gain difference by 0.10 dB and the phase difference by 1.6 degrees, so 1 % of reference is about 0.02 dB and 0.3 degrees. The datasheet states it, and that the benches feed ideal references.
+     - A deck outside the project at tt (doc/failures.md, phase match), and the datasheet's two-channel section.
+   * - RX8
+     - minor
+     - Side by side in the same orientation, one channel's late stages would face the other's early stages, which needs less than 0.2 fF between them for 40 dB.
+     - lna_core2 stacks the two cores vertically, channel 2 moved straight down, so grounded bypass plates face each other across a VSS guard strip that carries every metal to TopMetal1. Every net of channel 2 extracts with the same capacitance as its twin, and no net couples to the other channel.
+     - Row core2_current_match (``signoff run signoff/lna_core2.toml``) and rx2_isolation on the extracted cell: 91.8 dB at tt, against 86.5 dB on the schematic (``signoff sim ... rx2_sp --schematic``).
+   * - RX9
+     - minor
+     - The plan's figures disagreed in places: the even-mode tolerance was called twice the single chain's rather than half, the power-down at ff was given as 2.6 and 2.8 uA, and ready was missing from the ports.
+     - The plan was corrected. The DC power of both channels is measured, supply and references, at 48.2 mW at tt.
+     - Row rx2_power (run) and the plan's budget table.
