@@ -25,7 +25,7 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 
 | Block | File | Contents | Drawn |
 |---|---|---|---|
-| rostra_lna | circuits/rostra_lna.sp | Top level as named sections: lna_input, lna_stage1 to lna_stage4, lna_resonator, lna_output, wired by rostra_lna | no (coils and section passives stay schematic with wire loads) |
+| rostra_lna | circuits/rostra_lna.sp | Top level as named sections: lna_input, lna_stage1 to lna_stage4, lna_resonator, lna_gain_step and lna_output, wired as lna_chain around the core by rostra_lna | no (coils and section passives stay schematic with wire loads) |
 | lna_core | circuits/lna_core.sp | Q1 to Q4, the master mirror QM with its base-compensation resistor RBM, RB1 to RB4, CB1 to CB4, the master bypass CM, the PD and FC switches and the FC inverter | yes, by layout/lna_core.py |
 | lna_filter | circuits/lna_filter.sp | RS, RP and CF of the resonator (the coil LF is outside) | yes, by layout/lna_filter.py |
 | lna_step | circuits/lna_step.sp | The gain-step switches: three NMOS shunts to VSS with their gate resistors, and the bleed resistors of the two DC-blocked drains | yes, by layout/lna_step.py |
@@ -102,7 +102,7 @@ Every bench ties the chain's VSS, the ports' grounds, the supply's return and th
 
 ## Second receive channel
 
-rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin. Each channel is the single channel's lna_chain (input section, four stages with their own decoupled collector nodes D1 to D4, resonator, gain step and output section), unchanged. The two active cores are drawn as one cell, lna_core2, which places lna_core twice in the same orientation with a VSS guard (ptap) between them and on the outer sides, so that each channel's devices see the same neighbours. Both resonators use the drawn lna_filter and both gain steps the drawn lna_step.
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin. Each channel is the single channel's lna_chain (input section, four stages with their own decoupled collector nodes D1 to D4, resonator, gain step and output section), unchanged. The two active cores are drawn as one cell, lna_core2, which places lna_core twice in the same orientation, channel 2 straight below channel 1, inside a VSS guard ring with a strip between them that carries every metal up to TopMetal1. The bypass plates of the two cores face each other across that strip, and every net of channel 2 extracts with the same capacitance as its twin. Both resonators use the drawn lna_filter and both gain steps the drawn lna_step.
 
 ```
 RFIN1 --> lna_chain (channel 1) --> RFOUT1        RFIN2 --> lna_chain (channel 2) --> RFOUT2
@@ -113,9 +113,9 @@ VCC --> RDk of every stage of both channels (eight decoupled nodes)   VSS: one n
 en, ch1_en, ch2_en, gs_req --> lna_ctrl --> pd1, fc1, gs1, pd2, fc2, gs2
 ```
 
-Each channel keeps its own reference pin, master mirror, power-down and fast-charge switches. The PD switch pulls its master node to VSS, so a master node shared by both channels would let one channel's PD take the other's bias, and a frame could not wake one channel alone. Reusing the single core unchanged also keeps each channel's bias, wake-up and power-down figures those of the single channel. The user feeds IREF1 and IREF2 from two matched outputs of one reference, and the benches feed each 2.4 mA from its own ideal source, so the gain and phase match below covers the chain's own devices and not the reference's match. A 1 % error between the two references moves the gain by about 0.04 dB (a stage's gain moves about 0.4 dB for 10 % of collector current, in the single core's sign-off notes, and the four stages move together). GS is per channel, so that the sequencer can leave a sleeping channel's switches open.
+Each channel keeps its own reference pin, master mirror, power-down and fast-charge switches. The PD switch pulls its master node to VSS, so a master node shared by both channels would let one channel's PD take the other's bias, and a frame could not wake one channel alone. Reusing the single core unchanged also keeps each channel's bias, wake-up and power-down figures those of the single channel. The user feeds IREF1 and IREF2 from two matched outputs of one reference, and the benches feed each 2.4 mA from its own ideal source, so the gain and phase match below covers the chain's own devices and not the reference's match. A 1 % error between the two references moves the gain difference by about 0.02 dB and the phase difference by about 0.3 degrees (5 % of channel 2's master mirror moves them by 0.10 dB and 1.6 degrees at tt). GS is per channel, so that the sequencer can leave a sleeping channel's switches open.
 
-lna_ctrl gets ch1_en and ch2_en, registered at the wake edge of each frame as gs_req is. Channel k wakes in a frame only if chk_en was high at that edge. pdk falls, fck is high for FC_CYCLES clocks and gsk carries the registered gs_req for the awake channels alone. A sleeping channel keeps pdk high and fck and gsk low. The single channel uses channel 1 with ch1_en held high and ch2_en low.
+lna_ctrl gets ch1_en and ch2_en, registered at the wake edge of each frame as gs_req is. The wake edge is the first clock edge at which en is registered high, whatever the channels request, and the sequencer keeps a frame state of its own, so that the clock gate stays open from that edge until the edge that ends the frame. Channel k wakes in a frame only if chk_en was high at the wake edge. pdk falls, fck is high for FC_CYCLES clocks and gsk carries the registered gs_req for the awake channels alone. A sleeping channel keeps pdk high and fck and gsk low. ready rises WAKE_CYCLES edges after the wake edge in every frame. The single channel uses channel 1 with ch1_en held high and ch2_en low.
 
 ### Coupling between the channels
 
@@ -131,11 +131,11 @@ The channels meet in four places:
 | Figure | Limit | Plan at typical | Allowance |
 |---|---|---|---|
 | Isolation, 76 to 81 GHz, ideal ground, 1 nH feed | at least 40 dB | above 60 dB through two supply dividers | 20 dB |
-| Even-mode ground tolerance | at least 0.5 pH | 0.5 pH at fast_cold, 1 pH elsewhere (twice the single chain's 1 pH and 2 pH) | none at fast_cold |
-| Gain match at 79 GHz | at most 0.5 dB | under 0.1 dB in mismatch, about 0 nominal | 0.4 dB |
-| Phase match at 79 GHz | at most 5 degrees | about 1 degree in mismatch | 4 degrees |
-| DC power at tt, both awake | at most 64 mW | twice 24.1 mW, 48.2 mW | 16 mW |
-| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | the single channel's 1.6 uA (2.8 uA at ff) plus a second chain's share, about 0.3 uA, since most of it is the routed logic | 2 uA |
+| Even-mode ground tolerance | at least 0.5 pH | 0.5 pH at fast_cold, 1 pH elsewhere (half the single chain's 1 pH and 2 pH) | none at fast_cold |
+| Gain match at 79 GHz | at most 0.5 dB | 0.43 dB worst of 10 mismatch samples, 0.00 nominal | 0.07 dB |
+| Phase match at 79 GHz | at most 5 degrees | 18.9 degrees worst of 10 mismatch samples, 0.01 nominal, not met (the kit's 10 % area spread per unit moves the junction capacitances) | none |
+| DC power at tt, both awake | at most 64 mW | 48.2 mW measured, supply and both references | 16 mW |
+| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 1.75 uA, 3.50 uA at fast_cold (the single channel's 1.60 and 2.82 uA and a second chain's share) | 1.5 uA |
 | Wake-up, both channels | at most 100 ns | the single channel's 26 to 34 ns, the two references charging their own cores | 66 ns |
 
 Each channel is also held, worst of the two, to the single channel's S21, S11, rejection, stability, noise and gain-step limits.
@@ -144,16 +144,17 @@ Each channel is also held, worst of the two, to the single channel's S21, S11, r
 
 | Bench | Kind | Figures |
 |---|---|---|
-| rx2_sp | deck, ngspice's .sp from 1 to 150 GHz with four 50 ohm ports (RFIN1, RFOUT1, RFIN2, RFOUT2), one 1 nH and 0.3 ohm feed, both coils, both gain modes, ideal ground, then a common LG of 0.05 to 1 pH (isolation) and of 0.25 to 2 pH (even mode), read by the post script | each channel's band figures, the worse channel, isolation_db, isolation at each LG, even_ground_tolerance_ph |
+| rx2_sp | deck, ngspice's .sp from 1 to 150 GHz with four 50 ohm ports (RFIN1, RFOUT1, RFIN2, RFOUT2), one feed of 0, 100 pH or 1 nH with 0.3 ohm, both coils, both gain modes, ideal ground, then a common LG of 0.05 to 1 pH (isolation) and of 0.25 to 2 pH (even mode), read by the post script | each channel's band figures, the worse channel, isolation_db, isolation at each LG, even_ground_tolerance_ph |
 | rx2_match | deck, the four-port at 79 GHz alone, nominal at every corner and over 10 mismatch samples at tt | gain_match_db, phase_match_deg |
 | rx2_noise | deck, .noise at 79 GHz of each channel with each coil | nf_db (worst channel and coil) |
-| rx2_wakeup | deck, transient with lna_ctrl in d_cosim waking both channels, no tone | wake_ns (every collector current of both channels), power_mw |
+| rx2_wakeup | deck, transient with lna_ctrl in d_cosim waking both channels, no tone | wake_ns (every collector current of both channels), power_mw (supply and both references) |
+| rx2_function | deck, transient with lna_ctrl in d_cosim waking channel 2 alone, a -40 dBm 79 GHz tone into both inputs, at tt | gain_db of channel 2, asleep_gain_db of channel 1 |
 | rx2_powerdown | deck, both references off, the routed lna_ctrl holding both PDs high with the clock running, at 125 C and 1.26 V | idd_ua |
 | core2_mirror (lna_core2 alone) | deck, both drawn cores with their bases fed through the stabilising rppd | core2_current_match_pct (channel 2 against channel 1, worst stage) |
 
-The planted fault of the two channels is a slip in the top level that wires channel 2's stage-3 collector coil to channel 1's collector node, caught by rx2_gain_match on the short rx2_match bench.
+The planted fault of the two channels is a slip in the top level that wires channel 2's stage-3 collector coil to channel 1's collector node C3 (not its decoupled node), which leaves channel 2's third transistor with an open collector, caught by rx2_gain_match on the short rx2_match bench.
 
-The two-channel sp bench runs 16 four-port sweeps of two chains (about two minutes a corner), and the wake-up needs no tone, so the second configuration adds about 15 minutes of CPU to CI, which stays under 25 minutes on 8 cores.
+The two-channel sp bench runs 22 four-port sweeps of two chains, about 5 s a corner, because ngspice's .sp solves each frequency once for all four ports, and the wake-up needs no tone. The whole configuration took 4 min 48 s of wall time and 12 min of CPU alone.
 
 ## Bias and wake-up
 
