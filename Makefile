@@ -85,6 +85,7 @@ signoff-%:
 # Shortest benches at the crossings, outside CI
 crossings: setup layout flow
 	$(SIGNOFF) run crossings/rostra_lna_crossings.toml --out build/crossings
+	$(SIGNOFF) run crossings/rostra_lna_rx2_crossings.toml --out build/crossings_rx2
 
 # S-parameters and noise at slow_hot, with each section's gain
 slow-hot: setup layout

@@ -194,6 +194,8 @@ Without the branch, N4 presented about 82 ohm at 55 GHz at tt before stage 3 had
 
 S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and the filter's in-band loss at 0.25 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed lna_ctrl, is 2.56 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.8 dB of gain margin and 1.5 dB of noise margin in high gain, and 1.2 dB of gain margin and 0.8 dB of noise margin in low gain.
 
+`make crossings` also runs the two channels' S-parameter, match and noise benches at the same crossings (crossings/rostra_lna_rx2_crossings.toml, with the gain and phase match on nominal devices). Its last run ended in SIGNOFF PASS. The least isolation is 84.2 dB (fast_hot_low), the even-mode ground tolerance 0.5 pH (fast_slow_passives), each channel's least S21 17.8 dB and its noise figure at most 6.45 dB (slow_fast_passives), and the channels match to within 2e-6 dB and 2e-5 degrees.
+
 ## Getting started
 
 You need the machine's own tools on the `PATH`: ngspice 45, Icarus Verilog 13, GNU make, Python 3.11, Magic, netgen, KLayout, xschem 3.4, Yosys and OpenROAD, the OpenROAD flow scripts with their ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow), a Python with the klayout module in `$PYTHON_EXE` (default /opt/eda/bin/python3) for the layout scripts, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). You also need `signoff`, the sign-off command that judges this project. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
