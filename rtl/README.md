@@ -109,6 +109,8 @@ The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed
 | fc_one_cycle_late.patch | 39 | 0 |
 | gs_passthrough.patch | 102 | 0 |
 
+`signoff run signoff/rostra_lna.toml --only faults` can run the planted faults alone, but it first runs the whole specification in a clean copy with one job. Run that way with `-j 2`, it stopped every fault at its 60-minute time-out before the clean run had finished, so it gave no verdict on either patch. The faults are judged in the whole sign-off run.
+
 The SPICE targets copy the kit's `.spiceinit` into a run folder under `build/rtl/run`, replace `$ROOT` in the deck with the project root and run `ngspice -b run.sp` there with `PDK=ihp-sg13g2`, as the bench harness does.
 
 ## Co-simulation in ngspice
