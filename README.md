@@ -1,6 +1,6 @@
 # rostra-lna
 
-rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, a gain-step mode for close-in targets, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames.
+rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, a gain-step mode for close-in targets, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames. A two-channel variant, rostra_lna_rx2, puts two such channels on one supply and one ground for a MIMO receiver, with its two active cores drawn as one cell.
 
 ```
           F1            F2            F3                           F4
@@ -21,7 +21,7 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it, with lna_core, lna_filter and lna_step simulated from their drawn layouts (extracted by Magic, capacitance only). All four configurations in signoff/ end in SIGNOFF PASS. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it, with lna_core, lna_filter and lna_step simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the six configurations in signoff/ end in SIGNOFF PASS. The two-channel configuration ends in SIGNOFF OPEN, with its phase match the one open row in signoff/pending (see Two receive channels). The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -192,7 +192,7 @@ Without the branch, N4 presented about 82 ohm at 55 GHz at tt before stage 3 had
 | slow_fast_passives | 16.7 dB | 1.2 dB | 16.8 dB | 14.2 dB | -16.8 dB | 5 pH |
 | fast_slow_passives | 23.9 dB | 10.1 dB | 9.2 dB | 8.4 dB | -11.9 dB | 1 pH |
 
-S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and the filter's in-band loss at 0.25 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed lna_ctrl, is 2.56 uA (at 1.14 V, 125 C). The slow transistors with fast passives are the tightest case, with 2.8 dB of gain margin and 1.5 dB of noise margin in high gain, and 1.2 dB of gain margin and 0.8 dB of noise margin in low gain.
+S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and the filter's in-band loss at 0.25 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed two-channel lna_ctrl, is 3.09 uA (at 1.14 V, 125 C), against 2.56 uA with the single-channel sequencer. The slow transistors with fast passives are the tightest case, with 2.8 dB of gain margin and 1.5 dB of noise margin in high gain, and 1.2 dB of gain margin and 0.8 dB of noise margin in low gain.
 
 `make crossings` also runs the two channels' S-parameter, match and noise benches at the same crossings (crossings/rostra_lna_rx2_crossings.toml, with the gain and phase match on nominal devices). Its last run ended in SIGNOFF PASS. The least isolation is 84.2 dB (fast_hot_low), the even-mode ground tolerance 0.5 pH (fast_slow_passives), each channel's least S21 17.8 dB and its noise figure at most 6.45 dB (slow_fast_passives), and the channels match to within 2e-6 dB and 2e-5 degrees.
 
@@ -204,7 +204,7 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the four cells, takes lna_ctrl through the stock flow, runs every bench and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
+| `make` | Draws the four cells, takes lna_ctrl through the stock flow, runs every bench of the single channel and of the two channels and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
 | `make test` | Draws lna_core, lna_core2, lna_filter and lna_step, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
 `make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the four cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_core2.png, doc/lna_filter.png and doc/lna_step.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
@@ -253,13 +253,15 @@ tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of 
 | circuits/lna_step.sp | The gain-step switches with their gate and bleed resistors |
 | circuits/coil.sp | Lumped coil of Q 15 at 79 GHz, fixed and ladder loss |
 | circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output, and the gain step with its DC-block caps |
+| circuits/rostra_lna_rx2.sp | The two-channel top level: two lna_chain instances around lna_core2 on one VCC and VSS |
+| circuits/lna_core2.sp | The two channels' cores, lna_core twice |
 | circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd, fc and gs |
 | flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
 | layout/ | Layout scripts of lna_core, lna_core2, lna_filter and lna_step, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
-| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, and each drawn cell's own bench |
+| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, the two-channel decks rx2_*, and each drawn cell's own bench |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
-| rostra_lna/ | Python measurement code run after each deck (band figures, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
+| rostra_lna/ | Python measurement code run after each deck (band figures, four-port figures of two channels, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
 | symbols/ | xschem symbols of rostra_lna and rostra_lna_rx2 |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
 | tools/rs_sweep.py | The resonator's RS sweep |
@@ -272,7 +274,7 @@ In the wake-up and function benches and the logic's testbench, the sequencer run
 
 ## Run times
 
-Each bench's time at tt below is that of its run at tt in the sign-off run of the committed circuits (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
+Each bench's time at tt below is that of its run at tt in the sign-off run of the committed circuits (the two-channel benches in `signoff run signoff/rostra_lna_rx2.toml` alone) (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
 
 | Bench | Seconds at tt | Notes |
 |---|---|---|
@@ -288,5 +290,11 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | model | 11 | one ngspice run: the six sections both ways in both modes, their .noise at six sources, the chain, and the filter's elements |
 | ctrl | 0.7 | Icarus |
 | flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
+| rx2_sp | 7 | two channels: 22 four-port sweeps of 150 points, each channel's figures on three feeds with each coil in both modes, and the even mode and isolation over a common ground inductance |
+| rx2_match | under 1 | the four-port at 78, 79 and 80 GHz, and each of its 10 mismatch samples |
+| rx2_noise | 1 | .noise of each channel with each coil |
+| rx2_wakeup | 24 | 290 ns, both channels woken by lna_ctrl in d_cosim, no tone |
+| rx2_function | 273 | 120 ns, channel 2 woken alone, with a 79 GHz tone from 110 ns |
+| rx2_powerdown | 77 | 81 ns, both channels with the routed lna_ctrl |
 
 `signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 47 s of wall time (135 min of CPU time) on this 8-core machine, at commit 33d47b1. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.
