@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .band import (GROUND_DELTA_MAX, GROUND_K_MIN, GROUND_S11_MAX_DB, PASS_FREQUENCY, VARIANTS, WORSE,
-                   band_mask, chain_figures, decibels, delta, henries, rollett_k, value_at, worst_of)
+from .band import (PASS_FREQUENCY, VARIANTS, WORSE, band_mask, chain_figures, decibels, delta, ground_tolerance,
+                   henries, rollett_k, value_at, worst_of)
 from .errors import MeasurementError
 from .table import read_table, read_text
 
@@ -122,18 +122,6 @@ def match_figures(network, label):
     }
 
 
-def even_tolerance(figures_by_henries):
-    """Largest inductance up to which every smaller one keeps the even mode stable and matched."""
-    tolerance = 0.0
-    for inductance in sorted(figures_by_henries):
-        values = figures_by_henries[inductance]
-        if (values["k_min"] <= GROUND_K_MIN or values["delta_max"] >= GROUND_DELTA_MAX
-                or values["s11_max_db"] > GROUND_S11_MAX_DB):
-            break
-        tolerance = inductance
-    return tolerance
-
-
 def stability(network, label):
     return {
         "k_min": float(np.min(rollett_k(network.s, label))),
@@ -212,7 +200,7 @@ def measure_run(run_dir):
         figures[f"even_s11_max_db_{label_of(inductance)}ph"] = worst["s11_max_db"]
     ideal = [stability(even_mode(network), label) for network, label in highs]
     figures["even_k_min"] = min(v["k_min"] for v in ideal)
-    figures["even_ground_tolerance_ph"] = even_tolerance(by_henries) * 1e12
+    figures["even_ground_tolerance_ph"] = ground_tolerance(by_henries) * 1e12
     return figures
 
 
