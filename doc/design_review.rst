@@ -59,7 +59,7 @@ Findings on the first plan
      - serious
      - A free-running clock into about seven flip-flops draws about 21 uA in power-down, which d_cosim does not show.
      - The sequencer's clock passes the kit clock gate sg13g2_lgcp_1, closed in power-down.
-     - Row powerdown_current at 125 C and 1.26 V: the routed lna_ctrl at transistor level, with the drawn core, draws 1.60 uA at tt and 2.82 uA at fast_cold (run).
+     - Row powerdown_current at 125 C and 1.26 V: the routed lna_ctrl at transistor level, with the drawn core, draws 1.72 uA at tt and 3.39 uA at fast_cold with the two-channel sequencer (run), against 1.60 and 2.82 uA with the single-channel one.
    * - DR10
      - moderate
      - ngspice's default maximum step follows TSTEP, so an RF transient takes about 500,000 steps a corner.
@@ -227,7 +227,7 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - minor
      - The PD switch holds the master node at 0.35 V at slow_hot and 0.22 V at slow_cold, not under 0.2 V as the plan said.
      - The plan and the core's comment give the measured voltages. 0.35 V keeps every unit off.
-     - Row powerdown_current: at most 2.82 uA, with the routed logic (run).
+     - Row powerdown_current: at most 3.39 uA, with the routed two-channel logic (run).
    * - P5
      - minor
      - RFOUT is not DC-blocked. LOS, LO and RO make about 50 ohm to VSS.
@@ -237,7 +237,7 @@ A fresh review of the specification and the revised plan (rostra-lna architectur
      - minor
      - The power-down bench runs the flip-flops of lna_ctrl as RTL, about 1 uA uncounted at ff and 125 C.
      - The routed netlist goes into the bench with the flow (R4).
-     - Row powerdown_current with the routed lna_ctrl at transistor level: 1.60 uA at tt and 2.82 uA at fast_cold (run).
+     - Row powerdown_current with the routed lna_ctrl at transistor level: 1.72 uA at tt and 3.39 uA at fast_cold (run).
 
 Findings on the built chain, the model and the logic
 ----------------------------------------------------
@@ -282,7 +282,7 @@ These were found while the model and the flow were built, on the circuits and be
      - minor
      - The routed sequencer's flip-flops and hold buffers leak at 125 C, which the bench with the gate cell alone left out.
      - The power-down bench runs the routed netlist with every kit cell at transistor level.
-     - Row powerdown_current: 2.82 uA at fast_cold (run), 2.56 uA at the fast, hot, low-supply crossing (``make crossings``).
+     - Row powerdown_current: 3.39 uA at fast_cold (run), 3.09 uA at the fast, hot, low-supply crossing (``make crossings``).
 
 Findings on the landed chain
 ----------------------------

@@ -135,7 +135,8 @@ def plot_rx2(run, output):
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=7, ncol=2, loc="lower center")
-    axes[0].set_title("Two channels, extracted, 1 nH feed, ideal ground: channel 1 solid, channel 2 dashed", fontsize=9)
+    axes[0].set_title("Two channels, extracted, 1 nH feed, ideal ground: channel 1 and 1 to 2 solid, channel 2 and 2 to 1 dashed",
+                      fontsize=9)
     axes[1].set_xlabel("Frequency (GHz)")
     save(figure, output / "rx2_sparameters.png")
 

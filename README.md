@@ -33,13 +33,13 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Noise figure at 79 GHz | at most 8 dB | 4.21 dB | 6.33 dB | slow_hot | extracted |
 | Wake-up | at most 100 ns | 31.1 ns | 33.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
 | DC power | at most 32 mW | 24.1 mW | | tt only | extracted, kit logic cells from their SPICE |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.60 uA | 2.82 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.72 uA | 3.39 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
 | Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.3 dB | 19.0 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | S21 in 10 mismatch samples | at least 15 dB | 26.7 dB (least) | | tt | extracted |
 | Rejection in 10 mismatch samples | at least 8 dB | 19.9 dB (least) | | tt | extracted |
 | Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.018 dB | 0.023 dB | slow_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
-| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.69 ns, 0.138 ns | | slow and fast Liberty | routed lna_ctrl |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.66 ns, 0.103 ns | | slow and fast Liberty | routed lna_ctrl |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
 | Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.5 dBm | | tt only | extracted |
 | Filter suppression at 55 GHz (project row) | at least 8 dB | 16.7 dB | 14.4 dB | slow_hot | extracted |
@@ -47,7 +47,7 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Least stage k, own two-port (project row) | above 1 | 1.18 | 1.11 | fast_cold | extracted |
 | Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.944 | 0.953 | fast_cold | extracted |
 | Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.1 dBc | -37.6 dBc | fast_cold | extracted, kit logic cells from their SPICE |
-| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 31.6 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 31.9 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
 | Model rejection (project row) | at least 8 dB | 24.4 dB | 18.0 dB | slow_hot | model |
 | Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
@@ -71,7 +71,7 @@ GS high closes three NMOS shunts to VSS in the cell lna_step: 8 um at N2 and 32 
 | Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.1 dBm | -5.4 dBm | fast_cold | extracted |
 | Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 6.1 dB | 2.9 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.6 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 1.61 uA | 2.84 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 1.73 uA | 3.44 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
 | Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.008 dB | 0.012 dB | slow_hot | model against extracted |
 | Common ground inductance the chain stands | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
 | On-resistance of the N3 switch at 79 GHz (lna_step's own row) | at most 30 ohm | 18.7 ohm | 24.5 ohm | slow_hot | extracted cell |
@@ -297,4 +297,4 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | rx2_function | 273 | 120 ns, channel 2 woken alone, with a 79 GHz tone from 110 ns |
 | rx2_powerdown | 77 | 81 ns, both channels with the routed lna_ctrl |
 
-`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME: the Python environment, the logic, the tests, the layouts, the flow and the four sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 47 s of wall time (135 min of CPU time) on this 8-core machine, at commit 33d47b1. Run one after the other, as a first version of the CI script did, the two took 30 min 21 s.
+`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 22 min 8 s of wall time (148 min of CPU time) on this 8-core machine, at commit 216ea71. The single channel's sign-off run is the last to finish, because its low-gain wake-up transients start about 10 minutes in, after the locked rows' runs.

@@ -135,7 +135,7 @@ The channels meet in four places:
 | Gain match at 79 GHz | at most 0.5 dB | 0.43 dB worst of 10 mismatch samples, 0.00 nominal | 0.07 dB |
 | Phase match at 79 GHz | at most 5 degrees | 18.9 degrees worst of 10 mismatch samples, 0.01 nominal, not met (the kit's 10 % area spread per unit moves the junction capacitances) | none |
 | DC power at tt, both awake | at most 64 mW | 48.2 mW measured, supply and both references | 16 mW |
-| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 1.75 uA, 3.50 uA at fast_cold (the single channel's 1.60 and 2.82 uA and a second chain's share) | 1.5 uA |
+| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 1.75 uA, 3.50 uA at fast_cold (the single channel's 1.72 and 3.39 uA with the same sequencer, and a second chain's share) | 1.5 uA |
 | Wake-up, both channels | at most 100 ns | the single channel's 26 to 34 ns, the two references charging their own cores | 66 ns |
 
 Each channel is also held, worst of the two, to the single channel's S21, S11, rejection, stability, noise and gain-step limits.
@@ -175,7 +175,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Filter in-band loss (project row) | at most 2 dB | about -1.1 dB (the branch raises the gain a little) | 3 dB |
 | Rollett k, 1 to 150 GHz | above 1 | at least 10 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
 | Wake-up | at most 100 ns | about 31 ns with the gain step's DC-block caps, 34 ns at fast_cold | 66 ns |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.6 uA, most of it the clock gate's own clock inverters and the leakage of the routed logic | ff, 2.6 uA |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.7 uA with the two-channel sequencer, most of it the clock gate's own clock inverters and the leakage of the routed logic | ff, 3.4 uA |
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -23 dBm, set by the output stage at 27 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB, with the model's sections and the chain each on a 1 nH feed | 1 dB |
 

@@ -96,7 +96,7 @@ If you drive GS directly instead of through lna_ctrl, you can step the gain insi
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration.
+The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration. Every row is met except the two channels' phase match over the mismatch samples, which signoff/pending lists (see Limitations).
 
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
@@ -109,7 +109,7 @@ The table lists every row of the specification and of the project, with its leas
 | Noise figure at 79 GHz, from .noise | at most 8 | 2.85 | 4.21 | 6.33 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 25.5 | 31.1 | 33.8 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | DC power once awake | at most 32 | 24.1 | 24.1 | 24.1 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Current into the supply pin when powered down, with the bench reference off | at most 5 | 1.32 | 1.6 | 2.82 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Current into the supply pin when powered down, with the bench reference off | at most 5 | 1.34 | 1.72 | 3.39 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Gain of a 79 GHz tone after the logic wakes the chain, typical corner | at least 15 | 27.3 | 27.3 | 27.3 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 19 | 27.3 | 33.6 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.7 |  | 27.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
@@ -117,8 +117,8 @@ The table lists every row of the specification and of the project, with its leas
 | \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.0181 | 0.0184 | 0.0229 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
-| Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.69 | 6.69 | 6.69 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
-| Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.138 | 0.138 | 0.138 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
+| Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.66 | 6.66 | 6.66 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
+| Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.103 | 0.103 | 0.103 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Violations left after detailed routing of the control logic | at most 0 | 0 | 0 | 0 |  | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -23.5 | -23.5 | -23.5 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
@@ -135,7 +135,7 @@ The table lists every row of the specification and of the project, with its leas
 | S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 14.3 | 16.7 | 16.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.631 | -0.427 | -0.132 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -57.4 | -46.1 | -37.6 | dBc | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 30 |  | 31.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 30.5 |  | 31.9 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | S21 at 79 GHz less S21 at 55 GHz of the cascade model, whose resonator is the closed form of the elements measured at the corner | at least 8 | 17.9 | 24.4 | 30.4 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|S21 of the model less S21 of the transistors\| at 79 GHz in low gain | at most 1.5 | 0.00607 | 0.00832 | 0.012 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | S21 at 79 GHz in high gain less S21 in low gain, least over coils and supply feeds | at least 15 | 16.1 | 21.2 | 24.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
@@ -150,11 +150,27 @@ The table lists every row of the specification and of the project, with its leas
 | Noise figure at 79 GHz in low gain, from .noise | at most 15 | 9.04 | 11.2 | 13.6 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | S21 in high gain, least over 76 to 81 GHz, within 0.5 dB of the 26.8 dB signed off before the step | at least 26.3 | 26.8 | 26.8 | 26.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Noise figure at 79 GHz in high gain, within 0.2 dB of the 4.41 dB signed off before the step | at most 4.6 | 4.21 | 4.21 | 4.21 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Current into the supply pin when powered down with gs_req high, with the bench reference off | at most 5 | 1.32 | 1.61 | 2.84 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Current into the supply pin when powered down with gs_req high, with the bench reference off | at most 5 | 1.34 | 1.73 | 3.44 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Largest common ground inductance of 0.5, 1, 2 and 5 pH up to which k > 1, \|Delta\| < 1 and S11 <= -6 dB hold in both modes, worse coil | at least 1 | 1 | 2 | 5 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Worst \|Ick / (2 IREF) - 1\| over the four stages, PD and FC low | at most 10 | 2 | 3.01 | 7.3 | % | extracted cell | `signoff run signoff/lna_core.toml` |
 | Worst error of the drawn branch's \|Z\| (RS, LF with its RL, CF in parallel with RP, and the cell's capacitance at TOP and LA) against the closed form of the cell's own measured elements, at 55 and 79 GHz | at most 2 | 0.666 | 0.694 | 0.714 | % | extracted cell | `signoff run signoff/lna_filter.toml` |
 | On-resistance of the N3 switch at 79 GHz, GS high | at most 30 | 16 | 18.7 | 24.5 | ohm | extracted cell | `signoff run signoff/lna_step.toml` |
+| abs(S21 of channel 1 less S21 of channel 2) at 79 GHz, both awake in high gain | at most 0.5 | 0.0267 |  | 0.428 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Difference of the two channels' S21 phases at 79 GHz | at most 5 | 0.00719 |  | 18.9 | deg | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| In-band S21 of each channel less the transmission from either channel's input to the other's output, least over 76 to 81 GHz, both awake in high gain, ideal ground, worse coil | at least 40 | 72.5 | 91.8 | 111 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Largest common ground inductance of 0.25, 0.5, 1 and 2 pH up to which the even-mode two-port keeps k above 1, abs(Delta) below 1 and S11 at most -6 dB, worse coil | at least 0.5 | 0.5 | 1 | 2 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 of each channel, least over 76 to 81 GHz | at least 15 | 18.4 | 26.8 | 33.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S11 of each channel, greatest over 76 to 81 GHz | at most -6 | -24.3 | -16.3 | -13.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 at 79 GHz less S21 at 55 GHz of each channel | at least 8 | 14.9 | 21.5 | 28.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Rollett k of each channel's two-port, the other channel's ports in 50 ohm, least over 1 to 150 GHz | at least 1 | 12.9 | 25.5 | 66.6 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| abs(Delta) of each channel's two-port, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, each channel | at least 15 | 16.1 | 21.2 | 24.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Noise figure of each channel at 79 GHz, from .noise | at most 8 | 2.85 | 4.21 | 6.34 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Gain of a 79 GHz tone in channel 2 after the logic wakes channel 2 alone, channel 1 left asleep | at least 15 | 27.3 | 27.3 | 27.3 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
+| Wake-up of both channels, from the enable edge until every collector current of both is within 2 % of its final value | at most 100 | 25.5 | 31 | 33.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
+| Current into the supply pin with both channels powered down and both references off, routed sequencer | at most 5 | 1.35 | 1.75 | 3.5 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
+| DC power with both channels awake, supply and both references | at most 64 | 48.2 | 48.2 | 48.2 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
+| Worst \|Ick of channel 2 / Ick of channel 1 - 1\| over the four stages, PD and FC low | at most 2 | 0 | 0 | 0 | % | extracted cell | `signoff run signoff/lna_core2.toml` |
 <!-- end of characteristics -->
 
 ## Gain step
@@ -194,6 +210,13 @@ en, ch1_en, ch2_en, gs_req --> lna_ctrl --> pd1, fc1, gs1, pd2, fc2, gs2
 | VCC, VSS | supply | 1.2 V and ground, shared by both channels and lna_ctrl |
 | IREF1, IREF2 | input | 2.4 mA each, from two matched outputs of one reference, off in power-down |
 | PD1, PD2, FC1, FC2, GS1, GS2 | input | 1.2 V CMOS, each channel's power-down, fast-charge and gain step, from lna_ctrl's pd1 to gs2 |
+
+| Condition | Value |
+|---|---|
+| Supply | One VCC pin for both channels, 1.2 V +-5 %. Every figure was taken with VCC fed through one 1 nH and 0.3 ohm, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH |
+| References | IREF1 and IREF2, 2.4 mA each, from two matched outputs of one reference with high output impedance, both off in power-down |
+| Ground | Less than 0.04 pH common to the two channels' ground returns for 40 dB of isolation, and less than 1 pH common to one channel's input and output returns |
+| Coils | Less than 0.04 pH of mutual inductance between any coil of one channel and any coil of the other |
 
 At the wake edge the sequencer takes ch1_en, ch2_en and gs_req, and they hold for the whole frame. An awake channel k has pdk low, fck high for one clock period and gsk equal to the registered gs_req. A channel whose enable was low stays powered down, with fck and gsk low. ready rises ten edges after the wake edge in every frame, also in one that wakes no channel.
 
@@ -270,4 +293,4 @@ Every row of the table is met at every corner and sample that it is run at, exce
 - The wake-up, power-down, function and gain-step switching figures take the kit's logic cells from their own SPICE netlists, without the parasitics of a drawn layout. The sign-off table marks them "met on the schematic" for that reason. The power-down benches run the sequencer's routed netlist, so every flip-flop's leakage is counted.
 - The GS switching times come from one run at tt and have no row in the specification.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise figure is that of the awake chain from .noise, and the clock of the sequencer, which runs while the amplifier is awake, is not in it.
-- The hold slack of the routed sequencer is 0.14 ns at the fast corner, with the flow's hold margin of 0.1 ns.
+- The hold slack of the routed sequencer is 0.103 ns, with the flow's hold margin of 0.1 ns.
