@@ -4,6 +4,12 @@ rostra-lna two channels, four-port S-parameters, 1 to 150 GHz
 .include $ROOT/circuits/rostra_lna.sp
 .include $ROOT/circuits/rostra_lna_rx2.sp
 
+* The channels meet here through the shared supply feed, the extracted
+* core's wiring capacitance and, in the ground sweep, a common ground
+* inductance. The magnetic coupling between the two channels' coils and the
+* substrate between the channels are left out: the coils are lumped models
+* and the extraction carries capacitance only.
+
 * coil loss model: 0 fixed series R, 1 square-root ladder
 .param ladder=0
 * gain step of both channels: 0 high gain, 1 low gain
