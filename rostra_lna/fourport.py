@@ -7,7 +7,7 @@ import numpy as np
 from .band import (PASS_FREQUENCY, VARIANTS, WORSE, band_mask, chain_figures, decibels, delta, ground_tolerance,
                    henries, rollett_k, value_at, worst_of)
 from .errors import MeasurementError
-from .table import read_table, read_text
+from .table import parse_table, read_text
 
 PORTS = 4
 
@@ -63,16 +63,11 @@ def read_header(path):
 
 
 def read_table_renamed(path, unique):
-    """read_table on a copy of the file whose header names are made unique."""
-    text = path.read_text()
-    lines = text.splitlines(keepends=True)
+    """read_table with the header's names replaced, since a complex vector names two columns alike."""
+    lines = read_text(path).splitlines(keepends=True)
     first = next(index for index, line in enumerate(lines) if line.strip())
-    renamed = path.with_name(path.name + ".columns")
-    renamed.write_text("".join(lines[:first]) + " ".join(unique) + "\n" + "".join(lines[first + 1:]))
-    try:
-        return read_table(renamed, unique)
-    finally:
-        renamed.unlink()
+    text = "".join(lines[:first]) + " ".join(unique) + "\n" + "".join(lines[first + 1:])
+    return parse_table(text, path, unique)
 
 
 def channel(network, number):

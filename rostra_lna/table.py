@@ -36,7 +36,11 @@ def is_number(text):
 
 def read_table(path, columns):
     """Return the named columns of a wrdata table (wr_singlescale, wr_vecnames)."""
-    text = read_text(path)
+    return parse_table(read_text(path), path, columns)
+
+
+def parse_table(text, path, columns):
+    """read_table on text already read from path."""
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
 
     # Check the header

@@ -111,7 +111,7 @@ The drawn cells have their own configurations. `signoff run signoff/lna_core.tom
 
 ### Two receive channels
 
-rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated.
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The wake-up, power-down, power and function rows take the kit's logic cells from their SPICE (the routed lna_ctrl in the power-down row), and the run's table marks them "met on the schematic" for that reason.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
