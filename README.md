@@ -297,4 +297,4 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | rx2_function | 273 | 120 ns, channel 2 woken alone, with a 79 GHz tone from 110 ns |
 | rx2_powerdown | 77 | 81 ns, both channels with the routed lna_ctrl |
 
-`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 21 min 25 s of wall time (142 min of CPU time) on this 8-core machine, at commit 65fa7c4 (22 min 8 s at 216ea71). The single channel's sign-off run is the last to finish, because its low-gain wake-up transients start about 10 minutes in, after the locked rows' runs.
+`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 31 s of wall time (136 min of CPU time) on this 8-core machine, at commit 7321c3f (21 min 25 s at 65fa7c4). The single channel's sign-off run is the last to finish, because its low-gain wake-up transients start about 10 minutes in, after the locked rows' runs.
