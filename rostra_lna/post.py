@@ -1,14 +1,15 @@
 """Bench post-processing."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
-from . import band, filter, fourport, noise, settling, tone
+from . import band, filter, fourport, noise, settling, stress, tone
 from .errors import MeasurementError
 from .table import print_figures
 
-BENCHES = ("sp", "rx2_sp", "rx2_match", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db", "noise", "filter", "switch")
+BENCHES = ("sp", "rx2_sp", "rx2_match", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db", "noise", "filter", "switch", "stress")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
@@ -23,6 +24,7 @@ OPTIONS = {
     "noise": {"freq", "rs", "variants", "lowgain"},
     "filter": set(),
     "switch": set(),
+    "stress": {"raw", "stop", "window", "survival"},
 }
 
 
@@ -31,6 +33,30 @@ def levels(text):
         return [float(word) for word in text.replace(",", " ").split()]
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of numbers: '{text}'") from None
+
+
+def labelled(text):
+    label, separator, value = text.partition("=")
+    if not separator or not re.fullmatch(r"\w+", label) or not value:
+        raise argparse.ArgumentTypeError(f"not LABEL=VALUE: '{text}'")
+    return label, value
+
+
+def window(text):
+    label, span = labelled(text)
+    try:
+        start, stop = (float(word) for word in span.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not LABEL=START:STOP in seconds: '{text}'") from None
+    return label, start, stop
+
+
+def survival_levels(text):
+    pairs = [labelled(word) for word in text.split(",") if word]
+    try:
+        return [(label, float(value)) for label, value in pairs]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not WINDOW=DBM,...: '{text}'") from None
 
 
 def build_parser():
@@ -42,7 +68,8 @@ def build_parser():
     parser.add_argument("run_dir", type=Path, help="folder holding the bench's data files")
     parser.add_argument("--freq", type=float, help="tone frequency in Hz (default 79e9)")
     parser.add_argument("--start", type=float, help="start of the analysis window in s (default: first sample)")
-    parser.add_argument("--stop", type=float, help="end of the analysis window in s (default: last sample)")
+    parser.add_argument("--stop", type=float, help="end of the analysis window in s (default: last sample); stress bench: the stop time "
+                             "that every raw file must reach")
     parser.add_argument("--pin-dbm", type=levels, help="available input level of each p1db file in dBm, in order")
     parser.add_argument("--rs", type=float, help="source resistance of the noise bench in ohm (default 50)")
     parser.add_argument("--variants", type=lambda text: [word for word in text.split(",") if word],
@@ -52,6 +79,12 @@ def build_parser():
                              "wake_ns as the later of the currents' and the tone's settling")
     parser.add_argument("--lowgain", action="store_true", default=None,
                         help="noise bench: also read noise_lowgain_VARIANT.txt and print the worse as lowgain_nf_db")
+    parser.add_argument("--raw", type=labelled, action="append",
+                        help="stress bench: LABEL=FILE, a raw file of the run; repeat for more")
+    parser.add_argument("--window", type=window, action="append",
+                        help="stress bench: LABEL=START:STOP in s, a span judged on its own; repeat for more")
+    parser.add_argument("--survival", type=survival_levels,
+                        help="stress bench: WINDOW=DBM,... the input level of each window, for survival_dbm")
     return parser
 
 
@@ -86,6 +119,16 @@ def measure(arguments):
         asleep = tone.measure_function(run_dir, frequency, arguments.start, arguments.stop, "func1.txt")
         figures["asleep_gain_db"] = asleep["gain_db"]
         return figures
+    if arguments.bench == "stress":
+        if not arguments.raw or arguments.stop is None:
+            raise MeasurementError("the stress bench needs --raw and --stop")
+        windows = arguments.window or []
+        if arguments.survival and {label for label, _ in arguments.survival} - {label for label, _, _ in windows}:
+            raise MeasurementError("every --survival level needs a --window of the same label")
+        figures, notes = stress.measure_run(run_dir, arguments.raw, arguments.stop, windows, arguments.survival)
+        for note in notes:
+            print(f"stress: {note}")
+        return figures
     if arguments.bench == "p1db":
         return tone.measure_p1db(run_dir, frequency, arguments.start, arguments.stop, arguments.pin_dbm)
     return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants,
@@ -97,7 +140,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Refuse options the bench would ignore
-    given = {name for name in ("freq", "start", "stop", "pin_dbm", "rs", "variants", "lowgain", "tone_stop")
+    given = {name for name in ("freq", "start", "stop", "pin_dbm", "rs", "variants", "lowgain", "tone_stop",
+                               "raw", "window", "survival")
              if getattr(arguments, name) is not None}
     unused = given - OPTIONS[arguments.bench]
     if unused:
