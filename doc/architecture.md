@@ -7,10 +7,10 @@ rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an a
 ```
           F1            F2            F3                           F4
           |             |             |                            |
-RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
-          N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
-               LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
-                                                    RS-LF-(CF || RP) to VSS
+RFIN-+-CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
+     |    N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
+     LP        LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
+  to VSS                                            RS-LF-(CF || RP) to VSS
 
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
@@ -156,6 +156,61 @@ The planted fault of the two channels is a slip in the top level that wires chan
 
 The two-channel sp bench runs 22 four-port sweeps of two chains, about 5 s a corner, because ngspice's .sp solves each frequency once for all four ports, and the wake-up needs no tone. The whole configuration took 4 min 48 s of wall time and 12 min of CPU alone.
 
+## Protection and ratings
+
+RFIN is a pad of the radar die (RFIN1 and RFIN2 on the two-channel IP). RFOUT, IREF, PD, FC and GS are on-chip nets of the transceiver, and VCC and VSS are the die's core supply, which the transceiver clamps with its own supply pad cell. The input is therefore the one pin that a human-body-model discharge reaches directly, and the devices behind it are the most fragile of the chain: CIN, then Q1's base-emitter junction with a BVEBO of 1.0 V.
+
+The protection is a shunt coil LP from RFIN to VSS on the pad side of CIN, placed in lna_input so that every channel has it. A discharge has its energy below a few hundred MHz (a rise of 2 to 10 ns), where LP is a fraction of an ohm, so the current returns to VSS through the coil's metal and CIN sees only the coil's own drop. At 79 GHz LP is a shunt element of the input match, and CIN and LB1 are retuned around it. Its Q of 15 costs about 0.1 dB of gain and noise figure. The kit's diode pair (diodevss_2kv and diodevdd_2kv) at the pad was compared on the sp and noise benches and rejected, because the junction capacitance and loss of a 2 kV diode pair at 79 GHz spend more than the budget below by themselves. LP stays a lumped coil outside the drawn cells like every other coil, and the HBM benches use its ladder variant, whose DC resistance is that of the metal. Its metal must carry the discharge's peak of about 1.33 A, which sets its width (datasheet).
+
+### Ratings
+
+Every device of the chain is held to the minimum ratings of the kit's SG13G2 Process Specification wherever a bench drives it hard.
+
+| Device | Quantity | Rating | Section |
+|---|---|---|---|
+| npn13G2 | reverse VBE | 1.0 V (BVEBO) | HBT |
+| npn13G2 | VCB | 3.8 V (BVCBO) | HBT |
+| npn13G2 | VCE with the base held only by an off or turning-off mirror | 1.4 V (BVCEO) | HBT |
+| sg13_lv_nmos, sg13_lv_pmos | gate-source and gate-drain | 1.65 V | NMOS |
+| sg13_lv_nmos, sg13_lv_pmos | drain-source | 2.0 V (BVDSS) | NMOS |
+| cap_cmim | across the plates | 15 V | MIM Capacitor |
+
+The stress measurement (rostra_lna.stress) reads the netlist that the run simulated, flattens it and lists every npn13G2, cap_cmim and lv MOS device of the chain with the names that ngspice gives its nodes, so no device can be left out by hand. It takes each device's peak of every quantity above from the run's raw file, over the whole run or a window, and prints the worst peak over its rating (stress_ratio) with the device that sets each class's worst. The kit's standard cells and IO cells in the benches belong to the transceiver and are not rated.
+
+### Human-body model
+
+The HBM benches follow the pin combinations of ANSI/ESDA/JEDEC JS-001. 100 pF charged to +2 kV or -2 kV discharges through 1.5 kohm and 7.5 uH (a 5 ns rise) into the pin under test, with one supply pin grounded and every other pin floating. The chain is unpowered, so every node starts at 0 V. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own VCC and VSS, as the unpowered transceiver would hold them, and IREF floats. Nothing ties VCC to VSS but the transceiver's supply clamp, stood in by the kit's core supply pad cell sg13g2_IOPadVdd, whose RC-triggered clamp is transistors of the kit. The datasheet names it as the clamp that the HBM ratings assume.
+
+| Row | Discharge | Grounded | Path of the current |
+|---|---|---|---|
+| esd_hbm_vss | RFIN, +2 and -2 kV | VSS | LP to VSS |
+| esd_hbm_vcc | RFIN, +2 and -2 kV | VCC | LP to VSS, then the clamp and the substrate junctions to VCC |
+| esd_hbm_rfin_pair (two channels) | RFIN1, +2 and -2 kV | RFIN2 | LP of channel 1, VSS, LP of channel 2 |
+
+Each row is the worst stress_ratio over both polarities and every device of the chain, at most 1, at every corner. The models hold no breakdown, so a figure above 1 says only that a device is overstressed, and a run that stops early is a failed row. Without LP the +2 kV discharge drives CIN to about 3 kV and Q1's base-emitter far beyond 1 V.
+
+### Strong drive and the supply edges
+
+A close-in reflection or a neighbouring transmitter can drive RFIN far above the P1dB. The awake chain at fast_cold, the corner with the most gain and so the largest swing in the last stages, takes 20 ns bursts at 77 GHz of 0, +5 and +10 dBm on top of a -45 dBm tone at 79 GHz, one after the other, in each gain mode. survival_dbm is the greatest level at which every device holds its rating, and overload_recovery_ns the time from the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its final value. The swing is largest at Q4's collector (about 0.3 to 2.7 V at +5 dBm), which stays inside BVCBO, and at the N2 switch of lna_step, whose drain swings below VSS. A peak VCE above BVCEO during the swing of an awake stage whose base is held from a low impedance is common practice, and the datasheet gives its figure.
+
+When the chain is powered down or woken, each base is held by nothing but a mirror that is turning off or off, so the collector-emitter voltage must stay below BVCEO. The DC collector voltage is VCC and cannot exceed it, so vce_edge_max is about the ringing of the 1 nH feed and the collector coils at the edges: the largest VCE of any HBT from the power-down edge on and through the wake-up edge, at every corner on its own supply (1.26 V at fast_cold). The absolute maximum of VCC is therefore BVCEO, 1.4 V.
+
+### Budgets of the protection and ratings
+
+| Figure | Limit | Plan at typical | Allowance |
+|---|---|---|---|
+| High-gain least in-band S21 at tt, against 26.8 dB before LP | at most 0.3 dB less | about 0.1 dB less | 0.2 dB, of which an overload detector may take 0.2 dB later |
+| Noise figure at 79 GHz at tt, against 4.21 dB before LP | at most 0.3 dB more | about 0.1 dB more | 0.2 dB, of which a detector may take 0.05 dB later |
+| esd_hbm_vss, esd_hbm_vcc, esd_hbm_rfin_pair | stress ratio at most 1 | well below 1, set by the coil's metal drop and the clamp's forward path | every corner |
+| survival_dbm, each gain mode, fast_cold | at least +5 dBm | +5 dBm or more | Q4's VCB and the N2 switch's gate and drain |
+| overload_recovery_ns, each gain mode, fast_cold | at most 50 ns | the bias feeds' tau of about 1 ns and the units' thermal tau of about 5 ns | 30 ns |
+| vce_edge_max, every corner | at most 1.4 V | VCC plus the ringing of the feed, about 1.3 V at fast_cold | 0.1 V |
+| CPU of the new benches | at most 20 % of the single channel's sign-off run | survival and recovery at fast_cold alone in CI, other corners in `make stress` | |
+
+### Yield
+
+`make yield` runs 100 fixed-seed mismatch samples at tt, slow_hot and fast_cold of the single channel's least in-band S21, S11, k, rejection, noise figure at 79 GHz and gain step on a light S-parameter bench (one feed, one coil model), and 100 samples of the two channels' gain and phase match at tt. The datasheet records each figure's mean, sigma, worst sample and count beyond its limit. The phase match is out of reach over the mismatch samples (the kit draws each npn13G2 unit's area with a 10 % sigma), so its sigma tells a receiver the calibration range it needs.
+
 ## Bias and wake-up
 
 QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. RB2 is the kit's shortest legal rppd (0.5 um), which puts stage 2 at 611 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node at 0.22 V at slow_cold and 0.35 V at slow_hot, low enough to keep every unit off. FC closes a PMOS switch across each RBk through an inverter.
@@ -217,3 +272,4 @@ lna_core, lna_filter and lna_step are drawn by short scripts (layout/lna_core.py
 3. The model, lna_ctrl's self-checking bench and OpenROAD flow, and the datasheet.
 4. The gain step: the switches on the sp bench, gs_req through the sequencer with its testbench and flow, the cell lna_step drawn, the low-gain rows at every corner, the model in both modes, and the ground tolerance.
 5. The second receive channel: the two-channel top level and its benches, lna_ctrl with per-channel outputs through the flow again, lna_core2 drawn, the two-channel configuration at every corner and in mismatch, and xschem symbols of both IPs.
+6. Protection and ratings: LP at RFIN against the kit's diode pair on the sp bench, the input match retuned, the HBM benches with the kit's supply clamp, the strong-drive, recovery and supply-edge benches, the device stress measurement, the absolute maximum ratings, and the yield run.
