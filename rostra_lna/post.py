@@ -4,17 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import band, filter, fourport, noise, settling, tone
+from . import band, coupling, filter, fourport, noise, settling, tone
 from .errors import MeasurementError
 from .table import print_figures
 
-BENCHES = ("sp", "rx2_sp", "rx2_match", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db", "noise", "filter", "switch")
+BENCHES = ("sp", "rx2_sp", "rx2_match", "core2_coupling", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db",
+           "noise", "filter", "switch")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
     "sp": set(),
     "rx2_sp": set(),
     "rx2_match": set(),
+    "core2_coupling": set(),
     "rx2_wakeup": set(),
     "rx2_function": {"freq", "start", "stop"},
     "wakeup": {"tone_stop"},
@@ -65,6 +67,10 @@ def measure(arguments):
         return fourport.measure_run(run_dir)
     if arguments.bench == "rx2_match":
         return fourport.measure_match(run_dir)
+    if arguments.bench == "core2_coupling":
+        figures, (source, load) = coupling.measure_run(run_dir)
+        print(f"worst pair: {source} to {load}")
+        return figures
     if arguments.bench == "rx2_wakeup":
         currents = [f"ic{stage}_{number}" for number in (1, 2) for stage in (1, 2, 3, 4)]
         return settling.measure_run(run_dir, None, currents, ("vm1", "vm2"))
