@@ -4,16 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import band, coupling, filter, fourport, noise, settling, tone
+from . import band, coupling, filter, fourport, noise, settling, tone, yield_bench
 from .errors import MeasurementError
 from .table import print_figures
 
-BENCHES = ("sp", "rx2_sp", "rx2_match", "core2_coupling", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db",
-           "noise", "filter", "switch")
+BENCHES = ("sp", "yield", "rx2_sp", "rx2_match", "core2_coupling", "rx2_wakeup", "rx2_function", "wakeup", "function",
+           "p1db", "noise", "filter", "switch")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
     "sp": set(),
+    "yield": set(),
     "rx2_sp": set(),
     "rx2_match": set(),
     "core2_coupling": set(),
@@ -63,6 +64,8 @@ def measure(arguments):
 
     if arguments.bench == "sp":
         return band.measure_run(run_dir)
+    if arguments.bench == "yield":
+        return yield_bench.measure_run(run_dir)
     if arguments.bench == "rx2_sp":
         return fourport.measure_run(run_dir)
     if arguments.bench == "rx2_match":
