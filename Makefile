@@ -11,7 +11,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := lna_core lna_core2 lna_filter lna_step
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run clean
+.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run yield yield-run clean
 
 all: benches touchstone
 
@@ -113,6 +113,33 @@ model-curves: setup layout
 datasheet: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[doc]
 	$(PYTHON) tools/datasheet.py
+
+# Mismatch spread over fixed-seed samples, outside CI
+# Sample k of a run with --seed N has the seed N x 10000 + k, so seed 1 draws
+# samples 10001 to 10100, none of them the 1 to 10 that CI runs.
+YIELD_SEED    := 1
+YIELD_SAMPLES := 100
+YIELD_CORNERS := tt slow_hot fast_cold
+
+yield: setup layout
+	@rm -rf build/yield
+	@mkdir -p build/yield
+	@set -e; for corner in $(YIELD_CORNERS); do \
+	    $(MAKE) --no-print-directory yield-run RUN=yield_$$corner RUN_CONFIG=$(CONFIG) RUN_BENCH=yield RUN_CORNER=$$corner; \
+	done
+	@$(MAKE) --no-print-directory yield-run RUN=match_tt RUN_CONFIG=$(RX2_CONFIG) RUN_BENCH=rx2_match RUN_CORNER=tt
+	$(PYTHON) tools/yield_table.py build/yield
+
+# One sampled run, with its command, exit status and times beside it
+# signoff sim exits 1 when a sample misses a row, which is a result here, so
+# the table script judges whether every sample ran.
+yield-run:
+	@echo "yield: $(RUN_BENCH) at $(RUN_CORNER), $(YIELD_SAMPLES) samples, seed $(YIELD_SEED)"
+	@command="$(SIGNOFF) sim $(RUN_CONFIG) $(RUN_BENCH) --corner $(RUN_CORNER) --samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) -j 2 --out build/yield/$(RUN)"; \
+	echo "$$command" > build/yield/$(RUN).cmd; \
+	status=0; /usr/bin/time -f '%e %U %S' -o build/yield/$(RUN).time $$command > build/yield/$(RUN).log 2>&1 || status=$$?; \
+	echo $$status > build/yield/$(RUN).status; \
+	tail -n 1 build/yield/$(RUN).log
 
 # The chain with the plate and feed inductance of the drawn core's caps
 rfcmim-run: setup layout

@@ -104,7 +104,7 @@ def gain_at(network, number, label):
 
 
 def match_figures(network, label):
-    """Gain and phase difference of the two channels at 79 GHz."""
+    """Gain and phase difference of the two channels at 79 GHz, the phase also signed as channel 1 less channel 2."""
     gain_1, phase_1 = gain_at(network, 1, label)
     gain_2, phase_2 = gain_at(network, 2, label)
     difference = np.degrees(phase_1 - phase_2)
@@ -112,6 +112,7 @@ def match_figures(network, label):
     return {
         "gain_match_db": abs(gain_1 - gain_2),
         "phase_match_deg": abs(float(difference)),
+        "phase_difference_deg": float(difference),
         "s21_ch1_db_79": gain_1,
         "s21_ch2_db_79": gain_2,
     }

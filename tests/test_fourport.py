@@ -73,11 +73,14 @@ def test_match_figures_in_both_orders():
     swapped = match_figures(two_channels(gain_1=19.6, gain_2=20.0, phase_1=13.0, phase_2=10.0), "flat")
     assert swapped["gain_match_db"] == pytest.approx(0.4)
     assert swapped["phase_match_deg"] == pytest.approx(3.0)
+    assert figures["phase_difference_deg"] == pytest.approx(-3.0)
+    assert swapped["phase_difference_deg"] == pytest.approx(3.0)
 
 
 def test_phase_match_wraps_round_180_degrees():
     figures = match_figures(two_channels(phase_1=178.0, phase_2=-179.0), "flat")
     assert figures["phase_match_deg"] == pytest.approx(3.0)
+    assert figures["phase_difference_deg"] == pytest.approx(-3.0)
 
 
 def test_even_mode_of_identical_channels():
