@@ -7,7 +7,8 @@ rostra-lna chain loads at the two-channel core's pins, 79 GHz
 * source. A 1 A current into the chain's side of one pin, with the core
 * still in place on every pin, gives the load that the chain presents
 * there as v / (1 A + the current that the core returns).
-* These loads stand at each pin of lna_core2 in its coupling bench.
+* These loads stand at each pin of lna_core2 in its coupling bench. A real
+* die adds the coils' field and the pads, which the lumped chain leaves out.
 
 * one supply pin through one bond wire
 .param lsup=1n
