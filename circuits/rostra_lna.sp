@@ -16,9 +16,11 @@ XC TOP MINUS cap_cmim w={side*1u} l={side*1u}
 
 * input section
 * DC block into the first stage's shunt coil, which with CIN forms the
-* high-pass input match
+* high-pass input match. The shunt coil LESD is the pad's ESD path to VSS
+* and a third element of that match at 79 GHz.
 .subckt lna_input RFIN IN VSS params: ladder=0
-XCIN RFIN IN lna_mim side=13.5
+XLESD RFIN VSS coil l=800p ladder={ladder}   $ loss at 79 GHz costs 0.04 dB of S21, and LB1 and stage 1 stay as they were
+XCIN RFIN IN lna_mim side=10                 $ 150 fF, down from 270 fF to restore the noise match across LESD
 * pad and feed line, estimate
 CWPAD RFIN VSS 8f
 .ends lna_input
