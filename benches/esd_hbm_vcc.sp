@@ -39,7 +39,7 @@ set filetype=binary
 
 * Run each polarity to 200 ns. The current peaks near 18 ns and has fallen
 * to a quarter of its peak by then, and every stress follows the current.
-* A run takes about 1500 time points, so one that needs 2400 has stalled
+* A run takes 1400 to 2300 time points, so one that needs 3000 has stalled
 * and is stopped short of 200 ns, which fails it.
 foreach charge 2000 -2000
   alterparam vhbm=$charge
@@ -48,7 +48,7 @@ foreach charge 2000 -2000
     set polarity = neg
   end
   reset
-  stop after 2400
+  stop after 3000
   tran 50p 200n 0 0.5n uic
   write hbm_{$polarity}.raw
   meas tran charge_{$polarity}_end_v find v(hbm) at=200n
