@@ -5,11 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from . import band, filter, fourport, noise, settling, stress, tone
+from . import band, filter, fourport, noise, overload, settling, stress, tone
 from .errors import MeasurementError
 from .table import print_figures
 
-BENCHES = ("sp", "rx2_sp", "rx2_match", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db", "noise", "filter", "switch", "stress")
+BENCHES = ("sp", "rx2_sp", "rx2_match", "rx2_wakeup", "rx2_function", "wakeup", "function", "p1db", "noise", "filter", "switch", "stress",
+           "overload")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
@@ -25,6 +26,7 @@ OPTIONS = {
     "filter": set(),
     "switch": set(),
     "stress": {"raw", "stop", "window", "survival"},
+    "overload": {"freq", "start", "stop", "window"},
 }
 
 
@@ -82,7 +84,8 @@ def build_parser():
     parser.add_argument("--raw", type=labelled, action="append",
                         help="stress bench: LABEL=FILE, a raw file of the run; repeat for more")
     parser.add_argument("--window", type=window, action="append",
-                        help="stress bench: LABEL=START:STOP in s, a span judged on its own; repeat for more")
+                        help="stress bench: LABEL=START:STOP in s, a span judged on its own; overload bench: a "
+                             "burst from START to STOP; repeat for more")
     parser.add_argument("--survival", type=survival_levels,
                         help="stress bench: WINDOW=DBM,... the input level of each window, for survival_dbm")
     return parser
@@ -129,6 +132,10 @@ def measure(arguments):
         for note in notes:
             print(f"stress: {note}")
         return figures
+    if arguments.bench == "overload":
+        if arguments.start is None or arguments.stop is None or not arguments.window:
+            raise MeasurementError("the overload bench needs --start, --stop and a --window for each burst")
+        return overload.measure_run(run_dir, arguments.start, arguments.stop, arguments.window, frequency=frequency)
     if arguments.bench == "p1db":
         return tone.measure_p1db(run_dir, frequency, arguments.start, arguments.stop, arguments.pin_dbm)
     return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants,
