@@ -1,13 +1,21 @@
 * rostra-lna gain-step switches
 
-* Three NMOS shunts to VSS, closed while GS is high. D2 and D3 reach the
+* Three NMOS shunts to VSS, closed while GS is high, the one at D2 a stack
+* of two. D2 and D3 reach the
 * bias-carrying nodes N2 and N3 through DC-block caps at the top level, and
 * D4 sits on N4, which carries no DC. Junction areas and perimeters are those
 * of the PCells' source and drain strips.
 .subckt lna_step D2 D3 D4 GS VSS
 
 * N2 switch, small: with its off capacitance it also tunes N2
-XM2 D2 G2 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
+* It is a stack of two, because D2 swings about 3 V peak to peak under
+* +10 dBm at RFIN, and one device would take all of it across drain-source
+* when open and across its gate when closed. The upper device keeps the
+* width of the single switch, so that D2 carries no more off capacitance,
+* and the lower one is four times as wide, so that the stack's on-resistance
+* is less than a fifth above the single switch's and the step holds.
+XM2A D2 G2A M2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
+XM2B M2 G2B VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08e-12 as=7.28e-12 pd=35.04u ps=43.64u
 
 * N3 switch carries most of the step
 * N4's switch is kept small because a shunt there also loads the resonator
@@ -18,14 +26,17 @@ XM4 D4 G4 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28e-12 as=3.18e-12 pd=13.
 * gate resistors, 5.2 kohm each
 * Each gate floats at RF behind its own resistor, so the off switches see
 * Cgd and Cgs in series and the three nodes share no RF path on GS.
-XRG2 GS G2 VSS rppd w=0.5u l=10u
+XRG2A GS G2A VSS rppd w=0.5u l=10u
+XRG2B GS G2B VSS rppd w=0.5u l=10u
 XRG3 GS G3 VSS rppd w=0.5u l=10u
 XRG4 GS G4 VSS rppd w=0.5u l=10u
 
 * bleed resistors, 5.2 kohm each
-* Hold D2 and D3 at VSS while the switches are open, so closing them moves
-* no charge through the DC-block caps into the bias feeds.
+* Hold D2, D3 and the stack's middle node M2 at VSS while the switches are
+* open, so closing them moves no charge through the DC-block caps into the
+* bias feeds.
 XRB2 D2 VSS VSS rppd w=0.5u l=10u
 XRB3 D3 VSS VSS rppd w=0.5u l=10u
+XRM2 M2 VSS VSS rppd w=0.5u l=10u
 
 .ends lna_step

@@ -7,22 +7,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 # Device sizes, as in circuits/lna_step.sp
+# The N2 switch is a stack: 2A from D2 to the middle node M2, 2B from M2 to
+# VSS. 2A is drawn with M2 on its top bar, which runs on into 2B's, and D2 on
+# a bar under its fingers, from which D2's bleed hangs to the rail.
 SWITCH_SIZES = {
-    2: dict(w="8u", l="0.13u", ng="4"),
-    3: dict(w="32u", l="0.13u", ng="8"),
-    4: dict(w="12u", l="0.13u", ng="4"),
+    "2A": dict(w="8u", l="0.13u", ng="4"),
+    "2B": dict(w="32u", l="0.13u", ng="8"),
+    "3": dict(w="32u", l="0.13u", ng="8"),
+    "4": dict(w="12u", l="0.13u", ng="4"),
 }
+TOP_NETS = {"2A": "M2", "2B": "M2", "3": "D3", "4": "D4"}
 R_WIDTH = "0.5u"
 R_LENGTH = "10u"
-BLEEDS = (2, 3)
+BLEEDS = ("2B", "3")       # bleed of the top bar, placed to the right of the switch
+LOW_BLEED = "2A"           # bleed hung from the bar under the fingers
 TAP_SIZE = dict(w="1u", l="1u")
 
 # Wiring in um
-# The switches hang from the top edge, where each drain bar carries its port,
-# so the drain wiring is one short Metal1 bar. Sources fall on Metal1 plates
-# to the VSS rail, and the gate resistors lie across the cell below the rail.
+# The switches hang from the top edge, where each top bar carries its net, so
+# the drain wiring is one short Metal1 bar. Sources fall on Metal1 plates to
+# the VSS rail (2A's on its D2 bar instead), and the gate resistors lie across
+# the cell below the rail.
 FINGER_PITCH = 0.51
-DEVICE_GAP = 0.8           # from a switch's diffusion to a bleed resistor's body
+DEVICE_GAP = 0.8           # from a switch's diffusion to a bleed resistor's body or the next switch
+LOW_BAR = 0.4              # height of the bar under 2A's fingers
 DRAIN_BAR = (0.3, 0.5)     # above the diffusion's top edge at y = 0
 GATE_BAR = 0.32
 PLATE_GAP = 0.7            # from the diffusion's bottom to its source plate
@@ -54,9 +62,9 @@ def pad(cell, x, y, half=0.15):
     via1(cell, x, y)
 
 
-def switch(cell, index, x0):
-    """One shunt NMOS, its diffusion's top edge at y = 0: odd strips are the drain, even strips the source."""
-    size = SWITCH_SIZES[index]
+def switch(cell, name, x0):
+    """One shunt NMOS, its diffusion's top edge at y = 0: odd strips join the top bar, even strips go down."""
+    size = SWITCH_SIZES[name]
     fingers = int(size["ng"])
     height = kit.micron(size["w"]) / fingers
     device = cell.device("nmos", 0, 0, **size)
@@ -98,29 +106,49 @@ def main():
     cell = kit.Cell("lna_step")
     body = kit.micron(R_WIDTH)
 
-    # Place the switches left to right, each followed by its bleed resistor
+    # Place the switches left to right, a top-bar bleed after those that have one
     print("lna_step: switches")
     x = 0.0
-    drains, gates, plates, bleeds = {}, {}, {}, {}
-    for index in sorted(SWITCH_SIZES):
-        drains[index], gates[index], plates[index] = switch(cell, index, x)
-        x += FINGER_PITCH * int(SWITCH_SIZES[index]["ng"]) + 0.3
-        if index in BLEEDS:
-            bleeds[index] = x + DEVICE_GAP
+    tops, gates, plates, bleeds = {}, {}, {}, {}
+    for name in SWITCH_SIZES:
+        tops[name], gates[name], plates[name] = switch(cell, name, x)
+        x += FINGER_PITCH * int(SWITCH_SIZES[name]["ng"]) + 0.3
+        if name in BLEEDS:
+            bleeds[name] = x + DEVICE_GAP
             x += 2 * DEVICE_GAP + body
+        elif name == LOW_BLEED:
+            x += DEVICE_GAP
     right = x
 
-    # Hang each bleed resistor from its drain bar
+    # Join the stack's top bars as M2
+    first, second = tops["2A"], tops["2B"]
+    tops["2B"] = cell.box("Metal1", first.left, first.bottom, second.right, second.top)
+    del tops["2A"]
+
+    # Hang each top-bar bleed from its bar
     print("lna_step: bleed resistors")
     lowest = 0.0
-    for index, left in bleeds.items():
+    feet = []
+    for name, left in bleeds.items():
         bleed = resistor(cell)
         low_head, high_head = cell.pieces(bleed, "Metal1")
-        bar = drains[index]
+        bar = tops[name]
         move(bleed, left - low_head.left + 0.02, bar.center().y - high_head.center().y)
         low_head, high_head = cell.pieces(bleed, "Metal1")
-        drains[index] = cell.box("Metal1", bar.left, bar.bottom, high_head.right, bar.top)
+        tops[name] = cell.box("Metal1", bar.left, bar.bottom, high_head.right, bar.top)
+        feet.append(low_head)
         lowest = min(lowest, low_head.bottom)
+
+    # Join 2A's lower strips as D2 and hang D2's bleed from them
+    left, plate_right, plate_top = plates.pop(LOW_BLEED)
+    low_bar = cell.box("Metal1", left, plate_top - LOW_BAR, plate_right, plate_top)
+    bleed = resistor(cell)
+    low_head, high_head = cell.pieces(bleed, "Metal1")
+    centre = (left + plate_right) / 2
+    move(bleed, centre - high_head.center().x, low_bar.center().y - high_head.center().y)
+    low_head, high_head = cell.pieces(bleed, "Metal1")
+    bleeds[LOW_BLEED] = low_head.left - 0.02
+    lowest = min(lowest, low_head.bottom)
 
     # Run the VSS rail under everything, with the lower heads and source plates on it
     print("lna_step: rail")
@@ -130,7 +158,11 @@ def main():
     for left, plate_right, plate_top in plates.values():
         cell.box("Metal1", left, rail_top, plate_right, plate_top)
 
-    # Tap the substrate along the rail and under the short switches
+    # Carry the top-bar bleeds' lower heads down onto the rail, which D2's bleed set lower
+    for foot in feet:
+        cell.box("Metal1", foot.left, rail_top, foot.right, foot.top)
+
+    # Tap the substrate along the rail and under the switches whose plates reach it
     print("lna_step: taps")
     tap_y = rail_bottom + (RAIL - 1.0) / 2
     tap_x = 0.3
@@ -150,15 +182,15 @@ def main():
     # jog left on Metal2 at their own row, each below the rows whose lines
     # they pass, so no two gate lines cross.
     print("lna_step: gate resistors")
-    first_x = gates[min(gates)][0]
+    first_x = gates["2A"][0]
     row_y = rail_bottom - 1.2
     gs_heads = []
-    for index in sorted(gates):
+    for name in SWITCH_SIZES:
         gate = resistor(cell, rotation=90)
         left_head, right_head = sorted(cell.pieces(gate, "Metal1"), key=lambda box: box.left)
         move(gate, first_x - left_head.center().x, row_y - left_head.center().y)
         left_head, right_head = sorted(cell.pieces(gate, "Metal1"), key=lambda box: box.left)
-        gate_x, gate_y = gates[index]
+        gate_x, gate_y = gates[name]
         cell.box("Metal2", gate_x - LINE / 2, row_y - LINE / 2, gate_x + LINE / 2, gate_y)
         cell.box("Metal2", first_x - LINE / 2, row_y - LINE / 2, gate_x + LINE / 2, row_y + LINE / 2)
         via1(cell, first_x, row_y)
@@ -169,8 +201,10 @@ def main():
     gs = cell.box("Metal1", gs_heads[0].left, gs_heads[-1].bottom, gs_heads[0].right, gs_heads[0].top)
 
     # Label the ports
-    for index, bar in drains.items():
-        cell.label("Metal1", f"D{index}", bar.center().x, bar.center().y)
+    for name, bar in tops.items():
+        if TOP_NETS[name].startswith("D"):
+            cell.label("Metal1", TOP_NETS[name], bar.center().x, bar.center().y)
+    cell.label("Metal1", "D2", low_bar.center().x, low_bar.center().y)
     cell.label("Metal1", "GS", gs.center().x, gs.bottom + 0.2)
     cell.label("Metal1", "VSS", 0.4, (rail_top + rail_bottom) / 2)
 
