@@ -11,7 +11,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := lna_core lna_core2 lna_filter lna_step
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run clean
+.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run stress clean
 
 all: benches touchstone
 
@@ -113,6 +113,19 @@ model-curves: setup layout
 datasheet: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .[doc]
 	$(PYTHON) tools/datasheet.py
+
+# Strong drive, overload recovery and the supply edges at tt and slow_hot, outside CI
+# CI runs the first two at fast_cold alone. A row missed here is printed, and
+# the target fails only when a run fails.
+STRESS_BENCHES := overload overload_lowgain supply_edge
+STRESS_CORNERS := tt,slow_hot
+STRESS_OUT     ?= build/signoff/stress
+
+stress: setup layout
+	$(SIGNOFF) sim $(CONFIG) $(STRESS_BENCHES) -j 2 --corner $(STRESS_CORNERS) --samples 0 --out $(STRESS_OUT)
+	@for log in $(STRESS_OUT)/spec/*/*/post.log; do \
+	    echo "stress: $$log"; grep -E ' = |^stress: ' $$log; \
+	done
 
 # The chain with the plate and feed inductance of the drawn core's caps
 rfcmim-run: setup layout
