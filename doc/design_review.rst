@@ -453,3 +453,93 @@ One fresh reviewer read the specification and the plan with its section on the s
      - The plan's figures disagreed in places: the even-mode tolerance was called twice the single chain's rather than half, the power-down at ff was given as 2.6 and 2.8 uA, and ready was missing from the ports.
      - The plan was corrected. The DC power of both channels is measured, supply and references, at 48.2 mW at tt.
      - Row rx2_power (run) and the plan's budget table.
+
+Findings on the landed IP and the protection plan
+-------------------------------------------------
+
+The chain as landed with its second channel was run again outside the project (a plain ngspice deck of the extracted cells on the 1 nH feed, which reproduced the sign-off figures), and that run gave findings LR1 to LR4. The plan of the protection and the ratings then had its own review (RP1, RP2, RP5 and RP8 among the faults found in the first plan of this step), and one fresh reviewer read the specification and the revised plan (rostra-lna architecture, section "Protection and ratings") and nothing else, worked cases by hand and ran a DC deck of the kit's supply clamp. Its findings are PR1 to PR7. Figures marked "run" come from ``signoff run signoff/rostra_lna.toml`` (or ``rostra_lna_rx2.toml`` where said) with the drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LR1
+     - serious
+     - RFIN had no ESD path. With the chain unpowered and +2 kV or -2 kV HBM into RFIN against VSS, CIN was driven to about 3.2 kV and Q1's base-emitter to -64 and -87 V. With the protection removed, ``signoff sim ... esd_hbm_vss`` stops with 'timestep too small' in a Q1 unit 0.33 ns into the +2 kV discharge, with the pad at 88 V, and the planted fault (the coil on the chain side of CIN) drives CIN to 3.4 kV.
+     - An 800 pH shunt coil LESD from RFIN to VSS on the pad side of CIN, in lna_input, so every channel has it. CIN is cut from 270 to 150 fF to restore the match across it.
+     - Rows esd_hbm_vss and esd_hbm_rfin_pair at every corner (stress ratio 0.044 at every corner, run). The fault esd_protection_chain_side on esd_hbm_vss.
+   * - LR2
+     - moderate
+     - Strong drive was held to no rating. At fast_cold in high gain a +5 dBm tone swung Q4's collector from 0.28 to 2.70 V against its emitter, and the open N2 switch's drain from -0.92 to +1.88 V. In low gain at +10 dBm the closed N2 switch's gate-source reached 1.72 V (1.65 V rating).
+     - The N2 switch of lna_step is stacked (see Strong drive in the README), and the survival, recovery and supply-edge benches hold every device to its rating.
+     - Rows survival_dbm, lowgain_survival_dbm, overload_recovery_ns, lowgain_overload_recovery_ns at fast_cold, vce_edge_max at every corner, and ``make stress`` at tt and slow_hot.
+   * - LR3
+     - moderate
+     - core2_current_match could not fail where LVS passes. The extraction carries capacitance only, so the extracted DC currents equal the schematic's, and the row read 0 % at every corner by construction.
+     - The row is replaced by core2_coupling: the transmission at 79 GHz from each channel's stage-4 collector to each base of the other channel through the extracted lna_core2, every pin loaded by the impedance that its chain presents there, at most -60 dB.
+     - Row core2_coupling (``signoff run signoff/lna_core2.toml``): -153 dB at every corner. The same bench with 1 fF from channel 1's C4 to channel 2's B1 reads -32.6 dB at tt, so the row sees a coupling drawing.
+   * - LR4
+     - minor
+     - rx2_phase_match stood in signoff/pending with its three attempts, which a release does not accept.
+     - The row carries ``out_of_reach`` with the three records (signoff/attempts/), and the datasheet gives the phase difference's spread over 100 samples, so that a receiver knows the calibration range it needs.
+     - ``make yield``: sigma 7.25 degrees of the phase difference at tt, 41 of 100 samples over 5 degrees. The pending row stays, because out_of_reach only lets an open row stand at a release.
+   * - RP1
+     - serious
+     - HBM set-up. A 0 V source on VCC through its feed would clamp VCC to VSS perfectly, which the die does not. Sources on PD, FC and GS would tie them to the tester.
+     - One supply pin grounded and every other pin floating. VCC joins VSS only through the kit's core supply pad sg13g2_IOPadVdd. PD, FC and GS are held by kit sg13g2_inv_1 cells on the chain's rails. The protection sits in lna_input, and RFIN1 into RFIN2 is a combination of its own. The HBM benches use the ladder coil.
+     - Rows esd_hbm_vss, esd_hbm_vcc and esd_hbm_rfin_pair at every corner. esd_hbm_vcc is not met (PR1).
+   * - RP2
+     - serious
+     - CI time. Survival at several levels in both modes at every corner and a separate recovery run would add hours of CPU.
+     - Survival and recovery in one run for each mode, at fast_cold in CI, the other corners in ``make stress``. Each new bench's CPU time is recorded.
+     - The CPU table in the README (share of the single channel's sign-off run) and the CI time.
+   * - RP5
+     - serious
+     - Cost budgets. A diode pair at the pad can spend 0.5 dB of gain and noise figure by itself, which with the later detector's 0.2 dB would break highgain_gain_typical.
+     - The coil and the kit's diode pair were compared on the sp and noise benches at tt. The best diode pair costs 1.49 dB of S21 and 1.42 dB of NF, and 0.83 dB and 0.63 dB even with its own resonating coil. LESD costs 0.034 dB and 0.008 dB.
+     - Rows highgain_gain_typical (26.77 dB) and highgain_nf_typical (4.22 dB), and the README's comparison.
+   * - RP8
+     - moderate
+     - A DC VCE row cannot fail: every collector sits at VCC through its coil.
+     - vce_edge_max: the peak VCE of any HBT from the power-down edge through the wake-up edge, on the 1 nH feed at each corner's supply.
+     - Row vce_edge_max at every corner.
+   * - PR1
+     - serious
+     - With VCC grounded the discharge must cross the supply clamp. The reviewer's DC deck of the kit clamp passes 1.33 A only at 8.1 V, so every device between the rails sees several volts.
+     - None in the chain: the clamp is the transceiver's, and nothing at the pad changes the clamp's voltage. Three attempts are recorded in doc/failures.md, and the datasheet states the clamp voltage that the RFIN-to-VCC rating needs.
+     - Row esd_hbm_vcc, listed in signoff/pending with its figures (run).
+   * - PR2
+     - serious
+     - The survival and recovery run with a tone on throughout costs tens of CPU minutes per mode.
+     - One run per mode at fast_cold in CI with explicit steps and a saved node list, the other corners in ``make stress``.
+     - The CPU table in the README.
+   * - PR3
+     - moderate
+     - The ladder coil has almost no DC resistance, so the HBM bench shows the pad at L dI/dt alone, and the kit has no pulse current rule for the coil's width. The reviewer also put the source's 10 to 90 % rise at 11 ns.
+     - The width is given from the kit's electromigration rule (83 um of TopMetal2 for 1.33 A at 16 mA/um, SG13G2 Process Specification, section "Maximum Current Densities"), and the datasheet says that the kit has no pulse rule. With 1 ohm of metal the pad would sit about 1.2 V above VSS, and CIN, which sees the pad, stays below 0.1 of its rating. The source's rise, computed for 100 pF, 1.5 kohm and 7.5 uH, is 8.6 ns from 10 to 90 %, inside JS-001's 2 to 10 ns.
+     - Row esd_hbm_vss (CIN's peak is printed as the worst MIM voltage).
+   * - PR4
+     - moderate
+     - An absolute maximum VCC of 1.4 V (BVCEO) leaves no room for the ringing at the power-down edge.
+     - The absolute maximum VCC is taken from vce_edge_max at fast_cold.
+     - Row vce_edge_max, and the datasheet's absolute maximum ratings.
+   * - PR5
+     - moderate
+     - The pad's capacitance is 8 fF in every bench, while an 80 um pad on TopMetal2 has about 25 fF.
+     - The pad estimate is kept (a millimetre-wave pad is much smaller than the kit's 80 um bond pad), and LESD, which resonates with it, leaves S11 at -14.0 dB at fast_cold, 8 dB inside the limit.
+     - Rows input_match and lowgain_s11 at every corner.
+   * - PR6
+     - minor
+     - The budget's baselines disagreed (4.21, 4.3 and 4.5 dB for the noise figure at tt).
+     - The baseline is the sign-off run before the protection, 26.807 dB and 4.214 dB at tt, measured with the same benches.
+     - The README's before-and-after table.
+   * - PR7
+     - minor
+     - The ports table still called RFIN DC-blocked, while LESD shorts it to VSS at DC.
+     - The README, the datasheet and the plan say that RFIN is a DC short to VSS through LESD.
+     - Documentation.

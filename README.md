@@ -3,12 +3,12 @@
 rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, a gain-step mode for close-in targets, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames. A two-channel variant, rostra_lna_rx2, puts two such channels on one supply and one ground for a MIMO receiver, with its two active cores drawn as one cell.
 
 ```
-          F1            F2            F3                           F4
-          |             |             |                            |
-RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
-          N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
-               LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
-                                                    RS-LF-(CF || RP) to VSS
+           F1            F2            F3                           F4
+           |             |             |                            |
+RFIN-+-CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
+     |     N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
+     LESD       LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
+  to VSS                                             RS-LF-(CF || RP) to VSS
 
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
@@ -107,7 +107,7 @@ Every bench but one ties the chain's VSS, the ports' grounds, the supply's retur
 
 The input's and the output's ground returns must therefore share less than 1 pH. Join RFIN's and RFOUT's grounds to the plane at one point beside the chain, not through a common strip (a strip of 20 um by 10 um already has about 7 pH).
 
-The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. `signoff run signoff/lna_core2.toml` passes DRC and LVS on the two-channel core, which places lna_core twice by translation inside a VSS guard (doc/lna_core2.png), and holds every stage's collector current in channel 2 within 2 % of its twin in channel 1. The row simulates nominal devices, so it judges the drawing alone, and it reads 0 % at every corner because the two extracted channels carry the same capacitance on every net. The cell's two VCC buses must be joined by the level above. signoff/pending, which CI prints, lists the one row that stays open, the two channels' phase match (see Two receive channels).
+The drawn cells have their own configurations. `signoff run signoff/lna_core.toml` passes DRC and LVS and holds each stage's collector current within 10 % of twice the reference on the extracted core (worst 7.3 % at fast_cold, 3.0 % at tt). `signoff run signoff/lna_filter.toml` passes DRC and LVS, and the drawn branch's abs(Z) is within 0.71 % of the closed form of its own measured elements at 55 and 79 GHz, the cell's capacitance at TOP and LA (about 1.05 fF each) included. `signoff run signoff/lna_step.toml` passes DRC and LVS and holds the N3 switch's on-resistance at 79 GHz to at most 30 ohm. `signoff run signoff/lna_core2.toml` passes DRC and LVS on the two-channel core, which places lna_core twice by translation inside a VSS guard (doc/lna_core2.png), and holds the transmission at 79 GHz from each channel's stage-4 collector to every base of the other channel through the extracted cell to at most -60 dB, with every pin loaded by the impedance that its chain presents there (row core2_coupling). The worst pair, C4 of either channel to B3 of the other, reads -153 dB at every corner, because the guard strip leaves no capacitance between the two channels' nets and what remains crosses VCC. The same bench with 1 fF added between channel 1's C4 and channel 2's B1 reads -32.6 dB at tt, so the row sees a drawing that couples the channels. The cell's two VCC buses must be joined by the level above. signoff/pending, which CI prints, lists the one row that stays open, the two channels' phase match (see Two receive channels).
 
 ### Two receive channels
 
@@ -142,6 +142,43 @@ The channels share the die's ground, and through a common inductance LG one chan
 | fast_cold | 38.6 dB | 32.6 dB | 18.1 dB | 11.3 dB |
 
 40 dB of isolation at every corner therefore needs less than 0.04 pH common to the two channels' ground returns, far less than the 1 pH that one channel stands alone. Give each channel's input and output returns their own path to the plane, and keep the two channels' returns apart. Inductance shared by the channels' coils acts the same way, so a mutual inductance between any coil of one channel and any of the other must also stay below about 0.04 pH (a coupling factor of 4e-4 between two 100 pH coils). The benches leave out that magnetic coupling and the substrate between the channels, since the coils are lumped models and the extraction carries capacitance only. With both inputs driven in phase, both output currents cross LG, and the two channels stand 0.5 pH at fast_cold (k 1.94, S11 -8.4 dB) and 1 pH at tt.
+
+### Protection and ratings
+
+RFIN is a pad of the radar die (RFIN1 and RFIN2 on the two-channel IP), so it carries the chain's ESD protection: LESD, an 800 pH shunt coil from RFIN to VSS on the pad side of CIN, in lna_input. A human-body-model discharge has its energy below a few hundred MHz, where LESD is a fraction of an ohm, so the current returns to VSS through the coil's metal and CIN sees only the coil's own drop. At 79 GHz LESD is part of the input match, and CIN is cut from 270 to 150 fF around it. RFIN is therefore a DC short to VSS. RFOUT, IREF, PD, FC and GS are on-chip nets of the transceiver.
+
+The coil was chosen against the kit's diode pair (diodevss_2kv and diodevdd_2kv) at the pad, each with the match retuned, on the sp and noise benches at tt (`signoff sim signoff/rostra_lna.toml sp noise --corner tt --samples 0`):
+
+| Input network | CIN | LB1 | Shunt coil at the pad | Least in-band S21 | NF at 79 GHz | S11 |
+|---|---|---|---|---|---|---|
+| Before the protection | 270 fF | 115 pH | none | 26.81 dB | 4.21 dB | -16.2 dB |
+| LESD (built) | 150 fF | 115 pH | 800 pH | 26.77 dB | 4.22 dB | -17.3 dB |
+| Diode pair, best S21 | 192 fF | 49 pH | none | 25.32 dB | 5.79 dB | -12.8 dB |
+| Diode pair with its own resonating coil, best S21 | 1.12 pF | 296 pH | 54 pH | 25.98 dB | 5.23 dB | -16.6 dB |
+| Diode pair with its own resonating coil, best NF | 62 fF | 110 pH | 78 pH | 25.27 dB | 4.85 dB | -10.0 dB |
+
+LESD costs 0.034 dB of S21 and 0.008 dB of noise figure at tt, against the 0.3 dB allowed for each, and it leaves every stage's own k as it was. The diode pair costs at least 0.83 dB of S21 or 0.63 dB of noise figure. Every locked row holds at every corner with LESD in place:
+
+| High-gain figure | Corner | Before | With LESD |
+|---|---|---|---|
+| Least in-band S21 | tt, slow_cold, slow_hot, fast_cold | 26.81, 25.15, 18.40, 33.17 dB | 26.77, 25.11, 18.36, 33.14 dB |
+| S11, greatest in band | tt, fast_cold | -16.2, -13.1 dB | -17.3, -14.0 dB |
+| Noise figure at 79 GHz | tt, slow_hot | 4.21, 6.34 dB | 4.22, 6.36 dB |
+| Rejection | slow_hot | 14.9 dB | 14.9 dB |
+| k, least | fast_cold | 12.9 | 13.1 |
+| Ground tolerance | fast_cold | 1 pH | 1 pH |
+
+The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm and 7.5 uH (8.6 ns from 10 to 90 % into a short) into the pin under test, with one supply pin grounded and every other pin floating, after the pin combinations of ANSI/ESDA/JEDEC JS-001. The chain is unpowered, with the ladder coils. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own rails, IREF floats, and VCC joins VSS only through the kit's core supply pad cell sg13g2_IOPadVdd, which stands in for the transceiver's supply clamp. Each row is the worst peak of any device of the chain over its rating (reverse VBE against 1.0 V, VCB against 3.8 V, every cap_cmim against 15 V, and every MOS gate against 1.65 V and drain-source against 2.0 V, the minimums of the SG13G2 Process Specification), over both polarities. The stress measurement lists the devices from the netlist that the run simulated, so none is left out.
+
+| Row | Discharge, grounded pin | Limit | tt | Worst | Worst device | Peak current |
+|---|---|---|---|---|---|---|
+| esd_hbm_vss | RFIN, VSS | at most 1 | 0.044 | 0.044 | Q1 reverse VBE 0.044 V (-2 kV); CIN 0.42 V (+2 kV) | 1.22 A in LESD, 2.4 uA in the clamp |
+| esd_hbm_rfin_pair (two channels) | RFIN1, RFIN2 | at most 1 | 0.044 | 0.044 | Q1 reverse VBE | 1.22 A in each LESD, under 12 nA in the clamp |
+| esd_hbm_vcc | RFIN, VCC | at most 1 | 2.76 (+2 kV), run stalls (-2 kV) | 4.57 (slow_cold) | stage 4 reverse VBE 2.5 to 3.0 V (+2 kV); FC inverter PMOS gate 6.6 to 7.5 V (-2 kV) | 1.22 A, 0.52 to 1.22 A in the clamp |
+
+esd_hbm_vcc is not met and stands in signoff/pending. With VCC grounded the discharge must cross the supply clamp, and the kit's pad cell holds VSS 3.5 to 3.9 V above VCC at +2 kV (0.54 A, the rest through the chain's own junctions) and VCC 6.6 to 7.5 V above VSS at -2 kV (1.22 A). No network at the pad changes that voltage, because the whole discharge current must flow between the rails (doc/failures.md, "HBM against VCC", with three recorded attempts). The RFIN-to-VCC rating therefore rests on the transceiver's clamp, which must hold the rails within about 1 V (the reverse VBE of every stage) at 1.2 A. The figures come from simulation with the models' own limits and the stated clamp, not from a test.
+
+LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current densities for long-term electromigration only (16 mA/um for TopMetal2, SG13G2 Process Specification, section "Maximum Current Densities", 11 years at 105 C), which asks for 83 um of TopMetal2, or about 43 um of TopMetal2 and TopMetal1 stacked. The kit has no pulse or ESD current rule, so that width is a bound from the long-term rule and not a rating of the pulse.
 
 ### Model
 
@@ -213,7 +250,7 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIN | RF | 50 ohm, DC-blocked inside by CIN |
+| RFIN | RF | 50 ohm, a pad of the die. DC-shorted to VSS by the ESD coil LESD, and DC-blocked from the chain by CIN |
 | RFOUT | RF | 50 ohm. Not DC-blocked: the output coil returns to VSS through RO (50 ohm), so the next stage must be AC-coupled |
 | VCC, VSS | supply | 1.2 V +-5 %, ground and substrate. lna_ctrl shares VCC |
 | IREF | in | Reference current of 2.4 mA sourced into the pin, which sits at one VBE |

@@ -5,12 +5,12 @@ rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an a
 ## Block diagram
 
 ```
-          F1            F2            F3                           F4
-          |             |             |                            |
+           F1            F2            F3                           F4
+           |             |             |                            |
 RFIN-+-CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
-     |    N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
-     LP        LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
-  to VSS                                            RS-LF-(CF || RP) to VSS
+     |     N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
+     LESD       LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
+  to VSS                                             RS-LF-(CF || RP) to VSS
 
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
@@ -46,7 +46,7 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 
 | Port | Block | Direction | Description |
 |---|---|---|---|
-| RFIN | rostra_lna | RF | 50 ohm, DC-blocked inside by CIN |
+| RFIN | rostra_lna | RF | 50 ohm, a pad of the die, DC-shorted to VSS by LESD and DC-blocked from the chain by CIN |
 | RFOUT | rostra_lna | RF | 50 ohm. Not DC-blocked: the output coil returns to VSS through RO (50 ohm), so the next stage must be AC-coupled |
 | VCC, VSS | rostra_lna | supply | 1.2 V +-5 %, ground and substrate. lna_ctrl shares VCC |
 | IREF | rostra_lna | in | Bench reference current M IU = 2.4 mA sourced into the pin, which sits at one VBE |
@@ -150,7 +150,7 @@ Each channel is also held, worst of the two, to the single channel's S21, S11, r
 | rx2_wakeup | deck, transient with lna_ctrl in d_cosim waking both channels, no tone | wake_ns (every collector current of both channels), power_mw (supply and both references) |
 | rx2_function | deck, transient with lna_ctrl in d_cosim waking channel 2 alone, a -40 dBm 79 GHz tone into both inputs, at tt | gain_db of channel 2, asleep_gain_db of channel 1 |
 | rx2_powerdown | deck, both references off, the routed lna_ctrl holding both PDs high with the clock running, at 125 C and 1.26 V | idd_ua |
-| core2_mirror (lna_core2 alone) | deck, both drawn cores with their bases fed through the stabilising rppd | core2_current_match_pct (channel 2 against channel 1, worst stage) |
+| core2_coupling (lna_core2 alone) | deck, AC transfer at 79 GHz through the drawn two-channel core, every pin loaded by the R and L that its chain presents there (taken from the bench core2_loads of the two-channel configuration at tt) | coupling_db (worst of the eight pairs from a stage-4 collector to a base of the other channel) |
 
 The planted fault of the two channels is a slip in the top level that wires channel 2's stage-3 collector coil to channel 1's collector node C3 (not its decoupled node), which leaves channel 2's third transistor with an open collector, caught by rx2_gain_match on the short rx2_match bench.
 
@@ -160,7 +160,7 @@ The two-channel sp bench runs 22 four-port sweeps of two chains, about 5 s a cor
 
 RFIN is a pad of the radar die (RFIN1 and RFIN2 on the two-channel IP). RFOUT, IREF, PD, FC and GS are on-chip nets of the transceiver, and VCC and VSS are the die's core supply, which the transceiver clamps with its own supply pad cell. The input is therefore the one pin that a human-body-model discharge reaches directly, and the devices behind it are the most fragile of the chain: CIN, then Q1's base-emitter junction with a BVEBO of 1.0 V.
 
-The protection is a shunt coil LP from RFIN to VSS on the pad side of CIN, placed in lna_input so that every channel has it. A discharge has its energy below a few hundred MHz (a rise of 2 to 10 ns), where LP is a fraction of an ohm, so the current returns to VSS through the coil's metal and CIN sees only the coil's own drop. At 79 GHz LP is a shunt element of the input match, and CIN and LB1 are retuned around it. Its Q of 15 costs about 0.1 dB of gain and noise figure. The kit's diode pair (diodevss_2kv and diodevdd_2kv) at the pad was compared on the sp and noise benches and rejected, because the junction capacitance and loss of a 2 kV diode pair at 79 GHz spend more than the budget below by themselves. LP stays a lumped coil outside the drawn cells like every other coil, and the HBM benches use its ladder variant, whose DC resistance is that of the metal. Its metal must carry the discharge's peak of about 1.33 A, which sets its width (datasheet).
+The protection is a shunt coil LESD (800 pH) from RFIN to VSS on the pad side of CIN, placed in lna_input so that every channel has it. A discharge has its energy below a few hundred MHz (a rise of 2 to 10 ns), where LESD is a fraction of an ohm, so the current returns to VSS through the coil's metal and CIN sees only the coil's own drop. At 79 GHz LESD is a shunt element of the input match, and CIN and LB1 are retuned around it. Its Q of 15 costs about 0.1 dB of gain and noise figure. The kit's diode pair (diodevss_2kv and diodevdd_2kv) at the pad was compared on the sp and noise benches and rejected, because the junction capacitance and loss of a 2 kV diode pair at 79 GHz spend more than the budget below by themselves. LESD stays a lumped coil outside the drawn cells like every other coil, and the HBM benches use its ladder variant, whose DC resistance is that of the metal. Its metal must carry the discharge's peak of about 1.33 A, which sets its width (datasheet).
 
 ### Ratings
 
@@ -183,11 +183,11 @@ The HBM benches follow the pin combinations of ANSI/ESDA/JEDEC JS-001. 100 pF ch
 
 | Row | Discharge | Grounded | Path of the current |
 |---|---|---|---|
-| esd_hbm_vss | RFIN, +2 and -2 kV | VSS | LP to VSS |
-| esd_hbm_vcc | RFIN, +2 and -2 kV | VCC | LP to VSS, then the clamp and the substrate junctions to VCC |
-| esd_hbm_rfin_pair (two channels) | RFIN1, +2 and -2 kV | RFIN2 | LP of channel 1, VSS, LP of channel 2 |
+| esd_hbm_vss | RFIN, +2 and -2 kV | VSS | LESD to VSS |
+| esd_hbm_vcc | RFIN, +2 and -2 kV | VCC | LESD to VSS, then the clamp and the substrate junctions to VCC |
+| esd_hbm_rfin_pair (two channels) | RFIN1, +2 and -2 kV | RFIN2 | LESD of channel 1, VSS, LESD of channel 2 |
 
-Each row is the worst stress_ratio over both polarities and every device of the chain, at most 1, at every corner. The models hold no breakdown, so a figure above 1 says only that a device is overstressed, and a run that stops early is a failed row. Without LP the +2 kV discharge drives CIN to about 3 kV and Q1's base-emitter far beyond 1 V.
+Each row is the worst stress_ratio over both polarities and every device of the chain, at most 1, at every corner. The models hold no breakdown, so a figure above 1 says only that a device is overstressed, and a run that stops early is a failed row. Without LESD the +2 kV discharge drives CIN to about 3 kV and Q1's base-emitter far beyond 1 V.
 
 ### Strong drive and the supply edges
 
@@ -199,8 +199,8 @@ When the chain is powered down or woken, each base is held by nothing but a mirr
 
 | Figure | Limit | Plan at typical | Allowance |
 |---|---|---|---|
-| High-gain least in-band S21 at tt, against 26.8 dB before LP | at most 0.3 dB less | about 0.1 dB less | 0.2 dB, of which an overload detector may take 0.2 dB later |
-| Noise figure at 79 GHz at tt, against 4.21 dB before LP | at most 0.3 dB more | about 0.1 dB more | 0.2 dB, of which a detector may take 0.05 dB later |
+| High-gain least in-band S21 at tt, against 26.8 dB before LESD | at most 0.3 dB less | about 0.1 dB less | 0.2 dB, of which an overload detector may take 0.2 dB later |
+| Noise figure at 79 GHz at tt, against 4.21 dB before LESD | at most 0.3 dB more | about 0.1 dB more | 0.2 dB, of which a detector may take 0.05 dB later |
 | esd_hbm_vss, esd_hbm_vcc, esd_hbm_rfin_pair | stress ratio at most 1 | well below 1, set by the coil's metal drop and the clamp's forward path | every corner |
 | survival_dbm, each gain mode, fast_cold | at least +5 dBm | +5 dBm or more | Q4's VCB and the N2 switch's gate and drain |
 | overload_recovery_ns, each gain mode, fast_cold | at most 50 ns | the bias feeds' tau of about 1 ns and the units' thermal tau of about 5 ns | 30 ns |
@@ -272,4 +272,4 @@ lna_core, lna_filter and lna_step are drawn by short scripts (layout/lna_core.py
 3. The model, lna_ctrl's self-checking bench and OpenROAD flow, and the datasheet.
 4. The gain step: the switches on the sp bench, gs_req through the sequencer with its testbench and flow, the cell lna_step drawn, the low-gain rows at every corner, the model in both modes, and the ground tolerance.
 5. The second receive channel: the two-channel top level and its benches, lna_ctrl with per-channel outputs through the flow again, lna_core2 drawn, the two-channel configuration at every corner and in mismatch, and xschem symbols of both IPs.
-6. Protection and ratings: LP at RFIN against the kit's diode pair on the sp bench, the input match retuned, the HBM benches with the kit's supply clamp, the strong-drive, recovery and supply-edge benches, the device stress measurement, the absolute maximum ratings, and the yield run.
+6. Protection and ratings: LESD at RFIN against the kit's diode pair on the sp bench, the input match retuned, the HBM benches with the kit's supply clamp, the strong-drive, recovery and supply-edge benches, the device stress measurement, the absolute maximum ratings, and the yield run.

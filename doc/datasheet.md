@@ -9,12 +9,12 @@ The amplifier has four common-emitter stages of four npn13G2 units each, with em
 ## Block diagram
 
 ```
-          F1            F2            F3                           F4
-          |             |             |                            |
-RFIN--CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
-          N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
-               LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
-                                                    RS-LF-(CF || RP) to VSS
+           F1            F2            F3                           F4
+           |             |             |                            |
+RFIN-+-CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q4-LC4-CS4-+-LOS--RFOUT
+     |     N1    |       N2       |      N3       |     N4  |      N4B      |       N5 |
+     LESD       LE1              LE2             LE3     resonator         LE4        LO to (CO || RO)
+  to VSS                                             RS-LF-(CF || RP) to VSS
 
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 

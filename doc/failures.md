@@ -179,3 +179,17 @@ Three attempts were run outside the project on the two-channel schematic at tt, 
 | Each unit's current held against its own area (IS scaled by one over the area, the limit of a degenerated or replica bias) | 15.4 deg | 9.5 deg | 0.65 dB |
 
 The bias does not set the spread. With every unit's current held, the phase moves as much, because the capacitances move with the area. Holding 5 degrees in every sample would need about a quarter of the spread, so sixteen times the units in every stage, and the two channels keep the single channel's stages unchanged. The sign-off run on the extracted core gives 18.9 degrees in its worst sample, with 3 of 10 samples over 5 degrees. The row is listed in signoff/pending with that figure. A receiver that forms beams from both channels must calibrate the phase between them, as it does for its antennas and feed lines.
+
+## HBM against VCC
+
+With VCC grounded and VSS floating, a discharge into RFIN returns through LESD to VSS and must then cross from VSS to VCC. The only path between the rails is the transceiver's supply clamp, stood in by the kit's core supply pad cell sg13g2_IOPadVdd, and the chain's own junctions. At +2 kV the pad cell passes 0.54 A with VSS 3.5 to 3.9 V above VCC, the rest crosses the chain's junctions, and each emitter sits 2.5 to 3.0 V above its base, whose fast-charge switches' well diodes hold it near VCC. At -2 kV the clamp's channel carries all 1.22 A with VCC 6.6 to 7.5 V above VSS, and at tt and slow_hot that transient stalls near 0.6 ns. No network at the pad changes the voltage between the rails, because the whole discharge current flows between them.
+
+Attempts at fast_cold (`signoff sim` of esd_hbm_vcc and of two copies of its deck, in a scratch copy of the project):
+
+| Attempt | +2 kV | -2 kV | Worst |
+|---|---|---|---|
+| LESD alone, as built | 2.52 (stage 4 reverse VBE 2.52 V) | 4.02 (VCB 6.35 V, MOS 6.63 V) | 4.02 |
+| LESD with the kit's diode pair (diodevdd_2kv and diodevss_2kv) at the pad | 0.54 | 4.02 | 4.02 |
+| LESD, a kit substrate diode from VSS to VCC (diodevss_2kv across the rails) and a second supply pad cell in parallel | 0.56 | 2.45 (VCB 3.89 V, MOS 4.05 V) | 2.45 |
+
+A diode from VSS to VCC protects the positive polarity, and only a stronger clamp helps the negative one. The diode pair at the pad costs 0.8 dB of gain or more (see Protection and ratings in the README), and a clamp between the rails is the transceiver's, so the row esd_hbm_vcc stays in signoff/pending with its best figure of the built chain, 4.57 at slow_cold.
