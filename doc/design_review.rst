@@ -447,7 +447,7 @@ One fresh reviewer read the specification and the plan with its section on the s
      - minor
      - Side by side in the same orientation, one channel's late stages would face the other's early stages, which needs less than 0.2 fF between them for 40 dB.
      - lna_core2 stacks the two cores vertically, channel 2 moved straight down, so grounded bypass plates face each other across a VSS guard strip that carries every metal to TopMetal1. Every net of channel 2 extracts with the same capacitance as its twin, and no net couples to the other channel.
-     - Row core2_current_match (``signoff run signoff/lna_core2.toml``) and rx2_isolation on the extracted cell: 91.8 dB at tt, against 86.5 dB on the schematic (``signoff sim ... rx2_sp --schematic``).
+     - Row core2_coupling, which replaced core2_current_match (LR3, ``signoff run signoff/lna_core2.toml``), and rx2_isolation on the extracted cell: 91.8 dB at tt, against 86.5 dB on the schematic (``signoff sim ... rx2_sp --schematic``).
    * - RX9
      - minor
      - The plan's figures disagreed in places: the even-mode tolerance was called twice the single chain's rather than half, the power-down at ff was given as 2.6 and 2.8 uA, and ready was missing from the ports.

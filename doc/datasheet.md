@@ -29,11 +29,11 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 
 | Port | Block | Direction | Description |
 |---|---|---|---|
-| RFIN | amplifier | RF input | 50 ohm, DC-blocked inside |
-| RFOUT | amplifier | RF output | 50 ohm. Not DC-blocked: the output coil returns to VSS through 50 ohm, so the next stage must be AC-coupled |
+| RFIN | amplifier | RF input | 50 ohm, a pad of the die (RFIN1 and RFIN2 on the two-channel IP). DC-shorted to VSS by the ESD coil LESD and DC-blocked from the chain by CIN |
+| RFOUT | amplifier | RF output | 50 ohm, an on-chip net of the transceiver. Not DC-blocked: the output coil returns to VSS through 50 ohm, so the next stage must be AC-coupled |
 | VCC | amplifier and lna_ctrl | supply | 1.2 V |
 | VSS | amplifier and lna_ctrl | ground | Ground and substrate |
-| IREF | amplifier | input | Reference current, sourced into the pin, which sits at one VBE (about 0.87 V) |
+| IREF | amplifier | input | On-chip net. Reference current, sourced into the pin, which sits at one VBE (about 0.87 V) |
 | PD | amplifier | input | 1.2 V CMOS. High powers the chain down |
 | FC | amplifier | input | 1.2 V CMOS. High shorts the bias feed resistors |
 | GS | amplifier | input | 1.2 V CMOS. High selects low gain. Draws no DC current |
@@ -45,6 +45,24 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 | pd1, fc1, gs1 | lna_ctrl | output | Drive PD, FC and GS, each through a kit buffer. gs1 is low in power-down and after reset |
 | pd2, fc2, gs2 | lna_ctrl | output | The second channel's outputs, left open with the single chain |
 | ready | lna_ctrl | output | High from ten clock edges after the wake edge until en falls |
+
+## Absolute maximum ratings
+
+Stresses beyond these can damage the devices of the chain. They come from simulation with the kit's models, which hold no breakdown, judged against the minimum ratings of the SG13G2 Process Specification, not from a test of silicon. Only RFIN (RFIN1 and RFIN2) is a pad. RFOUT, IREF, PD, FC and GS are on-chip nets of the transceiver, and VCC and VSS are its core supply.
+
+| Parameter | Rating | Set by | Run |
+|---|---|---|---|
+| VCC, powered or powered down | ABS_VCC | BVCEO of every HBT, whose base is held only by its mirror when powered down, with the ringing of the supply feed at the edges | row vce_edge_max (ABS_VCC_RUN) |
+| RF input power at RFIN, awake, either gain mode | +5 dBm at 77 GHz | every device within its rating at +5 dBm | rows survival and lowgain_survival at fast_cold, `make stress` at tt and slow_hot |
+| HBM at RFIN against VSS, and from RFIN1 into RFIN2 | 2 kV, both polarities | LESD, 1.22 A peak | rows esd_hbm_vss and esd_hbm_rfin_pair at every corner |
+| HBM at RFIN against VCC | not rated | the transceiver's supply clamp (below) | row esd_hbm_vcc, open |
+| Junction temperature | 125 C | the specification's temperature range, to which every row is held | every row |
+
+The HBM ratings assume the transceiver's VCC to VSS clamp, which the benches stand in with the kit's core supply pad cell sg13g2_IOPadVdd of the sg13g2_io library. Against VCC the whole discharge crosses that clamp, which holds the rails 3.5 to 7.5 V apart at 0.5 to 1.2 A, and the chain's devices are overstressed (stress ratio 2.5 to 4.6 over the corners). A clamp that holds the rails within about 1 V at 1.2 A, with a diode from VSS to VCC for the positive polarity, is needed before RFIN can be rated against VCC.
+
+LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current densities for long-term electromigration only (16 mA/um for TopMetal2, section "Maximum Current Densities" of the SG13G2 Process Specification, 11 years at 105 C), which asks for 83 um of TopMetal2, or about 43 um of TopMetal2 and TopMetal1 stacked. The kit has no pulse or ESD current rule, so that width is a bound from the long-term rule.
+
+STRESS_TABLE
 
 ## Operating conditions
 
@@ -321,9 +339,11 @@ The active core (lna_core), the resonator's resistors and capacitor (lna_filter)
 
 ## Limitations
 
-Every row of the table is met at every corner and sample that it is run at, except the phase match of the two channels. Note the following points, which the figures do not cover.
+Every row of the table is met at every corner and sample that it is run at, except the phase match of the two channels and the HBM discharge into RFIN with VCC grounded. Note the following points, which the figures do not cover.
 
 - The two channels' S21 phases at 79 GHz differ by up to 18.9 degrees over the 10 mismatch samples at tt, against the row's 5 degrees. The kit draws each npn13G2 unit's area with a sigma of 10 %, which moves each stage's junction capacitances, and three recorded attempts at the bias did not bring the spread down, because the capacitances move with the area whatever the current. Calibrate the phase between the channels in the receiver.
+- HBM into RFIN with VCC grounded overstresses the chain (stress ratio 2.5 to 4.6), because the whole discharge crosses the supply clamp, and the kit's core supply pad cell that stands in for the transceiver's holds the rails 3.5 to 7.5 V apart at 0.5 to 1.2 A (see Absolute maximum ratings). The HBM figures come from simulation with the models' own limits and that clamp, not from a test.
+- Over 100 mismatch samples at tt (see Yield) the two channels' gain match exceeds 0.5 dB in 14 samples, although its row holds over the 10 samples that the sign-off runs. Calibrate the gain between the channels as well as their phase.
 - The two-channel benches leave out the magnetic coupling between the channels' coils and the substrate between the channels, since the coils are lumped models and the extraction carries capacitance only.
 
 - The ground is ideal in every bench except the ground sweep of the sp bench, which covers S-parameters and stability alone. The noise, wake-up, power-down, function, P1dB and GS switching benches tie every ground to one node.
