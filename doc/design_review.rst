@@ -521,7 +521,7 @@ The chain as landed with its second channel was run again outside the project (a
    * - PR3
      - moderate
      - The ladder coil has almost no DC resistance, so the HBM bench shows the pad at L dI/dt alone, and the kit has no pulse current rule for the coil's width. The reviewer also put the source's 10 to 90 % rise at 11 ns.
-     - The width is given from the kit's electromigration rule (83 um of TopMetal2 for 1.33 A at 16 mA/um, SG13G2 Process Specification, section "Maximum Current Densities"), and the datasheet says that the kit has no pulse rule. With 1 ohm of metal the pad would sit about 1.2 V above VSS, and CIN, which sees the pad, stays below 0.1 of its rating. The source's rise, computed for 100 pF, 1.5 kohm and 7.5 uH, is 8.6 ns from 10 to 90 %, inside JS-001's 2 to 10 ns.
+     - The width is given from the kit's electromigration rule (83 um of TopMetal2 for 1.33 A at 16 mA/um, SG13G2 Process Specification, section "Maximum Current Densities"), and the datasheet says that the kit has no pulse rule. By hand estimate, 1 ohm of metal would put the pad about 1.2 V above VSS, which CIN (15 V) stands, and which the bench does not show because the ladder coil has a milliohm at DC. The source's rise, computed for 100 pF, 1.5 kohm and 7.5 uH, is 8.6 ns from 10 to 90 %, inside JS-001's 2 to 10 ns.
      - Row esd_hbm_vss (CIN's peak is printed as the worst MIM voltage).
    * - PR4
      - moderate

@@ -160,7 +160,7 @@ The two-channel sp bench runs 22 four-port sweeps of two chains, about 5 s a cor
 
 RFIN is a pad of the radar die (RFIN1 and RFIN2 on the two-channel IP). RFOUT, IREF, PD, FC and GS are on-chip nets of the transceiver, and VCC and VSS are the die's core supply, which the transceiver clamps with its own supply pad cell. The input is therefore the one pin that a human-body-model discharge reaches directly, and the devices behind it are the most fragile of the chain: CIN, then Q1's base-emitter junction with a BVEBO of 1.0 V.
 
-The protection is a shunt coil LESD (800 pH) from RFIN to VSS on the pad side of CIN, placed in lna_input so that every channel has it. A discharge has its energy below a few hundred MHz (a rise of 2 to 10 ns), where LESD is a fraction of an ohm, so the current returns to VSS through the coil's metal and CIN sees only the coil's own drop. At 79 GHz LESD is a shunt element of the input match, and CIN and LB1 are retuned around it. Its Q of 15 costs about 0.1 dB of gain and noise figure. The kit's diode pair (diodevss_2kv and diodevdd_2kv) at the pad was compared on the sp and noise benches and rejected, because the junction capacitance and loss of a 2 kV diode pair at 79 GHz spend more than the budget below by themselves. LESD stays a lumped coil outside the drawn cells like every other coil, and the HBM benches use its ladder variant, whose DC resistance is that of the metal. Its metal must carry the discharge's peak of about 1.33 A, which sets its width (datasheet).
+The protection is a shunt coil LESD (800 pH) from RFIN to VSS on the pad side of CIN, placed in lna_input so that every channel has it. A discharge has its energy below a few hundred MHz (a rise of 2 to 10 ns), where LESD is a fraction of an ohm, so the current returns to VSS through the coil's metal and CIN sees only the coil's own drop. At 79 GHz LESD is a shunt element of the input match, and CIN is retuned around it. At 800 pH its Q of 15 costs 0.034 dB of gain and 0.008 dB of noise figure at tt, and CIN alone (cut from 270 to 150 fF) restores the match, so every stage's own two-port is as it was. The kit's diode pair (diodevss_2kv and diodevdd_2kv) at the pad was compared on the sp and noise benches and rejected, because the junction capacitance and loss of a 2 kV diode pair at 79 GHz spend more than the budget below by themselves. LESD stays a lumped coil outside the drawn cells like every other coil, and the HBM benches use its ladder variant, whose DC resistance is a milliohm (a drawn coil's metal of about 1 ohm would put the pad about 1.2 V above VSS at the peak, far inside CIN's 15 V, by hand estimate). Its metal must carry the discharge's peak of about 1.33 A, which sets its width (datasheet).
 
 ### Ratings
 
@@ -199,9 +199,10 @@ When the chain is powered down or woken, each base is held by nothing but a mirr
 
 | Figure | Limit | Plan at typical | Allowance |
 |---|---|---|---|
-| High-gain least in-band S21 at tt, against 26.8 dB before LESD | at most 0.3 dB less | about 0.1 dB less | 0.2 dB, of which an overload detector may take 0.2 dB later |
-| Noise figure at 79 GHz at tt, against 4.21 dB before LESD | at most 0.3 dB more | about 0.1 dB more | 0.2 dB, of which a detector may take 0.05 dB later |
-| esd_hbm_vss, esd_hbm_vcc, esd_hbm_rfin_pair | stress ratio at most 1 | well below 1, set by the coil's metal drop and the clamp's forward path | every corner |
+| High-gain least in-band S21 at tt, against 26.807 dB before LESD | at most 0.3 dB less | 0.034 dB less (26.773 dB) | 0.27 dB, of which an overload detector may take 0.2 dB later |
+| Noise figure at 79 GHz at tt, against 4.214 dB before LESD | at most 0.3 dB more | 0.008 dB more (4.222 dB) | 0.29 dB, of which a detector may take 0.05 dB later |
+| esd_hbm_vss, esd_hbm_rfin_pair | stress ratio at most 1 | 0.044 at every corner (Q1's reverse VBE at -2 kV) | every corner |
+| esd_hbm_vcc | stress ratio at most 1 | 2.5 to 4.6, not met: the supply clamp holds the rails 3.5 to 7.5 V apart | none (doc/failures.md) |
 | survival_dbm, each gain mode, fast_cold | at least +5 dBm | +5 dBm or more | Q4's VCB and the N2 switch's gate and drain |
 | overload_recovery_ns, each gain mode, fast_cold | at most 50 ns | the bias feeds' tau of about 1 ns and the units' thermal tau of about 5 ns | 30 ns |
 | vce_edge_max, every corner | at most 1.4 V | VCC plus the ringing of the feed, about 1.3 V at fast_cold | 0.1 V |
