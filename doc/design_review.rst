@@ -492,7 +492,7 @@ The chain as landed with its second channel was run again outside the project (a
      - serious
      - HBM set-up. A 0 V source on VCC through its feed would clamp VCC to VSS perfectly, which the die does not. Sources on PD, FC and GS would tie them to the tester.
      - One supply pin grounded and every other pin floating. VCC joins VSS only through the kit's core supply pad sg13g2_IOPadVdd. PD, FC and GS are held by kit sg13g2_inv_1 cells on the chain's rails. The protection sits in lna_input, and RFIN1 into RFIN2 is a combination of its own. The HBM benches use the ladder coil.
-     - Rows esd_hbm_vss, esd_hbm_vcc and esd_hbm_rfin_pair at every corner. esd_hbm_vcc is not met (PR1).
+     - Rows esd_hbm_vss, esd_hbm_vcc and esd_hbm_rfin_pair at every corner. esd_hbm_vcc is not met and carries ``out_of_reach`` (PR1).
    * - RP2
      - serious
      - CI time. Survival at several levels in both modes at every corner and a separate recovery run would add hours of CPU.
@@ -512,7 +512,7 @@ The chain as landed with its second channel was run again outside the project (a
      - serious
      - With VCC grounded the discharge must cross the supply clamp. The reviewer's DC deck of the kit clamp passes 1.33 A only at 8.1 V, so every device between the rails sees several volts.
      - None in the chain: the clamp is the transceiver's, and nothing at the pad changes the clamp's voltage. Three attempts are recorded in doc/failures.md, and the datasheet states the clamp voltage that the RFIN-to-VCC rating needs.
-     - Row esd_hbm_vcc, listed in signoff/pending with its figures (run).
+     - Row esd_hbm_vcc, listed in signoff/pending with its figures (run). It carries ``out_of_reach`` with the three attempts' records in signoff/attempts/ (each run at fast_cold), so that it may stand open at a release.
    * - PR2
      - serious
      - The survival and recovery run with a tone on throughout costs tens of CPU minutes per mode.
