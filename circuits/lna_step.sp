@@ -10,12 +10,16 @@
 * N2 switch, small: with its off capacitance it also tunes N2
 * It is a stack of two, because D2 swings about 3 V peak to peak under
 * +10 dBm at RFIN, and one device would take all of it across drain-source
-* when open and across its gate when closed. The upper device keeps the
-* width of the single switch, so that D2 carries no more off capacitance,
-* and the lower one is four times as wide, so that the stack's on-resistance
-* is less than a fifth above the single switch's and the step holds.
-XM2A D2 G2A M2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52e-12 as=2.12e-12 pd=9.52u ps=14.12u
-XM2B M2 G2B VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8 ad=6.08e-12 as=7.28e-12 pd=35.04u ps=43.64u
+* when open and across its gate when closed. Two devices in series have more
+* on-resistance than the single 8 um switch, and with 8 and 32 um the step
+* fell from 16.1 to 15.4 dB at slow_hot, where a tenth of the mismatch
+* samples fell below 15 dB. With 10 and 48 um the step is 16.3 dB at
+* slow_hot. A wider stack buys more step for less low-gain noise figure and
+* rejection: 12 and 32 um give 16.5 dB of step, but the low-gain noise
+* figure reaches 14.1 dB at slow_hot and the low-gain rejection 9.0 dB at
+* slow_cold, against 13.8 and 9.2 dB here (sp and noise benches, extracted).
+XM2A D2 G2A M2 VSS sg13_lv_nmos w=10u l=0.13u ng=5 ad=2.2e-12 as=2.2e-12 pd=14.2u ps=14.2u
+XM2B M2 G2B VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12 ad=9.12e-12 as=10.32e-12 pd=52.56u ps=61.16u
 
 * N3 switch carries most of the step
 * N4's switch is kept small because a shunt there also loads the resonator

@@ -11,8 +11,8 @@ import kit  # noqa: E402
 # VSS. 2A is drawn with M2 on its top bar, which runs on into 2B's, and D2 on
 # a bar under its fingers, from which D2's bleed hangs to the rail.
 SWITCH_SIZES = {
-    "2A": dict(w="8u", l="0.13u", ng="4"),
-    "2B": dict(w="32u", l="0.13u", ng="8"),
+    "2A": dict(w="10u", l="0.13u", ng="5"),
+    "2B": dict(w="48u", l="0.13u", ng="12"),
     "3": dict(w="32u", l="0.13u", ng="8"),
     "4": dict(w="12u", l="0.13u", ng="4"),
 }
