@@ -55,7 +55,7 @@ Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil 
 
 ### Gain step
 
-GS high closes three NMOS shunts to VSS in the cell lna_step: 8 um at N2 and 32 um at N3, each behind a 600 fF DC-block cap with a 5.2 kohm bleed to VSS, and 12 um at N4, which carries no DC. Each gate sits behind its own 5.2 kohm rppd. No switch carries current in either mode, so the bias and the DC power are those of the chain without the step. The sequencer takes gs_req at the wake edge of each frame and drives GS through a kit buffer, and GS stays low while the chain is powered down. The low-gain rows are the project's own, from copies of the benches with gs_req (or GS) high.
+GS high closes three NMOS shunts to VSS in the cell lna_step: a stack of 10 um over 48 um at N2 (two devices in series, so that strong drive holds each within its ratings) and 32 um at N3, each behind a 600 fF DC-block cap with a 5.2 kohm bleed to VSS, and 12 um at N4, which carries no DC. Each gate sits behind its own 5.2 kohm rppd. No switch carries current in either mode, so the bias and the DC power are those of the chain without the step. The sequencer takes gs_req at the wake edge of each frame and drives GS through a kit buffer, and GS stays low while the chain is powered down. The low-gain rows are the project's own, from copies of the benches with gs_req (or GS) high.
 
 | Figure (low gain unless said) | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|

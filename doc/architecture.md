@@ -71,11 +71,11 @@ The step shunts three interstage nodes to VSS with lv NMOS switches (gate at GS,
 
 | Switch | Node | Size | On-resistance at 79 GHz, tt | Off capacitance, tt |
 |---|---|---|---|---|
-| XM2 | N2, behind CG2 | 8 um, 4 fingers | 76 ohm | 6.1 fF |
-| XM3 | N3, behind CG3 | 32 um, 8 fingers | 19 ohm | 20.5 fF |
-| XM4 | N4 | 12 um, 4 fingers | 51 ohm | 7.8 fF |
+| XM2A, XM2B | N2, behind CG2 | a stack: 10 um in 5 fingers over 48 um in 12 fingers | 70 ohm | 7.5 fF |
+| XM3 | N3, behind CG3 | 32 um, 8 fingers | 19 ohm | 20.7 fF |
+| XM4 | N4 | 12 um, 4 fingers | 51 ohm | 7.9 fF |
 
-The figures are those of the drawn cell, extracted (`signoff run signoff/lna_step.toml`, bench step at tt).
+The figures are those of the drawn cell, extracted (`signoff run signoff/lna_step.toml`, bench step at tt). The N2 switch is a stack of two so that strong drive at RFIN holds each device within its gate and drain-source ratings (see Protection and ratings). Its lower device is almost five times as wide as the upper, so the stack's on-resistance stays below that of the single 8 um switch that it replaced (76 ohm).
 
 The split follows three limits. A shunt at N2 costs the most noise figure in low gain, because only stage 1 is in front of it, but its open capacitance retunes N2 and buys back the gain that the other two cost. A shunt at N4 also loads the resonator branch, whose suppression depends on N4 being a high impedance at 55 GHz, so a large N4 switch takes the low-gain rejection with it (7.9 dB at slow_cold with 24 um there). N3 carries most of the step. The step is placed after stage 1 and before stage 4, so in low gain every later stage sees the attenuated signal and the input P1dB moves up by about the step.
 

@@ -193,3 +193,20 @@ Attempts at fast_cold (`signoff sim` of esd_hbm_vcc and of two copies of its dec
 | LESD, a kit substrate diode from VSS to VCC (diodevss_2kv across the rails) and a second supply pad cell in parallel | 0.56 | 2.45 (VCB 3.89 V, MOS 4.05 V) | 2.45 |
 
 A diode from VSS to VCC protects the positive polarity, and only a stronger clamp helps the negative one. The diode pair at the pad costs 0.8 dB of gain or more (see Protection and ratings in the README), and a clamp between the rails is the transceiver's, so the row esd_hbm_vcc stays in signoff/pending with its best figure of the built chain, 4.57 at slow_cold.
+
+## Strong drive across the single N2 switch
+
+With one 8 um device at N2, a +10 dBm tone at RFIN in low gain at fast_cold put 1.72 V across the closed switch's gate-source and 1.65 V across its gate-drain, and in high gain the open switch's drain swung from -0.92 to +1.88 V, so its drain junction was forward biased on each negative peak. D2 swings about 3 V peak to peak there, and one device takes all of it. The N2 switch is now a stack of two in lna_step, each gate behind its own 5.2 kohm rppd and the middle node held at VSS by a third bleed, so the swing divides between the two devices (rows survival and lowgain_survival).
+
+## The N2 stack and the gain step
+
+The first stack kept the single switch's 8 um as its upper device and put 32 um under it. Its on-resistance was a quarter above the single switch's, and the step at slow_hot fell from 16.1 to 15.4 dB. Every row still held, but `make yield` then had 11 of 100 mismatch samples below the 15 dB of the gain step at slow_hot, where it had none. The sp and noise benches on the extracted cell (`signoff sim signoff/rostra_lna.toml sp noise` at every corner) then compared stacks:
+
+| Upper and lower device | Step at slow_hot | Low-gain NF at slow_hot | Low-gain rejection at slow_cold | High-gain S21 at tt |
+|---|---|---|---|---|
+| 8 and 32 um, the first stack | 15.37 dB | 12.99 dB | 9.58 dB | 26.75 dB |
+| 8 and 64 um | 15.69 dB | 13.27 dB | 9.45 dB | 26.74 dB |
+| 10 and 48 um, built | 16.27 dB | 13.79 dB | 9.19 dB | 26.72 dB |
+| 12 and 32 um | 16.49 dB | 14.07 dB | 8.97 dB | 26.65 dB |
+
+The stack is now 10 um over 48 um, whose on-resistance at 79 GHz is 70 ohm against the single switch's 76 ohm.
