@@ -200,7 +200,7 @@ With one 8 um device at N2, a +10 dBm tone at RFIN in low gain at fast_cold put 
 
 ## The N2 stack and the gain step
 
-The first stack kept the single switch's 8 um as its upper device and put 32 um under it. Its on-resistance was a quarter above the single switch's, and the step at slow_hot fell from 16.1 to 15.4 dB. Every row still held, but `make yield` then had 11 of 100 mismatch samples below the 15 dB of the gain step at slow_hot, where it had none. The sp and noise benches on the extracted cell (`signoff sim signoff/rostra_lna.toml sp noise` at every corner) then compared stacks:
+The first stack kept the single switch's 8 um as its upper device and put 32 um under it. By width its on-resistance was a quarter above the single switch's, and the step at slow_hot fell from 16.1 to 15.4 dB. Every row still held, but `make yield` then had 11 of 100 mismatch samples below the 15 dB of the gain step at slow_hot, where it had none. The sp and noise benches on the extracted cell (`signoff sim signoff/rostra_lna.toml sp noise` at every corner) then compared stacks (the first row from the sign-off run of the first stack):
 
 | Upper and lower device | Step at slow_hot | Low-gain NF at slow_hot | Low-gain rejection at slow_cold | High-gain S21 at tt |
 |---|---|---|---|---|
