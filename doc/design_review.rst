@@ -488,6 +488,11 @@ The chain as landed with its second channel was run again outside the project (a
      - rx2_phase_match stood in signoff/pending with its three attempts, which a release does not accept.
      - The row carries ``out_of_reach`` with the three records (signoff/attempts/), and the datasheet gives the phase difference's spread over 100 samples, so that a receiver knows the calibration range it needs.
      - ``make yield``: sigma 7.25 degrees of the phase difference at tt, 41 of 100 samples over 5 degrees. The pending row stays, because out_of_reach only lets an open row stand at a release.
+   * - LR5
+     - moderate
+     - The first N2 stack (8 um over 32 um), which the strong-drive rows asked for, took 0.7 dB off the gain step at slow_hot (16.1 to 15.4 dB). Every row held, but ``make yield`` found 11 of 100 mismatch samples below 15 dB at slow_hot.
+     - The stack is 10 um over 48 um, whose on-resistance (70 ohm at 79 GHz) is below the single switch's. Four stacks were compared on the extracted cell (Design failures, "The N2 stack and the gain step").
+     - Rows gain_step and gain_step_mismatch (run), the low-gain rows lowgain_nf and lowgain_rejection, which the wider stack spends, and ``make yield`` (gain step at slow_hot).
    * - RP1
      - serious
      - HBM set-up. A 0 V source on VCC through its feed would clamp VCC to VSS perfectly, which the die does not. Sources on PD, FC and GS would tie them to the tester.
