@@ -147,9 +147,10 @@ yield-run:
 STRESS_BENCHES := overload overload_lowgain supply_edge
 STRESS_CORNERS := tt,slow_hot
 STRESS_OUT     ?= build/signoff/stress
+STRESS_JOBS    ?= 2
 
 stress: setup layout
-	$(SIGNOFF) sim $(CONFIG) $(STRESS_BENCHES) -j 2 --corner $(STRESS_CORNERS) --samples 0 --out $(STRESS_OUT)
+	$(SIGNOFF) sim $(CONFIG) $(STRESS_BENCHES) -j $(STRESS_JOBS) --corner $(STRESS_CORNERS) --samples 0 --out $(STRESS_OUT)
 	@for log in $(STRESS_OUT)/spec/*/*/post.log; do \
 	    echo "stress: $$log"; grep -E ' = |^stress: ' $$log; \
 	done

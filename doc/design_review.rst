@@ -531,8 +531,8 @@ The chain as landed with its second channel was run again outside the project (a
    * - PR4
      - moderate
      - An absolute maximum VCC of 1.4 V (BVCEO) leaves no room for the ringing at the power-down edge.
-     - The absolute maximum VCC is taken from vce_edge_max at fast_cold.
-     - Row vce_edge_max, and the datasheet's absolute maximum ratings.
+     - The absolute maximum VCC is taken from the supply-edge bench at fast_cold, the corner that rings most, with VCC raised: the largest VCE is 1.32 V at 1.26 V, 1.39 V at 1.32 V and 1.42 V at 1.35 V, so VCC is rated at 1.32 V.
+     - Row vce_edge_max at every corner (1.32 V at fast_cold, run), and ``signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`` for the datasheet's absolute maximum ratings.
    * - PR5
      - moderate
      - The pad's capacitance is 8 fF in every bench, while an 80 um pad on TopMetal2 has about 25 fF.

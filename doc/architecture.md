@@ -193,7 +193,7 @@ Each row is the worst stress_ratio over both polarities and every device of the 
 
 A close-in reflection or a neighbouring transmitter can drive RFIN far above the P1dB. The awake chain at fast_cold, the corner with the most gain and so the largest swing in the last stages, takes 20 ns bursts at 77 GHz of 0, +5 and +10 dBm on top of a -45 dBm tone at 79 GHz, one after the other, in each gain mode. survival_dbm is the greatest level at which every device holds its rating, and overload_recovery_ns the time from the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its final value. The swing is largest at Q4's collector (about 0.3 to 2.7 V at +5 dBm), which stays inside BVCBO, and at the N2 switch of lna_step, whose drain swings below VSS. A peak VCE above BVCEO during the swing of an awake stage whose base is held from a low impedance is common practice, and the datasheet gives its figure.
 
-When the chain is powered down or woken, each base is held by nothing but a mirror that is turning off or off, so the collector-emitter voltage must stay below BVCEO. The DC collector voltage is VCC and cannot exceed it, so vce_edge_max is about the ringing of the 1 nH feed and the collector coils at the edges: the largest VCE of any HBT from the power-down edge on and through the wake-up edge, at every corner on its own supply (1.26 V at fast_cold). The absolute maximum of VCC is therefore BVCEO, 1.4 V.
+When the chain is powered down or woken, each base is held by nothing but a mirror that is turning off or off, so the collector-emitter voltage must stay below BVCEO. The DC collector voltage is VCC and cannot exceed it, so vce_edge_max is about the ringing of the 1 nH feed and the collector coils at the edges: the largest VCE of any HBT from the power-down edge on and through the wake-up edge, at every corner on its own supply (1.26 V at fast_cold). The absolute maximum of VCC is therefore BVCEO less that ringing: the supply-edge bench at fast_cold, the corner that rings most, reads 1.39 V of VCE at 1.32 V and 1.42 V at 1.35 V, so the datasheet rates VCC at 1.32 V.
 
 ### Budgets of the protection and ratings
 

@@ -52,7 +52,7 @@ Stresses beyond these can damage the devices of the chain. They come from simula
 
 | Parameter | Rating | Set by | Run |
 |---|---|---|---|
-| VCC, powered or powered down | ABS_VCC | BVCEO of every HBT, whose base is held only by its mirror when powered down, with the ringing of the supply feed at the edges | row vce_edge_max (ABS_VCC_RUN) |
+| VCC, powered or powered down | 1.32 V | BVCEO (1.4 V) of every HBT, whose base is held only by its mirror at the power-down and wake-up edges, less the ringing of the 1 nH feed and the collector coils there: the largest VCE over the edges is 1.32 V at 1.26 V, 1.39 V at 1.32 V and 1.42 V at 1.35 V, at fast_cold, the corner that rings most | row vce_edge_max at every corner, and `signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35` |
 | RF input power at RFIN, awake, either gain mode | +5 dBm at 77 GHz | every device within its rating at +5 dBm | rows survival and lowgain_survival at fast_cold, `make stress` at tt and slow_hot |
 | HBM at RFIN against VSS, and from RFIN1 into RFIN2 | 2 kV, both polarities | LESD, 1.22 A peak | rows esd_hbm_vss and esd_hbm_rfin_pair at every corner |
 | HBM at RFIN against VCC | not rated | the transceiver's supply clamp (below) | row esd_hbm_vcc, open |
