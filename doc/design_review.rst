@@ -487,7 +487,7 @@ The chain as landed with its second channel was run again outside the project (a
      - minor
      - rx2_phase_match stood in signoff/pending with its three attempts, which a release does not accept.
      - The row carries ``out_of_reach`` with the three records (signoff/attempts/), and the datasheet gives the phase difference's spread over 100 samples, so that a receiver knows the calibration range it needs.
-     - ``make yield``: sigma 7.25 degrees of the phase difference at tt, 41 of 100 samples over 5 degrees. The pending row stays, because out_of_reach only lets an open row stand at a release.
+     - ``make yield``: sigma 7.25 degrees of the phase difference at tt, 42 of 100 samples over 5 degrees (commit 2444955). The pending row stays, because out_of_reach only lets an open row stand at a release.
    * - LR5
      - moderate
      - The first N2 stack (8 um over 32 um), which the strong-drive rows asked for, took 0.7 dB off the gain step at slow_hot (16.1 to 15.4 dB). Every row held, but ``make yield`` found 11 of 100 mismatch samples below 15 dB at slow_hot.

@@ -272,42 +272,42 @@ For 40 dB of isolation at every corner you must keep the inductance common to th
 
 ## Yield
 
-`make yield` runs 100 mismatch samples of the single channel at tt, slow_hot and fast_cold, and 100 samples of the two channels' gain and phase match at tt. Each sample draws every device's mismatch from the kit's mismatch libraries, and its number in the table is its seed. The single channel runs on the light bench benches/yield.sp, which simulates the chain with its cells extracted on the 1 nH supply feed with the fixed-loss coil, in both gain modes from 1 to 150 GHz, and its .noise at 79 GHz in high gain. The two channels run on the match bench of their sign-off. The table below comes from `make yield` at commit 7c873c7, which took 4 min 41 s of wall time and 8 min 52 s of CPU time on this 8-core machine, two ngspice runs at a time.
+`make yield` runs 100 mismatch samples of the single channel at tt, slow_hot and fast_cold, and 100 samples of the two channels' gain and phase match at tt. Each sample draws every device's mismatch from the kit's mismatch libraries, and its number in the table is its seed. The single channel runs on the light bench benches/yield.sp, which simulates the chain with its cells extracted on the 1 nH supply feed with the fixed-loss coil, in both gain modes from 1 to 150 GHz, and its .noise at 79 GHz in high gain. The two channels run on the match bench of their sign-off. The table below was written by tools/yield_table.py from `make yield` on the circuits of commit 2444955 (LESD at the input and the N2 stack of 10 and 48 um), which took 4 min 49 s of wall time and 9 min 2 s of CPU time on this 8-core machine, two ngspice runs at a time beside other runs.
 
 | Figure | Limit | Corner | Mean | Sigma | Worst (sample) | Beyond the limit |
 |---|---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | tt | 26.79 | 0.274 | 26.12 (10032) | 0 of 100 |
-| S21, least over 76 to 81 GHz | at least 15 dB | slow_hot | 18.38 | 0.231 | 17.83 (10062) | 0 of 100 |
-| S21, least over 76 to 81 GHz | at least 15 dB | fast_cold | 33.15 | 0.334 | 32.39 (10032) | 0 of 100 |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | tt | -16.35 | 1.24 | -12.96 (10035) | 0 of 100 |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | slow_hot | -23.47 | 1.80 | -17.63 (10040) | 0 of 100 |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | fast_cold | -13.24 | 1.01 | -10.59 (10035) | 0 of 100 |
-| Rollett k, least over 1 to 150 GHz | above 1 | tt | 25.60 | 0.72 | 24.14 (10088) | 0 of 100 |
-| Rollett k, least over 1 to 150 GHz | above 1 | slow_hot | 68.29 | 2.18 | 63.37 (10088) | 0 of 100 |
-| Rollett k, least over 1 to 150 GHz | above 1 | fast_cold | 12.96 | 0.372 | 12.20 (10078) | 0 of 100 |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | tt | 24.30 | 1.17 | 22.00 (10070) | 0 of 100 |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | slow_hot | 17.83 | 1.00 | 15.84 (10070) | 0 of 100 |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | fast_cold | 30.29 | 1.20 | 27.95 (10070) | 0 of 100 |
-| Noise figure at 79 GHz | at most 8 dB | tt | 4.21 | 0.0805 | 4.47 (10040) | 0 of 100 |
-| Noise figure at 79 GHz | at most 8 dB | slow_hot | 6.34 | 0.0746 | 6.59 (10040) | 0 of 100 |
-| Noise figure at 79 GHz | at most 8 dB | fast_cold | 2.85 | 0.0704 | 3.07 (10040) | 0 of 100 |
-| Gain step at 79 GHz, high less low gain | at least 15 dB | tt | 21.19 | 0.37 | 20.14 (10009) | 0 of 100 |
-| Gain step at 79 GHz, high less low gain | at least 15 dB | slow_hot | 16.06 | 0.292 | 15.27 (10009) | 0 of 100 |
-| Gain step at 79 GHz, high less low gain | at least 15 dB | fast_cold | 24.76 | 0.404 | 23.60 (10009) | 0 of 100 |
-| Gain match of the two channels at 79 GHz | at most 0.5 dB | tt | 0.275 | 0.212 | 1.01 (10020) | 14 of 100 |
-| Phase match of the two channels at 79 GHz | at most 5 deg | tt | 5.37 | 4.86 | 24.93 (10087) | 41 of 100 |
-| Phase of channel 1 less channel 2 at 79 GHz | none | tt | 0.295 | 7.25 | -24.93 (10087) | no limit, 100 samples |
+| S21, least over 76 to 81 GHz | at least 15 dB | tt | 26.70 | 0.277 | 26.01 (10032) | 0 of 100 |
+| S21, least over 76 to 81 GHz | at least 15 dB | slow_hot | 18.24 | 0.235 | 17.68 (10062) | 0 of 100 |
+| S21, least over 76 to 81 GHz | at least 15 dB | fast_cold | 33.13 | 0.334 | 32.35 (10032) | 0 of 100 |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | tt | -18.54 | 1.19 | -14.87 (10035) | 0 of 100 |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | slow_hot | -24.02 | 2.95 | -18.48 (10003) | 0 of 100 |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | fast_cold | -15.01 | 1.09 | -12.03 (10035) | 0 of 100 |
+| Rollett k, least over 1 to 150 GHz | above 1 | tt | 26.07 | 0.715 | 24.62 (10088) | 0 of 100 |
+| Rollett k, least over 1 to 150 GHz | above 1 | slow_hot | 69.52 | 2.16 | 64.61 (10088) | 0 of 100 |
+| Rollett k, least over 1 to 150 GHz | above 1 | fast_cold | 13.20 | 0.372 | 12.44 (10078) | 0 of 100 |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | tt | 24.09 | 1.17 | 21.78 (10070) | 0 of 100 |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | slow_hot | 17.58 | 1.00 | 15.57 (10070) | 0 of 100 |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | fast_cold | 30.13 | 1.20 | 27.77 (10070) | 0 of 100 |
+| Noise figure at 79 GHz | at most 8 dB | tt | 4.21 | 0.0761 | 4.46 (10040) | 0 of 100 |
+| Noise figure at 79 GHz | at most 8 dB | slow_hot | 6.37 | 0.069 | 6.61 (10040) | 0 of 100 |
+| Noise figure at 79 GHz | at most 8 dB | fast_cold | 2.83 | 0.0667 | 3.05 (10040) | 0 of 100 |
+| Gain step at 79 GHz, high less low gain | at least 15 dB | tt | 21.41 | 0.376 | 20.43 (10009) | 0 of 100 |
+| Gain step at 79 GHz, high less low gain | at least 15 dB | slow_hot | 16.23 | 0.298 | 15.48 (10009) | 0 of 100 |
+| Gain step at 79 GHz, high less low gain | at least 15 dB | fast_cold | 25.01 | 0.408 | 23.92 (10009) | 0 of 100 |
+| Gain match of the two channels at 79 GHz | at most 0.5 dB | tt | 0.274 | 0.219 | 1.03 (10087) | 13 of 100 |
+| Phase match of the two channels at 79 GHz | at most 5 deg | tt | 5.36 | 4.86 | 24.88 (10087) | 42 of 100 |
+| Phase of channel 1 less channel 2 at 79 GHz | none | tt | 0.299 | 7.25 | -24.88 (10087) | no limit, 100 samples |
 
 | Run | Command | Sample seeds | Wall | CPU |
 |---|---|---|---|---|
-| yield_tt | `signoff sim signoff/rostra_lna.toml yield --corner tt --samples 100 --seed 1 -j 2 --out build/yield/yield_tt` | 10001 to 10100 | 58 s | 109 s |
-| yield_slow_hot | `signoff sim signoff/rostra_lna.toml yield --corner slow_hot --samples 100 --seed 1 -j 2 --out build/yield/yield_slow_hot` | 10001 to 10100 | 90 s | 173 s |
-| yield_fast_cold | `signoff sim signoff/rostra_lna.toml yield --corner fast_cold --samples 100 --seed 1 -j 2 --out build/yield/yield_fast_cold` | 10001 to 10100 | 78 s | 149 s |
-| match_tt | `signoff sim signoff/rostra_lna_rx2.toml rx2_match --corner tt --samples 100 --seed 1 -j 2 --out build/yield/match_tt` | 10001 to 10100 | 53 s | 97 s |
+| yield_tt | `signoff sim signoff/rostra_lna.toml yield --corner tt --samples 100 --seed 1 -j 2 --out build/yield/yield_tt` | 10001 to 10100 | 72 s | 136 s |
+| yield_slow_hot | `signoff sim signoff/rostra_lna.toml yield --corner slow_hot --samples 100 --seed 1 -j 2 --out build/yield/yield_slow_hot` | 10001 to 10100 | 90 s | 172 s |
+| yield_fast_cold | `signoff sim signoff/rostra_lna.toml yield --corner fast_cold --samples 100 --seed 1 -j 2 --out build/yield/yield_fast_cold` | 10001 to 10100 | 76 s | 143 s |
+| match_tt | `signoff sim signoff/rostra_lna_rx2.toml rx2_match --corner tt --samples 100 --seed 1 -j 2 --out build/yield/match_tt` | 10001 to 10100 | 48 s | 87 s |
 
-With nominal devices at tt the light bench gives exactly the sign-off sp and noise benches' figures for the same feed and coil (26.81 dB of S21, -16.25 dB of S11, k of 25.53, 24.38 dB of rejection, a step of 21.28 dB and 4.21 dB of noise figure, `signoff sim signoff/rostra_lna.toml sp noise --corner tt --samples 0`). The sign-off rows take the worst over three feeds and both coils, so they read lower where the ladder coil is worse, most of all on the rejection (21.5 dB at tt). CI runs the light bench over its 10 samples at tt (row yield_gain_mismatch), so that the bench stays fit.
+With nominal devices at tt the light bench gives the sign-off sp and noise benches' figures for the same feed and coil (26.72 dB of S21, -18.67 dB of S11, k of 26.01, 24.18 dB of rejection and 4.22 dB of noise figure, `signoff sim signoff/rostra_lna.toml yield --corner tt --samples 0` against the sp and noise benches of `signoff run signoff/rostra_lna.toml`), and a step of 21.50 dB where the sp bench's least over its feeds and coils is 21.43 dB. The sign-off rows take the worst over three feeds and both coils, so they read lower where the ladder coil is worse, most of all on the rejection (21.3 dB at tt). CI runs the light bench over its 10 samples at tt (row yield_gain_mismatch), so that the bench stays fit.
 
-The single channel meets every limit in all 300 samples. The two channels do not. Their gain match exceeds 0.5 dB in 14 of the 100 samples (1.01 dB at worst), although the sign-off row holds it over its own 10 samples (0.43 dB), and their phase match exceeds 5 degrees in 41 of them. The phase of channel 1 less channel 2 has a sigma of 7.25 degrees over the 100 samples, so the receiver's phase calibration between the channels must span at least 3 sigma, about +-22 degrees.
+The single channel meets every limit in all 300 samples. The gain step is the tightest at slow_hot, with a mean of 16.23 dB, a sigma of 0.30 dB and 15.48 dB in its worst sample. The two channels do not meet their match limits. Their gain match exceeds 0.5 dB in 13 of the 100 samples (1.03 dB at worst), although the sign-off row holds it over its own 10 samples, and their phase match exceeds 5 degrees in 42 of them. The phase of channel 1 less channel 2 has a sigma of 7.25 degrees over the 100 samples, so the receiver's phase calibration between the channels must span at least 3 sigma, about +-22 degrees.
 
 ## Typical curves
 
