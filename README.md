@@ -296,14 +296,19 @@ tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of 
 | flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
 | layout/ | Layout scripts of lna_core, lna_core2, lna_filter and lna_step, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
-| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, the two-channel decks rx2_*, and each drawn cell's own bench |
+| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, the two-channel decks rx2_*, the HBM discharges (esd_hbm_vss, esd_hbm_vcc and the two channels' esd_hbm_rfin_pair), the strong drive and recovery (overload, overload_lowgain), the power-down and wake-up edges (supply_edge), the two cores' coupling (core2_coupling with core2_loads), the light mismatch bench of `make yield` (yield), and each drawn cell's own bench |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
 | rostra_lna/ | Python measurement code run after each deck (band figures, four-port figures of two channels, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
+| rostra_lna/stress.py | Every rated device of the simulated netlist, its peak stresses over its ratings and the survival level |
+| rostra_lna/overload.py | Recovery of the 79 GHz output and the collector currents after each burst |
+| rostra_lna/coupling.py, rostra_lna/yield_bench.py | The two cores' coupling figure, and the light mismatch bench's figures |
 | symbols/ | xschem symbols of rostra_lna and rostra_lna_rx2 |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
 | tools/rs_sweep.py | The resonator's RS sweep |
 | tools/datasheet.py | The datasheet's plots and characteristics table |
+| tools/yield_table.py | The yield table of `make yield`, from its runs |
 | signoff/ | The sign-off configurations (the chain, and each drawn cell), the locked limits and the pending list |
+| signoff/attempts/ | The three recorded attempts on each row that stands out of reach (esd_hbm_vcc, rx2_phase_match) |
 | crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Datasheet, architecture, design review, design failures and the plots |
 
