@@ -175,7 +175,7 @@ Every device of the chain is held to the minimum ratings of the kit's SG13G2 Pro
 | sg13_lv_nmos, sg13_lv_pmos | drain-source | 2.0 V (BVDSS) | NMOS |
 | cap_cmim | across the plates | 15 V | MIM Capacitor |
 
-The stress measurement (rostra_lna.stress) reads the netlist that the run simulated, flattens it and lists every npn13G2, cap_cmim and lv MOS device of the chain with the names that ngspice gives its nodes, so no device can be left out by hand. It takes each device's peak of every quantity above from the run's raw file, over the whole run or a window, and prints the worst peak over its rating (stress_ratio) with the device that sets each class's worst. The kit's standard cells and IO cells in the benches belong to the transceiver and are not rated.
+The stress measurement (rostra_lna.stress) reads the netlist that the run simulated, flattens it and lists every npn13G2, cap_cmim and lv MOS device of the chain with the names that ngspice gives its nodes, so no device can be left out by hand. It takes each device's peak of every quantity above from the run's raw file, over the whole run or a window, and prints the worst peak over its rating (stress_ratio) with the device that sets each class's worst. Every lv MOS of the bench is rated, the kit standard cells that hold or drive PD, FC and GS among them, because they sit on the chain's own rails. The supply pad cell that stands in for the transceiver's clamp is built of thick-oxide (hv) devices, which the measurement does not list, and belongs to the transceiver.
 
 ### Human-body model
 
