@@ -210,3 +210,15 @@ The first stack kept the single switch's 8 um as its upper device and put 32 um 
 | 12 and 32 um | 16.49 dB | 14.07 dB | 8.97 dB | 26.65 dB |
 
 The stack is now 10 um over 48 um, whose on-resistance at 79 GHz is 70 ohm against the single switch's 76 ohm.
+
+## CPU time of the strong-drive benches
+
+The survival and recovery benches run the awake chain for 219 ns with a 79 GHz tone throughout and three 20 ns bursts at 77 GHz, and in the bursts the step falls to about 0.1 ps. Most of each time point goes to the kit's PSP model of the MOS devices, 47 of them with the extracted switches' fingers (a profile of the first 12 ns with perf: 41 % in the PSP evaluation and about 15 % more in its powers and logarithms). The two runs take about two thirds of the new benches' CPU time, which was to stay within 20 % of the single channel's sign-off run. Attempts, each at fast_cold with `signoff sim signoff/rostra_lna.toml overload overload_lowgain --corner fast_cold` (CPU from the ngspice processes, three to five runs at a time on this 8-core machine):
+
+| Attempt | High gain | Low gain | Peaks against the built benches |
+|---|---|---|---|
+| Trapezoidal integration with KLU, reltol 1e-4 from the configuration, 1 ps maximum step (built) | 1493 s, 805 thousand time points | 986 s, 586 thousand | |
+| reltol 1e-3 in the two decks (first N2 stack) | 642 s, 343 thousand | 514 s, 305 thousand | high gain: Q1's VCB 2.42 to 2.26 V, the N2 stack's gate 1.34 to 1.26 V, stress ratio 0.958 to 0.913; low gain within 1 % |
+| reltol 3e-4 in the two decks | 965 s, 508 thousand | 413 thousand time points | high gain: Q1's VCB 2.41 to 2.27 V, stress ratio 0.954 to 0.930; low gain within 0.3 % |
+
+Gear integration at reltol 1e-4 took 1.4 times the time points of the trapezoidal rule over the first burst and agreed with it within 1 % on the peaks. The high-gain run at +10 dBm drives stage 1 hard, and a looser tolerance takes 6 to 7 % off its peak VCB, so the benches keep reltol 1e-4 and the budget is missed (README, Run times). The same load makes a run slower: at ten runs at a time on the 8 cores, the high-gain run did not finish within the default 30 minutes, so both benches may take 90 minutes.
