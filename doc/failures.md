@@ -221,4 +221,4 @@ The survival and recovery benches run the awake chain for 219 ns with a 79 GHz t
 | reltol 1e-3 in the two decks (first N2 stack) | 642 s, 343 thousand | 514 s, 305 thousand | high gain: Q1's VCB 2.42 to 2.26 V, the N2 stack's gate 1.34 to 1.26 V, stress ratio 0.958 to 0.913; low gain within 1 % |
 | reltol 3e-4 in the two decks | 965 s, 508 thousand | 413 thousand time points | high gain: Q1's VCB 2.41 to 2.27 V, stress ratio 0.954 to 0.930; low gain within 0.3 % |
 
-Gear integration at reltol 1e-4 took 1.4 times the time points of the trapezoidal rule over the first burst and agreed with it within 1 % on the peaks. The high-gain run at +10 dBm drives stage 1 hard, and a looser tolerance takes 6 to 7 % off its peak VCB, so the benches keep reltol 1e-4 and the budget is missed (README, Run times). The same load makes a run slower: at ten runs at a time on the 8 cores, the high-gain run did not finish within the default 30 minutes, so both benches may take 90 minutes.
+Gear integration at reltol 1e-4 took 1.4 times the time points of the trapezoidal rule over the first 35 ns and agreed with it within 1 % on the peaks of the output and the collector currents. The high-gain run at +10 dBm drives stage 1 hard, and a looser tolerance takes 6 to 7 % off its peak VCB, so the benches keep reltol 1e-4 and the budget is missed (README, Run times). The same load makes a run slower: at ten runs at a time on the 8 cores, the high-gain run did not finish within the default 30 minutes, so both benches may take 90 minutes.
