@@ -180,6 +180,21 @@ esd_hbm_vcc is not met and stands in signoff/pending. With VCC grounded the disc
 
 LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current densities for long-term electromigration only (16 mA/um for TopMetal2, SG13G2 Process Specification, section "Maximum Current Densities", 11 years at 105 C), which asks for 83 um of TopMetal2, or about 43 um of TopMetal2 and TopMetal1 stacked. The kit has no pulse or ESD current rule, so that width is a bound from the long-term rule and not a rating of the pulse.
 
+### Strong drive and the supply edges
+
+A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. `make stress` runs the same benches at tt and slow_hot.
+
+| Row | Limit | fast_cold (sign-off run) | tt (`make stress`) | slow_hot (`make stress`) |
+|---|---|---|---|---|
+| survival, high gain | at least +5 dBm | +10 dBm (stress ratio 0.954 at +10 dBm) | STRESS_TT_SURV | STRESS_SH_SURV |
+| lowgain_survival | at least +5 dBm | +5 dBm (1.002 at +10 dBm: the N2 stack's upper gate at 1.653 V) | STRESS_TT_LSURV | STRESS_SH_LSURV |
+| overload_recovery, high gain | at most 50 ns | 41.4 ns | STRESS_TT_REC | STRESS_SH_REC |
+| lowgain_overload_recovery | at most 50 ns | 41.1 ns | STRESS_TT_LREC | STRESS_SH_LREC |
+
+The 79 GHz output is back within 1 dB 0.5 ns after each burst. The collector currents set the recovery: about 39 to 41 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.91 V of drain-source against its 2.0 V. Stage 1's units reach 2.41 V of VCB (3.8 V) and 0.47 V of reverse VBE (1.0 V) there, and CS4 2.66 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.653 V, 3 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.623 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.64 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
+
+The supply-edge bench powers the awake chain down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. It reads SUPPLY_EDGE_FIGURES, against BVCEO's 1.4 V. Raising VCC at fast_cold, the corner that rings most, gives 1.39 V at 1.32 V and 1.42 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`), so the datasheet rates VCC at 1.32 V.
+
 ### Model
 
 `rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model follows the chain closely.

@@ -62,7 +62,19 @@ The HBM ratings assume the transceiver's VCC to VSS clamp, which the benches sta
 
 LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current densities for long-term electromigration only (16 mA/um for TopMetal2, section "Maximum Current Densities" of the SG13G2 Process Specification, 11 years at 105 C), which asks for 83 um of TopMetal2, or about 43 um of TopMetal2 and TopMetal1 stacked. The kit has no pulse or ESD current rule, so that width is a bound from the long-term rule.
 
-STRESS_TABLE
+Peak device stresses with +5 dBm at 77 GHz at RFIN on the awake chain, once the 20 ns burst has settled (its last 15 ns), on the 1 nH feed. Device names are those of the extracted cells: Q1 and Q4 are units of stage 1 and stage 4, CS4 stage 4's coupling cap, and the N2 stack's upper device is XM2A of lna_step.
+
+| Quantity | Rating | High gain, fast_cold | Low gain, fast_cold |
+|---|---|---|---|
+| Reverse VBE | 1.0 V | 0.13 V (Q4) | none: every VBE stays forward (-0.28 V in Q1) |
+| VCB | 3.8 V | 2.39 V (Q4) | 1.65 V (Q4) |
+| VCE of an awake stage, base held at low impedance | BVCEO 1.4 V not applied | 2.64 V (Q4) | 2.36 V (Q4) |
+| Across a cap_cmim | 15 V | 2.66 V (CS4) | 2.33 V (CS4) |
+| MOS gate-source or gate-drain | 1.65 V | 1.26 V (the GS buffer's NMOS) | 1.62 V (the N2 stack's upper device) |
+| MOS drain-source | 2.0 V | 1.81 V (the N2 stack's upper device) | 1.28 V (the GS buffer's NMOS) |
+| Worst peak over its rating | 1 | 0.907 | 0.984 |
+
+The fast_cold figures come from the benches overload and overload_lowgain of the sign-off run, whose rows survival and lowgain_survival read +10 dBm and +5 dBm. At tt and slow_hot (`make stress`) the worst peaks over their ratings at +5 dBm are STRESS_DS_TT in high gain and STRESS_DS_SH in low gain. At +10 dBm in low gain the N2 stack's upper gate reaches 1.653 V at fast_cold, so the input is rated at +5 dBm in both modes. The collectors of the awake stages swing above BVCEO, which is common practice for a stage whose base is held at a low impedance by its shunt coil to a decoupled node, and their VCB stays within BVCBO.
 
 ## Operating conditions
 
