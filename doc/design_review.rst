@@ -477,7 +477,7 @@ The chain as landed with its second channel was run again outside the project (a
      - moderate
      - Strong drive was held to no rating. At fast_cold in high gain a +5 dBm tone swung Q4's collector from 0.28 to 2.70 V against its emitter, and the open N2 switch's drain from -0.92 to +1.88 V. In low gain at +10 dBm the closed N2 switch's gate-source reached 1.72 V (1.65 V rating).
      - The N2 switch of lna_step is stacked (see Strong drive in the README), and the survival, recovery and supply-edge benches hold every device to its rating.
-     - Rows survival_dbm, lowgain_survival_dbm, overload_recovery_ns, lowgain_overload_recovery_ns at fast_cold, vce_edge_max at every corner, and ``make stress`` at tt and slow_hot.
+     - Rows survival and lowgain_survival (+10 and +5 dBm at fast_cold, run; the N2 stack's upper gate reads 1.653 V at +10 dBm in low gain), overload_recovery and lowgain_overload_recovery (41.4 and 41.1 ns, run), vce_edge_max at every corner (1.32 V at fast_cold, run), and ``make stress`` at tt and slow_hot (README, Strong drive and the supply edges).
    * - LR3
      - moderate
      - core2_current_match could not fail where LVS passes. The extraction carries capacitance only, so the extracted DC currents equal the schematic's, and the row read 0 % at every corner by construction.
@@ -502,7 +502,7 @@ The chain as landed with its second channel was run again outside the project (a
      - serious
      - CI time. Survival at several levels in both modes at every corner and a separate recovery run would add hours of CPU.
      - Survival and recovery in one run for each mode, at fast_cold in CI, the other corners in ``make stress``. Each new bench's CPU time is recorded.
-     - The CPU table in the README (share of the single channel's sign-off run) and the CI time.
+     - The CPU table in the README (Run times): the new benches take CPU_SHARE of the single channel's sign-off run, against the 20 % aimed at, after three recorded attempts (Design failures, "CPU time of the strong-drive benches"), and the CI time.
    * - RP5
      - serious
      - Cost budgets. A diode pair at the pad can spend 0.5 dB of gain and noise figure by itself, which with the later detector's 0.2 dB would break highgain_gain_typical.
@@ -512,7 +512,7 @@ The chain as landed with its second channel was run again outside the project (a
      - moderate
      - A DC VCE row cannot fail: every collector sits at VCC through its coil.
      - vce_edge_max: the peak VCE of any HBT from the power-down edge through the wake-up edge, on the 1 nH feed at each corner's supply.
-     - Row vce_edge_max at every corner.
+     - Row vce_edge_max at every corner: 1.32 V at fast_cold and 1.21 V at tt (run).
    * - PR1
      - serious
      - With VCC grounded the discharge must cross the supply clamp. The reviewer's DC deck of the kit clamp passes 1.33 A only at 8.1 V, so every device between the rails sees several volts.
@@ -521,8 +521,8 @@ The chain as landed with its second channel was run again outside the project (a
    * - PR2
      - serious
      - The survival and recovery run with a tone on throughout costs tens of CPU minutes per mode.
-     - One run per mode at fast_cold in CI with explicit steps and a saved node list, the other corners in ``make stress``.
-     - The CPU table in the README.
+     - One run per mode at fast_cold in CI with explicit steps and a saved node list, the other corners in ``make stress``. Looser tolerances were tried and take 6 to 7 % off the high-gain peaks, so the runs keep reltol 1e-4 and may take 90 minutes on a loaded machine.
+     - The CPU table in the README: the high-gain run takes about 1500 s of CPU and the low-gain run about 1000 s at fast_cold. The budget is missed (RP2).
    * - PR3
      - moderate
      - The ladder coil has almost no DC resistance, so the HBM bench shows the pad at L dI/dt alone, and the kit has no pulse current rule for the coil's width. The reviewer also put the source's 10 to 90 % rise at 11 ns.
