@@ -493,6 +493,11 @@ The chain as landed with its second channel was run again outside the project (a
      - The first N2 stack (8 um over 32 um), which the strong-drive rows asked for, took 0.7 dB off the gain step at slow_hot (16.1 to 15.4 dB). Every row held, but ``make yield`` found 11 of 100 mismatch samples below 15 dB at slow_hot.
      - The stack is 10 um over 48 um, whose on-resistance (70 ohm at 79 GHz) is below the single switch's. Four stacks were compared on the extracted cell (Design failures, "The N2 stack and the gain step").
      - Rows gain_step and gain_step_mismatch (run), the low-gain rows lowgain_nf and lowgain_rejection, which the wider stack spends, and ``make yield`` (gain step at slow_hot).
+   * - LR6
+     - minor
+     - The strong-drive rows run at fast_cold alone, as the corner with the largest swing in the last stages. Stage 1 is not held there: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond BVEBO, where fast_cold reads 0.47 V.
+     - None in the chain: the rating of RFIN is +5 dBm, which every corner holds in both modes, and the datasheet gives the +10 dBm figures at each corner.
+     - ``make stress`` at tt and slow_hot (survival +5 dBm in high gain at both, and in low gain at slow_hot; worst peak over its rating at +5 dBm 0.94), and rows survival and lowgain_survival at fast_cold.
    * - RP1
      - serious
      - HBM set-up. A 0 V source on VCC through its feed would clamp VCC to VSS perfectly, which the die does not. Sources on PD, FC and GS would tie them to the tester.
