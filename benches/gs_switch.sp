@@ -14,8 +14,9 @@ VPD pd 0 0
 VFC fc 0 0
 
 * GS from a kit buffer, its input through 50 ohm with 50 ps edges
-* GS rises at 3 ns and falls at 7 ns.
-VGSIN gsins 0 pwl(0 0 3n 0 3.05n {vdd} 7n {vdd} 7.05n 0)
+* GS rises at 3 ns and falls at 11 ns. With the N2 stack the tone takes about
+* 2 ns to settle after the rising edge, so each state is held for 8 ns.
+VGSIN gsins 0 pwl(0 0 3n 0 3.05n {vdd} 11n {vdd} 11.05n 0)
 RGSIN gsins gs_in 50
 XGSBUF gs gs_in vcc 0 sg13g2_buf_1
 
@@ -31,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save gs rfout
-tran 0.2p 11n 0 5p
+tran 0.2p 19n 0 5p
 let vout = v(rfout)
 let gs = v(gs)
 wrdata switch.txt gs vout

@@ -229,6 +229,8 @@ def measure_switch(run_dir, settled_span=1e-9):
 
     GS must rise once and fall once. Each direction settles to the tone's
     mean amplitude over the settled_span before the next edge or the run's end.
+    The span before the fall ends where GS starts to fall (below 95 % of its
+    high level), since the switches begin to open before GS is at half.
     """
     path = Path(run_dir) / "switch.txt"
     table = read_table(path, ["time", "gs", "vout"])
@@ -242,8 +244,14 @@ def measure_switch(run_dir, settled_span=1e-9):
         raise MeasurementError(f"{path}: GS must rise once and then fall once, it changes {len(changes)} times")
     rise, fall = (time[index] + (half - gs[index]) / (gs[index + 1] - gs[index]) * (time[index + 1] - time[index])
                   for index in changes)
+    high_level = np.max(gs[changes[0] + 1:changes[1] + 1])
+    leaving = np.flatnonzero(gs[:changes[1] + 1] >= 0.95 * high_level)
+    fall_start = time[leaving[-1]]
+    if fall_start - settled_span <= rise:
+        raise MeasurementError(f"{path}: GS is high for less than {settled_span * 1e9:g} ns")
     try:
-        on, low_amplitude = envelope_settling(time, table["vout"], rise, fall - settled_span, fall, SWITCH_PERIODS)
+        on, low_amplitude = envelope_settling(time, table["vout"], rise, fall_start - settled_span, fall_start,
+                                              SWITCH_PERIODS)
         off, high_amplitude = envelope_settling(time, table["vout"], fall, time[-1] - settled_span, time[-1],
                                                 SWITCH_PERIODS)
     except MeasurementError as error:

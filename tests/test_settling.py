@@ -289,6 +289,21 @@ def test_switch_times_both_directions(tmp_path, write_table, post, tau_on, tau_o
     assert figures["gs_step_db"] == pytest.approx(20 * np.log10(8), abs=0.05)
 
 
+def test_switch_tone_moving_as_gs_starts_to_fall(tmp_path, write_table, post):
+    """Switches that open before GS is at half do not unsettle the low-gain span."""
+    columns = switch_columns(0.2 * NS, 0.2 * NS)
+    time = columns["time"]
+    # GS falls over 150 ps, and the tone doubles once GS is below 95 % of its
+    # level, 60 ps before its half crossing
+    columns["gs"] = np.interp(time, [RISE - 25e-12, RISE + 25e-12, FALL - 75e-12, FALL + 75e-12], [0, 1.2, 1.2, 0])
+    early = (time >= FALL - 60e-12) & (time < FALL)
+    columns["vout"][early] *= 2.0
+    write_table(tmp_path / "switch.txt", columns)
+    code, figures, error = post("switch", tmp_path)
+    assert code == 0, error
+    assert figures["gs_step_db"] == pytest.approx(20 * np.log10(8), abs=0.05)
+
+
 def test_switch_without_a_fall_fails(tmp_path, write_table, post):
     columns = switch_columns(0.2 * NS, 0.2 * NS)
     columns["gs"] = np.where(columns["time"] > RISE, 1.2, 0.0)

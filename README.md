@@ -92,7 +92,7 @@ The step's devices cost the high-gain mode nothing against the chain signed off 
 
 The high-gain wake-up is slower by 7 to 13 ns, because CG2 and CG3 charge through their 5.2 kohm bleeds and that current crosses RB2 and RB3 after the fast-charge window has closed (design review GR4). In low gain the closed switches charge them at once.
 
-A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 1.2 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, a bench with no row).
+A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 1.9 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, a bench with no row).
 
 ### Ground
 
@@ -341,7 +341,7 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | wakeup_lowgain | 573 | 290 ns, with a 79 GHz tone from 64 to 176 ns, during which the step is about 0.2 ps (7 min 21 s alone) |
 | powerdown, powerdown_lowgain | 54, 48 | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
 | function, function_lowgain | 147, 69 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
-| gs_switch | 38 (alone) | 11 ns with the tone on throughout, no row |
+| gs_switch | 78 (alone) | 19 ns with the tone on throughout, no row |
 | p1db | 346 | 8 levels of 8 ns, 0.8 ps maximum step |
 | p1db_lowgain | 436 | then 8 levels of 8 ns, now 5 |
 | model | 11 | one ngspice run: the six sections both ways in both modes, their .noise at six sources, the chain, and the filter's elements |

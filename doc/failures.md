@@ -222,3 +222,7 @@ The survival and recovery benches run the awake chain for 219 ns with a 79 GHz t
 | reltol 3e-4 in the two decks | 965 s, 508 thousand | 413 thousand time points | high gain: Q1's VCB 2.41 to 2.27 V, stress ratio 0.954 to 0.930; low gain within 0.3 % |
 
 Gear integration at reltol 1e-4 took 1.4 times the time points of the trapezoidal rule over the first 35 ns and agreed with it within 1 % on the peaks of the output and the collector currents. The high-gain run at +10 dBm drives stage 1 hard, and a looser tolerance takes 6 to 7 % off its peak VCB, so the benches keep reltol 1e-4 and the budget is missed (README, Run times). The same load makes a run slower: at ten runs at a time on the 8 cores, the high-gain run did not finish within the default 30 minutes, so both benches may take 90 minutes.
+
+## Gain-step switching time after the N2 stack
+
+With the N2 stack the gs_switch bench (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt`) failed: "tone not settled: it moves 2.5 dB inside its last 1 ns". The tone was settled. The low-gain span was taken up to GS's half crossing on its fall, and the wider stack starts to open while GS is still above half, so the span's last window held the start of the next transition. The span now ends where GS leaves 95 % of its high level (tests/test_settling.py has that case), and the bench holds each state for 8 ns, because the tone now settles 1.9 ns after a rising GS edge, where it took 1.2 ns with the single switch.
