@@ -331,7 +331,7 @@ In the wake-up and function benches and the logic's testbench, the sequencer run
 
 ## Run times
 
-Each bench's time at tt below is that of its run at tt in the sign-off run of the committed circuits (the two-channel benches in `signoff run signoff/rostra_lna_rx2.toml` alone) (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
+Each bench's time at tt below is that of its run at tt in the sign-off run of commit 7321c3f, before the protection and the ratings (the two-channel benches in `signoff run signoff/rostra_lna_rx2.toml` alone) (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
 
 | Bench | Seconds at tt | Notes |
 |---|---|---|
@@ -354,4 +354,20 @@ Each bench's time at tt below is that of its run at tt in the sign-off run of th
 | rx2_function | 273 | 120 ns, channel 2 woken alone, with a 79 GHz tone from 110 ns |
 | rx2_powerdown | 77 | 81 ns, both channels with the routed lna_ctrl |
 
-`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each. The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 20 min 31 s of wall time (136 min of CPU time) on this 8-core machine, at commit 7321c3f (21 min 25 s at 65fa7c4). The single channel's sign-off run is the last to finish, because its low-gain wake-up transients start about 10 minutes in, after the locked rows' runs.
+`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each.
+
+The benches of the protection and the ratings add the CPU times below to the single channel's sign-off run. The figures are each ngspice process's own CPU time, read from /proc every 5 s during the CI run of commit 014e550 (`bash .ci/run` in a fresh clone, which ran the six sign-off runs, the tests and the README's `make` side by side on this 8-core machine), so runs shorter than 5 s are missed: they are the yield bench's 1 to 2 s samples, the noise runs and the model's decks, about two minutes in all.
+
+| Bench | Corners | CPU time |
+|---|---|---|
+| overload | fast_cold | 1426 s |
+| overload_lowgain | fast_cold | 994 s |
+| esd_hbm_vcc | every corner | 557 s, most of it in the three -2 kV runs that stall and stop at 3000 time points |
+| supply_edge | every corner | 166 s |
+| esd_hbm_vss, and its planted fault esd_protection_chain_side | every corner | 42 s and 50 s |
+| yield | tt, 10 samples | a few seconds |
+| The new benches together | | 3235 s, 32.6 % of the run's 9928 s of ngspice CPU time |
+
+That is more than the 20 % aimed at. The two strong-drive runs take three quarters of it, and the three attempts to make them cheaper without losing their peaks are in doc/failures.md ("CPU time of the strong-drive benches"). The CPU times of loaded runs are inflated: the high-gain strong-drive run took 1493 s with three runs at a time. esd_hbm_rfin_pair adds 89 s to the two-channel run, and core2_coupling a few seconds to lna_core2's.
+
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took CI_WALL of wall time (CI_CPU of CPU time) on this 8-core machine, at commit CI_COMMIT, against the specification's aim of 30 minutes. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).
