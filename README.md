@@ -331,7 +331,7 @@ In the wake-up and function benches and the logic's testbench, the sequencer run
 
 ## Run times
 
-Each bench's time at tt below is that of its run at tt in the sign-off run of commit 068812f, before the second channel's cells, the protection and the ratings (the two-channel benches in `signoff run signoff/rostra_lna_rx2.toml` alone) (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
+Each bench's time at tt below is that of its run at tt in the sign-off run made for commit 068812f, before the second channel's cells, the protection and the ratings (the two-channel benches in `signoff run signoff/rostra_lna_rx2.toml` alone) (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
 
 | Bench | Seconds at tt | Notes |
 |---|---|---|
