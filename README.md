@@ -21,34 +21,34 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it, with lna_core, lna_filter and lna_step simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the six configurations in signoff/ end in SIGNOFF PASS. The two-channel configuration ends in SIGNOFF OPEN, with its phase match the one open row in signoff/pending (see Two receive channels). The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 014e550, unless a figure names another run), with lna_core, lna_filter and lna_step simulated from their drawn layouts (extracted by Magic, capacitance only). Four of the six configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | 26.8 dB | 18.4 dB | slow_hot | extracted |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -16.2 dB | -13.1 dB | fast_cold | extracted |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 21.5 dB | 14.9 dB | slow_hot | extracted |
-| Rollett k, least over 1 to 150 GHz | above 1 | 25.5 | 12.9 | fast_cold | extracted |
-| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.830 | 0.845 | slow_cold | extracted |
-| Noise figure at 79 GHz | at most 8 dB | 4.21 dB | 6.33 dB | slow_hot | extracted |
-| Wake-up | at most 100 ns | 31.1 ns | 33.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| S21, least over 76 to 81 GHz | at least 15 dB | 26.7 dB | 18.3 dB | slow_hot | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -18.7 dB | -14.9 dB | fast_cold | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 21.3 dB | 14.6 dB | slow_hot | extracted |
+| Rollett k, least over 1 to 150 GHz | above 1 | 25.9 | 13.2 | fast_cold | extracted |
+| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.799 | 0.810 | slow_cold | extracted |
+| Noise figure at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot | extracted |
+| Wake-up | at most 100 ns | 31.1 ns | 33.9 ns | fast_cold | extracted, kit logic cells from their SPICE |
 | DC power | at most 32 mW | 24.1 mW | | tt only | extracted, kit logic cells from their SPICE |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | 1.72 uA | 3.39 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.3 dB | 19.0 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.3 dB | 18.9 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | S21 in 10 mismatch samples | at least 15 dB | 26.7 dB (least) | | tt | extracted |
-| Rejection in 10 mismatch samples | at least 8 dB | 19.9 dB (least) | | tt | extracted |
-| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.018 dB | 0.023 dB | slow_cold | model against extracted |
+| Rejection in 10 mismatch samples | at least 8 dB | 19.6 dB (least) | | tt | extracted |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.012 dB | 0.016 dB | slow_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
 | Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.66 ns, 0.103 ns | | slow and fast Liberty | routed lna_ctrl |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.5 dBm | | tt only | extracted |
-| Filter suppression at 55 GHz (project row) | at least 8 dB | 16.7 dB | 14.4 dB | slow_hot | extracted |
-| Filter in-band loss (project row) | at most 2 dB | -0.43 dB | -0.13 dB | fast_cold | extracted |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.4 dBm | | tt only | extracted |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | 16.8 dB | 14.4 dB | slow_hot | extracted |
+| Filter in-band loss (project row) | at most 2 dB | -0.46 dB | -0.17 dB | fast_cold | extracted |
 | Least stage k, own two-port (project row) | above 1 | 1.18 | 1.11 | fast_cold | extracted |
 | Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.944 | 0.953 | fast_cold | extracted |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.1 dBc | -37.6 dBc | fast_cold | extracted, kit logic cells from their SPICE |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.2 dBc | -37.6 dBc | fast_cold | extracted, kit logic cells from their SPICE |
 | Wake-up in 10 mismatch samples (project row) | at most 100 ns | 31.9 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
-| Model rejection (project row) | at least 8 dB | 24.4 dB | 18.0 dB | slow_hot | model |
+| Model rejection (project row) | at least 8 dB | 24.2 dB | 17.7 dB | slow_hot | model |
 | Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
 Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, the high-gain input P1dB is -29.2 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`, -28.8 dBm before the gain step), so a receiver that must hold a strong target there uses the low-gain mode below, which gives -5.4 dBm at fast_cold and -3.1 dBm at tt (row lowgain_p1db).
@@ -59,26 +59,26 @@ GS high closes three NMOS shunts to VSS in the cell lna_step: a stack of 10 um o
 
 | Figure (low gain unless said) | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| Step: S21 at 79 GHz, high less low gain | at least 15 dB | 21.2 dB | 16.1 dB | slow_hot | extracted |
-| Step in 10 mismatch samples | at least 15 dB | 21.0 dB (least) | | tt | extracted |
-| S21, least over 76 to 81 GHz | at least 0 dB | 5.8 dB | 2.6 dB | slow_hot | extracted |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -14.1 dB | -11.9 dB | fast_cold | extracted |
-| Rollett k of the chain, least over 1 to 150 GHz | above 1 | 1870 | 1341 | fast_cold | extracted |
+| Step: S21 at 79 GHz, high less low gain | at least 15 dB | 21.4 dB | 16.3 dB | slow_hot | extracted |
+| Step in 10 mismatch samples | at least 15 dB | 21.2 dB (least) | | tt | extracted |
+| S21, least over 76 to 81 GHz | at least 0 dB | 5.5 dB | 2.3 dB | slow_hot | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -15.0 dB | -12.8 dB | fast_cold | extracted |
+| Rollett k of the chain, least over 1 to 150 GHz | above 1 | 2103 | 1498 | fast_cold | extracted |
 | Least stage k, own two-port | above 1 | 1.18 | 1.11 | fast_cold | extracted |
 | Greatest stage abs(Delta), own two-port | below 1 | 0.943 | 0.953 | fast_cold | extracted |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 13.1 dB | 9.4 dB | slow_cold | extracted |
-| Noise figure at 79 GHz | at most 15 dB | 11.2 dB | 13.6 dB | slow_hot | extracted |
-| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.1 dBm | -5.4 dBm | fast_cold | extracted |
-| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 6.1 dB | 2.9 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 12.9 dB | 9.2 dB | slow_cold | extracted |
+| Noise figure at 79 GHz | at most 15 dB | 11.4 dB | 13.8 dB | slow_hot | extracted |
+| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.5 dBm | -5.6 dBm | fast_cold | extracted |
+| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 5.8 dB | 2.6 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.6 ns | fast_cold | extracted, kit logic cells from their SPICE |
 | Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 1.73 uA | 3.44 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
-| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.008 dB | 0.012 dB | slow_hot | model against extracted |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.009 dB | 0.013 dB | slow_hot | model against extracted |
 | Common ground inductance the chain stands | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
 | On-resistance of the N3 switch at 79 GHz (lna_step's own row) | at most 30 ohm | 18.7 ohm | 24.5 ohm | slow_hot | extracted cell |
 
 The step's devices cost the high-gain mode nothing against the chain signed off before them. The open switch at N2 retunes N2 a little and buys back what the other two cost.
 
-| High-gain figure | Before the step | With the step | Project row |
+| High-gain figure | Before the step | With the step, before the protection | Project row |
 |---|---|---|---|
 | Least in-band S21 at tt | 26.8 dB | 26.8 dB | highgain_gain_typical, at least 26.3 dB |
 | Least in-band S21 at slow_hot | 18.4 dB | 18.4 dB | |
@@ -115,16 +115,16 @@ rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VC
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Isolation, each channel's S21 less the transmission between channels, 76 to 81 GHz | at least 40 dB | 91.8 dB | 72.5 dB | fast_cold |
+| Isolation, each channel's S21 less the transmission between channels, 76 to 81 GHz | at least 40 dB | 91.6 dB | 72.5 dB | fast_cold |
 | Even-mode ground tolerance (both inputs driven in phase) | at least 0.5 pH | 1 pH | 0.5 pH | fast_cold |
 | Gain match at 79 GHz, nominal and 10 mismatch samples at tt | at most 0.5 dB | 0.00 dB | 0.43 dB | tt sample 6 |
-| Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 18.9 deg | tt sample 6, open |
-| S21 of each channel, least in band | at least 15 dB | 26.8 dB | 18.4 dB | slow_hot |
-| S11 of each channel, greatest in band | at most -6 dB | -16.3 dB | -13.1 dB | fast_cold |
-| Rejection, 79 less 55 GHz | at least 8 dB | 21.5 dB | 14.9 dB | slow_hot |
-| k and abs(Delta) of each channel, 1 to 150 GHz | above 1, below 1 | 25.5, 0.830 | 12.9, 0.845 | fast_cold, slow_cold |
-| Noise figure of each channel at 79 GHz | at most 8 dB | 4.21 dB | 6.34 dB | slow_hot |
-| Gain step of each channel at 79 GHz | at least 15 dB | 21.2 dB | 16.1 dB | slow_hot |
+| Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 18.8 deg | tt sample 6, open |
+| S21 of each channel, least in band | at least 15 dB | 26.7 dB | 18.2 dB | slow_hot |
+| S11 of each channel, greatest in band | at most -6 dB | -18.7 dB | -14.9 dB | fast_cold |
+| Rejection, 79 less 55 GHz | at least 8 dB | 21.3 dB | 14.6 dB | slow_hot |
+| k and abs(Delta) of each channel, 1 to 150 GHz | above 1, below 1 | 25.9, 0.799 | 13.2, 0.810 | fast_cold, slow_cold |
+| Noise figure of each channel at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot |
+| Gain step of each channel at 79 GHz | at least 15 dB | 21.4 dB | 16.3 dB | slow_hot |
 | Wake-up of both channels | at most 100 ns | 31.0 ns | 33.6 ns | fast_cold |
 | Power-down current, both channels, 125 C, 1.26 V, routed sequencer | at most 5 uA | 1.75 uA | 3.50 uA | fast_cold |
 | DC power, both channels awake | at most 64 mW | 48.2 mW | | tt only |
@@ -159,14 +159,14 @@ The coil was chosen against the kit's diode pair (diodevss_2kv and diodevdd_2kv)
 
 LESD costs 0.034 dB of S21 and 0.008 dB of noise figure at tt, against the 0.3 dB allowed for each, and it leaves every stage's own k as it was. The diode pair costs at least 0.83 dB of S21 or 0.63 dB of noise figure. Every locked row holds at every corner with LESD in place:
 
-| High-gain figure | Corner | Before | With LESD |
-|---|---|---|---|
-| Least in-band S21 | tt, slow_cold, slow_hot, fast_cold | 26.81, 25.15, 18.40, 33.17 dB | 26.77, 25.11, 18.36, 33.14 dB |
-| S11, greatest in band | tt, fast_cold | -16.2, -13.1 dB | -17.3, -14.0 dB |
-| Noise figure at 79 GHz | tt, slow_hot | 4.21, 6.34 dB | 4.22, 6.36 dB |
-| Rejection | slow_hot | 14.9 dB | 14.9 dB |
-| k, least | fast_cold | 12.9 | 13.1 |
-| Ground tolerance | fast_cold | 1 pH | 1 pH |
+| High-gain figure | Corner | Before | With LESD | Built, with LESD and the N2 stack |
+|---|---|---|---|---|
+| Least in-band S21 | tt, slow_cold, slow_hot, fast_cold | 26.81, 25.15, 18.40, 33.17 dB | 26.77, 25.11, 18.36, 33.14 dB | 26.72, 25.02, 18.26, 33.15 dB |
+| S11, greatest in band | tt, fast_cold | -16.2, -13.1 dB | -17.3, -14.0 dB | -18.7, -14.9 dB |
+| Noise figure at 79 GHz | tt, slow_hot | 4.21, 6.34 dB | 4.22, 6.36 dB | 4.22, 6.37 dB |
+| Rejection | slow_hot | 14.9 dB | 14.9 dB | 14.6 dB |
+| k, least | fast_cold | 12.9 | 13.1 | 13.2 |
+| Ground tolerance | fast_cold | 1 pH | 1 pH | 1 pH |
 
 The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm and 7.5 uH (8.6 ns from 10 to 90 % into a short) into the pin under test, with one supply pin grounded and every other pin floating, after the pin combinations of ANSI/ESDA/JEDEC JS-001. The chain is unpowered, with the ladder coils. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own rails, IREF floats, and VCC joins VSS only through the kit's core supply pad cell sg13g2_IOPadVdd, which stands in for the transceiver's supply clamp. Each row is the worst peak of any device of the chain over its rating (reverse VBE against 1.0 V, VCB against 3.8 V, every cap_cmim against 15 V, and every MOS gate against 1.65 V and drain-source against 2.0 V, the minimums of the SG13G2 Process Specification), over both polarities. The stress measurement lists the devices from the netlist that the run simulated, so none is left out.
 
