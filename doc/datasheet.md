@@ -120,87 +120,96 @@ The wake-up figures come from the wakeup and wakeup_lowgain benches of `signoff 
 
 ![Collector currents through a wake-up](wakeup.png)
 
-If you drive GS directly instead of through lna_ctrl, you can step the gain inside a frame. In `signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, with the chain awake, a -40 dBm tone at 79 GHz and GS driven by a kit sg13g2_buf_1, the output tone settles within 0.5 dB of its new amplitude 1.22 ns after GS crosses half the supply on its way up and 0.41 ns after it crosses on its way down. The step in that run is 21.6 dB. The plot below is drawn from the same run.
+If you drive GS directly instead of through lna_ctrl, you can step the gain inside a frame. In `signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, with the chain awake, a -40 dBm tone at 79 GHz and GS driven by a kit sg13g2_buf_1, the output tone settles within 0.5 dB of its new amplitude 1.92 ns after GS crosses half the supply on its way up and 0.41 ns after it crosses on its way down. The step in that run is 21.8 dB. The plot below is drawn from the same run.
 
 ![Output tone through a GS pulse at tt](gs_switch.png)
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration. Every row is met except the two channels' phase match over the mismatch samples, which signoff/pending lists (see Limitations).
+The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit 014e550. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings).
 
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 | 18.4 | 26.8 | 33.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S11, greatest over 76 to 81 GHz, with the lumped input match | at most -6 | -24.2 | -16.2 | -13.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 | 14.9 | 21.5 | 28.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k, least over 1 to 150 GHz | at least 1 | 12.9 | 25.5 | 66.5 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\|, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz, from .noise | at most 8 | 2.85 | 4.21 | 6.33 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 25.5 | 31.1 | 33.8 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| S21, least over 76 to 81 GHz | at least 15 | 18.3 | 26.7 | 33.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S11, greatest over 76 to 81 GHz, with the lumped input match | at most -6 | -24.6 | -18.7 | -14.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 | 14.6 | 21.3 | 27.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k, least over 1 to 150 GHz | at least 1 | 13.2 | 25.9 | 67.4 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\|, greatest over 1 to 150 GHz | at most 1 | 0.797 | 0.799 | 0.81 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz, from .noise | at most 8 | 2.84 | 4.22 | 6.37 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 25.5 | 31.1 | 33.9 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | DC power once awake | at most 32 | 24.1 | 24.1 | 24.1 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Current into the supply pin when powered down, with the bench reference off | at most 5 | 1.34 | 1.72 | 3.39 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Gain of a 79 GHz tone after the logic wakes the chain, typical corner | at least 15 | 27.3 | 27.3 | 27.3 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 19 | 27.3 | 33.6 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 18.9 | 27.3 | 33.6 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.7 |  | 27.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 19.9 |  | 23.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.0181 | 0.0184 | 0.0229 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 19.6 |  | 22.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.00952 | 0.0123 | 0.0163 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.66 | 6.66 | 6.66 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.103 | 0.103 | 0.103 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Violations left after detailed routing of the control logic | at most 0 | 0 | 0 | 0 |  | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
-| Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -23.5 | -23.5 | -23.5 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -23.4 | -23.4 | -23.4 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, high gain | at least 5 | 10 |  | 10 | dBm | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, low gain | at least 5 | 5 |  | 5 | dBm | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, high gain | at most 50 | 41.4 |  | 41.4 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, low gain | at most 50 | 41.1 |  | 41.1 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Largest VCE of any HBT from the power-down edge on and through the wake-up edge, on the 1 nH feed at the corner's supply (BVCEO 1.4 V) | at most 1.4 | 1.14 | 1.21 | 1.32 | V | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Input 1 dB compression point at 79 GHz in low gain | at least -15 | -5.39 | -3.12 | -3.12 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain in low gain | at least 0 | 2.89 | 6.11 | 8.78 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Input 1 dB compression point at 79 GHz in low gain | at least -15 | -5.58 | -3.51 | -3.51 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain in low gain | at least 0 | 2.61 | 5.84 | 8.53 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Rollett k of stage 1's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|Delta\| of stage 1's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.919 | 0.933 | 0.943 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Rollett k of stage 2's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.11 | 1.18 | 1.3 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|Delta\| of stage 2's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.878 | 0.878 | 0.884 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 3's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.15 | 1.27 | 1.53 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 3's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.14 | 1.26 | 1.52 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|Delta\| of stage 3's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.877 | 0.894 | 0.911 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Rollett k of stage 4's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.16 | 1.32 | 1.64 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|Delta\| of stage 4's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 14.3 | 16.7 | 16.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.631 | -0.427 | -0.132 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -57.4 | -46.1 | -37.6 | dBc | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 14.4 | 16.8 | 16.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.655 | -0.459 | -0.169 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -57.4 | -46.2 | -37.6 | dBc | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 30.5 |  | 31.9 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz of the cascade model, whose resonator is the closed form of the elements measured at the corner | at least 8 | 17.9 | 24.4 | 30.4 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|S21 of the model less S21 of the transistors\| at 79 GHz in low gain | at most 1.5 | 0.00607 | 0.00832 | 0.012 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz in high gain less S21 in low gain, least over coils and supply feeds | at least 15 | 16.1 | 21.2 | 24.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz in high gain less S21 in low gain, in each mismatch sample | at least 15 | 21 |  | 22.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 in low gain, least over 76 to 81 GHz | at least 0 | 2.56 | 5.83 | 8.5 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S11 in low gain, greatest over 76 to 81 GHz | at most -6 | -17.6 | -14.1 | -11.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of the chain in low gain, least over 1 to 150 GHz | at least 1 | 1341 | 1870 | 2585 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of the chain in low gain, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz of the cascade model, whose resonator is the closed form of the elements measured at the corner | at least 8 | 17.7 | 24.2 | 30.2 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|S21 of the model less S21 of the transistors\| at 79 GHz in low gain | at most 1.5 | 0.00723 | 0.00942 | 0.0134 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, least over coils and supply feeds | at least 15 | 16.3 | 21.4 | 25 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, in each mismatch sample | at least 15 | 21.2 |  | 22.3 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 in low gain, least over 76 to 81 GHz | at least 0 | 2.27 | 5.55 | 8.25 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S11 in low gain, greatest over 76 to 81 GHz | at most -6 | -18.5 | -15 | -12.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of the chain in low gain, least over 1 to 150 GHz | at least 1 | 1498 | 2103 | 2784 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of the chain in low gain, greatest over 1 to 150 GHz | at most 1 | 0.797 | 0.799 | 0.81 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Rollett k of each stage's own two-port in low gain, least over the four stages and 1 to 150 GHz | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|Delta\| of each stage's own two-port in low gain, greatest over the four stages and 1 to 150 GHz | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz in low gain | at least 8 | 9.37 | 13.1 | 16.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz in low gain, from .noise | at most 15 | 9.04 | 11.2 | 13.6 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 in high gain, least over 76 to 81 GHz, within 0.5 dB of the 26.8 dB signed off before the step | at least 26.3 | 26.8 | 26.8 | 26.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz in high gain, within 0.2 dB of the 4.41 dB signed off before the step | at most 4.6 | 4.21 | 4.21 | 4.21 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz in low gain | at least 8 | 9.19 | 12.9 | 16.5 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz in low gain, from .noise | at most 15 | 9.22 | 11.4 | 13.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 in high gain, least over 76 to 81 GHz, within 0.5 dB of the 26.8 dB signed off before the step | at least 26.3 | 26.7 | 26.7 | 26.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz in high gain, within 0.2 dB of the 4.41 dB signed off before the step | at most 4.6 | 4.22 | 4.22 | 4.22 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Current into the supply pin when powered down with gs_req high, with the bench reference off | at most 5 | 1.34 | 1.73 | 3.44 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
 | Largest common ground inductance of 0.5, 1, 2 and 5 pH up to which k > 1, \|Delta\| < 1 and S11 <= -6 dB hold in both modes, worse coil | at least 1 | 1 | 2 | 5 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21 on the light bench (1 nH feed, fixed-loss coil), least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.7 |  | 27.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VSS grounded, VCC on the supply clamp | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VCC grounded, VSS on the supply clamp | at most 1 |  |  |  |  | not measured | `signoff run signoff/rostra_lna.toml` |
 | Worst \|Ick / (2 IREF) - 1\| over the four stages, PD and FC low | at most 10 | 2 | 3.01 | 7.3 | % | extracted cell | `signoff run signoff/lna_core.toml` |
 | Worst error of the drawn branch's \|Z\| (RS, LF with its RL, CF in parallel with RP, and the cell's capacitance at TOP and LA) against the closed form of the cell's own measured elements, at 55 and 79 GHz | at most 2 | 0.666 | 0.694 | 0.714 | % | extracted cell | `signoff run signoff/lna_filter.toml` |
 | On-resistance of the N3 switch at 79 GHz, GS high | at most 30 | 16 | 18.7 | 24.5 | ohm | extracted cell | `signoff run signoff/lna_step.toml` |
-| abs(S21 of channel 1 less S21 of channel 2) at 79 GHz, both awake in high gain | at most 0.5 | 0.0267 |  | 0.428 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Difference of the two channels' S21 phases at 79 GHz | at most 5 | 0.00719 |  | 18.9 | deg | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| In-band S21 of each channel less the transmission from either channel's input to the other's output, least over 76 to 81 GHz, both awake in high gain, ideal ground, worse coil | at least 40 | 72.5 | 91.8 | 111 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| abs(S21 of channel 1 less S21 of channel 2) at 79 GHz, both awake in high gain | at most 0.5 | 0.00209 |  | 0.429 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Difference of the two channels' S21 phases at 79 GHz | at most 5 | 0.0229 |  | 18.8 | deg | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| In-band S21 of each channel less the transmission from either channel's input to the other's output, least over 76 to 81 GHz, both awake in high gain, ideal ground, worse coil | at least 40 | 72.5 | 91.6 | 110 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
 | Largest common ground inductance of 0.25, 0.5, 1 and 2 pH up to which the even-mode two-port keeps k above 1, abs(Delta) below 1 and S11 at most -6 dB, worse coil | at least 0.5 | 0.5 | 1 | 2 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S21 of each channel, least over 76 to 81 GHz | at least 15 | 18.4 | 26.8 | 33.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S11 of each channel, greatest over 76 to 81 GHz | at most -6 | -24.3 | -16.3 | -13.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S21 at 79 GHz less S21 at 55 GHz of each channel | at least 8 | 14.9 | 21.5 | 28.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Rollett k of each channel's two-port, the other channel's ports in 50 ohm, least over 1 to 150 GHz | at least 1 | 12.9 | 25.5 | 66.6 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| abs(Delta) of each channel's two-port, greatest over 1 to 150 GHz | at most 1 | 0.827 | 0.83 | 0.845 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S21 at 79 GHz in high gain less S21 in low gain, each channel | at least 15 | 16.1 | 21.2 | 24.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Noise figure of each channel at 79 GHz, from .noise | at most 8 | 2.85 | 4.21 | 6.34 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 of each channel, least over 76 to 81 GHz | at least 15 | 18.2 | 26.7 | 33.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S11 of each channel, greatest over 76 to 81 GHz | at most -6 | -24.6 | -18.7 | -14.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 at 79 GHz less S21 at 55 GHz of each channel | at least 8 | 14.6 | 21.3 | 27.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Rollett k of each channel's two-port, the other channel's ports in 50 ohm, least over 1 to 150 GHz | at least 1 | 13.2 | 25.9 | 67.4 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| abs(Delta) of each channel's two-port, greatest over 1 to 150 GHz | at most 1 | 0.797 | 0.799 | 0.81 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, each channel | at least 15 | 16.3 | 21.4 | 25 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
+| Noise figure of each channel at 79 GHz, from .noise | at most 8 | 2.84 | 4.22 | 6.37 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
 | Gain of a 79 GHz tone in channel 2 after the logic wakes channel 2 alone, channel 1 left asleep | at least 15 | 27.3 | 27.3 | 27.3 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
 | Wake-up of both channels, from the enable edge until every collector current of both is within 2 % of its final value | at most 100 | 25.5 | 31 | 33.6 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
 | Current into the supply pin with both channels powered down and both references off, routed sequencer | at most 5 | 1.35 | 1.75 | 3.5 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
 | DC power with both channels awake, supply and both references | at most 64 | 48.2 | 48.2 | 48.2 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
-| Worst \|Ick of channel 2 / Ick of channel 1 - 1\| over the four stages, PD and FC low | at most 2 | 0 | 0 | 0 | % | extracted cell | `signoff run signoff/lna_core2.toml` |
+| Worst peak voltage of any device of either chain over its rating, +2 kV and -2 kV HBM from RFIN1 into RFIN2, every other pin floating | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
+| Transmission at 79 GHz from each channel's stage-4 collector to each base of the other channel, worst of the eight pairs, every pin loaded as in the chain | at most -60 | -154 | -153 | -153 | dB | extracted cell | `signoff run signoff/lna_core2.toml` |
 <!-- end of characteristics -->
 
 ## Gain step
@@ -323,7 +332,7 @@ The single channel meets every limit in all 300 samples. The gain step is the ti
 
 ## Typical curves
 
-The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml`, beside the cascade model at the same corner (`make model-curves`). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz from the same sign-off run for comparison. Every plot is drawn by tools/datasheet.py (`make datasheet`) from those runs.
+The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml` in the CI run of commit 014e550, beside the cascade model at the same corner (`make model-curves` on the same circuits). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz from the same sign-off run for comparison. Every plot is drawn by tools/datasheet.py (`make datasheet`) from those runs.
 
 ![S21, S11 and S22 in high gain at the corners](sparameters.png)
 
