@@ -512,7 +512,7 @@ The chain as landed with its second channel was run again outside the project (a
      - serious
      - CI time. Survival at several levels in both modes at every corner and a separate recovery run would add hours of CPU.
      - Survival and recovery in one run for each mode, at fast_cold in CI, the other corners in ``make stress``. Each new bench's CPU time is recorded.
-     - The CPU table in the README (Run times): the new benches take CPU_SHARE of the single channel's sign-off run, against the 20 % aimed at, after three recorded attempts (Design failures, "CPU time of the strong-drive benches"), and the CI time.
+     - The CPU table in the README (Run times): the new benches take 32.6 % of the single channel's sign-off run (ngspice CPU time in the CI run of commit 014e550), against the 20 % aimed at, after three recorded attempts (Design failures, "CPU time of the strong-drive benches"), and the CI time.
    * - RP5
      - serious
      - Cost budgets. A diode pair at the pad can spend 0.5 dB of gain and noise figure by itself, which with the later detector's 0.2 dB would break highgain_gain_typical.
