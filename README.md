@@ -172,8 +172,8 @@ The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm 
 
 | Row | Discharge, grounded pin | Limit | tt | Worst | Worst device | Peak current |
 |---|---|---|---|---|---|---|
-| esd_hbm_vss | RFIN, VSS | at most 1 | 0.044 | 0.044 | Q1 reverse VBE 0.044 V (-2 kV); CIN 0.42 V (+2 kV) | 1.22 A in LESD, 2.4 uA in the clamp |
-| esd_hbm_rfin_pair (two channels) | RFIN1, RFIN2 | at most 1 | 0.044 | 0.044 | Q1 reverse VBE | 1.22 A in each LESD, under 12 nA in the clamp |
+| esd_hbm_vss | RFIN, VSS | at most 1 | 0.044 | 0.045 (fast_cold) | Q1 reverse VBE 0.044 V (-2 kV); CIN 0.42 V (+2 kV) | 1.22 A in LESD, 2.4 uA in the clamp |
+| esd_hbm_rfin_pair (two channels) | RFIN1, RFIN2 | at most 1 | 0.044 | 0.045 (fast_cold) | Q1 reverse VBE | 1.22 A in each LESD, under 12 nA in the clamp |
 | esd_hbm_vcc | RFIN, VCC | at most 1 | 2.76 (+2 kV), run stalls (-2 kV) | 4.57 (slow_cold) | stage 4 reverse VBE 2.5 to 3.0 V (+2 kV); FC inverter PMOS gate 6.6 to 7.5 V (-2 kV) | 1.22 A, 0.52 to 1.22 A in the clamp |
 
 esd_hbm_vcc is not met and stands in signoff/pending. With VCC grounded the discharge must cross the supply clamp, and the kit's pad cell holds VSS 3.5 to 3.9 V above VCC at +2 kV (0.54 A, the rest through the chain's own junctions) and VCC 6.6 to 7.5 V above VSS at -2 kV (1.22 A). No network at the pad changes that voltage, because the whole discharge current must flow between the rails (doc/failures.md, "HBM against VCC", with three recorded attempts in signoff/attempts/, which the row names as out of reach). The RFIN-to-VCC rating therefore rests on the transceiver's clamp, which must hold the rails within about 1 V (the reverse VBE of every stage) at 1.2 A. The figures come from simulation with the models' own limits and the stated clamp, not from a test.

@@ -244,7 +244,7 @@ en, ch1_en, ch2_en, gs_req --> lna_ctrl --> pd1, fc1, gs1, pd2, fc2, gs2
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIN1, RFIN2 | RF input | 50 ohm, DC-blocked inside |
+| RFIN1, RFIN2 | RF input | 50 ohm, pads of the die, each DC-shorted to VSS by its channel's ESD coil LESD and DC-blocked from the chain by CIN |
 | RFOUT1, RFOUT2 | RF output | 50 ohm, not DC-blocked |
 | VCC, VSS | supply | 1.2 V and ground, shared by both channels and lna_ctrl |
 | IREF1, IREF2 | input | 2.4 mA each, from two matched outputs of one reference, off in power-down |
