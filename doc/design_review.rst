@@ -497,7 +497,7 @@ The chain as landed with its second channel was run again outside the project (a
      - minor
      - The strong-drive rows run at fast_cold alone, as the corner with the largest swing in the last stages. Stage 1 is not held there: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond BVEBO, where fast_cold reads 0.47 V.
      - None in the chain: the rating of RFIN is +5 dBm, which every corner holds in both modes, and the datasheet gives the +10 dBm figures at each corner.
-     - ``make stress`` at tt and slow_hot (survival +5 dBm in high gain at both, and in low gain at slow_hot; worst peak over its rating at +5 dBm 0.94), and rows survival and lowgain_survival at fast_cold.
+     - ``make stress`` at tt and slow_hot (survival +5 dBm in high gain at both, and in low gain at slow_hot; worst peak over its rating at +5 dBm 0.94 there and 0.98 at fast_cold), and rows survival and lowgain_survival at fast_cold.
    * - LR7
      - minor
      - With the N2 stack the gs_switch bench that the README's main command runs failed: its low-gain span ran up to GS's half crossing, and the wider stack starts to open before it, so the span held the start of the next transition.
