@@ -370,8 +370,8 @@ The benches of the protection and the ratings add the CPU times below to the sin
 | supply_edge | every corner | 166 s |
 | esd_hbm_vss, and its planted fault esd_protection_chain_side | every corner | 42 s and 50 s |
 | yield | tt, 10 samples | a few seconds |
-| The new benches together | | 3235 s, 32.6 % of the run's 9928 s of ngspice CPU time |
+| The new benches together | | 3235 s, 32.6 % of the run's 9928 s of ngspice CPU time (32.2 % in the CI run of commit b7f255b, whose sign-off figures are the same) |
 
 That is more than the 20 % aimed at. The two strong-drive runs take three quarters of it, and the three attempts to make them cheaper without losing their peaks are in doc/failures.md ("CPU time of the strong-drive benches"). The CPU times of loaded runs are inflated: the high-gain strong-drive run took 1493 s with three runs at a time. esd_hbm_rfin_pair adds 89 s to the two-channel run, and core2_coupling a few seconds to lna_core2's.
 
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took CI_WALL of wall time (CI_CPU of CPU time) on this 8-core machine, at commit CI_COMMIT, against the specification's aim of 30 minutes. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).
+The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 42 min 11 s of wall time (245 min of CPU time) on this 8-core machine, at commit b7f255b, against the specification's aim of 30 minutes, which it misses. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).
