@@ -191,7 +191,7 @@ A close-in reflector or a neighbouring transmitter can drive RFIN far above the 
 | overload_recovery, high gain | at most 50 ns | 41.4 ns | 27.8 ns | 11.8 ns |
 | lowgain_overload_recovery | at most 50 ns | 41.1 ns | 28.0 ns | 14.6 ns |
 
-At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 39 to 41 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.98, the N2 stack's upper gate in low gain at fast_cold. `make stress` took 43 min 39 s of wall time and 72 min of CPU time, three runs at a time beside the CI run. The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.91 V of drain-source against its 2.0 V. Stage 1's units reach 2.41 V of VCB (3.8 V) and 0.47 V of reverse VBE (1.0 V) there, and CS4 2.66 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.653 V, 3 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.623 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.64 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
+At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 39 to 41 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.98, the N2 stack's upper gate in low gain at fast_cold. `make stress STRESS_JOBS=3` took 43 min 39 s of wall time and 72 min of CPU time, three runs at a time beside the CI run (STRESS_JOBS sets how many run at once, 2 by default, and each strong-drive run takes about 25 minutes of one core). The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.91 V of drain-source against its 2.0 V. Stage 1's units reach 2.41 V of VCB (3.8 V) and 0.47 V of reverse VBE (1.0 V) there, and CS4 2.66 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.653 V, 3 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.623 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.64 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
 
 The supply-edge bench powers the awake chain down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. It reads 1.21 V at tt, 1.14 V at slow_cold and slow_hot, and 1.32 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V. Raising VCC at fast_cold, the corner that rings most, gives 1.39 V at 1.32 V and 1.42 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`), so the datasheet rates VCC at 1.32 V.
 
