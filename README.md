@@ -168,7 +168,7 @@ LESD costs 0.034 dB of S21 and 0.008 dB of noise figure at tt, against the 0.3 d
 | k, least | fast_cold | 12.9 | 13.1 | 13.2 |
 | Ground tolerance | fast_cold | 1 pH | 1 pH | 1 pH |
 
-The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm and 7.5 uH (8.6 ns from 10 to 90 % into a short) into the pin under test, with one supply pin grounded and every other pin floating, after the pin combinations of ANSI/ESDA/JEDEC JS-001. The chain is unpowered, with the ladder coils. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own rails, IREF floats, and VCC joins VSS only through the kit's core supply pad cell sg13g2_IOPadVdd, which stands in for the transceiver's supply clamp. Each row is the worst peak of any device of the chain over its rating (reverse VBE against 1.0 V, VCB against 3.8 V, every cap_cmim against 15 V, and every MOS gate against 1.65 V and drain-source against 2.0 V, the minimums of the SG13G2 Process Specification), over both polarities. The stress measurement lists the devices from the netlist that the run simulated, so none is left out.
+The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm and 7.5 uH (8.6 ns from 10 to 90 % into a short) into the pin under test, with one supply pin grounded and every other pin floating, after the pin combinations of ANSI/ESDA/JEDEC JS-001. The chain is unpowered, with lna_core, lna_filter and lna_step extracted, the ladder coils, and the kit cells from their SPICE netlists. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own rails, IREF floats, and VCC joins VSS only through the kit's core supply pad cell sg13g2_IOPadVdd, which stands in for the transceiver's supply clamp. Each row is the worst peak of any device of the chain over its rating (reverse VBE against 1.0 V, VCB against 3.8 V, every cap_cmim against 15 V, and every MOS gate against 1.65 V and drain-source against 2.0 V, the minimums of the SG13G2 Process Specification), over both polarities. The stress measurement lists the devices from the netlist that the run simulated, so none is left out.
 
 | Row | Discharge, grounded pin | Limit | tt | Worst | Worst device | Peak current |
 |---|---|---|---|---|---|---|
@@ -182,7 +182,7 @@ LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current d
 
 ### Strong drive and the supply edges
 
-A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. `make stress` runs the same benches at tt and slow_hot.
+A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain, with its drawn cells extracted and the GS buffer from its SPICE netlist, at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. `make stress` runs the same benches at tt and slow_hot.
 
 | Row | Limit | fast_cold (sign-off run) | tt (`make stress`) | slow_hot (`make stress`) |
 |---|---|---|---|---|
@@ -193,11 +193,11 @@ A close-in reflector or a neighbouring transmitter can drive RFIN far above the 
 
 At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 39 to 41 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.98, the N2 stack's upper gate in low gain at fast_cold. `make stress STRESS_JOBS=3` took 43 min 39 s of wall time and 72 min of CPU time, three runs at a time beside the CI run (STRESS_JOBS sets how many run at once, 2 by default, and each strong-drive run takes about 25 minutes of one core). The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.91 V of drain-source against its 2.0 V. Stage 1's units reach 2.41 V of VCB (3.8 V) and 0.47 V of reverse VBE (1.0 V) there, and CS4 2.66 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.653 V, 3 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.623 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.64 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
 
-The supply-edge bench powers the awake chain down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. It reads 1.21 V at tt, 1.14 V at slow_cold and slow_hot, and 1.32 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V. Raising VCC at fast_cold, the corner that rings most, gives 1.39 V at 1.32 V and 1.42 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`), so the datasheet rates VCC at 1.32 V.
+The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. It reads 1.21 V at tt, 1.14 V at slow_cold and slow_hot, and 1.32 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V. Raising VCC at fast_cold, the corner that rings most, gives 1.39 V at 1.32 V and 1.42 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`), so the datasheet rates VCC at 1.32 V.
 
 ### Yield
 
-`make yield` runs 100 fixed-seed mismatch samples (seeds 10001 to 10100) of the single channel at tt, slow_hot and fast_cold on a light S-parameter and noise bench (one 1 nH feed, the fixed-loss coil), and 100 samples of the two channels' match at tt. On the built circuits it took 4 min 49 s of wall time and 9 min 2 s of CPU time. The single channel meets every limit in all 300 samples. The tightest figure is the gain step at slow_hot: mean 16.23 dB, sigma 0.30 dB, worst 15.48 dB. The two channels' gain match exceeds 0.5 dB in 13 of 100 samples and their phase match 5 degrees in 42, with a sigma of 7.25 degrees of the phase difference, so a receiver's calibration between channels must span about +-22 degrees. The datasheet (section Yield) gives mean, sigma, worst sample and misses of every figure.
+`make yield` runs 100 fixed-seed mismatch samples (seeds 10001 to 10100) of the single channel at tt, slow_hot and fast_cold on a light S-parameter and noise bench (the drawn cells extracted, one 1 nH feed, the fixed-loss coil), and 100 samples of the two channels' match at tt. On the built circuits it took 4 min 49 s of wall time and 9 min 2 s of CPU time. The single channel meets every limit in all 300 samples. The tightest figure is the gain step at slow_hot: mean 16.23 dB, sigma 0.30 dB, worst 15.48 dB. The two channels' gain match exceeds 0.5 dB in 13 of 100 samples and their phase match 5 degrees in 42, with a sigma of 7.25 degrees of the phase difference, so a receiver's calibration between channels must span about +-22 degrees. The datasheet (section Yield) gives mean, sigma, worst sample and misses of every figure.
 
 ### Model
 
