@@ -74,7 +74,7 @@ Peak device stresses with +5 dBm at 77 GHz at RFIN on the awake chain, once the 
 | MOS drain-source | 2.0 V | 1.81 V (the N2 stack's upper device) | 1.28 V (the GS buffer's NMOS) |
 | Worst peak over its rating | 1 | 0.907 | 0.984 |
 
-The fast_cold figures come from the benches overload and overload_lowgain of the sign-off run, whose rows survival and lowgain_survival read +10 dBm and +5 dBm. At +5 dBm the worst peak over its rating is 0.798 at tt and 0.694 at slow_hot in high gain, and 0.937 at tt and 0.874 at slow_hot in low gain (`make stress`). At +10 dBm stage 1's base-emitter goes 1.35 V in reverse at tt and 1.46 V at slow_hot in high gain, and 1.34 V at slow_hot in low gain, beyond BVEBO. At +10 dBm in low gain the N2 stack's upper gate also reaches 1.653 V at fast_cold, so the input is rated at +5 dBm in both modes. The collectors of the awake stages swing above BVCEO, which is common practice for a stage whose base is held at a low impedance by its shunt coil to a decoupled node, and their VCB stays within BVCBO.
+The fast_cold figures come from the benches overload and overload_lowgain (`signoff sim signoff/rostra_lna.toml overload overload_lowgain --corner fast_cold`, whose figures equal those of the CI sign-off run of commit 014e550, where the rows survival and lowgain_survival read +10 dBm and +5 dBm). Each class's device at +5 dBm is from the stress measurement run again on that run's raw file over the +5 dBm window alone (`build/venv/bin/python -m rostra_lna.post stress DIR --raw drive=stress.raw --stop 219e-9 --window dbm5=80e-9:95e-9`). At +5 dBm the worst peak over its rating is 0.798 at tt and 0.694 at slow_hot in high gain, and 0.937 at tt and 0.874 at slow_hot in low gain (`make stress`). At +10 dBm stage 1's base-emitter goes 1.35 V in reverse at tt and 1.46 V at slow_hot in high gain, and 1.34 V at slow_hot in low gain, beyond BVEBO. At +10 dBm in low gain the N2 stack's upper gate also reaches 1.653 V at fast_cold, so the input is rated at +5 dBm in both modes. The collectors of the awake stages swing above BVCEO, which is common practice for a stage whose base is held at a low impedance by its shunt coil to a decoupled node, and their VCB stays within BVCBO.
 
 ## Operating conditions
 
