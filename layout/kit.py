@@ -37,6 +37,16 @@ def layer_table():
 LAYERS = layer_table()
 
 
+def snap(value, grid=0.005):
+    """A coordinate in um on the grid, 5 nm by default."""
+    return round(value / grid) * grid
+
+
+def move(instance, dx, dy):
+    """Shift a placed instance by a step in um, snapped to 5 nm."""
+    instance.transform(db.DTrans(db.DVector(snap(dx), snap(dy))))
+
+
 def micron(value):
     """'2u', '0.5u' or a plain number of um, as a float in um."""
     if isinstance(value, str):

@@ -97,10 +97,6 @@ def via1(cell, x, y):
     cell.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
 def via_array(cell, layer, x1, y1, x2, y2, margin=0.06):
     """Fill a box with 0.19 um vias on the 5 nm grid.
 
@@ -110,11 +106,11 @@ def via_array(cell, layer, x1, y1, x2, y2, margin=0.06):
     pitch = 0.42
     columns = int((x2 - x1 - 2 * margin + 0.23) / pitch)
     rows = min(3, int((y2 - y1 - 2 * margin + 0.23) / pitch))
-    x0 = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2)
-    y0 = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2)
+    x0 = kit.snap((x1 + x2) / 2 - (columns - 1) * pitch / 2)
+    y0 = kit.snap((y1 + y2) / 2 - (rows - 1) * pitch / 2)
     for column in range(columns):
         for row in range(rows):
-            x, y = snap(x0 + column * pitch), snap(y0 + row * pitch)
+            x, y = kit.snap(x0 + column * pitch), kit.snap(y0 + row * pitch)
             cell.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 

@@ -31,10 +31,6 @@ def stack(cell, x, y, top="TopMetal1", vias=2):
     return cell.device("via_stack", x, y, b_layer="Metal1", t_layer=top, vn_columns=vias, vn_rows=vias)
 
 
-def snap(value, grid=0.01):
-    return round(value / grid) * grid
-
-
 def move(instance, dx, dy):
     instance.transform(kit.db.DTrans(kit.db.DVector(dx, dy)))
 
@@ -74,11 +70,11 @@ def main():
     cell.box("Metal5", bottom.left, strip_y - 0.4, bottom.right, bottom.bottom + 0.1)
     pitch = bottom.width() / GROUND_STACKS
     for index in range(GROUND_STACKS):
-        stack(cell, snap(bottom.left + pitch * (index + 0.5)), strip_y, top="Metal5")
+        stack(cell, kit.snap(bottom.left + pitch * (index + 0.5), 0.01), strip_y, top="Metal5")
 
     # Tap the substrate between the stacks
     for index in range(1, TAPS + 1):
-        x = snap(bottom.left + pitch * index)
+        x = kit.snap(bottom.left + pitch * index, 0.01)
         cell.device("ptap1", x - 0.39, strip_y - 0.39, w="0.78u", l="0.78u")
 
     # Lay RS across, above the plate, with LA's pad over LB's

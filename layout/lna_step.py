@@ -43,14 +43,6 @@ TAP_STEP = 2.0
 OUTPUT = kit.ROOT / "build" / "gds" / "lna_step.gds"
 
 
-def snap(value, grid=0.005):
-    return round(value / grid) * grid
-
-
-def move(instance, dx, dy):
-    instance.transform(kit.db.DTrans(kit.db.DVector(snap(dx), snap(dy))))
-
-
 def via1(cell, x, y):
     cell.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
@@ -68,7 +60,7 @@ def switch(cell, name, x0):
     fingers = int(size["ng"])
     height = kit.micron(size["w"]) / fingers
     device = cell.device("nmos", 0, 0, **size)
-    move(device, x0, -height)
+    kit.move(device, x0, -height)
     strips = [x0 + 0.15 + FINGER_PITCH * finger for finger in range(fingers + 1)]
 
     # Join the drains in a bar above the fingers
@@ -133,7 +125,7 @@ def main():
         bleed = resistor(cell)
         low_head, high_head = cell.pieces(bleed, "Metal1")
         bar = tops[name]
-        move(bleed, left - low_head.left + 0.02, bar.center().y - high_head.center().y)
+        kit.move(bleed, left - low_head.left + 0.02, bar.center().y - high_head.center().y)
         low_head, high_head = cell.pieces(bleed, "Metal1")
         tops[name] = cell.box("Metal1", bar.left, bar.bottom, high_head.right, bar.top)
         feet.append(low_head)
@@ -145,14 +137,14 @@ def main():
     bleed = resistor(cell)
     low_head, high_head = cell.pieces(bleed, "Metal1")
     centre = (left + plate_right) / 2
-    move(bleed, centre - high_head.center().x, low_bar.center().y - high_head.center().y)
+    kit.move(bleed, centre - high_head.center().x, low_bar.center().y - high_head.center().y)
     low_head, high_head = cell.pieces(bleed, "Metal1")
     bleeds[LOW_BLEED] = low_head.left - 0.02
     lowest = min(lowest, low_head.bottom)
 
     # Run the VSS rail under everything, with the lower heads and source plates on it
     print("lna_step: rail")
-    rail_top = snap(lowest + RAIL_GAP)
+    rail_top = kit.snap(lowest + RAIL_GAP)
     rail_bottom = rail_top - RAIL
     cell.box("Metal1", 0, rail_bottom, right, rail_top)
     for left, plate_right, plate_top in plates.values():
@@ -168,13 +160,13 @@ def main():
     tap_x = 0.3
     while tap_x + 1.0 <= right - 0.3:
         if clear_of_bleeds(tap_x, bleeds, body):
-            cell.device("ptap1", snap(tap_x), snap(tap_y), **TAP_SIZE)
+            cell.device("ptap1", kit.snap(tap_x), kit.snap(tap_y), **TAP_SIZE)
         tap_x += TAP_STEP
     for left, plate_right, plate_top in plates.values():
-        centre = snap((left + plate_right) / 2)
+        centre = kit.snap((left + plate_right) / 2)
         y = plate_top - 1.4
         while y - 1.0 >= rail_top + 0.6:
-            cell.device("ptap1", centre - 0.5, snap(y - 1.0), **TAP_SIZE)
+            cell.device("ptap1", centre - 0.5, kit.snap(y - 1.0), **TAP_SIZE)
             y -= TAP_STEP
 
     # Lay the gate resistors across the cell below the rail, gate ends at the left
@@ -188,7 +180,7 @@ def main():
     for name in SWITCH_SIZES:
         gate = resistor(cell, rotation=90)
         left_head, right_head = sorted(cell.pieces(gate, "Metal1"), key=lambda box: box.left)
-        move(gate, first_x - left_head.center().x, row_y - left_head.center().y)
+        kit.move(gate, first_x - left_head.center().x, row_y - left_head.center().y)
         left_head, right_head = sorted(cell.pieces(gate, "Metal1"), key=lambda box: box.left)
         gate_x, gate_y = gates[name]
         cell.box("Metal2", gate_x - LINE / 2, row_y - LINE / 2, gate_x + LINE / 2, gate_y)
