@@ -4,7 +4,8 @@
 
 module lna_ctrl #(
     parameter int FC_CYCLES   = 1,
-    parameter int WAKE_CYCLES = 10
+    parameter int WAKE_CYCLES = 10,
+    parameter int HOLD_FRAMES = 4
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -12,33 +13,55 @@ module lna_ctrl #(
     input  logic ch1_en,
     input  logic ch2_en,
     input  logic gs_req,
+    input  logic auto_gs,
+    input  logic sat1,
+    input  logic sat2,
     output logic pd1,
     output logic fc1,
     output logic gs1,
     output logic pd2,
     output logic fc2,
     output logic gs2,
-    output logic ready
+    output logic ready,
+    output logic ovl1,
+    output logic ovl2
 );
 
-    localparam int LAST  = (FC_CYCLES > WAKE_CYCLES) ? FC_CYCLES : WAKE_CYCLES;
-    localparam int WIDTH = (LAST < 1) ? 1 : $clog2(LAST + 1);
+    localparam int LAST        = (FC_CYCLES > WAKE_CYCLES) ? FC_CYCLES : WAKE_CYCLES;
+    localparam int WIDTH       = (LAST < 1) ? 1 : $clog2(LAST + 1);
+    localparam int QUIET_WIDTH = (HOLD_FRAMES < 2) ? 1 : $clog2(HOLD_FRAMES);
 
-    logic [1:0]       reset_sync;
-    logic             reset_n;
-    logic             gate_enable;
-    logic             gated_clk;
-    logic             asleep;
-    logic             awake1;
-    logic             awake2;
-    logic [WIDTH-1:0] count;
-    logic [WIDTH-1:0] count_next;
+    // Edges that the gate stays open after the frame end
+    localparam logic [1:0] TAIL_EDGES = 2'd3;
+
+    logic [1:0]             reset_sync;
+    logic                   reset_n;
+    logic                   gate_enable;
+    logic                   gated_clk;
+    logic                   asleep;
+    logic                   awake1;
+    logic                   awake2;
+    logic [WIDTH-1:0]       count;
+    logic [WIDTH-1:0]       count_next;
+    logic                   step_low;
+    logic                   armed1;
+    logic                   armed2;
+    logic                   set1;
+    logic                   set2;
+    logic                   flag1;
+    logic                   flag2;
+    logic                   flag1_sync;
+    logic                   flag2_sync;
+    logic [1:0]             tail;
+    logic                   low_hold;
+    logic [QUIET_WIDTH-1:0] quiet;
 
     // Gate the clock
     // The raw en is in the enable, so the edge that registers en is already
     // let through. Holding the gate open until reset is released lets the
-    // synchroniser run on the gated clock too.
-    assign gate_enable = en | ~asleep | ~reset_n;
+    // synchroniser run on the gated clock too. The tail keeps it open after
+    // a frame until the frame's flags have crossed the synchronisers.
+    assign gate_enable = en | ~asleep | ~reset_n | (tail != 2'd0);
 
     sg13g2_lgcp_1 clock_gate (
         .GATE (gate_enable),
@@ -69,6 +92,9 @@ module lna_ctrl #(
     // there and pd1 and pd2 hold the selection for the rest of the frame.
     assign awake1 = asleep ? ch1_en : ~pd1;
     assign awake2 = asleep ? ch2_en : ~pd2;
+
+    // Decide the gain step for the next wake
+    assign step_low = gs_req || (auto_gs && low_hold);
 
     // Sequence outputs
     always_ff @(posedge gated_clk or negedge reset_n)
@@ -103,8 +129,84 @@ module lna_ctrl #(
 
             // Take the gain step at the wake edge only
             if (asleep) begin
-                gs1 <= gs_req && ch1_en;
-                gs2 <= gs_req && ch2_en;
+                gs1 <= step_low && ch1_en;
+                gs2 <= step_low && ch2_en;
+            end
+        end
+
+    // Arm the overload flags once the channel is ready
+    // pd and ready come from registers and never move in opposite directions
+    // at one edge, so the arming terms do not glitch.
+    assign armed1 = ~pd1 & ready;
+    assign armed2 = ~pd2 & ready;
+    assign set1   = sat1 & armed1;
+    assign set2   = sat2 & armed2;
+
+    // Hold the overload flags
+    // The set is asynchronous, so a comparator pulse shorter than a clock
+    // period is kept and a level already high at arming sets the flag. The
+    // clear is synchronous and comes while the flags are disarmed, at the
+    // wake edge or at an edge under reset, before reset_n is released.
+    always_ff @(posedge gated_clk or posedge set1)
+        if (set1)
+            flag1 <= 1'b1;
+        else if (!reset_n || (asleep && en))
+            flag1 <= 1'b0;
+
+    always_ff @(posedge gated_clk or posedge set2)
+        if (set2)
+            flag2 <= 1'b1;
+        else if (!reset_n || (asleep && en))
+            flag2 <= 1'b0;
+
+    // Count the tail
+    // The flags are disarmed at the frame end. The first synchroniser stage
+    // samples them one edge later, ovl takes them as the second stage at the
+    // edge after that, and the policy reads ovl at the third edge.
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n)
+            tail <= 2'd0;
+        else if (!en && !asleep)
+            tail <= TAIL_EDGES;
+        else if (tail != 2'd0)
+            tail <= tail - 1'b1;
+
+    // Synchronise the flags into ovl
+    // A sleeping channel's flag is cleared at the wake edge and never armed,
+    // so its ovl reads 0 for that frame.
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) begin
+            flag1_sync <= 1'b0;
+            flag2_sync <= 1'b0;
+            ovl1       <= 1'b0;
+            ovl2       <= 1'b0;
+        end else begin
+            flag1_sync <= flag1;
+            flag2_sync <= flag2;
+            if (tail == 2'd2) begin
+                ovl1 <= flag1_sync;
+                ovl2 <= flag2_sync;
+            end
+        end
+
+    // Step the gain policy
+    // Each frame with a channel awake counts as quiet at its end, while pd
+    // and gs still show how it was woken. An overload overrides that at the
+    // third edge of the tail, and since it sets the same state whatever came
+    // before, no register has to keep the frame through the tail.
+    always_ff @(posedge gated_clk or negedge reset_n)
+        if (!reset_n) begin
+            low_hold <= 1'b0;
+            quiet    <= '0;
+        end else if (tail == 2'd1 && (ovl1 || ovl2)) begin
+            low_hold <= 1'b1;
+            quiet    <= '0;
+        end else if (!en && !asleep && !(pd1 && pd2)) begin
+            if (!(gs1 || gs2) || quiet == QUIET_WIDTH'(HOLD_FRAMES - 1)) begin
+                low_hold <= 1'b0;
+                quiet    <= '0;
+            end else begin
+                quiet <= quiet + 1'b1;
             end
         end
 

@@ -21,6 +21,7 @@ L 4 -40 60 -40 80 {}
 L 4 0 60 0 80 {}
 L 4 40 60 40 80 {}
 L 4 80 60 80 80 {}
+L 4 140 40 160 40 {}
 B 5 -162.5 -2.5 -157.5 2.5 {name=RFIN dir=in sim_pinnumber=1}
 B 5 157.5 -2.5 162.5 2.5 {name=RFOUT dir=out sim_pinnumber=2}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VCC dir=inout sim_pinnumber=3}
@@ -29,6 +30,7 @@ B 5 -42.5 77.5 -37.5 82.5 {name=IREF dir=in sim_pinnumber=5}
 B 5 -2.5 77.5 2.5 82.5 {name=PD dir=in sim_pinnumber=6}
 B 5 37.5 77.5 42.5 82.5 {name=FC dir=in sim_pinnumber=7}
 B 5 77.5 77.5 82.5 82.5 {name=GS dir=in sim_pinnumber=8}
+B 5 157.5 37.5 162.5 42.5 {name=SAT dir=out sim_pinnumber=9}
 T {@symname} 0 -25 0 0 0.4 0.4 {hcenter=true}
 T {@name} -140 -80 0 0 0.3 0.3 {}
 T {RFIN} -135 -7 0 0 0.2 0.2 {}
@@ -39,3 +41,4 @@ T {IREF} -40 40 0 0 0.2 0.2 {hcenter=true}
 T {PD} 0 40 0 0 0.2 0.2 {hcenter=true}
 T {FC} 40 40 0 0 0.2 0.2 {hcenter=true}
 T {GS} 80 40 0 0 0.2 0.2 {hcenter=true}
+T {SAT} 135 33 0 1 0.2 0.2 {}

@@ -27,6 +27,8 @@ L 4 40 80 40 100 {}
 L 4 80 80 80 100 {}
 L 4 120 80 120 100 {}
 L 4 160 80 160 100 {}
+L 4 200 -60 220 -60 {}
+L 4 200 60 220 60 {}
 B 5 -222.5 -42.5 -217.5 -37.5 {name=RFIN1 dir=in sim_pinnumber=1}
 B 5 217.5 -42.5 222.5 -37.5 {name=RFOUT1 dir=out sim_pinnumber=2}
 B 5 -222.5 37.5 -217.5 42.5 {name=RFIN2 dir=in sim_pinnumber=3}
@@ -41,6 +43,8 @@ B 5 37.5 97.5 42.5 102.5 {name=FC1 dir=in sim_pinnumber=11}
 B 5 77.5 97.5 82.5 102.5 {name=FC2 dir=in sim_pinnumber=12}
 B 5 117.5 97.5 122.5 102.5 {name=GS1 dir=in sim_pinnumber=13}
 B 5 157.5 97.5 162.5 102.5 {name=GS2 dir=in sim_pinnumber=14}
+B 5 217.5 -62.5 222.5 -57.5 {name=SAT1 dir=out sim_pinnumber=15}
+B 5 217.5 57.5 222.5 62.5 {name=SAT2 dir=out sim_pinnumber=16}
 T {@symname} 0 -25 0 0 0.4 0.4 {hcenter=true}
 T {@name} -200 -100 0 0 0.3 0.3 {}
 T {RFIN1} -195 -47 0 0 0.2 0.2 {}
@@ -57,3 +61,5 @@ T {FC1} 40 60 0 0 0.2 0.2 {hcenter=true}
 T {FC2} 80 60 0 0 0.2 0.2 {hcenter=true}
 T {GS1} 120 60 0 0 0.2 0.2 {hcenter=true}
 T {GS2} 160 60 0 0 0.2 0.2 {hcenter=true}
+T {SAT1} 195 -67 0 1 0.2 0.2 {}
+T {SAT2} 195 53 0 1 0.2 0.2 {}

@@ -23,6 +23,11 @@ export DIE_AREA  = 0 0 95 95
 export CORE_AREA = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY     = 0.6
 
+# Buffer the outputs alone
+# An input buffer would leak in power-down like any other gate, and the
+# inputs drive few loads, so only the outputs get one.
+export BUFFER_PORTS_ARGS = -outputs
+
 # Build the tree within the fanout limit of 8
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100

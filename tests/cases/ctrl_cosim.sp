@@ -30,7 +30,7 @@ vgsreq gs_req 0 pwl(0 0 35n 0 35.05n {vdd} 95n {vdd} 95.05n 0)
 vch1 ch1_en 0 pwl(0 0 35n 0 35.05n {vdd})
 vch2 ch2_en 0 pwl(0 0 95n 0 95.05n {vdd})
 
-xctrl clk rst_n en ch1_en ch2_en gs_req pd1 fc1 gs1 pd2 fc2 gs2 ready vcc vss lna_ctrl_cosim
+xctrl clk rst_n en ch1_en ch2_en gs_req 0 0 0 pd1 fc1 gs1 pd2 fc2 gs2 ready ovl1 ovl2 vcc vss lna_ctrl_cosim
 
 * Load the outputs like switch gates
 cpd1 pd1 0 20f

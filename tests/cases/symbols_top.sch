@@ -15,6 +15,7 @@ C {ipin.sym} -40 80 3 0 {name=p5 lab=n_iref}
 C {ipin.sym} 0 80 3 0 {name=p6 lab=n_pd}
 C {ipin.sym} 40 80 3 0 {name=p7 lab=n_fc}
 C {ipin.sym} 80 80 3 0 {name=p8 lab=n_gs}
+C {opin.sym} 160 40 0 0 {name=p23 lab=n_sat}
 C {rostra_lna_rx2.sym} 0 400 0 0 {name=x2}
 C {ipin.sym} -220 360 0 0 {name=p9 lab=n_rx2_rfin1}
 C {ipin.sym} -220 440 0 0 {name=p10 lab=n_rx2_rfin2}
@@ -30,3 +31,5 @@ C {ipin.sym} 40 500 3 0 {name=p19 lab=n_rx2_fc1}
 C {ipin.sym} 80 500 3 0 {name=p20 lab=n_rx2_fc2}
 C {ipin.sym} 120 500 3 0 {name=p21 lab=n_rx2_gs1}
 C {ipin.sym} 160 500 3 0 {name=p22 lab=n_rx2_gs2}
+C {opin.sym} 220 340 0 0 {name=p24 lab=n_rx2_sat1}
+C {opin.sym} 220 460 0 0 {name=p25 lab=n_rx2_sat2}

@@ -1,10 +1,12 @@
 # lna_ctrl wake sequencer
 
-The sequencer wakes the receive channels of the LNA when the frame enable `en` rises and puts them back into power-down when `en` falls. It serves two channels, each with its own power-down, fast-charge and gain-step outputs, and a frame wakes channel 1, channel 2, both or neither. It registers `en` on the 100 MHz clock, so the first rising edge of `clk` after `en` rises is the wake edge. At the wake edge the channel enables `ch1_en` and `ch2_en` and the gain-step request `gs_req` are registered, and they hold for the whole frame.
+The sequencer wakes the receive channels of the LNA when the frame enable `en` rises and puts them back into power-down when `en` falls. It serves two channels, each with its own power-down, fast-charge and gain-step outputs, and a frame wakes channel 1, channel 2, both or neither. It registers `en` on the 100 MHz clock, so the first rising edge of `clk` after `en` rises is the wake edge. At the wake edge the channel enables `ch1_en` and `ch2_en`, the gain-step request `gs_req` and the automatic gain-step enable `auto_gs` are registered, and they hold for the whole frame.
 
-In an awake channel k, `pdk` falls at the wake edge, `fck` rises on that same edge and stays high for `FC_CYCLES` clock cycles, and `gsk` takes the registered `gs_req`. A channel whose enable was low at the wake edge keeps `pdk` high and `fck` and `gsk` low for the whole frame. `ready` rises `WAKE_CYCLES` edges after the wake edge. At the first edge after `en` falls, every `pdk` rises and every `fck`, `gsk` and `ready` falls. Every output comes straight from a register, so the analog switches never see a decode glitch.
+Each channel also has an overload detector at its output, whose comparator output `satk` sets a flag while the channel is awake and ready. After the frame the sequencer shows each flag on `ovlk` and, with `auto_gs` high, wakes the next frames in low gain until the overload has gone (see Overload flags and automatic gain step).
 
-A change of `ch1_en`, `ch2_en` or `gs_req` inside a frame is ignored. It takes effect at the next wake edge, so a channel never wakes or steps its gain in the middle of a frame. After reset and while `en` is low, both `pd1` and `pd2` are high and every `fck` and `gsk` is low.
+In an awake channel k, `pdk` falls at the wake edge, `fck` rises on that same edge and stays high for `FC_CYCLES` clock cycles, and `gsk` takes the gain decision `gs_req | (auto_gs & low_hold)`, which is `gs_req` alone while `auto_gs` is low. A channel whose enable was low at the wake edge keeps `pdk` high and `fck` and `gsk` low for the whole frame. `ready` rises `WAKE_CYCLES` edges after the wake edge. At the first edge after `en` falls, every `pdk` rises and every `fck`, `gsk` and `ready` falls. Every output comes straight from a register, so the analog switches never see a decode glitch.
+
+A change of `ch1_en`, `ch2_en`, `gs_req` or `auto_gs` inside a frame is ignored. It takes effect at the next wake edge, so a channel never wakes or steps its gain in the middle of a frame. After reset and while `en` is low, both `pd1` and `pd2` are high and every `fck` and `gsk` is low.
 
 | Port | Direction | Function |
 | --- | --- | --- |
@@ -14,10 +16,13 @@ A change of `ch1_en`, `ch2_en` or `gs_req` inside a frame is ignored. It takes e
 | `ch1_en` | input | Wakes channel 1 in the next frame, synchronous to `clk` |
 | `ch2_en` | input | Wakes channel 2 in the next frame, synchronous to `clk` |
 | `gs_req` | input | Gain-step request for the next frame, synchronous to `clk`, high for the low-gain mode |
+| `auto_gs` | input | Lets the overload policy step the gain in the next frame, synchronous to `clk` |
+| `sat1`, `sat2` | input | Overload comparator of channel 1 and 2, 1.2 V CMOS, asynchronous to `clk`, high pulses from 2 ns |
 | `pd1`, `pd2` | output | Power-down of channel 1 and 2, high while the channel sleeps |
 | `fc1`, `fc2` | output | Fast-charge, high for the first `FC_CYCLES` cycles of a wake of the channel |
-| `gs1`, `gs2` | output | Gain step for the channel's GS input, `gs_req` as it was at the wake edge, low while the channel sleeps |
+| `gs1`, `gs2` | output | Gain step for the channel's GS input, the gain decision at the wake edge, low while the channel sleeps |
 | `ready` | output | High from `WAKE_CYCLES` edges after the wake edge until `en` falls |
+| `ovl1`, `ovl2` | output | Overload flag of the channel in the last frame, 0 for a frame in which the channel slept |
 
 The channel enables are scalar ports rather than a bus, so the routed netlist and the ngspice decks name each pin plainly.
 
@@ -25,12 +30,13 @@ The channel enables are scalar ports rather than a bus, so the routed netlist an
 | --- | --- | --- |
 | `FC_CYCLES` | 1 | Cycles that `fck` stays high |
 | `WAKE_CYCLES` | 10 | Edges from the wake edge to `ready` |
+| `HOLD_FRAMES` | 4 | Quiet low-gain frames in a row after which the policy returns to high gain |
 
 With the defaults and `en` rising between edges, the outputs of an awake channel move as follows, counting the wake edge as edge 0.
 
 | Edge | `pdk` | `fck` | `gsk` | `ready` |
 | --- | --- | --- | --- | --- |
-| 0 | falls | rises | takes `gs_req` | low |
+| 0 | falls | rises | takes the gain decision | low |
 | 1 | low | falls | holds | low |
 | 10 | low | low | holds | rises |
 | first edge after `en` falls | rises | low | falls | falls |
@@ -38,6 +44,31 @@ With the defaults and `en` rising between edges, the outputs of an awake channel
 ### Frame with no channel enabled
 
 If both `ch1_en` and `ch2_en` are low at the wake edge, both channels stay in power-down, but the frame still runs and `ready` rises `WAKE_CYCLES` edges after the wake edge as in any other frame. `ready` therefore marks the frame's timing and does not depend on the channel selection. A frame controller that waits for `ready` will not stall on an empty frame, and `ready` keeps the logic and timing that it had before the second channel was added. If you need to know which channels are awake, take it from your own `ch1_en` and `ch2_en` at the wake edge.
+
+## Overload flags and automatic gain step
+
+The flag of channel k is set asynchronously by `satk` while the channel is armed, that is awake in the frame and with `ready` high. A pulse shorter than a clock period is kept, and a `satk` that is already high when `ready` rises sets the flag too. A pulse before `ready` does not set it, so the wake-up transient cannot. The flag is cleared at the next wake edge and by reset. Arming ends at the first edge after `en` falls (the frame end), so a pulse in the last clock cycle of the frame counts for that frame.
+
+The clock gate stays open for three edges after the frame end. The first synchroniser stage samples the disarmed flag at the first of them, and `ovlk` takes it as the second stage at the second. `ovlk` then holds until the second edge after the next frame's end.
+
+| Edge after the frame end | Action |
+| --- | --- |
+| 0 (frame end) | Flags disarmed, frame counted as quiet if a channel was awake |
+| 1 | Flags sampled by the first synchroniser stage |
+| 2 | `ovl1` and `ovl2` show the frame's flags |
+| 3 | An overload sets `low_hold`, then the gate closes unless `en` is high |
+
+One gain decision serves both channels. At each frame end in which at least one channel was awake, the frame is overloaded if the flag of any awake channel is set. A sleeping channel's flag stays clear, so it neither sets, clears nor counts anything, and a frame with no channel awake leaves the policy as it was. The policy updates whatever `auto_gs` was, so the history is kept while the automatic step is off.
+
+| Frame | Effect on `low_hold` and the quiet count |
+| --- | --- |
+| Overloaded | `low_hold` set, count cleared |
+| Quiet, woken in low gain | Count increased, and at `HOLD_FRAMES` `low_hold` and the count are cleared |
+| Quiet, woken in high gain | `low_hold` and the count cleared |
+
+With `auto_gs` high at the wake edge every awake channel wakes in low gain while `low_hold` is set. A steady overload therefore gives exactly one high-gain frame, the first, and after the overload ends the gain returns to high after exactly `HOLD_FRAMES` quiet low-gain frames. Reset clears `low_hold`, the count and both flags.
+
+The frame is counted as quiet at its end, while `pd` and `gs` still show how it was woken, and an overload overrides that at the third edge. Keep `en` low for at least four clock cycles between frames. After a shorter gap the next wake edge comes before the ended frame's flags have crossed, so that frame is woken as if the ended frame had been quiet, and `ovlk` can change inside it. The overload still sets `low_hold` at the third edge, but a quiet frame woken in high gain after it clears it again.
 
 ## Registers and clock gating
 
@@ -47,11 +78,17 @@ If both `ch1_en` and `ch2_en` are low at the wake edge, both channels stay in po
 | `asleep` | 1 | Registered `en`, inverted, marks the wake edge and the frame |
 | `pd1`, `pd2` | 1 | Output, loaded from the inverted `ch1_en` or `ch2_en` at the wake edge and set when `en` falls |
 | `fc1`, `fc2` | 0 | Output |
-| `gs1`, `gs2` | 0 | Output, loaded from `gs_req` and the channel's enable at the wake edge alone and cleared with `asleep` |
+| `gs1`, `gs2` | 0 | Output, loaded from the gain decision and the channel's enable at the wake edge alone and cleared with `asleep` |
 | `ready` | 0 | Output |
 | `count` | 0 | Edges since the wake edge, saturating at the larger parameter |
+| `flag1`, `flag2` | 0, cleared at edges under reset | Overload flags, set asynchronously by `satk` while armed, cleared at the wake edge |
+| `flag1_sync`, `flag2_sync` | 0 | First synchroniser stage of each flag |
+| `ovl1`, `ovl2` | 0 | Output, second synchroniser stage, loaded at the second edge of the tail |
+| `tail` | 0 | Edges left with the gate open after the frame end, loaded with 3 |
+| `low_hold` | 0 | Wake in low gain while `auto_gs` is high |
+| `quiet` | 0 | Quiet low-gain frames since `low_hold` was set |
 
-Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~asleep | ~reset_n`. In power-down with reset released, the enable is low and only the clock gate sees the free-running clock.
+Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~asleep | ~reset_n | (tail != 0)`. In power-down with reset released and the tail over, the enable is low and only the clock gate sees the free-running clock. Reset clears `tail`, so the gate closes two edges after `rst_n` rises as before.
 
 The raw `en` is part of the enable, so the edge that registers `en` is already let through. `en` comes from logic on `clk`, so it is stable during the low phase in which the gate's latch is open. When `rst_n` falls, the synchroniser clears at once and `~reset_n` opens the gate, so the clock runs for as long as reset is held and the synchroniser is released by two gated edges. The latch is open only while `clk` is low, so the asynchronous change of `reset_n` cannot cut a pulse on `gated_clk` short.
 
@@ -61,6 +98,7 @@ Note these points when you take the block through synthesis and timing:
 - The path from `en` to the `GATE` pin is a clock-gating setup check against the rising edge of `clk`.
 - The frame is held in `asleep`, not in `pd1` or `pd2`, because both of those stay high in a frame with no channel enabled.
 - After `rst_n` rises, the sequencer needs two clock edges before it can register `en`.
+- `flag1` and `flag2` have an asynchronous set from `satk & ~pdk & ready`. Synthesis maps each to a reset flip-flop with inverted data. Every path from `sat1` and `sat2` is false, and the arming terms are timed as recovery and removal checks.
 
 ## Building and testing
 
@@ -76,7 +114,7 @@ You need Icarus Verilog 13 on the `PATH` and `PDK_ROOT` pointing at the kit. The
 
 Icarus does not support the kit's edge-sensitive `ifnone` paths and prints a "sorry" line for each of them. The build hides those lines and the other kit warnings, and shows everything else.
 
-The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2 and `WAKE_CYCLES` = 5, and compares every output of both with a cycle model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy. The model registers `ch1_en`, `ch2_en` and `gs_req` at the wake edge and clears them when `en` falls. The stimulus asserts reset with the clock running and `gs_req` high, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. Both channel enables are high through these cases and the gain-step cases that follow, each of which adds a named check of `pd1`, `gs1`, `pd2` and `gs2` to the model comparison:
+The testbench drives two instances, one with the default parameters and one with `FC_CYCLES` = 2, `WAKE_CYCLES` = 5 and `HOLD_FRAMES` = 2, and compares every output of both with a model in every low phase of `clk`. It also checks that the gated clock runs exactly when the sequencer is busy, the tail included. The model registers `ch1_en`, `ch2_en` and the gain decision at the wake edge and clears them when `en` falls. It keeps each instance's flags, set by `sat1` and `sat2` at any time while armed, and its own `ovl` bits, `low_hold` and quiet count. The stimulus asserts reset with the clock running and `gs_req` high, holds `en` high for 30 cycles, drops `en` for one cycle during a wake and for two cycles after `ready`, and asserts reset in the middle of a wake. Both channel enables are high through these cases and the gain-step cases that follow, each of which adds a named check of `pd1`, `gs1`, `pd2` and `gs2` to the model comparison:
 
 - `gs1` and `gs2` low and known after reset, and low in power-down with `gs_req` high
 - a frame with `gs_req` high at the wake edge and one with it low, with `gs_req` toggled at the edge after the wake edge and at every edge after it
@@ -95,19 +133,44 @@ The channel cases run one frame each. The selection and the request are set befo
 | Selection swapped in a one-cycle gap | 1, 0, then 0, 1 | 1 | Channel 1 in the first frame, both asleep in the gap, channel 2 in the second |
 | Reset during a wake of channel 2 alone | 0, 1 | 1 | Every output at its reset value at once |
 
-Reset is checked at power-up and in both reset cases, with every output of both instances compared with its reset value. An unknown bit there, or in any low phase after reset, counts in `unknown_outputs`. The testbench prints one line for each case as it starts and ends with exactly these two lines.
+The overload cases follow with `auto_gs` high and `gs_req` low, and both channels awake unless the case says otherwise. Each frame is 16 edges long and is followed by five edges with `en` low. `sat1` and `sat2` are driven at times that are not aligned to `clk`, either as a pulse timed from the wake edge or as a level. Each frame checks `gs1`, `gs2`, `ovl1` and `ovl2` of both instances at the wake edge, inside the frame, before and at the frame end, and at the first three edges of the tail, where `ovl` must change at the second. The expected gain step of every frame is written in the case. After a quiet low-gain frame the instances differ, because each returns to high gain after its own `HOLD_FRAMES`. Cases that leave `low_hold` set end with a quiet frame woken with `auto_gs` low, which clears it.
+
+| Case | `sat` | Expected |
+| --- | --- | --- |
+| No overload | none | High gain in this frame and the next |
+| `sat` before `ready` | 20 ns pulse from 12.7 ns after the wake edge | Ignored, `ovl` 0, next frame in high gain |
+| Overload in a high-gain frame | 23.3 ns pulse on channel 1 after `ready` | `ovl1` 1, next frame in low gain |
+| 2 ns pulse | 2 ns on both channels | Counted |
+| `sat` in the last clock cycle | 2 ns ending 1.6 ns before the frame end | Counted for that frame |
+| `sat` just after the frame end | 2 ns from 2.6 ns after the frame end | Ignored |
+| `sat` high across `ready` | 90 ns from before `ready` to after it | Counted |
+| Overload in a low-gain frame | high-gain overload, a quiet frame, then an overload in low gain | Quiet count restarted, `HOLD_FRAMES` quiet low-gain frames after it |
+| Steady overload over 12 frames | level on channel 1 | Exactly one high-gain frame, the first |
+| Overload that ends | none after the steady overload | High gain again after exactly `HOLD_FRAMES` quiet low-gain frames |
+| `auto_gs` changed inside a frame | overloads keep `low_hold` set | Gain step from `auto_gs` at the wake edge only, and a quiet frame woken with `auto_gs` low clears `low_hold` |
+| Reset in a gain sequence | overload, then reset inside a low-gain frame | Every output at its reset value, next frame in high gain |
+| Reset in the tail | overload, reset at the second edge of the tail | `ovl` stays 0, next frame in high gain |
+| One channel overloaded | channel 2, then channel 1 | Both channels in low gain in the next frame |
+| Overload in alternating frames | eight frames, odd ones overloaded | Low gain from the second frame until `HOLD_FRAMES` quiet frames after the last overload |
+| Channel asleep | `sat2` with channel 2 asleep, and both with no channel awake | `ovl` 0, next frame in high gain |
+| Sleeping frames not counted | frames with no channel awake, overloaded and woken with `auto_gs` low, between quiet frames of channel 1 | Only the frames of channel 1 count |
+| Two-cycle gap | overloads in two frames separated by two cycles | Second frame in high gain with `ovl` changing at its wake edge, third in low gain |
+| `ovl` timing | channel 1, channel 2, channel 1 alone with both `sat` high, then none | Each frame's flags from the second edge of its tail until that of the next frame |
+
+Reset is checked at power-up and in all four reset cases, with every output of both instances compared with its reset value. An unknown bit there, or in any low phase after reset, counts in `unknown_outputs`. The testbench prints one line for each case as it starts and ends with exactly these two lines.
 
 ```
 failures = 0
 unknown_outputs = 0
 ```
 
-The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted faults would then read as a broken bench rather than a failing row. tests/faults/fc_one_cycle_late.patch releases `fc1` and `fc2` a cycle late, and tests/faults/gs_passthrough.patch loads `gs1` and `gs2` at every edge of a frame, so a change of `gs_req` inside the frame reaches the gain step of each awake channel. Each patch was applied with `patch -p1` to a copy of the tree, where `ctrl-bench` exited with status 0 and printed the counts below.
+The sign-off bench judges the two counts itself, so `ctrl-bench` leaves a failed check to the rows `ctrl_bench` and `ctrl_reset`. A bench that exits non-zero gives no figure, and the planted faults would then read as a broken bench rather than a failing row. tests/faults/fc_one_cycle_late.patch releases `fc1` and `fc2` a cycle late, and tests/faults/gs_passthrough.patch loads `gs1` and `gs2` at every edge of a frame, so a change of `gs_req` or `auto_gs` inside the frame reaches the gain step of each awake channel. tests/faults/hold_counts_flagged_frames.patch leaves the quiet count alone when an overload sets `low_hold`, so overloaded low-gain frames count towards `HOLD_FRAMES` and the gain returns to high too early. Each patch was applied with `patch -p1` to a copy of the tree, where `ctrl-bench` exited with status 0 and printed the counts below.
 
 | Patch | `failures` | `unknown_outputs` |
 | --- | --- | --- |
-| fc_one_cycle_late.patch | 39 | 0 |
-| gs_passthrough.patch | 102 | 0 |
+| fc_one_cycle_late.patch | 223 | 0 |
+| gs_passthrough.patch | 174 | 0 |
+| hold_counts_flagged_frames.patch | 149 | 0 |
 
 `signoff run signoff/rostra_lna.toml --only faults` can run the planted faults alone, but it first runs the whole specification in a clean copy with one job. Run that way with `-j 2`, it stopped every fault at its 60-minute time-out before the clean run had finished, so it gave no verdict on either patch. The faults are judged in the whole sign-off run.
 
@@ -115,9 +178,9 @@ The SPICE targets copy the kit's `.spiceinit` into a run folder under `build/rtl
 
 ## Co-simulation in ngspice
 
-`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en ch1_en ch2_en gs_req pd1 fc1 gs1 pd2 fc2 gs2 ready vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges and reach the d_cosim instance as one input vector, and the compiled logic returns its outputs as one output vector, both in the port order of `rtl/lna_ctrl_cosim.sv`. 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on the six channel outputs, so the switches see a real driver and every output follows the supply. `ready` is driven from the scaled bridge without a buffer.
+`circuits/lna_ctrl_cosim.sp` contains the subcircuit `lna_ctrl_cosim clk rst_n en ch1_en ch2_en gs_req auto_gs sat1 sat2 pd1 fc1 gs1 pd2 fc2 gs2 ready ovl1 ovl2 vcc vss`. Its inputs are compared with `vcc/2` by ADC bridges and reach the d_cosim instance as one input vector, and the compiled logic returns its outputs as one output vector, both in the port order of `rtl/lna_ctrl_cosim.sv`. The bridges have a delay of 1 ps, so `sat1` and `sat2` reach Icarus at their own crossing times and not at a clock edge. A 2 ns pulse on `sat1` 3.37 ns after an edge, in a frame with `auto_gs` high, gave `ovl1` at the second edge after the frame end and low gain in the next frame. 50 ps DAC bridges scaled to `vcc` drive `sg13g2_buf_1` cells on the six channel outputs, so the switches see a real driver and every output follows the supply. `ready`, `ovl1` and `ovl2` are driven from scaled bridges without a buffer.
 
-The single-channel benches (wake-up, function and power-down, in both gain modes) drive the chain from channel 1. `ch1_en` is held high and `ch2_en` low, each through 50 ohm like `gs_req`, `pd1`, `fc1` and `gs1` drive the chain's PD, FC and GS, and `pd2`, `fc2` and `gs2` are left open.
+The single-channel benches (wake-up, function and power-down, in both gain modes) drive the chain from channel 1. `ch1_en` is held high and `ch2_en` low, each through 50 ohm like `gs_req`, `pd1`, `fc1` and `gs1` drive the chain's PD, FC and GS, and `pd2`, `fc2` and `gs2` are left open. Every bench ties `auto_gs`, `sat1` and `sat2` to ground and leaves `ovl1` and `ovl2` open.
 
 The subcircuit file reads `sg13g2_stdcell.spice` through the sourcepath that the kit's `.spiceinit` sets. The deck that uses the subcircuit must define the d_cosim model at top level, with the path to the compiled logic.
 
@@ -182,37 +245,41 @@ The power-down budget for the logic is 2.5 uA. With the clock stopped the clock 
 | Timing corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty |
 | Die, core | 95 um by 95 um, core 60 um by 60 um |
 | Hold margin | 0.1 ns |
+| Port buffers | outputs only |
 | Clock tree | at most 8 sinks a cluster, buffers every 100 um |
 | Routing tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
 | Fill | `sg13g2_fill_1` and `sg13g2_fill_2`, no decaps |
 
-The die is set by the stock power grid, whose TopMetal straps need a core of about 54 um each way. The flow's repair after the clock tree is skipped, and `post_cts.tcl` reads the SDC again with the clock propagated and repairs setup and hold at both corners before the detailed placement. The SDC's path comes in the variable `LNA_CTRL_SDC`, since the flow has dropped `SDC_FILE` by then.
+The die is set by the stock power grid, whose TopMetal straps need a core of about 54 um each way. The inputs are not buffered, because every cell leaks in power-down. At `fast_cold` and 125 C an input buffer drew about 19 nA, and leaving out the nine of them lowered the power-down bench from 4.946 uA to 4.779 uA against its limit of 5 uA. The flow's repair after the clock tree is skipped, and `post_cts.tcl` reads the SDC again with the clock propagated and repairs setup and hold at both corners before the detailed placement. The SDC's path comes in the variable `LNA_CTRL_SDC`, since the flow has dropped `SDC_FILE` by then.
 
 | Port | Constraint |
 | --- | --- |
 | `clk` | 10 ns, uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| `en`, `ch1_en`, `ch2_en`, `gs_req`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
-| `pd1`, `fc1`, `gs1`, `pd2`, `fc2`, `gs2`, `ready` | Output delay 0 ns to 2.0 ns, 20 fF load |
+| `en`, `ch1_en`, `ch2_en`, `gs_req`, `auto_gs`, `rst_n` | Input delay 0.2 ns to 2.0 ns, driven by `sg13g2_buf_4` |
+| `sat1`, `sat2` | False path from the port, driven by `sg13g2_buf_4` |
+| `pd1`, `fc1`, `gs1`, `pd2`, `fc2`, `gs2`, `ready`, `ovl1`, `ovl2` | Output delay 0 ns to 2.0 ns, 20 fF load |
+
+`sat1` and `sat2` also get an input delay of 0 ns, which only keeps the check for inputs without a delay quiet.
 
 The clock gate stays the instantiated `sg13g2_lgcp_1` named `clock_gate`, and `clk` reaches nothing else, so the tree is built on `gated_clk` alone.
 
 | Cells of the routed netlist | Count |
 | --- | --- |
-| `sg13g2_dfrbpq_1` flip-flops | 14 |
+| `sg13g2_dfrbpq_1` flip-flops, `flag1` and `flag2` among them with inverted data | 25 |
 | `sg13g2_lgcp_1` clock gate | 1 |
-| `sg13g2_buf_2` clock buffers | 3 |
-| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `ch1_en`, `rst_n` and between the synchroniser's stages | 4 |
-| `sg13g2_buf_1` port buffers, 5 inputs and 7 outputs | 12 |
-| `sg13g2_buf_1` from placement, on the synchronised reset and one internal net | 2 |
+| `sg13g2_buf_2` clock buffers | 5 |
+| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `ch1_en`, `ch2_en`, `rst_n`, two internal nets and between the reset synchroniser's stages | 7 |
+| `sg13g2_buf_1` output buffers | 9 |
+| `sg13g2_buf_1` from placement | 4 |
 | `sg13g2_tiehi` | 1 |
-| Logic gates | 34 |
-| Total | 71 |
+| Logic gates | 68 |
+| Total | 120 |
 
 The flow leaves its fill cells out of `6_final.v` and `6_final.cdl`, and their SPICE subcircuits hold no devices. It placed no tap, decap or antenna cell.
 
 ### Routed netlist in SPICE
 
-The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (`platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl`). Its subcircuit, as the benches instantiate it, is `lna_ctrl ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req pd1 pd2 ready rst_n VDD VSS`. The ports come in the routed design's order, which is alphabetical, and every cell's power pins go to `VDD` and `VSS`. write_cdl wraps this header onto a `+` continuation line. A new port can move the others, so `make flow` joins the header and checks it on every call, and stops if it differs. benches/powerdown.sp and benches/powerdown_lowgain.sp must then be changed with it.
+The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (`platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl`). Its subcircuit, as the benches instantiate it, is `lna_ctrl auto_gs ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req ovl1 ovl2 pd1 pd2 ready rst_n sat1 sat2 VDD VSS`. The ports come in the routed design's order, which is alphabetical, and every cell's power pins go to `VDD` and `VSS`. write_cdl wraps this header onto a `+` continuation line. A new port can move the others, so `make flow` joins the header and checks it on every call, and stops if it differs. benches/powerdown.sp, benches/powerdown_lowgain.sp and benches/rx2_powerdown.sp must then be changed with it. They tie `auto_gs`, `sat1` and `sat2` to ground and leave `ovl1` and `ovl2` open.
 
 ngspice reads the file as it is written, with the kit cells from `sg13g2_stdcell.spice`. The CDL masters and the kit's SPICE cells have the same pin order for all 84 cells. ngspice takes the upper-case `.SUBCKT` and `.ENDS`, the `+` continuation lines and escaped bus names such as `count\[0\]` as they are. The `$` inside instance names such as `Xpd$_DFF_PN1_` is kept too, because `$` starts a comment only after a blank. Before the bench was moved to the CDL, it was compared instance by instance with the netlist that the project's own converter wrote from `6_final.v`. The two held the same 51 instances on the same nets, and the converter was then removed.
 
@@ -224,13 +291,22 @@ The flow figures come from `make flow` in an empty build/flow, followed by `sign
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
-| `setup_slack_ns` | 6.661 | at least 0 | `en` port to the `GATE` pin of `clock_gate`, and `en` port to the `ready` flip-flop, slow corner |
-| `hold_slack_ns` | 0.103 | at least 0 | `gs_req` port to the `gs2` flip-flop, slow corner |
+| `setup_slack_ns` | 6.405 | at least 0 | `ch1_en` port to the `gs1` flip-flop, slow corner |
+| `hold_slack_ns` | 0.097 | at least 0 | `flag1` to `flag1_sync` and `flag2` to `flag2_sync`, fast corner |
 | `route_violations` | 0 | 0 | |
 
-With the single-channel logic the setup slack was 6.693 ns and the hold slack 0.138 ns, and before `gs` was added they were 6.753 ns and 0.129 ns. `make flow` took 42 s on two threads with the two-channel logic, the CDL included, on a shared machine. Earlier runs took 31 s to 44 s.
+The removal checks of the flags' asynchronous set against the arming terms from `ready` have 0.17 ns of slack at the fast corner. With the two-channel logic before the overload flags the setup slack was 6.661 ns and the hold slack 0.103 ns, with the single-channel logic 6.693 ns and 0.138 ns, and before `gs` was added 6.753 ns and 0.129 ns. `make flow` took 54 s on two threads with the overload logic, the CDL included, on a shared machine. Earlier runs took 31 s to 44 s.
 
-The power-down current into VCC, chain and sequencer together, is taken at 1.26 V and 125 C and averaged from 41 ns to 81 ns. The second bench holds `gs_req` high, which must not reach `gs1` while the chain sleeps. One corner takes about 45 s. With the two-channel logic, `signoff sim signoff/rostra_lna.toml powerdown --corner tt` read 1.720 uA (row powerdown_current), with `pd1` at 1.259 V and `fc1` and `gs1` at 0.053 mV and 0.041 mV or below. The low-gain bench has not been run with the two-channel logic.
+The power-down current into VCC, chain and sequencer together, is taken at 1.26 V and 125 C and averaged from 41 ns to 81 ns. The second bench holds `gs_req` high, which must not reach `gs1` while the chain sleeps. One corner takes about 45 s at `tt` and nearly 3 min at `fast_cold`. The figures below come from `signoff sim` with the overload logic, one bench and corner at a time.
+
+| Bench, corner | Current into VCC (uA) | Limit (uA) |
+| --- | --- | --- |
+| `powerdown`, `tt` | 2.005 | 5 |
+| `powerdown`, `fast_cold` | 4.779 | 5 |
+| `powerdown_lowgain`, `fast_cold` | 4.821 | 5 |
+| `rx2_powerdown`, `fast_cold` | 4.903 | 5 |
+
+`pd1` stayed at 1.259 V and `fc1` and `gs1` at 0.069 mV and 0.057 mV or below at `fast_cold`. Nearly all of the current is the sequencer's leakage. In a run with a separate supply source on every cell at `fast_cold`, before the flags' second synchroniser stage was merged into `ovl` and the input buffers were left out, the clock gate drew 1.39 uA, each flip-flop 69 nA to 87 nA and each hold delay 42 nA. With the two-channel logic before the overload flags, `powerdown` read 1.720 uA at `tt`.
 
 The table below is from the sign-off run with the single-channel logic (`signoff run signoff/rostra_lna.toml`, rows powerdown_current and lowgain_powerdown_current), in which `pd` stayed at the supply and `fc` and `gs` below 0.1 mV.
 
