@@ -8,10 +8,10 @@ PYTHON_EXE  ?= /opt/eda/bin/python3
 CONFIG      := signoff/rostra_lna.toml
 RX2_CONFIG  := signoff/rostra_lna_rx2.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS       := lna_core lna_core2 lna_filter lna_step
+CELLS       := lna_core lna_core2 lna_filter lna_step lna_detect
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run yield yield-run stress clean
+.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run yield yield-run stress detect detect-mismatch clean
 
 all: benches touchstone
 
@@ -39,7 +39,7 @@ pictures: layout
 # Every bench once at one corner, side by side, without the mismatch samples
 # Each bench is judged by the exit status of signoff sim, which is non-zero
 # when a run fails. Every ngspice run is one thread.
-BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain gs_switch p1db p1db_lowgain model
+BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain gs_switch p1db p1db_lowgain detect model
 RX2_BENCHES := rx2_sp rx2_match rx2_noise rx2_wakeup rx2_function rx2_powerdown
 BENCH_JOBS ?= $(shell nproc)
 
@@ -155,11 +155,39 @@ stress: setup layout
 	    echo "stress: $$log"; grep -E ' = |^stress: ' $$log; \
 	done
 
+# The detector's quiet frame and the automatic step at tt and slow_hot, outside CI
+# CI runs both at fast_cold alone. A row missed here is printed, and the
+# target fails only when a run fails.
+DETECT_BENCHES := detect_quiet auto_function
+DETECT_CORNERS := tt,slow_hot
+DETECT_OUT     ?= build/signoff/detect
+DETECT_JOBS    ?= 2
+
+detect: setup layout flow
+	$(SIGNOFF) sim $(CONFIG) $(DETECT_BENCHES) -j $(DETECT_JOBS) --corner $(DETECT_CORNERS) --samples 0 --out $(DETECT_OUT)
+	@for log in $(DETECT_OUT)/spec/*/*/run.log $(DETECT_OUT)/spec/*/*/post.log; do \
+	    test -f $$log || continue; \
+	    echo "detect: $$log"; grep -E '^[a-z][a-z0-9_]* += ' $$log; \
+	done
+	@$(MAKE) --no-print-directory detect-mismatch
+
+# The detector cell's trips over mismatch samples at tt, outside CI
+# A sample whose SAT is high from the lowest level or never rises is a
+# result here, so the run's misses are printed and do not stop the target.
+DETECT_SAMPLES ?= 20
+
+detect-mismatch: setup layout
+	-$(SIGNOFF) sim signoff/lna_detect.toml cell --corner tt --samples $(DETECT_SAMPLES) -j $(DETECT_JOBS) --out $(DETECT_OUT)/cell
+	@for log in $(DETECT_OUT)/cell/spec/cell/tt*/post.log; do \
+	    echo "detect: $$log: $$(grep -hE ' = |error' $$log | tr '\n' ' ')"; \
+	done
+
 # The chain with the plate and feed inductance of the drawn core's caps
 rfcmim-run: setup layout
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	$(SIGNOFF) extract signoff/lna_filter.toml lna_filter
 	$(SIGNOFF) extract signoff/lna_step.toml lna_step
+	$(SIGNOFF) extract signoff/lna_detect.toml lna_detect
 	$(PYTHON) tools/rfcmim_run.py
 
 clean:

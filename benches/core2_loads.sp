@@ -34,11 +34,11 @@ XCORE
 
 XCH1 rfin1 rfout1
 + c1_1 b1_1 e1_1 c2_1 b2_1 e2_1 c3_1 b3_1 e3_1 c4_1 b4_1 e4_1 f1_1 f2_1 f3_1 f4_1
-+ vcc 0 low lna_chain
++ vcc 0 low low sat1 lna_chain
 
 XCH2 rfin2 rfout2
 + c1_2 b1_2 e1_2 c2_2 b2_2 e2_2 c3_2 b3_2 e3_2 c4_2 b4_2 e4_2 f1_2 f2_2 f3_2 f4_2
-+ vcc 0 low lna_chain
++ vcc 0 low low sat2 lna_chain
 
 * break each pin, and inject into the chain's side of the selected one
 .param sel_c1_1=0

@@ -17,7 +17,7 @@ LHBM hbm hbml 7.5u
 RHBM hbml rfin1 1.5k
 
 * both chains with the ladder coils, whose DC resistance is the metal's
-XDUT rfin1 rfout1 0 rfout2 vcc vss iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 rostra_lna_rx2 ladder=1
+XDUT rfin1 rfout1 0 rfout2 vcc vss iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 sat1 sat2 rostra_lna_rx2 ladder=1
 
 * core supply clamp of the transceiver, from the kit's IO library
 VCLAMP vcc vclamp 0

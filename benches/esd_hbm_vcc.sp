@@ -16,7 +16,7 @@ LHBM hbm hbml 7.5u
 RHBM hbml rfin 1.5k
 
 * chain with the ladder coils, whose DC resistance is the metal's
-XDUT rfin rfout 0 vss iref pd fc gs rostra_lna ladder=1
+XDUT rfin rfout 0 vss iref pd fc gs sat rostra_lna ladder=1
 
 * core supply clamp of the transceiver, from the kit's IO library
 VCLAMP 0 vclamp 0

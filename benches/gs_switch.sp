@@ -23,7 +23,7 @@ XGSBUF gs gs_in vcc 0 sg13g2_buf_1
 * -40 dBm available at 79 GHz from the start
 VSRC vsrc 0 dc 0 sin(0 6.325m 79e9 0)
 RSRC vsrc rfin 50
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RLOAD rfout 0 50
 
 .options method=gear

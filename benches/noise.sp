@@ -22,7 +22,7 @@ VS src 0 dc 0 ac 1
 RS src rfin 50 noisy=0
 RL rfout 0 50 noisy=0
 
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna ladder={ladder}
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna ladder={ladder}
 
 .control
 set num_threads=1

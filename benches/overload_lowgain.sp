@@ -45,7 +45,7 @@ VB10 vb10 vb5x dc 0 sin(0 2 77e9 147n)
 VB10X vb10x vb10 dc 0 sin(0 -2 77e9 167n)
 RSRC vb10x rfin 50
 
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RLOAD rfout 0 50
 
 * Use trapezoidal integration and KLU for this run alone. They take about
@@ -77,6 +77,10 @@ save xdut.xch.xs4.xs.xcdf.top xdut.xch.xs4.xs.xcdg.top xdut.xch.xs4.xs.xcdh.top
 save xdut.xch.xs4.xs.xcs.top xdut.xch.xs4.xs.xcst.top xdut.xcore.bm xdut.xcore.fcb xgsbuf.net1
 save rfout @r.xdut.xch.xs1.xs.xlc.rs[i] @r.xdut.xch.xs2.xs.xlc.rs[i] @r.xdut.xch.xs3.xs.xlc.rs[i]
 save @r.xdut.xch.xs4.xs.xlc.rs[i]
+* the detector's nodes, by the names of its extracted cell
+save xdut.xch.xdet.bias xdut.xch.xdet.br xdut.xch.xdet.brs xdut.xch.xdet.cd xdut.xch.xdet.cr xdut.xch.xdet.db
+save xdut.xch.xdet.e xdut.xch.xdet.gsb xdut.xch.xdet.n7 xdut.xch.xdet.o6 xdut.xch.xdet.o9 xdut.xch.xdet.pdd
+save xdut.xch.xdet.sc xdut.xch.xdet.th xdut.xch.xdet.tl xdut.xch.xdet.vbn xdut.xch.xdet.vccd sat
 
 tran 0.2p 219n 0 1p
 rusage

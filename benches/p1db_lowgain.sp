@@ -18,7 +18,7 @@ VGS gs 0 {vdd}
 
 VSRC vsrc 0 dc 0 sin(0 {emf} 79e9 0)
 RSRC vsrc rfin 50
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RLOAD rfout 0 50
 
 .options method=gear

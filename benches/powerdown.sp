@@ -37,12 +37,13 @@ RCH2 ch2s ch2_en 50
 * routed sequencer from the flow's own write_cdl, with the kit cells at
 * transistor level
 .include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
-* The pins come in the routed design's alphabetical order, and channel 2's
-* outputs are left open.
-XCTRL ch1_en ch2_en clk en fc fc2 gs gs2 gs_req pd pd2 ready rst_n vcc 0 lna_ctrl
+* The pins come in the routed design's alphabetical order. auto_gs and sat2
+* are tied low, sat1 comes from the detector, and channel 2's outputs and
+* ovl1 and ovl2 are left open.
+XCTRL 0 ch1_en ch2_en clk en fc fc2 gs gs2 gs_req ovl1 ovl2 pd pd2 ready rst_n sat 0 vcc 0 lna_ctrl
 CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
 
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
 

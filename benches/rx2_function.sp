@@ -33,14 +33,14 @@ RCH1 lows ch1_en 50
 RCH2 highs ch2_en 50
 RGSREQ lows gs_req 50
 
-XCTRL clk rst_n en ch1_en ch2_en gs_req pd1 fc1 gs1 pd2 fc2 gs2 ready vcc 0 lna_ctrl_cosim
+XCTRL clk rst_n en ch1_en ch2_en gs_req 0 sat1 sat2 pd1 fc1 gs1 pd2 fc2 gs2 ready ovl1 ovl2 vcc 0 lna_ctrl_cosim
 
 * -40 dBm available from 50 ohm (6.325 mV EMF) into each channel, gated on
 * at 110 ns
 VSRC vsrc 0 dc 0 sin(0 6.325m 79e9 110n)
 RSRC1 vsrc rfin1 50
 RSRC2 vsrc rfin2 50
-XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 rostra_lna_rx2
+XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 sat1 sat2 rostra_lna_rx2
 RLOAD1 rfout1 0 50
 RLOAD2 rfout2 0 50
 

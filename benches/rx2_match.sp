@@ -27,7 +27,7 @@ CB4 p4s rfout2 1n
 RH1 rfin1 0 1G
 RH2 rfin2 0 1G
 
-XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 low low low low low low rostra_lna_rx2
+XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 low low low low low low sat1 sat2 rostra_lna_rx2
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ VS2 src2 0 dc 0 ac 0
 RS2 src2 rfin2 50 noisy=0
 RL2 rfout2 0 50 noisy=0
 
-XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 low low low low low low rostra_lna_rx2 ladder={ladder}
+XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 low low low low low low sat1 sat2 rostra_lna_rx2 ladder={ladder}
 
 .control
 set num_threads=1

@@ -33,10 +33,10 @@ RGSREQ highs gs_req 50
 * routed sequencer from the flow's own write_cdl, with the kit cells at
 * transistor level
 .include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
-XCTRL ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req pd1 pd2 ready rst_n vcc 0 lna_ctrl
+XCTRL 0 ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req ovl1 ovl2 pd1 pd2 ready rst_n sat1 sat2 vcc 0 lna_ctrl
 CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
 
-XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 rostra_lna_rx2
+XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 sat1 sat2 rostra_lna_rx2
 RSRC1 rfin1 0 50
 RLOAD1 rfout1 0 50
 RSRC2 rfin2 0 50

@@ -45,7 +45,7 @@ CB4 p4s rfout2 1n
 RH1 rfin1 0 1G
 RH2 rfin2 0 1G
 
-XDUT rfin1 rfout1 rfin2 rfout2 vcc vssc iref1 iref2 pd pd fc fc gsn gsn rostra_lna_rx2 ladder={ladder}
+XDUT rfin1 rfout1 rfin2 rfout2 vcc vssc iref1 iref2 pd pd fc fc gsn gsn sat1 sat2 rostra_lna_rx2 ladder={ladder}
 * ngspice takes lg = 0 as a plain short
 LG vssc 0 {lg}
 

@@ -36,8 +36,8 @@ RCH2 highs ch2_en 50
 VGSREQ gsreqs 0 0
 RGSREQ gsreqs gs_req 50
 
-XCTRL clk rst_n en ch1_en ch2_en gs_req pd1 fc1 gs1 pd2 fc2 gs2 ready vcc 0 lna_ctrl_cosim
-XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 rostra_lna_rx2
+XCTRL clk rst_n en ch1_en ch2_en gs_req 0 sat1 sat2 pd1 fc1 gs1 pd2 fc2 gs2 ready ovl1 ovl2 vcc 0 lna_ctrl_cosim
+XDUT rfin1 rfout1 rfin2 rfout2 vcc 0 iref1 iref2 pd1 pd2 fc1 fc2 gs1 gs2 sat1 sat2 rostra_lna_rx2
 RSRC1 rfin1 0 50
 RLOAD1 rfout1 0 50
 RSRC2 rfin2 0 50

@@ -41,7 +41,7 @@ CB2 p2s p2 1n
 
 * whole amplifier
 IREF 0 iref 2.4m
-XDUT rfin rfout vcc vssc iref pd fc gsn rostra_lna ladder={ladder}
+XDUT rfin rfout vcc vssc iref pd fc gsn sat rostra_lna ladder={ladder}
 * ngspice takes lg = 0 as a plain short
 LG vssc 0 {lg}
 RP1C p1 rfin {cut==0 ? ron : roff}

@@ -30,7 +30,7 @@ XFCBUF fc fc_in vcc 0 sg13g2_buf_1
 VGS gss 0 0
 RGS gss gs 50
 
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
 
@@ -59,6 +59,10 @@ save xdut.xch.xs4.xs.xcdb.top xdut.xch.xs4.xs.xcdc.top xdut.xch.xs4.xs.xcdd.top
 save xdut.xch.xs4.xs.xcde.top xdut.xch.xs4.xs.xcdf.top xdut.xch.xs4.xs.xcdg.top
 save xdut.xch.xs4.xs.xcdh.top xdut.xch.xs4.xs.xcs.top xdut.xch.xs4.xs.xcst.top xdut.xcore.bm
 save xdut.xcore.fcb xfcbuf.net1 xpdbuf.net1
+* the detector's nodes, by the names of its extracted cell
+save xdut.xch.xdet.bias xdut.xch.xdet.br xdut.xch.xdet.brs xdut.xch.xdet.cd xdut.xch.xdet.cr xdut.xch.xdet.db
+save xdut.xch.xdet.e xdut.xch.xdet.gsb xdut.xch.xdet.n7 xdut.xch.xdet.o6 xdut.xch.xdet.o9 xdut.xch.xdet.pdd
+save xdut.xch.xdet.sc xdut.xch.xdet.th xdut.xch.xdet.tl xdut.xch.xdet.vbn xdut.xch.xdet.vccd sat gs rfout
 
 tran 1p 60n 0 2p
 set filetype=binary

@@ -39,8 +39,8 @@ VCH2 ch2s 0 0
 RCH2 ch2s ch2_en 50
 
 * channel 2's outputs are left open
-XCTRL clk rst_n en ch1_en ch2_en gs_req pd fc gs pd2 fc2 gs2 ready vcc 0 lna_ctrl_cosim
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XCTRL clk rst_n en ch1_en ch2_en gs_req 0 sat 0 pd fc gs pd2 fc2 gs2 ready ovl1 ovl2 vcc 0 lna_ctrl_cosim
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RSRC rfin 0 50
 RLOAD rfout 0 50
 

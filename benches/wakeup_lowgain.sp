@@ -39,7 +39,7 @@ VCH2 ch2s 0 0
 RCH2 ch2s ch2_en 50
 
 * channel 2's outputs are left open
-XCTRL clk rst_n en ch1_en ch2_en gs_req pd fc gs pd2 fc2 gs2 ready vcc 0 lna_ctrl_cosim
+XCTRL clk rst_n en ch1_en ch2_en gs_req 0 sat 0 pd fc gs pd2 fc2 gs2 ready ovl1 ovl2 vcc 0 lna_ctrl_cosim
 * -40 dBm available at 79 GHz from 64 to 176 ns
 * The second source starts a whole number of periods after the first and
 * cancels it, so the tone stops cleanly and the solver can take long steps
@@ -47,7 +47,7 @@ XCTRL clk rst_n en ch1_en ch2_en gs_req pd fc gs pd2 fc2 gs2 ready vcc 0 lna_ctr
 VTONE vtone vstop dc 0 sin(0 6.325m 79e9 64n)
 VSTOP vstop 0 dc 0 sin(0 -6.325m 79e9 176n)
 RSRC vtone rfin 50
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RLOAD rfout 0 50
 
 .options method=gear

@@ -45,7 +45,7 @@ RP2 p2 rfout {noise==0 ? ron : roff} noisy=0
 RN1 nin rfin {noise==1 ? ron : roff} noisy=0
 RN2 nout rfout {noise==1 ? ron : roff} noisy=0
 
-XDUT rfin rfout vcc 0 iref pd fc gsn rostra_lna ladder=0
+XDUT rfin rfout vcc 0 iref pd fc gsn sat rostra_lna ladder=0
 
 .control
 set num_threads=1

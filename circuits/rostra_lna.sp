@@ -1,7 +1,8 @@
 * rostra-lna top level
 
-* Decks include coil.sp and this file. lna_core, lna_filter and lna_step come
-* from their own files, which the sign-off flow supplies as cells.
+* Decks include coil.sp and this file. lna_core, lna_filter, lna_step and
+* lna_detect come from their own files, which the sign-off flow supplies as
+* cells.
 
 * cap_cmim with its plate and feed parasitics
 * The kit's cap_cmim has none. The series inductance of cap_rfcmim with 2 um
@@ -164,7 +165,8 @@ CWPAD RFOUT VSS 8f
 * one receive chain: every section but the active core
 * The core's nodes are ports, so that the single channel takes the drawn
 * lna_core and the two-channel IP the drawn lna_core2, around the same chain.
-.subckt lna_chain RFIN RFOUT C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS GS params: ladder=0
+.subckt lna_chain RFIN RFOUT C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS GS PD SAT
++ params: ladder=0
 XIN RFIN N1 VSS lna_input ladder={ladder}
 XS1 N1 N2 B1 E1 C1 F1 VCC VSS lna_stage1 ladder={ladder}
 XS2 N2 N3 B2 E2 C2 F2 VCC VSS lna_stage2 ladder={ladder}
@@ -173,14 +175,21 @@ XR N4 N4B VSS lna_resonator ladder={ladder}
 XS4 N4B N5 B4 E4 C4 F4 VCC VSS lna_stage4 ladder={ladder}
 XOUT N5 RFOUT VSS lna_output ladder={ladder}
 XGS N2 N3 N4 GS VSS lna_gain_step
+XDET RFOUT GS PD SAT VCC VSS lna_detect
 * bias feed wiring from the core to each shunt coil, estimate
 CWF1 F1 VSS 5f
 CWF2 F2 VSS 5f
 CWF3 F3 VSS 5f
 CWF4 F4 VSS 5f
+* detector feeds, estimate: RF tap 20 um beside the output pad, GS and PD
+* 150 um from the core and the gain-step switches, SAT 200 um to the edge
+CWDRF RFOUT VSS 2f
+CWDGS GS VSS 3f
+CWDPD PD VSS 3f
+CWDSAT SAT VSS 4f
 .ends lna_chain
 
-.subckt rostra_lna RFIN RFOUT VCC VSS IREF PD FC GS params: ladder=0
+.subckt rostra_lna RFIN RFOUT VCC VSS IREF PD FC GS SAT params: ladder=0
 XCORE C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS IREF PD FC lna_core
-XCH RFIN RFOUT C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS GS lna_chain ladder={ladder}
+XCH RFIN RFOUT C1 B1 E1 C2 B2 E2 C3 B3 E3 C4 B4 E4 F1 F2 F3 F4 VCC VSS GS PD SAT lna_chain ladder={ladder}
 .ends rostra_lna

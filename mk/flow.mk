@@ -26,8 +26,9 @@ FLOW_MAKE = $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 
 .PHONY: flow flow-clean
 
-# Pins of the routed subcircuit in the order benches/powerdown.sp uses
-FLOW_PINS := ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req pd1 pd2 ready rst_n VDD VSS
+# Pins of the routed subcircuit in the order the power-down benches use
+FLOW_PINS := auto_gs ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req ovl1 ovl2 pd1 pd2 ready \
+	rst_n sat1 sat2 VDD VSS
 
 # Check the routed netlist's pins on every call
 # write_cdl takes the pin order from the routed design, so a new port can

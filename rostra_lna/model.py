@@ -467,6 +467,8 @@ def section_lines(prefix):
     # The N2 and N3 switches sit at the inputs of stages 2 and 3, and the N4
     # switch at stage 3's output, so the resonator section stays closed form.
     lines.append(f"XGS{prefix} {prefix}stage2_in {prefix}stage3_in {prefix}stage3_out gsn 0 lna_gain_step")
+    # The overload detector taps RFOUT, so it loads the output section's far end
+    lines.append(f"XDET{prefix} {prefix}output_out gsn pd {prefix}sat vcc{prefix} 0 lna_detect")
     return lines
 
 
@@ -540,7 +542,7 @@ def deck(header, netlist, root):
         "LSUPA vsup vsupa {lsup}",
         "RSUPA vsupa vcca 0.3",
         "IREFA 0 irefa 2.4m",
-        "XCHAIN schain_in schain_out vcca 0 irefa pd fc gsn rostra_lna ladder=0",
+        "XCHAIN schain_in schain_out vcca 0 irefa pd fc gsn sata rostra_lna ladder=0",
     ]
     chain_ports, ports = port_lines("s", "chain", False)
     lines += chain_ports
@@ -580,7 +582,7 @@ def deck(header, netlist, root):
         "IREFC 0 irefc 2.4m",
         "VNC c_src 0 dc 0 ac 1",
         "RNC c_src c_in 50 noisy=0",
-        "XCHAINN c_in c_out vccc 0 irefc pd fc gsn rostra_lna ladder=0",
+        "XCHAINN c_in c_out vccc 0 irefc pd fc gsn satc rostra_lna ladder=0",
         "RLC c_out 0 50 noisy=0",
         "",
         ".control",

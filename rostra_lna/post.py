@@ -5,12 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from . import band, coupling, filter, fourport, noise, overload, settling, stress, tone, yield_bench
+from . import band, coupling, detect, detect_cell, filter, fourport, noise, overload, settling, stress, tone, yield_bench
 from .errors import MeasurementError
 from .table import print_figures
 
 BENCHES = ("sp", "yield", "rx2_sp", "rx2_match", "core2_coupling", "rx2_wakeup", "rx2_function", "wakeup", "function",
-           "p1db", "noise", "filter", "switch", "stress", "overload")
+           "p1db", "noise", "filter", "switch", "stress", "overload", "detect", "auto", "detect_cell")
 
 # Options each bench accepts beyond the run folder
 OPTIONS = {
@@ -29,6 +29,9 @@ OPTIONS = {
     "switch": set(),
     "stress": {"raw", "stop", "window", "survival"},
     "overload": {"freq", "start", "stop", "window"},
+    "detect": {"freq", "start", "hold", "response_start"},
+    "auto": {"freq"},
+    "detect_cell": set(),
 }
 
 
@@ -88,6 +91,9 @@ def build_parser():
     parser.add_argument("--window", type=window, action="append",
                         help="stress bench: LABEL=START:STOP in s, a span judged on its own; overload bench: a "
                              "burst from START to STOP; repeat for more")
+    parser.add_argument("--hold", type=float, help="detect bench: time each level of the staircase is held, in s")
+    parser.add_argument("--response-start", type=float,
+                        help="detect bench: start of the level of the response run, in s")
     parser.add_argument("--survival", type=survival_levels,
                         help="stress bench: WINDOW=DBM,... the input level of each window, for survival_dbm")
     return parser
@@ -144,6 +150,14 @@ def measure(arguments):
         if arguments.start is None or arguments.stop is None or not arguments.window:
             raise MeasurementError("the overload bench needs --start, --stop and a --window for each burst")
         return overload.measure_run(run_dir, arguments.start, arguments.stop, arguments.window, frequency=frequency)
+    if arguments.bench == "detect":
+        if arguments.start is None or arguments.hold is None or arguments.response_start is None:
+            raise MeasurementError("the detect bench needs --start, --hold and --response-start")
+        return detect.measure_run(run_dir, frequency, arguments.start, arguments.hold, arguments.response_start)
+    if arguments.bench == "detect_cell":
+        return detect_cell.measure_run(run_dir)
+    if arguments.bench == "auto":
+        return detect.measure_auto(run_dir, frequency)
     if arguments.bench == "p1db":
         return tone.measure_p1db(run_dir, frequency, arguments.start, arguments.stop, arguments.pin_dbm)
     return noise.measure_run(run_dir, frequency, 50.0 if arguments.rs is None else arguments.rs, arguments.variants,
@@ -156,7 +170,7 @@ def main(argv=None):
 
     # Refuse options the bench would ignore
     given = {name for name in ("freq", "start", "stop", "pin_dbm", "rs", "variants", "lowgain", "tone_stop",
-                               "raw", "window", "survival")
+                               "raw", "window", "survival", "hold", "response_start")
              if getattr(arguments, name) is not None}
     unused = given - OPTIONS[arguments.bench]
     if unused:

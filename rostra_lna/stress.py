@@ -8,14 +8,20 @@ import numpy as np
 
 from .errors import MeasurementError
 
-# Minimum ratings of the SG13G2 Process Specification (HBT, NMOS and MIM
-# Capacitor sections), in volts
+# Minimum ratings of the SG13G2 Process Specification (HBT, NMOS, HV-NMOS,
+# HV-PMOS and MIM Capacitor sections), in volts
 BVEBO = 1.0
 BVCBO = 3.8
 BVCEO = 1.4
 MIM_BREAKDOWN = 15.0
 MOS_GATE = 1.65
 MOS_BVDSS = 2.0
+# Thick oxide: VGS at most 3.3 V, stated for gates of at least 0.6 um
+# (HV-NMOS) and 0.5 um (HV-PMOS), and BVDSS at least 5.3 V for both,
+# measured at 0.45 um (HV-NMOS) and 0.4 um (HV-PMOS). The gate limit is
+# applied as it stands to the shorter 0.45 um gates drawn here.
+HV_GATE = 3.3
+HV_BVDSS = 5.3
 
 # Rated devices by model, with their terminals in netlist order
 MODELS = {
@@ -24,6 +30,8 @@ MODELS = {
     "cap_rfcmim": ("mim", ("plus", "minus")),
     "sg13_lv_nmos": ("mos", ("d", "g", "s")),
     "sg13_lv_pmos": ("mos", ("d", "g", "s")),
+    "sg13_hv_nmos": ("hv", ("d", "g", "s")),
+    "sg13_hv_pmos": ("hv", ("d", "g", "s")),
 }
 
 # Peak quantities: name, device class, rating in volts (None: reported only)
@@ -34,6 +42,8 @@ QUANTITIES = (
     ("mim_v", "mim", MIM_BREAKDOWN),
     ("mos_gate_v", "mos", MOS_GATE),
     ("mos_vds_v", "mos", MOS_BVDSS),
+    ("hv_gate_v", "hv", HV_GATE),
+    ("hv_vds_v", "hv", HV_BVDSS),
 )
 
 DESCRIPTIONS = {
@@ -43,6 +53,8 @@ DESCRIPTIONS = {
     "mim_v": "MIM voltage",
     "mos_gate_v": "MOS gate-source or gate-drain",
     "mos_vds_v": "MOS drain-source",
+    "hv_gate_v": "thick-oxide MOS gate-source or gate-drain",
+    "hv_vds_v": "thick-oxide MOS drain-source",
 }
 
 
@@ -267,8 +279,9 @@ def device_peaks(device, voltage):
     gate = voltage(nodes["g"])
     drain = voltage(nodes["d"])
     source = voltage(nodes["s"])
-    return {"mos_gate_v": max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain))),
-            "mos_vds_v": np.max(np.abs(drain - source))}
+    prefix = "hv" if device.kind == "hv" else "mos"
+    return {f"{prefix}_gate_v": max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain))),
+            f"{prefix}_vds_v": np.max(np.abs(drain - source))}
 
 
 def worst_peaks(devices, vectors, path, start=None, stop=None):
@@ -371,6 +384,6 @@ def measure_run(run_dir, raws, stop, windows=(), survival=None, netlist="run.sp"
             figures[name] = value
             where = f" ({label})" if label else ""
             notes.append(f"worst {DESCRIPTIONS[name]}: {value:.4g} V in {device}{where}")
-    counts = {kind: sum(device.kind == kind for device in devices) for kind in ("hbt", "mim", "mos")}
+    counts = {kind: sum(device.kind == kind for device in devices) for kind in ("hbt", "mim", "mos", "hv")}
     notes.append("rated devices: " + ", ".join(f"{count} {kind}" for kind, count in counts.items()))
     return figures, notes

@@ -416,8 +416,8 @@ def test_deck_cuts_and_switches_as_the_chain():
     # GS reaches both chains, and the switches hang on the cut sections
     assert "VGS gsn 0 {gs*vdd}" in lines
     assert ".param gs=0" in lines
-    assert "XCHAIN schain_in schain_out vcca 0 irefa pd fc gsn rostra_lna ladder=0" in lines
-    assert "XCHAINN c_in c_out vccc 0 irefc pd fc gsn rostra_lna ladder=0" in lines
+    assert "XCHAIN schain_in schain_out vcca 0 irefa pd fc gsn sata rostra_lna ladder=0" in lines
+    assert "XCHAINN c_in c_out vccc 0 irefc pd fc gsn satc rostra_lna ladder=0" in lines
     for prefix in ("s", "n"):
         line = f"XGS{prefix} {prefix}stage2_in {prefix}stage3_in {prefix}stage3_out gsn 0 lna_gain_step"
         print(line)

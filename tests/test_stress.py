@@ -52,6 +52,15 @@ def test_flatten_lists_rated_devices_with_ngspice_node_names():
     assert by_name["xa.xm"].nodes == {"d": "mid", "g": "xa.inner", "s": "top"}
 
 
+def test_flatten_classes_thick_oxide_devices_apart(tmp_path):
+    deck = tmp_path / "hv.sp"
+    deck.write_text("hv devices\n.subckt sw a b en vdd\nXMH a en vdd vdd sg13_hv_pmos w=1u l=0.45u\n"
+                    "XMF b en 0 0 sg13_hv_nmos w=1u l=0.45u\nXML b en 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+                    "XS p q r s sw\n.end\n")
+    kinds = {device.name: device.kind for device in flatten(deck)}
+    assert kinds == {"xs.xmh": "hv", "xs.xmf": "hv", "xs.xml": "mos"}
+
+
 def test_flatten_names_match_the_simulator(tmp_path):
     print("stress: running the nested deck in ngspice")
     run_dir = nested_run(tmp_path)
@@ -136,6 +145,17 @@ def test_mos_gate_takes_the_worse_of_source_and_drain():
     assert worst["mos_gate_v"][0] == pytest.approx(1.7)
     assert worst["mos_vds_v"][0] == pytest.approx(0.5)
     assert stress_ratio(worst) == pytest.approx(1.7 / 1.65)
+
+
+def test_thick_oxide_mos_has_its_own_ratings():
+    # The same 1.7 V on a thick-oxide gate is within its 3.3 V, and is not
+    # counted as thin-oxide stress
+    vectors = vectors_of(d=np.full(11, -0.5), g=np.full(11, 1.2), s=np.full(11, 0.0))
+    worst = worst_peaks([Device("hv", "mh", {"d": "d", "g": "g", "s": "s"})], vectors, "test")
+    assert "mos_gate_v" not in worst
+    assert worst["hv_gate_v"][0] == pytest.approx(1.7)
+    assert stress_ratio(worst) == pytest.approx(1.7 / 3.3)
+    assert stress_ratio({"hv_vds_v": (5.3, "mh")}) == pytest.approx(1.0)
 
 
 def test_stress_ratio_divides_by_each_rating():

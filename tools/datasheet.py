@@ -217,6 +217,39 @@ def plot_gs_switch(switch, output):
     save(figure, output / "gs_switch.png")
 
 
+# Two frames of the automatic gain step: overloaded, then low gain
+def plot_auto_step(run, output, corner="fast_cold"):
+    path = run / "auto_function" / corner / "auto.txt"
+    table = read_table(path, ["time", "vsrc", "rfout", "gs", "sat", "ovl1", "vcc"])
+    time, vcc = table["time"], table["vcc"]
+    try:
+        ends, amplitudes = tone_envelope(time, table["rfout"], TONE_FREQUENCY, time[0], time[-1], 8)
+        _, sources = tone_envelope(time, table["vsrc"], TONE_FREQUENCY, time[0], time[-1], 8)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    centres = (ends - 8 / TONE_FREQUENCY / 2) * 1e9
+    output_dbm = 10 * np.log10(np.maximum(amplitudes, 1e-9) ** 2 / 2 / 50 / 1e-3)
+    input_dbm = 10 * np.log10(np.maximum(sources / 2, 1e-9) ** 2 / 2 / 50 / 1e-3)
+    echo = sources > 1e-4
+
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    nanoseconds = time * 1e9
+    for name, offset in (("gs", 0.0), ("sat", 1.5), ("ovl1", 3.0)):
+        axes[0].plot(nanoseconds, table[name] / vcc + offset, linewidth=0.8, label=name.upper() if name != "ovl1" else "ovl1")
+    axes[0].set_yticks([])
+    axes[0].legend(fontsize=8, loc="upper left", ncol=3)
+    axes[0].set_title(f"Automatic gain step at {corner}: an echo 6 dB above the trip in frame 1, frame 2 woken in\n"
+                      f"low gain by the sequencer (signoff run signoff/rostra_lna.toml, bench auto_function)", fontsize=9)
+    axes[1].plot(centres[echo], input_dbm[echo], ".", markersize=2, color="0.5", label="available at RFIN")
+    axes[1].plot(centres[echo], output_dbm[echo], ".", markersize=2, color="tab:blue", label="at RFOUT")
+    axes[1].legend(fontsize=8, loc="lower right")
+    axes[1].set_ylabel("79 GHz tone (dBm)")
+    axes[1].set_xlabel("Time (ns)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    save(figure, output / "auto_step.png")
+
+
 # Gain and rejection over the resonator's RS
 def plot_rs_sweep(model, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -227,7 +260,7 @@ def plot_rs_sweep(model, output):
 
 
 # Characteristics table, one line a row of every configuration
-CONFIGS = ("rostra_lna", "lna_core", "lna_filter", "lna_step", "rostra_lna_rx2", "lna_core2")
+CONFIGS = ("rostra_lna", "lna_core", "lna_filter", "lna_step", "lna_detect", "rostra_lna_rx2", "lna_core2")
 TABLE_START = "<!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->"
 TABLE_END = "<!-- end of characteristics -->"
 SOURCES = {
@@ -329,6 +362,7 @@ def main(argv=None):
         plot_stability(arguments.run, arguments.output)
         plot_wakeup(arguments.run, arguments.output)
         plot_gs_switch(arguments.switch, arguments.output)
+        plot_auto_step(arguments.run, arguments.output)
         plot_rs_sweep(arguments.model, arguments.output)
         plot_rx2(arguments.rx2, arguments.output)
         write_table(arguments.signoff, arguments.output / "datasheet.md")

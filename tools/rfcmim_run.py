@@ -47,7 +47,8 @@ def deck(with_inductance):
              ".temp 27", ".option reltol=1e-4", WRAPPER]
     # Take the drawn cells as extracted, so their wiring is counted
     sources = [ROOT / "circuits/coil.sp", EXTRACTED / "lna_core.spice", EXTRACTED / "lna_filter.spice",
-               EXTRACTED / "lna_step.spice", ROOT / "circuits/rostra_lna.sp"]
+               EXTRACTED / "lna_step.spice", EXTRACTED / "lna_detect.spice",
+               ROOT / "circuits/rostra_lna.sp"]
     for path in sources:
         if not path.is_file():
             raise SystemExit(f"rfcmim-run: {path} is missing, run signoff extract first")

@@ -30,6 +30,7 @@ HEADER = f"""rostra-lna resonator RS sweep
 .include {ROOT}/circuits/coil.sp
 .include {ROOT}/circuits/lna_core.sp
 .include {ROOT}/circuits/lna_step.sp
+.include {ROOT}/circuits/lna_detect.sp
 .include {ROOT}/circuits/rostra_lna.sp
 """
 
@@ -49,7 +50,7 @@ VGS gs 0 0
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .param ladder=0
-XDUT rfin rfout vcc 0 iref pd fc gs rostra_lna ladder={ladder}
+XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna ladder={ladder}
 """
 
 
