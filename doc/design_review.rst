@@ -558,3 +558,93 @@ The chain as landed with its second channel was run again outside the project (a
      - The ports table still called RFIN DC-blocked, while LESD shorts it to VSS at DC.
      - The README, the datasheet and the plan say that RFIN is a DC short to VSS through LESD.
      - Documentation.
+
+Findings on the overload detector plan
+--------------------------------------
+
+The plan of the overload detector and the automatic gain step had the review of the ratings step (RP2 to RP7 among the faults found in that first plan), and one fresh reviewer then read the specification and the revised plan (rostra-lna architecture, section "Overload detector and automatic gain step") and nothing else, and worked cases by hand. Its findings are DT1 to DT9. Figures marked "run" come from ``signoff run signoff/rostra_lna.toml`` with lna_detect and the other drawn cells extracted, and the cell's own figures from ``signoff run signoff/lna_detect.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - RP2
+     - serious
+     - CI time. The detector's staircase, quiet and whole-circuit runs at every corner add tens of CPU minutes.
+     - The trip and the response come from one run of the detect bench at each corner, with trapezoidal integration and KLU. The quiet frame and the automatic step run at fast_cold in CI and at tt and slow_hot in ``make detect``. Each new bench's CPU time is recorded.
+     - The CPU table in the README (Run times).
+   * - RP3
+     - serious
+     - A steady -25 dBm reflection compresses the high-gain chain, but in low gain its output lies some 25 dB below a single threshold, so the flag clears and the chain compresses one frame in five for ever.
+     - GS selects a second threshold in the detector, lower by about the gain step, and the policy tries high gain only after HOLD_FRAMES quiet low-gain frames.
+     - Row detect_trip_low at every corner (run), the cell's row cell_trip_low, and the testbench's steady overload over 12 frames (exactly one high-gain frame).
+   * - RP4
+     - serious
+     - One flag and one decision for each channel let one overloaded channel step alone, which breaks the two channels' gain and phase match, and a channel asleep in alternate frames loses its flag.
+     - One decision: the OR of the awake channels' flags drives gs1 and gs2 together. A sleeping channel neither sets, clears nor counts.
+     - Testbench cases for one channel overloaded while the other is quiet, for overload in alternating frames and for a channel asleep (row ctrl_bench).
+   * - RP5
+     - serious
+     - The protection's 0.5 dB and a detector's 0.2 dB would leave 26.11 dB against the 26.3 dB of highgain_gain_typical.
+     - The protection spent 0.086 dB, and the detector's coupling and base load spend 0.099 dB of the least in-band S21 and 0.0002 dB of the noise figure at tt.
+     - Rows highgain_gain_typical and highgain_nf_typical (run), and the README's before-and-after table.
+   * - RP6
+     - moderate
+     - On the P1dB bench's levels the slow_hot P1dB is off the staircase, and 8 ns a level is shorter than a slow detector's settling.
+     - One staircase for the P1dB and the trip at each corner, placed from the chain's own gain, reaching from at least 9 dB below to 3 dB above the P1dB (the post checks it), each level held for 2 ns against the detector's 0.11 ns, and a quarter-dB staircase across the step on which SAT rose.
+     - Rows detect_trip, detect_trip_low and detect_response at every corner (run), and tests/test_detect.py.
+   * - RP7
+     - moderate
+     - Flops on the gated clock miss a sat pulse shorter than a clock period and one in a frame's last cycle, and take wake-up transients as overload.
+     - An asynchronous flag set while the channel is awake and ready, cleared at the wake edge, two synchroniser stages (the second is ovlk), and the clock gate open for three edges after the frame end.
+     - Testbench cases for a 2 ns pulse, for sat in the last clock cycle, for sat after the frame end and for sat before ready (row ctrl_bench), and the planted fault hold_counts_flagged_frames.
+   * - DT1
+     - serious
+     - The low threshold is a shift of about 1.2 mV against a square-law output of 2.7 mV at -25.5 dBm, while the kit's 10 % area sigma per npn13G2 unit puts about 3.7 mV of sigma between QD and QR. About a quarter of parts would hold SAT high with no input in low gain, and the automatic step would then stay in low gain for good.
+     - None in this step: no sizing of the pair closes a 3.7 mV sigma against a 2.7 mV signal, and an offset cancelled during the wake-up, before ready, is the remedy. The weakness stands as a comment at the head of signoff/pending, and the datasheet says so.
+     - ``make detect-mismatch`` (the cell bench over 20 samples at tt), and the 10 samples run on the extracted cell (Design failures, "Overload detector's low threshold over mismatch"): 4 samples with SAT high at -28.5 dBm and 3 with no trip up to -22.5 dBm.
+   * - DT2
+     - moderate
+     - The high-gain allowance was worked from an output P1dB of +1 to +3 dBm. On the staircase slow_hot's output P1dB is -0.45 dBm, and a threshold at -0.4 dBm put slow_hot's trip 0.24 dB above its P1dB.
+     - The high tap puts the threshold at about -2.1 dBm at RFOUT, inside the -2.75 to -0.43 dBm that the four corners leave (Design failures, "Overload detector: high threshold above slow_hot's output P1dB").
+     - Row detect_trip at every corner (run), and the cell's row cell_trip, which holds the cell to that window.
+   * - DT3
+     - serious
+     - A low-gain staircase that reaches only 9 dB below the high-gain P1dB cannot reach slow_hot's low trip, 13 dB below it, so the row could not be judged.
+     - The low-gain staircase is placed about the level at which the chain's own low-gain gain puts the low threshold at RFOUT, 9 dB each way, and the post fails when SAT does not rise on it.
+     - Row detect_trip_low at every corner (run), and tests/test_detect.py (a staircase on which SAT never rises fails).
+   * - DT4
+     - moderate
+     - The staircase's 2 ns levels leave the bias less time than the P1dB bench's 8 ns, and SAT alone resolves the trip to the 1 dB step.
+     - The P1dB is still taken on the staircase of the same run, because a row may not use another bench's figure. It reads 0.75 dB below the P1dB bench at tt (-24.56 against -23.81 dBm with the detector), which moves detect_trip toward its upper limit. The trip comes from a second staircase in quarter-dB steps across the 1 dB step on which SAT rose. A low-gain response row was not added: the cell bench gives 1.6 ns at tt from no RF to 3 dB above the low trip.
+     - Rows detect_trip and detect_trip_low (run), ``signoff sim signoff/rostra_lna.toml p1db --corner tt`` for the comparison, and tests/test_detect.py (the fine staircase outside the coarse step fails).
+   * - DT5
+     - serious
+     - The staircase, quiet and whole-circuit runs at every corner would cost about 60 to 70 CPU minutes, and the whole-circuit run alone about 30.
+     - Trapezoidal integration with KLU on the staircases, the trip at every corner in one run each, the quiet frame and the automatic step at fast_cold alone in CI, the echo gated with the frames, and ``make detect`` for tt and slow_hot.
+     - The CPU table in the README (Run times).
+   * - DT6
+     - moderate
+     - With en low for one or two clocks between frames, the next wake edge comes before the ended frame's flag is registered, so a steady echo compresses a second high-gain frame.
+     - en must stay low for at least four clocks between frames (rtl/README.md and the datasheet), so that the decision has taken the flags at the third edge after the frame end.
+     - The testbench's case with a two-clock gap, which pins the documented behaviour (row ctrl_bench).
+   * - DT7
+     - moderate
+     - Two detectors and the larger sequencer leave the two channels' power-down row with less than 1 uA of margin.
+     - The sequencer's registers were cut (ovlk is the second synchroniser stage, only outputs are buffered), and the detector's power-down leakage was cut after the first cell drew 0.22 uA (Design failures, "Power-down current with the overload flags and two detectors").
+     - Rows powerdown_current, lowgain_powerdown_current and rx2_powerdown (run): 5.19 uA with the first detector, 4.96 uA with the thick-oxide header, against 5 uA (``signoff sim signoff/rostra_lna_rx2.toml rx2_powerdown --corner fast_cold``).
+   * - DT8
+     - minor
+     - A 50 ohm source into the high-impedance tap alone puts twice the load voltage on the detector, 6 dB of error in the cell's trips.
+     - The cell bench feeds the detector through 50 ohm into a 50 ohm load, so the available power is the power at RFOUT.
+     - Rows cell_trip and cell_trip_low of signoff/lna_detect.toml.
+   * - DT9
+     - minor
+     - The plan did not say when a flag is disarmed, ran no quiet frame through the wake edge, and planned no fault.
+     - A flag is armed by satk and not pdk and ready, so it is disarmed at the frame-end edge. detect_quiet runs a frame from the wake edge in both modes. The policy fault hold_counts_flagged_frames is planted, and in the drawn detector cell the high-gain tap resistor drawn at a stale length (detect_high_tap_long). A slip of the threshold select itself was tried first, but it moves a trip off the cell bench's staircase, where the row gives no value rather than a miss, so signoff does not count it as caught.
+     - Rows detect_quiet (run) and ctrl_bench, and the [[fault]] entries in signoff/rostra_lna.toml and signoff/lna_detect.toml.

@@ -1,6 +1,6 @@
 # rostra-lna
 
-rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, a gain-step mode for close-in targets, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames. A two-channel variant, rostra_lna_rx2, puts two such channels on one supply and one ground for a MIMO receiver, with its two active cores drawn as one cell.
+rostra-lna is a 76 to 81 GHz low-noise amplifier for the receive channel of an automotive radar transceiver, on IHP SG13G2 at 1.2 V. It is transistor-level IP: four common-emitter npn13G2 stages with lumped coils and cap_cmim matching, an interstage resonator that rejects the strong 55 GHz gain of the chain, current-mirror bias with power-down and fast-charge, a gain-step mode for close-in targets, an overload detector at the output that lets the sequencer take the low-gain mode by itself, and a small wake sequencer in SystemVerilog that duty-cycles the chain between chirp frames. A two-channel variant, rostra_lna_rx2, puts two such channels on one supply and one ground for a MIMO receiver, with its two active cores drawn as one cell.
 
 ```
            F1            F2            F3                           F4
@@ -13,45 +13,46 @@ RFIN-+-CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n, ch1_en, ch2_en, gs_req --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
+en, clk, rst_n, ch1_en, ch2_en, gs_req, auto_gs --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
 GS --> lna_step: NMOS shunts to VSS at N2 and N3 (behind CG2, CG3) and at N4
+RFOUT --> lna_detect (threshold set by GS, off with PD) --> SAT --> lna_ctrl sat1 --> ovl1 and the next frame's gain
 ```
 
 Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector coil to its own decoupled supply node and a series coupling cap. Its input is a shunt coil from the base-side node to the bias feed node Fk, whose bypass cap is the coil's RF ground, and an R-C stabilising pair (rppd across cap_cmim) in series with the base. The interstage networks are high-pass pi sections. Each collector coil returns to a node Dk that is grounded by about 2 pF of cap_cmim plates and fed from VCC through 10 ohm of rsil, so the chain is stable on a real supply feed and the stages share no RF path. The resonator (RS, coil LF, CF with RP) hangs between the third stage's coupling cap and a second series cap, so that it carries no bias current, and takes 13 dB or more off the 55 GHz gain. Stage 2's emitter coil trades gain for input P1dB, and stage 3's holds its own two-port stable. With GS high, NMOS shunts at N2, N3 and N4 drop the gain by 16 to 25 dB over the corners for close-in targets, and raise the input P1dB by as much. A cascade model in scikit-rf, built from each section's simulation at the same corner and the resonator's closed form, agrees with the transistors within 0.03 dB in both modes, and the sequencer is routed by the stock OpenROAD flow. lna_core, lna_filter and lna_step are drawn by short layout scripts from the kit's device generators and simulated from their extracted netlists. The architecture, with its budgets, is described in rostra-lna architecture (doc/architecture.md).
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 014e550, unless a figure names another run), with lna_core, lna_filter and lna_step simulated from their drawn layouts (extracted by Magic, capacitance only). Four of the six configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 97a2b17 for the tables of this section, of the gain step, of the two receive channels and of the overload detector; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 dB | 26.7 dB | 18.3 dB | slow_hot | extracted |
-| S11, greatest over 76 to 81 GHz | at most -6 dB | -18.7 dB | -14.9 dB | fast_cold | extracted |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 21.3 dB | 14.6 dB | slow_hot | extracted |
-| Rollett k, least over 1 to 150 GHz | above 1 | 25.9 | 13.2 | fast_cold | extracted |
-| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.799 | 0.810 | slow_cold | extracted |
+| S21, least over 76 to 81 GHz | at least 15 dB | 26.6 dB | 18.1 dB | slow_hot | extracted |
+| S11, greatest over 76 to 81 GHz | at most -6 dB | -18.8 dB | -15.1 dB | fast_cold | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 21.7 dB | 15.1 dB | slow_hot | extracted |
+| Rollett k, least over 1 to 150 GHz | above 1 | 26.6 | 13.6 | fast_cold | extracted |
+| abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.795 | 0.806 | slow_cold | extracted |
 | Noise figure at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot | extracted |
-| Wake-up | at most 100 ns | 31.1 ns | 33.9 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| DC power | at most 32 mW | 24.1 mW | | tt only | extracted, kit logic cells from their SPICE |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 1.72 uA | 3.39 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.3 dB | 18.9 dB | slow_hot | extracted, kit logic cells from their SPICE |
-| S21 in 10 mismatch samples | at least 15 dB | 26.7 dB (least) | | tt | extracted |
-| Rejection in 10 mismatch samples | at least 8 dB | 19.6 dB (least) | | tt | extracted |
-| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.012 dB | 0.016 dB | slow_cold | model against extracted |
+| Wake-up | at most 100 ns | 31.3 ns | 34.0 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| DC power | at most 32 mW | 24.5 mW | | tt only | extracted, kit logic cells from their SPICE |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 2.02 uA | 4.80 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.2 dB | 18.8 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| S21 in 10 mismatch samples | at least 15 dB | 26.5 dB (least) | | tt | extracted |
+| Rejection in 10 mismatch samples | at least 8 dB | 20.0 dB (least) | | tt | extracted |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.032 dB | 0.043 dB | fast_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
-| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.66 ns, 0.103 ns | | slow and fast Liberty | routed lna_ctrl |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.40 ns, 0.097 ns | | slow and fast Liberty | routed lna_ctrl |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.4 dBm | | tt only | extracted |
-| Filter suppression at 55 GHz (project row) | at least 8 dB | 16.8 dB | 14.4 dB | slow_hot | extracted |
-| Filter in-band loss (project row) | at most 2 dB | -0.46 dB | -0.17 dB | fast_cold | extracted |
-| Least stage k, own two-port (project row) | above 1 | 1.18 | 1.11 | fast_cold | extracted |
-| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.944 | 0.953 | fast_cold | extracted |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.2 dBc | -37.6 dBc | fast_cold | extracted, kit logic cells from their SPICE |
-| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 31.9 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
-| Model rejection (project row) | at least 8 dB | 24.2 dB | 17.7 dB | slow_hot | model |
+| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.8 dBm | | tt only | extracted |
+| Filter suppression at 55 GHz (project row) | at least 8 dB | 17.3 dB | 14.9 dB | slow_hot | extracted |
+| Filter in-band loss (project row) | at most 2 dB | -0.33 dB | 0.002 dB | fast_cold | extracted |
+| Least stage k, own two-port (project row) | above 1 | 1.18 | 1.12 | fast_cold | extracted |
+| Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold | extracted |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.4 dBc | -37.3 dBc | fast_cold | extracted, kit logic cells from their SPICE |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 32.1 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
+| Model rejection (project row) | at least 8 dB | 24.5 dB | 18.0 dB | slow_hot | model |
 | Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
-Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, the high-gain input P1dB is -29.2 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`, -28.8 dBm before the gain step), so a receiver that must hold a strong target there uses the low-gain mode below, which gives -5.4 dBm at fast_cold and -3.1 dBm at tt (row lowgain_p1db).
+Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, the high-gain input P1dB is -29.2 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`, -28.8 dBm before the gain step), so a receiver that must hold a strong target there uses the low-gain mode below, which gives -5.9 dBm at fast_cold and -3.9 dBm at tt (row lowgain_p1db).
 
 ### Gain step
 
@@ -59,21 +60,21 @@ GS high closes three NMOS shunts to VSS in the cell lna_step: a stack of 10 um o
 
 | Figure (low gain unless said) | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| Step: S21 at 79 GHz, high less low gain | at least 15 dB | 21.4 dB | 16.3 dB | slow_hot | extracted |
-| Step in 10 mismatch samples | at least 15 dB | 21.2 dB (least) | | tt | extracted |
-| S21, least over 76 to 81 GHz | at least 0 dB | 5.5 dB | 2.3 dB | slow_hot | extracted |
+| Step: S21 at 79 GHz, high less low gain | at least 15 dB | 21.6 dB | 16.5 dB | slow_hot | extracted |
+| Step in 10 mismatch samples | at least 15 dB | 21.4 dB (least) | | tt | extracted |
+| S21, least over 76 to 81 GHz | at least 0 dB | 5.2 dB | 1.9 dB | slow_hot | extracted |
 | S11, greatest over 76 to 81 GHz | at most -6 dB | -15.0 dB | -12.8 dB | fast_cold | extracted |
-| Rollett k of the chain, least over 1 to 150 GHz | above 1 | 2103 | 1498 | fast_cold | extracted |
-| Least stage k, own two-port | above 1 | 1.18 | 1.11 | fast_cold | extracted |
+| Rollett k of the chain, least over 1 to 150 GHz | above 1 | 2498 | 1712 | fast_cold | extracted |
+| Least stage k, own two-port | above 1 | 1.18 | 1.12 | fast_cold | extracted |
 | Greatest stage abs(Delta), own two-port | below 1 | 0.943 | 0.953 | fast_cold | extracted |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 12.9 dB | 9.2 dB | slow_cold | extracted |
-| Noise figure at 79 GHz | at most 15 dB | 11.4 dB | 13.8 dB | slow_hot | extracted |
-| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.5 dBm | -5.6 dBm | fast_cold | extracted |
-| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 5.8 dB | 2.6 dB | slow_hot | extracted, kit logic cells from their SPICE |
-| Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.6 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 1.73 uA | 3.44 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
-| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.009 dB | 0.013 dB | slow_hot | model against extracted |
-| Common ground inductance the chain stands | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 13.2 dB | 9.6 dB | slow_cold | extracted |
+| Noise figure at 79 GHz | at most 15 dB | 11.5 dB | 13.8 dB | slow_hot | extracted |
+| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.9 dBm | -5.9 dBm | fast_cold | extracted |
+| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 5.5 dB | 2.3 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
+| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 2.02 uA | 4.85 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.049 dB | 0.053 dB | fast_cold | model against extracted |
+| Common ground inductance the chain stands (CI run of commit 014e550) | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
 | On-resistance of the N3 switch at 79 GHz (lna_step's own row) | at most 30 ohm | 18.7 ohm | 24.5 ohm | slow_hot | extracted cell |
 
 The step's devices cost the high-gain mode nothing against the chain signed off before them. The open switch at N2 retunes N2 a little and buys back what the other two cost.
@@ -92,7 +93,7 @@ The step's devices cost the high-gain mode nothing against the chain signed off 
 
 The high-gain wake-up is slower by 7 to 13 ns, because CG2 and CG3 charge through their 5.2 kohm bleeds and that current crosses RB2 and RB3 after the fast-charge window has closed (design review GR4). In low gain the closed switches charge them at once.
 
-A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 1.9 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, a bench with no row).
+A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 2.0 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt` with the detector at commit b0b17d1, a bench with no row; 1.9 and 0.4 ns before the detector).
 
 ### Ground
 
@@ -111,26 +112,26 @@ The drawn cells have their own configurations. `signoff run signoff/lna_core.tom
 
 ### Two receive channels
 
-rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The wake-up, power-down, power and function rows take the kit's logic cells from their SPICE (the routed lna_ctrl in the power-down row), and the run's table marks them "met on the schematic" for that reason.
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` (the CI run of commit 97a2b17, unless a figure names another run) with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The wake-up, power-down, power and function rows take the kit's logic cells from their SPICE (the routed lna_ctrl in the power-down row), and the run's table marks them "met on the schematic" for that reason.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Isolation, each channel's S21 less the transmission between channels, 76 to 81 GHz | at least 40 dB | 91.6 dB | 72.5 dB | fast_cold |
+| Isolation, each channel's S21 less the transmission between channels, 76 to 81 GHz | at least 40 dB | 90.9 dB | 72.4 dB | fast_cold |
 | Even-mode ground tolerance (both inputs driven in phase) | at least 0.5 pH | 1 pH | 0.5 pH | fast_cold |
-| Gain match at 79 GHz, nominal and 10 mismatch samples at tt | at most 0.5 dB | 0.00 dB | 0.43 dB | tt sample 6 |
-| Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 18.8 deg | tt sample 6, open |
-| S21 of each channel, least in band | at least 15 dB | 26.7 dB | 18.2 dB | slow_hot |
-| S11 of each channel, greatest in band | at most -6 dB | -18.7 dB | -14.9 dB | fast_cold |
-| Rejection, 79 less 55 GHz | at least 8 dB | 21.3 dB | 14.6 dB | slow_hot |
-| k and abs(Delta) of each channel, 1 to 150 GHz | above 1, below 1 | 25.9, 0.799 | 13.2, 0.810 | fast_cold, slow_cold |
+| Gain match at 79 GHz, nominal and 10 mismatch samples at tt | at most 0.5 dB | 0.00 dB | 0.49 dB | tt sample 6 |
+| Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 19.9 deg | tt sample 6, open |
+| S21 of each channel, least in band | at least 15 dB | 26.6 dB | 18.1 dB | slow_hot |
+| S11 of each channel, greatest in band | at most -6 dB | -18.8 dB | -15.1 dB | fast_cold |
+| Rejection, 79 less 55 GHz | at least 8 dB | 21.7 dB | 15.0 dB | slow_hot |
+| k and abs(Delta) of each channel, 1 to 150 GHz | above 1, below 1 | 26.6, 0.795 | 13.6, 0.806 | fast_cold, slow_cold |
 | Noise figure of each channel at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot |
-| Gain step of each channel at 79 GHz | at least 15 dB | 21.4 dB | 16.3 dB | slow_hot |
-| Wake-up of both channels | at most 100 ns | 31.0 ns | 33.6 ns | fast_cold |
-| Power-down current, both channels, 125 C, 1.26 V, routed sequencer | at most 5 uA | 1.75 uA | 3.50 uA | fast_cold |
-| DC power, both channels awake | at most 64 mW | 48.2 mW | | tt only |
-| Gain of channel 2 woken alone by the sequencer | at least 15 dB | 27.3 dB | | tt only |
+| Gain step of each channel at 79 GHz | at least 15 dB | 21.6 dB | 16.5 dB | slow_hot |
+| Wake-up of both channels | at most 100 ns | 31.2 ns | 33.8 ns | fast_cold |
+| Power-down current, both channels, 125 C, 1.26 V, routed sequencer | at most 5 uA | 2.06 uA | 4.96 uA | fast_cold |
+| DC power, both channels awake | at most 64 mW | 48.9 mW | | tt only |
+| Gain of channel 2 woken alone by the sequencer | at least 15 dB | 27.2 dB | | tt only |
 
-The channel figures are the worse of the two channels, of the two coil models and of supply feeds of 0, 100 pH and 1 nH. With channel 1 left asleep in the frame that wakes channel 2, a tone at channel 1's input comes out 36.8 dB down. The phase match is met with nominal devices at every corner (0.01 degrees) but not over the mismatch samples. The kit draws each npn13G2 unit's area with a 10 % sigma, and the area moves each stage's junction capacitances. Three recorded attempts, a shared master mirror and a bias that holds every unit's current against its area among them, did not bring it near 5 degrees (doc/failures.md), so the row stays in signoff/pending and the verdict of this configuration is SIGNOFF OPEN. A receiver that forms beams from both channels must calibrate their phase difference, as it does for its antennas.
+The channel figures are the worse of the two channels, of the two coil models and of supply feeds of 0, 100 pH and 1 nH. With channel 1 left asleep in the frame that wakes channel 2, a tone at channel 1's input comes out 36.0 dB down. The phase match is met with nominal devices at every corner (0.01 degrees) but not over the mismatch samples. The kit draws each npn13G2 unit's area with a 10 % sigma, and the area moves each stage's junction capacitances. Three recorded attempts, a shared master mirror and a bias that holds every unit's current against its area among them, did not bring it near 5 degrees (doc/failures.md), so the row stays in signoff/pending and the verdict of this configuration is SIGNOFF OPEN. A receiver that forms beams from both channels must calibrate their phase difference, as it does for its antennas.
 
 The channels share the die's ground, and through a common inductance LG one channel's output current drives the other's input. The sp bench prints the isolation with LG between the die's VSS and the ground of the ports, the supply and the references:
 
@@ -184,16 +185,43 @@ LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current d
 
 A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain, with its drawn cells extracted and the GS buffer from its SPICE netlist, at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. `make stress` runs the same benches at tt and slow_hot.
 
-| Row | Limit | fast_cold (sign-off run) | tt (`make stress`) | slow_hot (`make stress`) |
+| Row | Limit | fast_cold (CI run of commit 97a2b17, with the detector) | tt (`make stress`, before the detector) | slow_hot (`make stress`, before the detector) |
 |---|---|---|---|---|
-| survival, high gain | at least +5 dBm | +10 dBm (stress ratio 0.954 at +10 dBm) | +5 dBm (1.35 at +10 dBm: stage 1's reverse VBE) | +5 dBm (1.46 at +10 dBm: stage 1's reverse VBE) |
+| survival, high gain | at least +5 dBm | +10 dBm (stress ratio 0.966 at +10 dBm) | +5 dBm (1.35 at +10 dBm: stage 1's reverse VBE) | +5 dBm (1.46 at +10 dBm: stage 1's reverse VBE) |
 | lowgain_survival | at least +5 dBm | +5 dBm (1.002 at +10 dBm: the N2 stack's upper gate at 1.653 V) | +10 dBm (0.970 at +10 dBm) | +5 dBm (1.34 at +10 dBm: stage 1's reverse VBE) |
-| overload_recovery, high gain | at most 50 ns | 41.4 ns | 27.8 ns | 11.8 ns |
+| overload_recovery, high gain | at most 50 ns | 41.9 ns | 27.8 ns | 11.8 ns |
 | lowgain_overload_recovery | at most 50 ns | 41.1 ns | 28.0 ns | 14.6 ns |
 
-At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 39 to 41 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.98, the N2 stack's upper gate in low gain at fast_cold. `make stress STRESS_JOBS=3` took 43 min 39 s of wall time and 72 min of CPU time, three runs at a time beside the CI run (STRESS_JOBS sets how many run at once, 2 by default, and each strong-drive run takes about 25 minutes of one core). The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.91 V of drain-source against its 2.0 V. Stage 1's units reach 2.41 V of VCB (3.8 V) and 0.47 V of reverse VBE (1.0 V) there, and CS4 2.66 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.653 V, 3 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.623 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.64 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
+At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 40 to 42 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. The figures of the rest of this paragraph come from the runs before the detector joined the chain; the datasheet gives each device class's peak at +5 dBm with it. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.35 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.98, the N2 stack's upper gate in low gain at fast_cold. `make stress STRESS_JOBS=3` took 43 min 39 s of wall time and 72 min of CPU time, three runs at a time beside the CI run (STRESS_JOBS sets how many run at once, 2 by default, and each strong-drive run takes about 25 minutes of one core). The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.91 V of drain-source against its 2.0 V. Stage 1's units reach 2.41 V of VCB (3.8 V) and 0.47 V of reverse VBE (1.0 V) there, and CS4 2.66 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.653 V, 3 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.623 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.64 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
 
-The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. It reads 1.21 V at tt, 1.14 V at slow_cold and slow_hot, and 1.32 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V. Raising VCC at fast_cold, the corner that rings most, gives 1.39 V at 1.32 V and 1.42 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`), so the datasheet rates VCC at 1.32 V.
+The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. With the detector on the chain it reads 1.20 V at tt, 1.14 V at slow_cold and slow_hot, and 1.28 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V (CI run of commit 97a2b17). Raising VCC at fast_cold, the corner that rings most, gives 1.33 V at 1.30 V, 1.35 V at 1.32 V and 1.38 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`, with the detector), so the datasheet rates VCC at 1.32 V, 50 mV inside BVCEO. Before the detector the same runs read 1.32, 1.39 and 1.42 V at 1.26, 1.32 and 1.35 V.
+
+### Overload detector and automatic gain step
+
+lna_detect taps RFOUT through a 74 fF cap onto the base of an npn13G2 whose mean current rises with the RF swing, against a replica that carries no RF, and raises SAT when the output is strong enough to compress the chain. The output P1dB is nearly the same at every corner, so one threshold at the output trips at the right input level although the gain moves by 15 dB. In high gain it sits about 2 dB under the lowest corner's output P1dB. In low gain GS selects a second threshold, lower by about the gain step, so that SAT says in a low-gain frame that the same echo would compress a high-gain frame. PD powers the detector down with the chain and holds SAT low. lna_ctrl keeps a flag for each channel, set by its SAT once the frame is ready and shown on ovl1 and ovl2 after the frame. With auto_gs high, a frame that saw overload on any awake channel makes the next frames wake in low gain, and high gain is tried again after four quiet low-gain frames in a row (HOLD_FRAMES). Keep en low for at least four clocks between frames, so that the decision takes the ended frame's flags (rtl/README.md).
+
+The detect bench (rows below from the CI run of commit 97a2b17) runs the awake chain with the extracted cells through a staircase of 1 dB levels at 79 GHz, placed at each corner from the chain's own gain, then across the step on which SAT rose in quarter-dB levels, in each gain mode, and from no input to a level 2 to 3 dB above the trip. The P1dB is taken on the same staircase, whose 2 ns levels read it 0.75 dB lower than the P1dB bench at tt.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| detect_trip: trip less input P1dB, high gain | -6 to 0 dB | -3.79 dB | -3.28 dB | -0.73 dB | -4.69 dB |
+| detect_trip_low: low-gain trip less the high-gain P1dB | -15 to 0 dB | -4.55 dB | -5.79 dB | -5.99 dB | -2.95 dB |
+| detect_response: 2 to 3 dB above the trip | at most 20 ns | 1.07 ns | 1.00 ns | 2.14 ns | 0.68 ns |
+| Input P1dB on the staircase, high gain | | -24.62 dBm | -23.38 dBm | -18.18 dBm | -30.23 dBm |
+| High-gain trip, available at RFIN | | -28.41 dBm | -26.66 dBm | -18.91 dBm | -34.92 dBm |
+| Low-gain trip, available at RFIN | | -29.17 dBm | -29.17 dBm | -24.17 dBm | -33.18 dBm |
+
+At fast_cold, the corner with the most gain, the chain woken from kit buffers holds SAT low for a whole frame of 120 ns with a -40 dBm tone in high gain and with no input in either mode (row detect_quiet). The auto_function bench runs the whole circuit with the sequencer in d_cosim: frame 1 wakes in high gain with an echo 6 dB above the trip, and frame 2 wakes in low gain by itself. At fast_cold frame 2's echo has a gain of 8.33 dB, 0.03 dB from the low-gain small-signal gain of a -45 dBm tone in the same frame (rows auto_function, auto_function_match and auto_first_frame in the CI run of commit 97a2b17). The echo is gated with the frames, as a radar echo lasts only while the transmitter chirps, and the run lasts 304 ns. `make detect` runs both benches at tt and slow_hot, where every one of these rows is met: frame 2 wakes in low gain with a gain of 5.67 dB at tt and 2.48 dB at slow_hot, 0.04 dB from the small-signal gain at both, and SAT stays low through the quiet frames (`make detect DETECT_JOBS=4` at commit b0b17d1, whose circuits are those of 97a2b17). doc/auto_step.png shows the two frames.
+
+| Detector figure | Limit | Figure |
+|---|---|---|
+| High-gain least in-band S21 at tt, against 26.721 dB without the detector | at most 0.2 dB less | 26.602 dB, 0.119 dB less (CI run of commit 97a2b17) |
+| Noise figure at 79 GHz at tt, against 4.2175 dB | at most 0.05 dB more | 4.2176 dB, 0.0001 dB more (same run) |
+| Supply current awake, cell alone | at most 1 mA | 315 uA at tt, 402 uA at fast_cold |
+| Supply current powered down, cell alone, ff, 125 C, 1.26 V | | 26 nA (schematic) |
+| Trip of the cell alone at RFOUT, high gain and low gain | -2.7 to -0.5 dBm, -30.7 to -21.9 dBm | -1.62, -1.37 and -1.62 dBm in high gain and -25.14, -24.21 and -25.77 dBm in low gain at tt, slow_hot and fast_cold |
+
+The cell's figures come from `signoff run signoff/lna_detect.toml` on the drawn cell, extracted, except the powered-down current, from its cell bench at ff, 1.26 V and 125 C on the schematic. The cost on S21 and noise figure compares the sp and noise benches at tt with and without the detector instance. The low-gain threshold does not hold over mismatch: the kit's 10 % area sigma for each npn13G2 unit puts about 3.7 mV of sigma between the detector and its replica, against a threshold of about 1.2 mV, and of the 20 samples of the extracted cell at tt that `make detect-mismatch` runs (in the `make detect` run above), 8 had SAT high already at -28.5 dBm, the staircase's lowest level, 7 never tripped up to -22.5 dBm, and 5 tripped between -28.4 and -22.6 dBm. In the 5 samples whose two trips were both measured, the high-gain trip lay between -1.62 and -1.38 dBm (doc/failures.md). A part like that holds the automatic step in low gain, so the step stands as a function whose low-gain threshold must be trimmed or auto-zeroed before use.
 
 ### Yield
 
@@ -203,14 +231,14 @@ The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 n
 
 `rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model follows the chain closely.
 
-The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from the sign-off run (`signoff run signoff/rostra_lna.toml`, bench model).
+The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from the sign-off run (`signoff run signoff/rostra_lna.toml`, bench model, in the CI run of commit 97a2b17), with the detector on the output section's far end; before the detector the errors were 0.006 to 0.023 dB (doc/failures.md, "Cascade model without the detector").
 
 | Corner | Model S21, high gain | Error | Model S21, low gain | Error | Low-gain NF, model and chain |
 |---|---|---|---|---|---|
-| tt | 27.48 dB | 0.018 dB | 6.19 dB | 0.008 dB | 11.23 and 11.23 dB |
-| slow_cold | 26.01 dB | 0.023 dB | 5.97 dB | 0.012 dB | 10.74 and 10.75 dB |
-| slow_hot | 19.17 dB | 0.020 dB | 3.03 dB | 0.012 dB | 13.55 and 13.56 dB |
-| fast_cold | 33.70 dB | 0.018 dB | 8.83 dB | 0.006 dB | 9.03 and 9.04 dB |
+| tt | 27.31 dB | 0.032 dB | 5.65 dB | 0.049 dB | 11.45 and 11.45 dB |
+| slow_cold | 25.84 dB | 0.022 dB | 5.42 dB | 0.044 dB | 10.98 and 10.99 dB |
+| slow_hot | 18.96 dB | 0.026 dB | 2.48 dB | 0.041 dB | 13.79 and 13.80 dB |
+| fast_cold | 33.56 dB | 0.043 dB | 8.33 dB | 0.053 dB | 9.22 and 9.22 dB |
 
 In high gain the model's noise figure is within 0.002 dB of the chain's. `make model-curves` runs the model at every corner and keeps its RS sweep and its curves from 50 to 110 GHz in build/model, with model_curves.csv for high gain and model_curves_low.csv, in the same columns, for low gain. `make datasheet` plots them with the sign-off run's own curves.
 
@@ -260,10 +288,10 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the four cells, takes lna_ctrl through the stock flow, runs every bench of the single channel and of the two channels and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
-| `make test` | Draws lna_core, lna_core2, lna_filter and lna_step, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
+| `make` | Draws the five cells, takes lna_ctrl through the stock flow, runs every bench of the single channel (but the strong-drive, supply-edge, HBM, quiet-frame and automatic-step benches) and of the two channels and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
+| `make test` | Draws lna_core, lna_core2, lna_filter, lna_step and lna_detect, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the four cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_core2.png, doc/lna_filter.png and doc/lna_step.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
+`make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the five cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_core2.png, doc/lna_filter.png, doc/lna_step.png and doc/lna_detect.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
 
 ## Ports
 
@@ -276,21 +304,25 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | PD | in | 1.2 V CMOS, high powers the chain down |
 | FC | in | 1.2 V CMOS, high shorts the bias feed resistors while the chain wakes |
 | GS | in | 1.2 V CMOS, high selects low gain |
+| SAT | out | 1.2 V CMOS, high while the output level is above the overload threshold of the gain mode, low while PD is high |
 | clk, rst_n, en, gs_req | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, synchronous release), frame enable, gain-step request taken at each wake |
+| auto_gs | in | lna_ctrl: lets the overload policy wake the next frames in low gain, taken at each wake |
+| sat1, sat2 | in | lna_ctrl: each channel's SAT, asynchronous |
 | ch1_en, ch2_en | in | lna_ctrl: channel enables taken at each wake. Hold ch1_en high and ch2_en low for the single chain |
 | pd1, fc1, gs1, ready | out | lna_ctrl: power-down, fast-charge and gain step for the chain, and ready after ten clocks |
 | pd2, fc2, gs2 | out | lna_ctrl: the second channel's outputs, left open with the single chain |
+| ovl1, ovl2 | out | lna_ctrl: each channel's overload flag of the last frame |
 
 The sequencer is described in rtl/README.md.
 
 ## Schematic symbols
 
-You can place the amplifier in an xschem schematic with the symbols in symbols/, one for each top level. Each is a plain box with the RF inputs on the left, the RF outputs on the right, VCC at the top, and VSS and the control pins along the bottom. Its pins are netlisted in exactly the order of the subcircuit's ports. The instance passes no parameters, and ladder keeps its default of 0 (fixed coil loss). Because the symbols have no schematic, xschem writes only their instance lines. Your testbench must therefore include the kit's models and the circuit files: circuits/coil.sp, lna_core.sp, lna_filter.sp, lna_step.sp and rostra_lna.sp, and for two channels lna_core2.sp and rostra_lna_rx2.sp as well.
+You can place the amplifier in an xschem schematic with the symbols in symbols/, one for each top level. Each is a plain box with the RF inputs on the left, the RF outputs on the right, VCC at the top, and VSS and the control pins along the bottom. Its pins are netlisted in exactly the order of the subcircuit's ports. The instance passes no parameters, and ladder keeps its default of 0 (fixed coil loss). Because the symbols have no schematic, xschem writes only their instance lines. Your testbench must therefore include the kit's models and the circuit files: circuits/coil.sp, lna_core.sp, lna_filter.sp, lna_step.sp, lna_detect.sp and rostra_lna.sp, and for two channels lna_core2.sp and rostra_lna_rx2.sp as well.
 
 | Symbol | Subcircuit | Pins in netlist order |
 |---|---|---|
-| symbols/rostra_lna.sym | rostra_lna | RFIN RFOUT VCC VSS IREF PD FC GS |
-| symbols/rostra_lna_rx2.sym | rostra_lna_rx2 | RFIN1 RFOUT1 RFIN2 RFOUT2 VCC VSS IREF1 IREF2 PD1 PD2 FC1 FC2 GS1 GS2 |
+| symbols/rostra_lna.sym | rostra_lna | RFIN RFOUT VCC VSS IREF PD FC GS SAT |
+| symbols/rostra_lna_rx2.sym | rostra_lna_rx2 | RFIN1 RFOUT1 RFIN2 RFOUT2 VCC VSS IREF1 IREF2 PD1 PD2 FC1 FC2 GS1 GS2 SAT1 SAT2 |
 
 To make xschem find them, add the folder to its library path in the xschemrc of your project (or in ~/.xschem/xschemrc), with the path of your clone:
 
@@ -307,19 +339,21 @@ tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of 
 | circuits/lna_core.sp | Q1 to Q4, the master mirror, feed resistors, bypass caps, PD and FC switches |
 | circuits/lna_filter.sp | RS, RP and CF of the resonator |
 | circuits/lna_step.sp | The gain-step switches with their gate and bleed resistors |
+| circuits/lna_detect.sp | The overload detector: detector and replica pair, the two threshold taps, comparator and output inverter, power-down switch |
 | circuits/coil.sp | Lumped coil of Q 15 at 79 GHz, fixed and ladder loss |
 | circuits/rostra_lna.sp | Top level as sections: input, four stages, resonator, output, and the gain step with its DC-block caps |
 | circuits/rostra_lna_rx2.sp | The two-channel top level: two lna_chain instances around lna_core2 on one VCC and VSS |
 | circuits/lna_core2.sp | The two channels' cores, lna_core twice |
 | circuits/lna_ctrl_cosim.sp | The sequencer in ngspice's d_cosim, with kit buffers on pd, fc and gs |
 | flow/lna_ctrl/ | The sequencer's design configuration, constraints and scripts for the stock OpenROAD flow |
-| layout/ | Layout scripts of lna_core, lna_core2, lna_filter and lna_step, their shared kit helpers, and the cell pictures' script |
+| layout/ | Layout scripts of lna_core, lna_core2, lna_filter, lna_step and lna_detect, their shared kit helpers, and the cell pictures' script |
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
-| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, the two-channel decks rx2_*, the HBM discharges (esd_hbm_vss, esd_hbm_vcc and the two channels' esd_hbm_rfin_pair), the strong drive and recovery (overload, overload_lowgain), the power-down and wake-up edges (supply_edge), the two cores' coupling (core2_coupling with core2_loads), the light mismatch bench of `make yield` (yield), and each drawn cell's own bench |
+| benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, the two-channel decks rx2_*, the HBM discharges (esd_hbm_vss, esd_hbm_vcc and the two channels' esd_hbm_rfin_pair), the strong drive and recovery (overload, overload_lowgain), the power-down and wake-up edges (supply_edge), the two cores' coupling (core2_coupling with core2_loads), the light mismatch bench of `make yield` (yield), the overload detector on the chain (detect, detect_quiet) and the whole circuit's automatic gain step (auto_function), and each drawn cell's own bench (the detector's is detect_cell) |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
 | rostra_lna/ | Python measurement code run after each deck (band figures, four-port figures of two channels, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
 | rostra_lna/stress.py | Every rated device of the simulated netlist, its peak stresses over its ratings and the survival level |
 | rostra_lna/overload.py | Recovery of the 79 GHz output and the collector currents after each burst |
+| rostra_lna/detect.py, rostra_lna/detect_cell.py | The detector's trip, P1dB and response on the chain's staircases, the automatic step's figures, and the cell's own trips |
 | rostra_lna/coupling.py, rostra_lna/yield_bench.py | The two cores' coupling figure, and the light mismatch bench's figures |
 | symbols/ | xschem symbols of rostra_lna and rostra_lna_rx2 |
 | tests/ | Python tests, with their ngspice decks in tests/cases |
@@ -373,5 +407,16 @@ The benches of the protection and the ratings add the CPU times below to the sin
 | The new benches together | | 3235 s, 32.6 % of the run's 9928 s of ngspice CPU time (32.2 % in the CI run of commit b7f255b, whose sign-off figures are the same) |
 
 That is more than the 20 % aimed at. The two strong-drive runs take three quarters of it, and the three attempts to make them cheaper without losing their peaks are in doc/failures.md ("CPU time of the strong-drive benches"). The CPU times of loaded runs are inflated: the high-gain strong-drive run took 1493 s with three runs at a time. esd_hbm_rfin_pair adds 89 s to the two-channel run, and core2_coupling a few seconds to lna_core2's.
+
+The benches of the overload detector add the CPU times below to the single channel's sign-off run, read the same way during the CI run of commit 7148580.
+
+| Bench | Corners | CPU time |
+|---|---|---|
+| detect | every corner | 3042 s, 706 to 811 s a corner |
+| detect_quiet | fast_cold | 507 s |
+| auto_function | fast_cold | 444 s |
+| The new benches together | | 3992 s, 18.5 % of the 21637 s of ngspice CPU time that the run had used when the last of them finished |
+
+The strong-drive and low-gain wake-up runs were still going then, so the share of the whole run is lower. In the CI run of commit 97a2b17, read the same way to its end, the three new benches took 4121 s, 17.6 % of the single channel's 23465 s of ngspice CPU time, within the 20 % aimed at, and `bash .ci/run` passed in 89 min 24 s of wall time (570 min of CPU time) on this 8-core machine, with one gs_switch run beside it for its first 22 minutes. That misses the specification's aim of 30 minutes; the strong-drive run at fast_cold alone took 3063 s of CPU. Each chain transient is slower with the detector, which adds some twenty MOS devices to the chain: the strong-drive run at fast_cold passed 36 minutes of CPU, against about 24 before. That CI run failed on the two channels (rx2_function passed its 30-minute default under load, and a planted fault no longer applied), and its wall time is not recorded here. The cell's own configuration, signoff/lna_detect.toml, adds about 5 minutes of wall time beside the others.
 
 The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 42 min 11 s of wall time (245 min of CPU time) on this 8-core machine, at commit b7f255b, against the specification's aim of 30 minutes, which it misses. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).

@@ -15,8 +15,9 @@ RFIN-+-CIN-+-LB1..Q1-LC1-CS1-+-LB2..Q2-LC2-CS2-+-LB3..Q3-LC3-CS3-+--CR--+-LB4..Q
 LC1..LC4 return to D1..D4: VCC --RDk-- Dk, CDk from Dk to VSS
 
 IREF --> master mirror QM (2 units) --RB1..RB4--> F1..F4 (bypass CB1..CB4)
-en, clk, rst_n, ch1_en, ch2_en, gs_req --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
+en, clk, rst_n, ch1_en, ch2_en, gs_req, auto_gs --> lna_ctrl (clock gated) --> kit buffers --> pd1, fc1, gs1 to PD, FC, GS
 GS --> lna_step: NMOS shunts at N2 and N3 (behind DC-block caps CG2, CG3) and at N4
+RFOUT --> lna_detect (threshold by GS, off with PD) --> SAT --> lna_ctrl sat1 --> ovl1, and the gain decision
 ```
 
 Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector coil LCk to VCC, a series coupling cap CSk, and on its input a shunt coil LBk from the base-side node Nk to the feed node Fk. The bypass cap CBk at Fk is the RF ground of LBk. An R-C stabilising pair (rppd across cap_cmim) sits in series with each base. The interstage network between two stages is therefore a shunt coil, a series cap and a shunt coil, a high-pass pi. LCk returns to the stage's decoupled node Dk rather than to VCC.
@@ -29,6 +30,7 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 | lna_core | circuits/lna_core.sp | Q1 to Q4, the master mirror QM with its base-compensation resistor RBM, RB1 to RB4, CB1 to CB4, the master bypass CM, the PD and FC switches and the FC inverter | yes, by layout/lna_core.py |
 | lna_filter | circuits/lna_filter.sp | RS, RP and CF of the resonator (the coil LF is outside) | yes, by layout/lna_filter.py |
 | lna_step | circuits/lna_step.sp | The gain-step switches: three NMOS shunts to VSS with their gate resistors, and the bleed resistors of the two DC-blocked drains | yes, by layout/lna_step.py |
+| lna_detect | circuits/lna_detect.sp | Overload detector on RFOUT: the detector and replica pair QD and QR with its collector mirror, the two threshold dividers and tap switches, two gain stages, the output inverter, the supply switch and the wake-up hold of SAT | no (rostra_lna.sp includes it, with wire loads at the top level) |
 | coil | circuits/coil.sp | Lumped coil or line with Q of 15 at 79 GHz in two variants, a fixed series R = 2 pi 79 GHz L / 15, and a ladder L1 + (L2 across R2) whose resistance rises about as the square root of frequency | never |
 | rostra_lna_rx2 | circuits/rostra_lna_rx2.sp | Two channels: two lna_chain instances around lna_core2 on one VCC and VSS | no |
 | lna_core2 | circuits/lna_core2.sp | The two channels' cores, lna_core twice, with a VSS guard between them | yes, by layout/lna_core2.py |
@@ -53,13 +55,17 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 | PD | rostra_lna | in | 1.2 V CMOS, high powers the chain down |
 | FC | rostra_lna | in | 1.2 V CMOS, high shorts RB1 to RB4 |
 | GS | rostra_lna | in | 1.2 V CMOS, high selects low gain |
+| SAT | rostra_lna | out | 1.2 V CMOS, high while the output is above the overload threshold of the gain mode, low while PD is high. Drives a sg13g2_buf_1 input and about 10 fF of wire. The two-channel IP has SAT1 and SAT2 |
 | clk | lna_ctrl | in | 100 MHz |
 | rst_n | lna_ctrl | in | Asynchronous assert, synchronous release |
 | en | lna_ctrl | in | Frame enable, synchronous to clk |
 | gs_req | lna_ctrl | in | Gain-step request, synchronous to clk, taken at the wake edge of each frame |
+| auto_gs | lna_ctrl | in | Lets the overload policy step the gain, synchronous to clk, taken at the wake edge of each frame |
+| sat1, sat2 | lna_ctrl | in | Each channel's SAT, asynchronous |
 | ch1_en, ch2_en | lna_ctrl | in | Channel enables, synchronous to clk, taken at the wake edge of each frame. The single chain is channel 1 |
-| pd1, fc1, gs1, pd2, fc2, gs2 | lna_ctrl | out | pdk = not awake, high all frame in a channel not enabled at the wake edge. fck high for FC_CYCLES clocks after the wake edge. gsk = gs_req as registered at the wake edge, low while pdk is high |
+| pd1, fc1, gs1, pd2, fc2, gs2 | lna_ctrl | out | pdk = not awake, high all frame in a channel not enabled at the wake edge. fck high for FC_CYCLES clocks after the wake edge. gsk = gs_req or (auto_gs and the policy's hold) as registered at the wake edge, low while pdk is high |
 | ready | lna_ctrl | out | High WAKE_CYCLES clocks after the wake edge, in a frame with no channel enabled too |
+| ovl1, ovl2 | lna_ctrl | out | Each channel's overload flag of the last frame, from the second edge after its end until the second edge after the end of the next |
 
 lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with every kit cell at transistor level and the clock running.
 
@@ -173,9 +179,11 @@ Every device of the chain is held to the minimum ratings of the kit's SG13G2 Pro
 | npn13G2 | VCE with the base held only by an off or turning-off mirror | 1.4 V (BVCEO) | HBT |
 | sg13_lv_nmos, sg13_lv_pmos | gate-source and gate-drain | 1.65 V | NMOS |
 | sg13_lv_nmos, sg13_lv_pmos | drain-source | 2.0 V (BVDSS) | NMOS |
+| sg13_hv_nmos, sg13_hv_pmos | gate-source and gate-drain | 3.3 V, stated for gates of at least 0.6 um (HV-NMOS) and 0.5 um (HV-PMOS) and applied as it stands to the detector's 0.45 um switches | HV-NMOS, HV-PMOS |
+| sg13_hv_nmos, sg13_hv_pmos | drain-source | 5.3 V (BVDSS) | HV-NMOS, HV-PMOS |
 | cap_cmim | across the plates | 15 V | MIM Capacitor |
 
-The stress measurement (rostra_lna.stress) reads the netlist that the run simulated, flattens it and lists every npn13G2, cap_cmim and lv MOS device of the chain with the names that ngspice gives its nodes, so no device can be left out by hand. It takes each device's peak of every quantity above from the run's raw file, over the whole run or a window, and prints the worst peak over its rating (stress_ratio) with the device that sets each class's worst. Every lv MOS of the bench is rated, the kit standard cells that hold or drive PD, FC and GS among them, because they sit on the chain's own rails. The supply pad cell that stands in for the transceiver's clamp is built of thick-oxide (hv) devices, which the measurement does not list, and belongs to the transceiver.
+The stress measurement (rostra_lna.stress) reads the netlist that the run simulated, flattens it and lists every npn13G2, cap_cmim, lv MOS and hv MOS device of the chain with the names that ngspice gives its nodes, so no device can be left out by hand. It takes each device's peak of every quantity above from the run's raw file, over the whole run or a window, and prints the worst peak over its rating (stress_ratio) with the device that sets each class's worst. Every lv MOS of the bench is rated, the kit standard cells that hold or drive PD, FC and GS among them, because they sit on the chain's own rails. The detector's supply switches are thick-oxide (hv) devices and are held to the thick-oxide ratings. The supply pad cell that stands in for the transceiver's clamp in the HBM benches is built of hv devices too, which the measurement rates as well, though the clamp belongs to the transceiver.
 
 ### Human-body model
 
@@ -211,6 +219,76 @@ When the chain is powered down or woken, each base is held by nothing but a mirr
 ### Yield
 
 `make yield` runs 100 fixed-seed mismatch samples at tt, slow_hot and fast_cold of the single channel's least in-band S21, S11, k, rejection, noise figure at 79 GHz and gain step on a light S-parameter bench (one feed, one coil model), and 100 samples of the two channels' gain and phase match at tt. The datasheet records each figure's mean, sigma, worst sample and count beyond its limit. The phase match is out of reach over the mismatch samples (the kit draws each npn13G2 unit's area with a 10 % sigma), so its sigma tells a receiver the calibration range it needs.
+
+## Overload detector and automatic gain step
+
+A close-in reflection (the bumper fascia, a target within a metre) reaches the high-gain input P1dB, which is -29.2 dBm at fast_cold. The receiver chooses the gain step for each frame through gs_req, but it cannot tell that the chain compressed in the frame before. Each channel therefore gets an overload detector at its output, and lna_ctrl can take the low-gain setting for the next frames by itself, as the receive saturation monitors of radar transceivers do.
+
+### Detector
+
+A 74 fF cap_cmim taps RFOUT onto the base of QD, which forms an emitter-coupled pair with the replica QR, the same npn13G2 unit at the same bias without RF. Their collectors meet in a PMOS mirror, so CD falls below CR once QD carries more current than QR. RF of amplitude A on QD's base raises its mean current by I0(A/VT), and QD's base sits k VBE below QR's, so the pair balances where VT ln I0(A/VT) = k VBE. k comes from taps on two dividers between VCCD and the common emitter E, which span QR's own VBE. At the low threshold the detector works in its square-law region (VT ln I0 is about A^2/4VT, a few mV), so the offset must fall with temperature as 1/T. An offset proportional to VBE follows most of that, while a ratio of VT (a PTAT offset) would move the low threshold by 4.6 dB from -40 to 125 C. The tap switches carry only QD's base current, and MSR repeats their drop in QR's base. The high-gain tap TH has a divider of its own with a fifth of the resistance, so that QD's base falls to it quickly when GS falls, before the chain's gain has risen. From the 100 kohm divider it took about 2 ns, and SAT rose for 1.2 ns with a -40 dBm tone at fast_cold. Two tail-less gain stages turn CD against CR into a logic level, and an inverter drives SAT.
+
+```
+RFOUT --CC--> detector --+
+                          +--> comparator --> inverters --> SAT --> lna_ctrl (sat1, sat2)
+replica --> threshold ---+        ^
+                 ^                |
+                 GS (low gain selects the lower threshold)      PD powers all down, SAT low
+```
+
+PD opens the switch that feeds VCCD, and so every branch of the detector. The switch is a thick-oxide sg13_hv_pmos of 200 um by 0.45 um, which drops about 30 mV at slow_hot and leaks 15 nA at ff, 125 C and 1.26 V, where an lv PMOS of the same drop leaked about 0.11 uA. A thick-oxide NMOS under MN9, gated by VCCD, cuts that stage's leakage from VCC while the detector is off. While PD is high, MPO and MP9 hold SAT low. MPO lets go through RPD and CPD about 10 ns after the wake edge, which covers the pair's own start and the supply's ringing while the chain wakes. CR gives QR's base the time constant that CC gives QD's, so a step of the supply moves both bases alike.
+
+The two thresholds follow from the chain's figures at 79 GHz on the detect bench's staircase. In high gain SAT must rise between 6 dB below the input P1dB and the P1dB itself. The output level at the P1dB is +1.5 dBm at tt and +2.2 dBm at fast_cold but only -0.46 dBm at slow_hot, so the trip must lie between -2.8 dBm (fast_cold) and -0.46 dBm (slow_hot) at RFOUT at every corner, and the high tap puts it at about -2.1 dBm on the schematic. In low gain the chain's gain is lower by the step (21.7 dB at tt, 16.5 dB at slow_hot, 25.2 dB at fast_cold), and SAT must rise between 15 dB below the high-gain P1dB and the P1dB. That is -30.7 to -21.9 dBm at RFOUT at every corner, and the low tap puts it at about -25.6 dBm. The extracted cell trips about 0.5 dB above its schematic in both modes.
+
+| Figure, cell alone | tt | slow_cold | slow_hot | fast_cold | fast_hot | Limit |
+|---|---|---|---|---|---|---|
+| Trip in high gain, dBm at RFOUT, schematic | -2.13 | -1.88 | -1.92 | -2.13 | -2.38 | |
+| Trip in high gain, dBm at RFOUT, extracted | -1.62 | | -1.37 | -1.62 | | -2.7 to -0.5 |
+| Trip in low gain, dBm at RFOUT, schematic | -25.67 | -25.86 | -24.90 | -26.32 | -25.85 | |
+| Trip in low gain, dBm at RFOUT, extracted | -25.14 | | -24.21 | -25.77 | | -30.7 to -21.9 |
+| Current awake, uA | 314 | 250 | 246 | 401 | 379 | at most 1000 |
+| Current powered down, nA, schematic | 0.14 | | 4.3 | | 25.8 | |
+
+The trips come from benches/detect_cell.sp, which feeds the cell from a 50 ohm source into a 50 ohm load, so the available power is the power at RFOUT, in 0.25 dB steps held 2 ns each (`signoff run signoff/lna_detect.toml` for the extracted cell, with a configuration of the same bench at the five corners for the schematic). The fast_hot corner (ff, 1.26 V, 125 C) gives the power-down current.
+
+The detector's output settles in about 0.1 ns after a step of RF level. From no RF to a level 3 dB above the trip, SAT rises after 0.36 ns in high gain and 1.6 ns in low gain on the cell at tt. The comparator has no hysteresis, because its own nodes filter the 79 GHz ripple. With a level held at the trip for 20 ns, the ripple is about 9 mV peak to peak at CD and 27 mV at O9, and SAT moves by 11 mV without a second edge.
+
+The detector costs the chain the coupling's load on the output match. Its budget is 0.2 dB of the high-gain least in-band S21 at tt and 0.05 dB of the noise figure, which the protection left free (26.72 dB against the 26.3 dB of highgain_gain_typical, 4.218 dB against 4.6 dB). The first cut took 0.099 dB of S21 and 0.0002 dB of noise figure, and 0.31 dB of the low-gain S21, where QD draws more current. Awake it draws about 0.3 mA.
+
+Each npn13G2 unit's area is drawn with a 10 % sigma in the kit's mismatch model, which gives QD and QR a VBE difference of about 3.7 mV sigma against the 1.2 mV offset of the low threshold. The low threshold therefore does not hold over mismatch (doc/failures.md), and needs an offset cancelled while the chain wakes, or a trim, before it does. The high threshold of the first cell held within 0.24 dB over the same samples.
+
+### Policy
+
+The sequencer keeps one sticky flag for each channel. A flag is armed once ready has risen in a frame in which its channel is awake, is set asynchronously by satk, and is cleared at the wake edge of the next frame, so a pulse of sat shorter than a clock period or one in the last clock cycle of a frame is kept, and the wake-up transients before ready are ignored. Each flag is synchronised to the gated clock by two flops, the second of which is ovlk itself, and the clock gate stays open for three edges after the frame end, so that the last frame's flag is registered before the clock stops. ovl1 and ovl2 show each channel's flag of the last frame, from the second edge after its end until the second edge after the end of the next. en must stay low for at least four clocks between frames, or the next frame wakes before the decision has taken the ended frame's flags.
+
+One decision drives both channels, so that they never run in different modes and their gain and phase match holds. At the end of each frame in which a channel was awake, overload is the OR of the awake channels' flags. Overload sets a hold state and clears a count of quiet low-gain frames. A quiet frame in low gain counts one, and after HOLD_FRAMES (4) of them in a row the hold clears. A quiet frame in high gain clears it too. A frame with no channel awake changes nothing. auto_gs is registered at the wake edge, as gs_req is, and each awake channel wakes with gs = gs_req or (auto_gs and hold). With auto_gs low, gs_req rules as before.
+
+In low gain the detector compares against the lower threshold, so the flag of a low-gain frame says that the same echo would compress a high-gain frame. A steady close-in echo keeps the chain in low gain and compresses exactly one high-gain frame, the first.
+
+| Port | Block | Direction | Description |
+|---|---|---|---|
+| SAT (SAT1, SAT2) | rostra_lna (rostra_lna_rx2) | out | Detector output, 1.2 V CMOS, high while the output level is above the threshold that GS selects, low while PD is high |
+| sat1, sat2 | lna_ctrl | in | Asynchronous |
+| auto_gs | lna_ctrl | in | Synchronous to clk, taken at the wake edge |
+| ovl1, ovl2 | lna_ctrl | out | Each channel's flag of the last frame |
+
+### Benches and rows of the detector
+
+The trip is measured on the whole chain with the detector, on one run of the bench detect at each corner (trapezoidal integration with KLU, which runs this chain about twice as fast as gear). A staircase of 19 levels at 79 GHz in steps of 1 dB, each held for 2 ns, is placed from the chain's own small-signal gain at 79 GHz, taken by an .ac analysis at the start of the run, so that it reaches from 11 dB below to 7 dB above the input P1dB that an output P1dB of +1 dBm would give (the output P1dB is 0 to +2.5 dBm over the corners). The post measures the input P1dB on that staircase and fails unless it reaches from 9 dB below the P1dB to 3 dB above. A second staircase then crosses the 1 dB step on which SAT rose in steps of 0.25 dB, each held for 1 ns, from 0.5 dB below it, and the trip is the middle of the quarter-dB step on which SAT rose there. detect_trip_db is the trip less the P1dB, between -6 and 0 dB. In low gain the staircase is placed about the level at which the chain's low-gain gain puts -25.5 dBm at RFOUT, from 9 dB below to 9 dB above, and detect_trip_low_db is its trip less the high-gain P1dB of the same run, between -15 and 0 dB. A fifth transient starts from no input and steps to 2 dB above the 1 dB step on which SAT rose, which is between 2 and 3 dB above the trip, and detect_response_ns is the time from the start of that level until SAT rises, at most 20 ns. All three rows run in CI at every corner. The P1dB of the staircase is read over the second half of each 2 ns level, so the chain's bias has less time to settle than on the P1dB bench, which holds each level for 8 ns. At fast_cold it reads -29.6 dBm against the P1dB bench's -29.2 dBm.
+
+detect_quiet wakes the chain at fast_cold, the corner with the most gain, from kit buffers on PD and FC, and holds it for 120 ns (the sequencer's ready after ten clocks and two clocks armed) three times: with a -40 dBm tone in high gain, and with no input in each mode. It is 1 if SAT reaches half the supply in any of them. auto_function runs the whole circuit with lna_ctrl in d_cosim at fast_cold: frame 1 wakes in high gain with a 79 GHz tone 6 dB above the trip, and frame 2 must wake in low gain by itself, with its tone gain at least 0 dB and within 1 dB of the low-gain small-signal gain, which a -45 dBm tone gives at the end of the same frame. The echo is gated with the frames, as a radar echo lasts only while the transmitter chirps, so the run of 310 ns carries 65 ns of tone. `make detect` runs both at tt and slow_hot as well. The detector cell has a configuration of its own (signoff/lna_detect.toml, kind analog) whose rows hold the extracted cell's trip levels, from a 50 ohm source at 79 GHz, in both modes.
+
+| Figure | Limit | Plan at typical | Allowance |
+|---|---|---|---|
+| High-gain least in-band S21 at tt | at most 0.2 dB less than 26.72 dB | coupling of a few fF on RFOUT | |
+| Noise figure at 79 GHz at tt | at most 0.05 dB more than 4.218 dB | | |
+| Trip in high gain, against the input P1dB | -6 to 0 dB | about -3.5 dB | 2.5 dB each way |
+| Trip in low gain, against the high-gain input P1dB | -15 to 0 dB | about -7 dB | 2.3 dB to the corners' window |
+| Response, 3 dB above the trip | at most 20 ns | a few ns | |
+| Current, awake and powered down | at most 1 mA and inside the 5 uA row | a few hundred uA, under 0.3 uA | |
+| CPU of the new benches | at most 20 % of the single channel's sign-off run | the staircases at every corner, quiet and auto_function at fast_cold | |
+
+The detector is drawn as a leaf cell, lna_detect, by layout/lna_detect.py, and every chain row is met with it extracted.
 
 ## Bias and wake-up
 
@@ -256,7 +334,7 @@ The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter ben
 | step (lna_step alone) | deck, each drain of the drawn cell driven at 79 GHz with GS high and low | ron_d2_ohm to ron_d4_ohm, coff_d2_ff to coff_d4_ff |
 | mirror (lna_core alone) | deck, transient of the drawn core with each base fed through its stabilising rppd | mirror_error_pct |
 | filter (lna_filter alone) | deck, the drawn branch with its coil through a 50 ohm port, and the cell's own RS, RP, CF and terminal capacitance measured at its ports | branch_error_pct against the closed form |
-| model | command, one deck of its own: each section's two-port both ways and its .noise at six source impedances, the filter's elements and the whole chain at the same corner, in both modes, cascaded in scikit-rf with the closed-form resonator | s21_error_db, lowgain_s21_error_db, model_rejection_db |
+| model | command, one deck of its own: each section's two-port both ways and its .noise at six source impedances (the output section with the overload detector on its far end, as on RFOUT), the filter's elements and the whole chain at the same corner, in both modes, cascaded in scikit-rf with the closed-form resonator | s21_error_db, lowgain_s21_error_db, model_rejection_db |
 | ctrl | command, Icarus, no corners | failures, unknown_outputs |
 | flow | command, stock OpenROAD flow, no corners | setup_slack_ns, hold_slack_ns, route_violations |
 
@@ -266,6 +344,8 @@ Each stage's own two-port is cut at the interstage nodes N1 to N5 (N4 and N4B ar
 
 lna_core, lna_filter and lna_step are drawn by short scripts (layout/lna_core.py, layout/lna_filter.py and layout/lna_step.py, with layout/kit.py) from the kit's fixed npn13G2 cell and its PCells, with the wires drawn by hand. In lna_core the HBTs stand in two rows of nine units at the fixed cell's pitch. Row A holds Q1, one unit of QM and Q2, and row B holds Q3, the other unit of QM and Q4, so every stage has a mirror unit beside it in the same orientation. The bias resistors and switches sit between the rows, and the bypass plates above and below. Each cell has its own configuration of kind analog (DRC, LVS, extraction and one row on the cell alone), and the chain's configuration simulates every drawn cell from its extracted netlist (capacitance only), without the estimated wire loads that stood for the core's wiring. The coils, the section caps and the decoupling stay schematic.
 
+The overload detector lna_detect (layout/lna_detect.py) is drawn the same way. QD and QR stand side by side at the fixed cell's pitch in the same orientation, with the emitter bar between them, CE centred below and RBD and RBR mirrored beside them. RF reaches the cell on CC's top plate (TopMetal1), at the end of the cell away from SAT, and CC's bottom plate comes down to QD's base through a stack beside RBD. The MOS devices stand in one row above a channel of Metal3 tracks, one a net, and reach it on Metal2, while the transistor pair and the resistors reach it from below on Metal4. The bent rppd resistors have legs drawn so that both LVS and the kit's model are within 0.6 % of the schematic's length. The cell is checked on its own by `signoff run signoff/lna_detect.toml` (DRC, LVS, extraction and the awake supply current).
+
 ## Steps
 
 1. The whole chain at typical, every bench, the measurement code with tests, the configuration with the typical function row met, and one run of sp and noise at slow_hot outside CI.
@@ -274,3 +354,4 @@ lna_core, lna_filter and lna_step are drawn by short scripts (layout/lna_core.py
 4. The gain step: the switches on the sp bench, gs_req through the sequencer with its testbench and flow, the cell lna_step drawn, the low-gain rows at every corner, the model in both modes, and the ground tolerance.
 5. The second receive channel: the two-channel top level and its benches, lna_ctrl with per-channel outputs through the flow again, lna_core2 drawn, the two-channel configuration at every corner and in mismatch, and xschem symbols of both IPs.
 6. Protection and ratings: LESD at RFIN against the kit's diode pair on the sp bench, the input match retuned, the HBM benches with the kit's supply clamp, the strong-drive, recovery and supply-edge benches, the device stress measurement, the absolute maximum ratings, and the yield run.
+7. Overload detector and automatic gain step: lna_detect on the sp, noise and cell benches, the sticky flags and the policy in lna_ctrl with its testbench and flow, the staircase, quiet and whole-circuit benches, and lna_detect drawn.

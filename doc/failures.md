@@ -226,3 +226,39 @@ Gear integration at reltol 1e-4 took 1.4 times the time points of the trapezoida
 ## Gain-step switching time after the N2 stack
 
 With the N2 stack the gs_switch bench (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt`) failed: "tone not settled: it moves 2.5 dB inside its last 1 ns". The tone was settled. The low-gain span was taken up to GS's half crossing on its fall, and the wider stack starts to open while GS is still above half, so the span's last window held the start of the next transition. The span now ends where GS leaves 95 % of its high level (tests/test_settling.py has that case), and the bench holds each state for 8 ns, because the tone now settles 1.9 ns after a rising GS edge, where it took 1.2 ns with the single switch.
+
+## Overload detector: first topologies
+
+An emitter follower as the detector with an lv PMOS comparator had too little static gain, and the comparator's offset of up to 3 mV stood against a low-gain threshold of 1.3 mV, so a 2 ns step read 1 to 2 dB late. The detector is now an emitter-coupled pair (QD with RF, the replica QR without) whose collectors meet in a PMOS mirror. An offset placed above the replica's emitter starved the comparator's tail at slow_hot and slow_cold, so the threshold is now a shift of QD's base below QR's. A PTAT offset, the usual choice for a detector, would have moved the low trip by 4.6 dB over -40 to 125 C, because at the low threshold the detector is square-law and its output falls as 1/T. The offset is therefore a fraction of VBE, taken from a divider across QR's own base-emitter junction.
+
+## Overload detector: slow comparison node and base currents
+
+The comparison node took 4 to 7 ns to settle, through a Miller effect across QD's base resistor and the self-heating of two HBTs at unequal collector voltages, so the trip depended on how long a level was held by 1.5 dB. RX across the mirror holds CD within a few mV of CR near the threshold, and the second stage's input device drains into a diode, so the node settles in about 0.1 ns. The base current of QD through its tap switch moved the low trip by 2 dB at slow_hot, and a dummy switch MSR in the replica's base path now matches it.
+
+## Overload detector: glitches at the wake edge and at GS edges
+
+On the chain, SAT reached 0.52 V at the wake edge (0.67 V on the cell alone), because the last gain stage's output started at 0 V while the supply rang. MP9, on VCC, now holds that node high while the detector is powered down. A cap on the high-gain tap against the switches' charge injection slowed the move to that tap, and SAT rose for 5 ns when GS fell with a tone at the output. The high-gain tap now has a divider of its own with a fifth of the resistance. At a low-gain wake at fast_cold the supply's ringing lifted QD's base 3 mV above QR's for 2 ns and SAT rose: CR gives QR's base the time constant that CC gives QD's. CR in turn caused a start-up glitch on the cell bench's bare feed, and RPD and CPD now hold SAT low for about 10 ns after the wake edge.
+
+## Overload detector: high threshold above slow_hot's output P1dB
+
+The first high-gain threshold sat at -0.4 dBm at RFOUT on the extracted cell, from an output P1dB of +1 to +3 dBm. On the detect bench's staircase the output P1dB at slow_hot is only -0.45 dBm (input P1dB -18.15 dBm, gain 18.7 dB), and detect_trip read +0.24 dB at slow_hot, above its limit of 0 (`signoff sim signoff/rostra_lna.toml detect --corner slow_hot`). The high tap now puts the threshold at -2.1 dBm on the schematic, inside the window of -2.75 to -0.43 dBm that the four corners leave.
+
+## Power-down current with the overload flags and two detectors
+
+The sequencer with its first overload logic drew 5.54 uA in the power-down bench at fast_cold (125 C, 1.26 V). Measuring each cell's supply current showed the flip-flops at 69 to 87 nA each, the clock gate at 1.39 uA and the input buffers at about 19 nA each. ovlk became the second synchroniser stage itself, the quiet count is updated at the frame end and overridden at the third edge, and the flow buffers only the outputs, which took the bench to 4.78 uA. With the first detector, whose 28 um lv PMOS header leaked about 0.11 uA of the cell's 0.22 uA powered down, rx2_powerdown read 5.19 uA against 5 uA (`signoff sim signoff/rostra_lna_rx2.toml rx2_powerdown --corner fast_cold`). An lv PMOS leaks about 39 nA per 10 um at 125 C, ff, for L = 0.18 um, and its ratio of on-current to leakage hardly improves with length, while a thick-oxide sg13_hv_pmos leaks about 0.8 nA per 10 um and passes 12.5 uA per 10 um at ss with a 30 mV drop. The header is now a thick-oxide sg13_hv_pmos of 200 um by 0.45 um. A thick-oxide NMOS of 80 um under MN9, gated by VCCD, stops that stage leaking from VCC, because a 12 um footer (10 mV drop) raised the low-gain trip by 0.7 dB at slow_hot, and a footer shared by MN7, MN8 and MN9 let MN9's leakage flow back through MN8 and MPO (53 nA). The output inverter's PMOS was lengthened with its NMOS narrowed, since a weak PMOS alone lowered the inverter's threshold by 70 mV and raised the low trip by about 0.6 dB. The cell now draws 26 nA powered down at ff, 125 C and 1.26 V (schematic), and rx2_powerdown reads 4.96 uA, 0.04 uA inside its limit (`signoff sim signoff/rostra_lna_rx2.toml rx2_powerdown --corner fast_cold`, before the sign-off run).
+
+## Overload detector's low threshold over mismatch
+
+The kit draws each npn13G2 unit's area with a 10 % sigma, which puts about 3.7 mV of sigma between QD and QR, while the low-gain threshold is a shift of about 1.2 mV. Over 10 mismatch samples at tt on the extracted cell (`signoff sim signoff/lna_detect.toml cell --corner tt --samples 10`, the cell before the high threshold moved), 4 samples had SAT high at -28.5 dBm, the lowest level of the low-gain staircase, 3 never tripped up to -22.5 dBm, and 3 tripped at -26.1, -27.7 and -28.2 dBm. The high threshold held within -0.38 and -0.62 dBm. A sample whose SAT is high with no input holds the automatic step in low gain for good. Nothing in the cell can close this: the signal at the low threshold is 16.8 mV at RFOUT, so the square-law output is about 2.7 mV. An offset cancelled while the chain wakes, before ready, when no echo is present, is the remedy. `make detect-mismatch` runs the drawn cell over 20 samples at tt: 8 had SAT high at -28.5 dBm, 7 never tripped up to -22.5 dBm, and 5 tripped between -28.4 and -22.6 dBm (`make detect DETECT_JOBS=4` at commit b0b17d1).
+
+## CPU time of the detector's benches
+
+The detector's benches run the awake chain with a 79 GHz tone, and every nanosecond of tone in compression costs seconds of CPU, more now that the detector adds some twenty MOS devices to each chain transient. The first automatic-step bench, with gear integration and 48 ns of echo over a 308 ns run, had not finished after 30 minutes of CPU at fast_cold, while the same deck with no echo took 165 s (`signoff sim signoff/rostra_lna.toml auto_function --corner fast_cold` and copies of its run deck, several runs at a time on this 8-core machine). Attempts, in order: trapezoidal integration with KLU in place of gear (kept, as in the staircases); the echo gated to 6 ns in frame 1 and 13 ns in frame 2 with the run cut to 304 ns (kept); and a tolerance of 1e-3 in the quiet frame alone, whose row asks only whether SAT rises, with about 6 dB between the tone at RFOUT and the threshold (kept). The staircases keep reltol 1e-4, because their P1dB and gains are rows. The share that the new benches take of the single channel's sign-off run is in the README (Run times).
+
+## Strong-drive and supply-edge runs without the detector's nodes
+
+The benches overload, overload_lowgain and supply_edge save only the nodes of rated devices, to keep their raw files small, and the list was not extended when the detector joined the chain. The stress measurement reads the netlist that was simulated, so it lists the detector's devices, and it stops with "the run did not save the nodes ..." when a node of a rated device is missing from the raw file (tests/test_stress.py, test_missing_node_fails). The single channel's sign-off failed on its rows in the CI run of the commit that added the detector's response check, whose printed part did not name the rows, and the missing nodes were found while looking for the cause. The three benches now also save the detector's 17 nodes, by the names of its extracted cell, and the check that failed is the one that caught it.
+
+## Cascade model without the detector
+
+When the detector joined the chain at RFOUT, the model's sections still ended at the output network, so the cascade left out the detector's tap while the whole chain beside it carried it. The model's S21 at 79 GHz then stood 0.09 to 0.19 dB above the chain's in high gain and about 0.32 dB in low gain (bench model in the CI run of commit 77c97e7), inside the 1.5 dB limit but ten to forty times the error before. The output section now carries the detector on its far end, as the chain does, and the error at tt is 0.032 dB in high gain and 0.049 dB in low gain (`signoff sim signoff/rostra_lna.toml model --corner tt`).
