@@ -477,7 +477,7 @@ The chain as landed with its second channel was run again outside the project (a
      - moderate
      - Strong drive was held to no rating. At fast_cold in high gain a +5 dBm tone swung Q4's collector from 0.28 to 2.70 V against its emitter, and the open N2 switch's drain from -0.92 to +1.88 V. In low gain at +10 dBm the closed N2 switch's gate-source reached 1.72 V (1.65 V rating).
      - The N2 switch of lna_step is stacked (see Strong drive in the README), and the survival, recovery and supply-edge benches hold every device to its rating.
-     - Rows survival and lowgain_survival (+10 and +5 dBm at fast_cold, run; the N2 stack's upper gate reads 1.653 V at +10 dBm in low gain), overload_recovery and lowgain_overload_recovery (41.4 and 41.1 ns, run), vce_edge_max at every corner (1.32 V at fast_cold, run), and ``make stress`` at tt and slow_hot (README, Strong drive and the supply edges).
+     - Rows survival and lowgain_survival (+10 and +5 dBm at fast_cold, run; the N2 stack's upper gate reads 1.654 V at +10 dBm in low gain), overload_recovery and lowgain_overload_recovery (41.4 and 41.1 ns, run), vce_edge_max at every corner (1.32 V at fast_cold, run), and ``make stress`` at tt and slow_hot (README, Strong drive and the supply edges).
    * - LR3
      - moderate
      - core2_current_match could not fail where LVS passes. The extraction carries capacitance only, so the extracted DC currents equal the schematic's, and the row read 0 % at every corner by construction.

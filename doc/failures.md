@@ -249,7 +249,7 @@ The sequencer with its first overload logic drew 5.54 uA in the power-down bench
 
 ## Overload detector's low threshold over mismatch
 
-The kit draws each npn13G2 unit's area with a 10 % sigma, which puts about 3.7 mV of sigma between QD and QR, while the low-gain threshold is a shift of about 1.2 mV. Over 10 mismatch samples at tt on the extracted cell (`signoff sim signoff/lna_detect.toml cell --corner tt --samples 10`, the cell before the high threshold moved), 4 samples had SAT high at -28.5 dBm, the lowest level of the low-gain staircase, 3 never tripped up to -22.5 dBm, and 3 tripped at -26.1, -27.7 and -28.2 dBm. The high threshold held within -0.38 and -0.62 dBm. A sample whose SAT is high with no input holds the automatic step in low gain for good. Nothing in the cell can close this: the signal at the low threshold is 16.8 mV at RFOUT, so the square-law output is about 2.7 mV. An offset cancelled while the chain wakes, before ready, when no echo is present, is the remedy. `make detect-mismatch` runs the drawn cell over 20 samples at tt: 8 had SAT high at -28.5 dBm, 7 never tripped up to -22.5 dBm, and 5 tripped between -28.4 and -22.6 dBm (`make detect DETECT_JOBS=4` at commit b0b17d1).
+The kit draws each npn13G2 unit's area with a 10 % sigma, which puts about 3.7 mV of sigma between QD and QR, while the low-gain threshold is a shift of about 1.2 mV. Over 10 mismatch samples at tt on the extracted cell (`signoff sim signoff/lna_detect.toml cell --corner tt --samples 10`, the cell before the high threshold moved), 4 samples had SAT high at -28.5 dBm, the lowest level of the low-gain staircase, 3 never tripped up to -22.5 dBm, and 3 tripped at -26.1, -27.7 and -28.2 dBm. The high threshold held within -0.38 and -0.62 dBm. A sample whose SAT is high with no input holds the automatic step in low gain for good. Nothing in the cell can close this: the signal at the low threshold is 16.8 mV at RFOUT, so the square-law output is about 2.7 mV. An offset cancelled while the chain wakes, before ready, when no echo is present, is the remedy. `make detect-mismatch` runs the drawn cell over 20 samples at tt: 7 had SAT high at -28.5 dBm, 7 never tripped up to -22.5 dBm, 5 tripped between -28.4 and -22.6 dBm, and sample 10 gave no figure, as its transient found no operating point (timestep too small) (`make detect DETECT_JOBS=4` at commit e13d040). An earlier run of the same circuits on another machine of this kind had 8 samples with SAT high and all 20 simulated.
 
 ## CPU time of the detector's benches
 
@@ -261,4 +261,4 @@ The benches overload, overload_lowgain and supply_edge save only the nodes of ra
 
 ## Cascade model without the detector
 
-When the detector joined the chain at RFOUT, the model's sections still ended at the output network, so the cascade left out the detector's tap while the whole chain beside it carried it. The model's S21 at 79 GHz then stood 0.09 to 0.19 dB above the chain's in high gain and about 0.32 dB in low gain (bench model in the CI run of commit 77c97e7), inside the 1.5 dB limit but ten to forty times the error before. The output section now carries the detector on its far end, as the chain does, and the error at tt is 0.032 dB in high gain and 0.049 dB in low gain (`signoff sim signoff/rostra_lna.toml model --corner tt`).
+When the detector joined the chain at RFOUT, the model's sections still ended at the output network, so the cascade left out the detector's tap while the whole chain beside it carried it. The model's S21 at 79 GHz then stood 0.09 to 0.19 dB above the chain's in high gain and about 0.32 dB in low gain (bench model in a CI run of the chain before this fix, on a commit that did not land), inside the 1.5 dB limit but ten to forty times the error before. The output section now carries the detector on its far end, as the chain does, and the error at tt is 0.032 dB in high gain and 0.049 dB in low gain (`signoff sim signoff/rostra_lna.toml model --corner tt`).
