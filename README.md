@@ -22,7 +22,7 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit e13d040 for the tables of this section, of the gain step, of the two receive channels and of the overload detector; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 33161df for the tables of this section, of the gain step, of the two receive channels and of the overload detector; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ The step's devices cost the high-gain mode nothing against the chain signed off 
 
 The high-gain wake-up is slower by 7 to 13 ns, because CG2 and CG3 charge through their 5.2 kohm bleeds and that current crosses RB2 and RB3 after the fast-charge window has closed (design review GR4). In low gain the closed switches charge them at once.
 
-A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 2.0 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt` with the detector at commit e13d040, a bench with no row; 1.9 and 0.4 ns before the detector).
+A user who drives GS directly on the awake chain sees the tone within 0.5 dB of its new level 2.0 ns after a rising GS edge and 0.4 ns after a falling one, at tt (`signoff sim signoff/rostra_lna.toml gs_switch --corner tt` with the detector at commit 33161df, a bench with no row; 1.9 and 0.4 ns before the detector).
 
 ### Ground
 
@@ -112,7 +112,7 @@ The drawn cells have their own configurations. `signoff run signoff/lna_core.tom
 
 ### Two receive channels
 
-rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` (the CI run of commit e13d040, unless a figure names another run) with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The wake-up, power-down, power and function rows take the kit's logic cells from their SPICE (the routed lna_ctrl in the power-down row), and the run's table marks them "met on the schematic" for that reason.
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` (the CI run of commit 33161df, unless a figure names another run) with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The wake-up, power-down, power and function rows take the kit's logic cells from their SPICE (the routed lna_ctrl in the power-down row), and the run's table marks them "met on the schematic" for that reason.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -185,22 +185,22 @@ LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current d
 
 A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain, with its drawn cells extracted and the GS buffer from its SPICE netlist, at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. `make stress` runs the same benches at tt and slow_hot.
 
-| Row | Limit | fast_cold (CI run of commit e13d040) | tt (`make stress` at commit e13d040) | slow_hot (`make stress` at commit e13d040) |
+| Row | Limit | fast_cold (CI run of commit 33161df) | tt (`make stress` at commit e13d040) | slow_hot (`make stress` at commit e13d040) |
 |---|---|---|---|---|
 | survival, high gain | at least +5 dBm | +10 dBm (stress ratio 0.966 at +10 dBm) | +5 dBm (1.38 at +10 dBm: stage 1's reverse VBE) | +5 dBm (1.46 at +10 dBm: stage 1's reverse VBE) |
 | lowgain_survival | at least +5 dBm | +5 dBm (1.002 at +10 dBm: the N2 stack's upper gate at 1.654 V) | +10 dBm (0.970 at +10 dBm) | +5 dBm (1.34 at +10 dBm: stage 1's reverse VBE) |
 | overload_recovery, high gain | at most 50 ns | 41.9 ns | 28.7 ns | 11.8 ns |
 | lowgain_overload_recovery | at most 50 ns | 41.1 ns | 28.1 ns | 14.7 ns |
 
-At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 40 to 42 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.38 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.985, the N2 stack's upper gate at 1.625 V in low gain at fast_cold. `make stress STRESS_JOBS=4` at commit e13d040 took 68 min of wall time, four runs at a time beside `make detect` and, for its last 25 minutes, a CI run; its strong-drive runs took 30 to 68 min of CPU each (STRESS_JOBS sets how many run at once, 2 by default). The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). The figures of the rest of this paragraph are read at fast_cold from the raw files of the CI run of commit e13d040 over each burst's window alone, with the stress measurement named in the datasheet. In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.93 V of drain-source against its 2.0 V. The HBTs reach at most 2.89 V of VCB (3.8 V) and 0.73 V of reverse VBE (1.0 V) there, and CS4 2.58 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.654 V, 4 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.625 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.84 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
+At fast_cold the 79 GHz output is back within 1 dB 0.5 ns after each burst, and the collector currents set the recovery: 40 to 42 ns in high gain and 29 to 41 ns in low gain, the longest after +10 dBm. fast_cold is not the worst corner for stage 1: at tt and slow_hot, with less gain behind it, +10 dBm drives Q1's base-emitter 1.38 to 1.46 V in reverse, beyond its 1.0 V, so the rating of RFIN is +5 dBm in both modes at every corner. At +5 dBm the worst peak over its rating is 0.985, the N2 stack's upper gate at 1.625 V in low gain at fast_cold. `make stress STRESS_JOBS=4` at commit e13d040 took 68 min of wall time, four runs at a time beside `make detect` and, for its last 25 minutes, a CI run; its strong-drive runs took 30 to 68 min of CPU each (STRESS_JOBS sets how many run at once, 2 by default). The N2 switch of lna_step is a stack of two devices, because with one device D2's swing of about 3 V peak to peak put 1.72 V across the closed switch's gate-source at +10 dBm in low gain and forward biased the open switch's drain junction in high gain (doc/failures.md). The figures of the rest of this paragraph are read at fast_cold from the raw files of the CI run of commit 33161df over each burst's window alone, with the stress measurement named in the datasheet. In high gain the tightest device at +10 dBm is the N2 stack's upper device, with 1.93 V of drain-source against its 2.0 V. The HBTs reach at most 2.89 V of VCB (3.8 V) and 0.73 V of reverse VBE (1.0 V) there, and CS4 2.58 V (15 V). In low gain at +10 dBm the stack's upper gate reaches 1.654 V, 4 mV over its 1.65 V, so the low-gain rating is +5 dBm, where it reads 1.625 V. The datasheet lists each device class's peak at +5 dBm in each mode. The collectors of the awake stages swing above BVCEO (2.84 V of VCE in stage 4 at +5 dBm in high gain), with each base held at a low impedance by its shunt coil to a decoupled feed node. That is common practice for an awake stage, and its VCB stays within BVCBO.
 
-The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. With the detector on the chain it reads 1.20 V at tt, 1.14 V at slow_cold and slow_hot, and 1.28 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V (CI run of commit e13d040). Raising VCC at fast_cold, the corner that rings most, gives 1.33 V at 1.30 V, 1.35 V at 1.32 V and 1.38 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`, with the detector), so the datasheet rates VCC at 1.32 V, 50 mV inside BVCEO. Before the detector the same runs read 1.32, 1.39 and 1.42 V at 1.26, 1.32 and 1.35 V.
+The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 ns and wakes it at 32 ns through the 1 nH feed, and vce_edge_max is the largest VCE of any HBT from the first edge until each mirror is on again, when a base is held by nothing but a mirror that is turning off or off. With the detector on the chain it reads 1.20 V at tt, 1.14 V at slow_cold and slow_hot, and 1.28 V at fast_cold on its 1.26 V supply, against BVCEO's 1.4 V (CI run of commit 33161df). Raising VCC at fast_cold, the corner that rings most, gives 1.33 V at 1.30 V, 1.35 V at 1.32 V and 1.38 V at 1.35 V (`signoff sim signoff/rostra_lna.toml supply_edge --corner fast_cold --at vdd=1.26,1.30,1.32,1.35`, with the detector), so the datasheet rates VCC at 1.32 V, 50 mV inside BVCEO. Before the detector the same runs read 1.32, 1.39 and 1.42 V at 1.26, 1.32 and 1.35 V.
 
 ### Overload detector and automatic gain step
 
 lna_detect taps RFOUT through a 74 fF cap onto the base of an npn13G2 whose mean current rises with the RF swing, against a replica that carries no RF, and raises SAT when the output is strong enough to compress the chain. The output P1dB is nearly the same at every corner, so one threshold at the output trips at the right input level although the gain moves by 15 dB. In high gain it sits about 2 dB under the lowest corner's output P1dB. In low gain GS selects a second threshold, lower by about the gain step, so that SAT says in a low-gain frame that the same echo would compress a high-gain frame. PD powers the detector down with the chain and holds SAT low. lna_ctrl keeps a flag for each channel, set by its SAT once the frame is ready and shown on ovl1 and ovl2 after the frame. With auto_gs high, a frame that saw overload on any awake channel makes the next frames wake in low gain, and high gain is tried again after four quiet low-gain frames in a row (HOLD_FRAMES). Keep en low for at least four clocks between frames, so that the decision takes the ended frame's flags (rtl/README.md).
 
-The detect bench (rows below from the CI run of commit e13d040) runs the awake chain with the extracted cells through a staircase of 1 dB levels at 79 GHz, placed at each corner from the chain's own gain, then across the step on which SAT rose in quarter-dB levels, in each gain mode, and from no input to a level 2 to 3 dB above the trip. The P1dB is taken on the same staircase, whose 2 ns levels read it 0.75 dB lower than the P1dB bench at tt.
+The detect bench (rows below from the CI run of commit 33161df) runs the awake chain with the extracted cells through a staircase of 1 dB levels at 79 GHz, placed at each corner from the chain's own gain, then across the step on which SAT rose in quarter-dB levels, in each gain mode, and from no input to a level 2 to 3 dB above the trip. The P1dB is taken on the same staircase, whose 2 ns levels read it 0.75 dB lower than the P1dB bench at tt.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -211,11 +211,11 @@ The detect bench (rows below from the CI run of commit e13d040) runs the awake c
 | High-gain trip, available at RFIN | | -28.41 dBm | -26.66 dBm | -18.91 dBm | -34.92 dBm |
 | Low-gain trip, available at RFIN | | -29.17 dBm | -29.17 dBm | -24.17 dBm | -33.18 dBm |
 
-At fast_cold, the corner with the most gain, the chain woken from kit buffers holds SAT low for a whole frame of 120 ns with a -40 dBm tone in high gain and with no input in either mode (row detect_quiet). The auto_function bench runs the whole circuit with the sequencer in d_cosim: frame 1 wakes in high gain with an echo 6 dB above the trip, and frame 2 wakes in low gain by itself. At fast_cold frame 2's echo has a gain of 8.33 dB, 0.03 dB from the low-gain small-signal gain of a -45 dBm tone in the same frame (rows auto_function, auto_function_match and auto_first_frame in the CI run of commit e13d040). The echo is gated with the frames, as a radar echo lasts only while the transmitter chirps, and the run lasts 304 ns. `make detect` runs both benches at tt and slow_hot, where every one of these rows is met: frame 2 wakes in low gain with a gain of 5.67 dB at tt and 2.48 dB at slow_hot, 0.04 dB from the small-signal gain at both, and SAT stays low through the quiet frames (`make detect DETECT_JOBS=4` at commit e13d040). doc/auto_step.png shows the two frames.
+At fast_cold, the corner with the most gain, the chain woken from kit buffers holds SAT low for a whole frame of 120 ns with a -40 dBm tone in high gain and with no input in either mode (row detect_quiet). The auto_function bench runs the whole circuit with the sequencer in d_cosim: frame 1 wakes in high gain with an echo 6 dB above the trip, and frame 2 wakes in low gain by itself. At fast_cold frame 2's echo has a gain of 8.33 dB, 0.03 dB from the low-gain small-signal gain of a -45 dBm tone in the same frame (rows auto_function, auto_function_match and auto_first_frame in the CI run of commit 33161df). The echo is gated with the frames, as a radar echo lasts only while the transmitter chirps, and the run lasts 304 ns. `make detect` runs both benches at tt and slow_hot, where every one of these rows is met: frame 2 wakes in low gain with a gain of 5.67 dB at tt and 2.48 dB at slow_hot, 0.04 dB from the small-signal gain at both, and SAT stays low through the quiet frames (`make detect DETECT_JOBS=4` at commit e13d040). doc/auto_step.png shows the two frames.
 
 | Detector figure | Limit | Figure |
 |---|---|---|
-| High-gain least in-band S21 at tt, against 26.721 dB without the detector | at most 0.2 dB less | 26.602 dB, 0.119 dB less (CI run of commit e13d040) |
+| High-gain least in-band S21 at tt, against 26.721 dB without the detector | at most 0.2 dB less | 26.602 dB, 0.119 dB less (CI run of commit 33161df) |
 | Noise figure at 79 GHz at tt, against 4.2175 dB | at most 0.05 dB more | 4.2176 dB, 0.0001 dB more (same run) |
 | Supply current awake, cell alone | at most 1 mA | 315 uA at tt, 402 uA at fast_cold |
 | Supply current powered down, cell alone, ff, 125 C, 1.26 V | | 26 nA (schematic) |
@@ -231,7 +231,7 @@ The cell's figures come from `signoff run signoff/lna_detect.toml` on the drawn 
 
 `rostra_lna.model` is the model bench. At the corner being judged it simulates the input section, each stage and the output section as two-ports cut at the interstage nodes, from the extracted core and filter, and fits each section's noise parameters from .noise runs at six source impedances. It measures RS, RP, CF, the filter cell's terminal capacitance and CR at the same corner, builds the resonator section from the closed-form Z2 with those values, and cascades the sections with scikit-rf. The same run simulates the whole chain. Both are fed through 1 nH and 0.3 ohm, as in every other bench. A cascade cannot follow one stage reaching another through a shared feed, but each collector coil returns to its own decoupled node, so the model follows the chain closely.
 
-The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from the sign-off run (`signoff run signoff/rostra_lna.toml`, bench model, in the CI run of commit e13d040), with the detector on the output section's far end; before the detector the errors were 0.006 to 0.023 dB (doc/failures.md, "Cascade model without the detector").
+The run covers both gain modes, with GS held at 0 for high gain and at the supply for low gain. The gain-step switches are cut as in benches/sp.sp. The N2 switch belongs to stage 2's section, the N3 switch to the input of stage 3's section and the N4 switch to its output, so the resonator section stays the closed form. The figures below come from the sign-off run (`signoff run signoff/rostra_lna.toml`, bench model, in the CI run of commit 33161df), with the detector on the output section's far end; before the detector the errors were 0.006 to 0.023 dB (doc/failures.md, "Cascade model without the detector").
 
 | Corner | Model S21, high gain | Error | Model S21, low gain | Error | Low-gain NF, model and chain |
 |---|---|---|---|---|---|
@@ -408,15 +408,15 @@ The benches of the protection and the ratings add the CPU times below to the sin
 
 That is more than the 20 % aimed at. The two strong-drive runs take three quarters of it, and the three attempts to make them cheaper without losing their peaks are in doc/failures.md ("CPU time of the strong-drive benches"). The CPU times of loaded runs are inflated: the high-gain strong-drive run took 1493 s with three runs at a time. esd_hbm_rfin_pair adds 89 s to the two-channel run, and core2_coupling a few seconds to lna_core2's.
 
-The benches of the overload detector add the CPU times below to the single channel's sign-off run, read the same way to its end during the CI run of commit e13d040, fault runs included.
+The benches of the overload detector add the CPU times below to the single channel's sign-off run, read the same way to its end during the CI run of commit 33161df, fault runs included.
 
 | Bench | Corners | CPU time |
 |---|---|---|
-| detect | every corner | 3609 s |
-| detect_quiet | fast_cold | 599 s |
-| auto_function | fast_cold | 509 s |
-| The new benches together | | 4718 s, 16.1 % of the run's 29268 s of ngspice CPU time |
+| detect | every corner | 3313 s |
+| detect_quiet | fast_cold | 573 s |
+| auto_function | fast_cold | 475 s |
+| The new benches together | | 4361 s, 15.9 % of the run's 27445 s of ngspice CPU time |
 
-That is within the 20 % aimed at. `bash .ci/run` passed in 104 min 16 s of wall time (652 min of CPU time) on this 8-core machine, with `make stress` beside it for its first 25 minutes, so the CPU times above are those of a loaded machine. That misses the specification's aim of 30 minutes, which CI already missed before the detector: 42 min 11 s at commit b7f255b (below), on an earlier machine of this kind; the commit before the detector was not timed on this one. The longest benches of the single channel are the low-gain wake-up (6651 s of CPU over its corners) and the strong-drive runs at fast_cold (3813 s in high gain and 2633 s in low gain, against 1426 s and 994 s before the detector in the CI run of commit 014e550): each chain transient is slower with the detector, which adds some twenty MOS devices to the chain. The cell's own configuration, signoff/lna_detect.toml, adds about 5 minutes of wall time beside the others.
+That is within the 20 % aimed at. `bash .ci/run` passed in 99 min 57 s of wall time (628 min of CPU time) on this 8-core machine, with nothing else beside it but a set-up and one gs_switch run in another clone in its last 15 minutes; the CI run of commit e13d040, with the same circuits, took 104 min 16 s on another machine of this kind with `make stress` beside it for its first 25 minutes. That misses the specification's aim of 30 minutes, which CI already missed before the detector: 42 min 11 s at commit b7f255b (below), on an earlier machine of this kind; the commit before the detector was not timed on this one. The longest benches of the single channel are the low-gain wake-up (6010 s of CPU over its corners) and the strong-drive runs at fast_cold (3570 s in high gain and 2408 s in low gain, against 1426 s and 994 s before the detector in the CI run of commit 014e550): each chain transient is slower with the detector, which adds some twenty MOS devices to the chain, and for the first 40 minutes of CI the load average on the 8 cores stood at 13 to 20 (the other sign-off runs and the README's `make` beside it), which inflates CPU times. The cell's own configuration, signoff/lna_detect.toml, adds about 5 minutes of wall time beside the others.
 
 The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 42 min 11 s of wall time (245 min of CPU time) on this 8-core machine, at commit b7f255b, against the specification's aim of 30 minutes, which it misses. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).

@@ -83,7 +83,7 @@ Peak device stresses with +5 dBm at 77 GHz at RFIN on the awake chain, once the 
 | Thick-oxide MOS drain-source | 5.3 V | 0.03 V (MH) | 0.03 V (MH) |
 | Worst peak over its rating | 1 | 0.921 | 0.985 |
 
-The thick-oxide ratings are the SG13G2 Process Specification's for HV-NMOS and HV-PMOS: VGS at most 3.3 V, stated there for gates of at least 0.6 um and 0.5 um and applied as it stands to the detector's 0.45 um switches, and BVDSS at least 5.3 V. The fast_cold figures come from the benches overload and overload_lowgain in the CI run of commit e13d040, whose raw files were read, where the rows survival and lowgain_survival read +10 dBm and +5 dBm, with a worst peak over its rating of 0.966 at +10 dBm in high gain and 1.002 in low gain (the N2 stack's upper gate at 1.654 V). Each class's device at +5 dBm is from the stress measurement run again on that run's raw file over the +5 dBm window alone (`build/venv/bin/python -m rostra_lna.post stress DIR --raw drive=stress.raw --stop 219e-9 --window dbm5=80e-9:95e-9`). At tt and slow_hot, with the detector, at +5 dBm the worst peak over its rating is 0.799 at tt and 0.689 at slow_hot in high gain, and 0.937 at tt and 0.874 at slow_hot in low gain, and at +10 dBm stage 1's base-emitter goes 1.38 V in reverse at tt and 1.46 V at slow_hot in high gain, and 1.34 V at slow_hot in low gain, beyond BVEBO (`make stress STRESS_JOBS=4` at commit e13d040). Before the detector these read 0.798, 0.694, 0.937 and 0.874 at +5 dBm, and 1.35, 1.46 and 1.34 V at +10 dBm. At +10 dBm in low gain the N2 stack's upper gate reaches 1.654 V at fast_cold, so the input is rated at +5 dBm in both modes. The collectors of the awake stages swing above BVCEO, which is common practice for a stage whose base is held at a low impedance by its shunt coil to a decoupled node, and their VCB stays within BVCBO.
+The thick-oxide ratings are the SG13G2 Process Specification's for HV-NMOS and HV-PMOS: VGS at most 3.3 V, stated there for gates of at least 0.6 um and 0.5 um and applied as it stands to the detector's 0.45 um switches, and BVDSS at least 5.3 V. The fast_cold figures come from the benches overload and overload_lowgain in the CI run of commit 33161df, whose raw files were read, where the rows survival and lowgain_survival read +10 dBm and +5 dBm, with a worst peak over its rating of 0.966 at +10 dBm in high gain and 1.002 in low gain (the N2 stack's upper gate at 1.654 V). Each class's device at +5 dBm is from the stress measurement run again on that run's raw file over the +5 dBm window alone (`build/venv/bin/python -m rostra_lna.post stress DIR --raw drive=stress.raw --stop 219e-9 --window dbm5=80e-9:95e-9`). At tt and slow_hot, with the detector, at +5 dBm the worst peak over its rating is 0.799 at tt and 0.689 at slow_hot in high gain, and 0.937 at tt and 0.874 at slow_hot in low gain, and at +10 dBm stage 1's base-emitter goes 1.38 V in reverse at tt and 1.46 V at slow_hot in high gain, and 1.34 V at slow_hot in low gain, beyond BVEBO (`make stress STRESS_JOBS=4` at commit e13d040). Before the detector these read 0.798, 0.694, 0.937 and 0.874 at +5 dBm, and 1.35, 1.46 and 1.34 V at +10 dBm. At +10 dBm in low gain the N2 stack's upper gate reaches 1.654 V at fast_cold, so the input is rated at +5 dBm in both modes. The collectors of the awake stages swing above BVCEO, which is common practice for a stage whose base is held at a low impedance by its shunt coil to a decoupled node, and their VCB stays within BVCBO.
 
 ## Operating conditions
 
@@ -129,7 +129,7 @@ The wake-up figures come from the wakeup and wakeup_lowgain benches of `signoff 
 
 ![Collector currents through a wake-up](wakeup.png)
 
-If you drive GS directly instead of through lna_ctrl, you can step the gain inside a frame. In `signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, with the chain awake, a -40 dBm tone at 79 GHz and GS driven by a kit sg13g2_buf_1, the output tone settles within 0.5 dB of its new amplitude 2.03 ns after GS crosses half the supply on its way up and 0.41 ns after it crosses on its way down, with the detector on the chain (commit e13d040). The step in that run is 22.0 dB. The plot below is drawn from the same run.
+If you drive GS directly instead of through lna_ctrl, you can step the gain inside a frame. In `signoff sim signoff/rostra_lna.toml gs_switch --corner tt`, with the chain awake, a -40 dBm tone at 79 GHz and GS driven by a kit sg13g2_buf_1, the output tone settles within 0.5 dB of its new amplitude 2.03 ns after GS crosses half the supply on its way up and 0.41 ns after it crosses on its way down, with the detector on the chain (commit 33161df). The step in that run is 22.0 dB. The plot below is drawn from the same run.
 
 ![Output tone through a GS pulse at tt](gs_switch.png)
 
@@ -139,11 +139,11 @@ Each channel's flag is set by its SAT at any time while the channel is awake and
 
 ![Two frames of the automatic gain step at fast_cold](auto_step.png)
 
-The plot comes from the auto_function bench of the sign-off run at fast_cold in the CI run of commit e13d040: the whole circuit with the sequencer in d_cosim, an echo 6 dB above the trip in each frame (gated with the frames, as an echo lasts only while the transmitter chirps), and frame 2 woken in low gain by itself.
+The plot comes from the auto_function bench of the sign-off run at fast_cold in the CI run of commit 33161df: the whole circuit with the sequencer in d_cosim, an echo 6 dB above the trip in each frame (gated with the frames, as an echo lasts only while the transmitter chirps), and frame 2 woken in low gain by itself.
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit e13d040. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings).
+The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit 33161df. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings).
 
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
@@ -254,11 +254,11 @@ GS high closes the three shunt switches. The step is placed after stage 1 and be
 | Gain of a 79 GHz tone after wake-up | 27.2 dB | 18.8 dB (slow_hot) | 5.5 dB | 2.3 dB (slow_hot) |
 | Ground inductance held | 2 pH | 1 pH (fast_cold) | 5 pH | 5 pH |
 
-The figures come from `signoff run signoff/rostra_lna.toml` in the CI run of commit e13d040 (the low-gain ground inductance from the CI run of commit 014e550), except the high-gain input P1dB at fast_cold, which the sign-off runs at tt alone and which comes from `signoff sim signoff/rostra_lna.toml p1db --corner fast_cold` before the detector; the detect bench's staircase reads -30.2 dBm there with it. The low-gain P1dB is run at tt and fast_cold. In high gain a strong echo compresses the chain about 6 dB earlier at fast_cold than at tt, which misses the -25 dBm of the tt row. In low gain the input P1dB moves up by 19.9 dB at tt.
+The figures come from `signoff run signoff/rostra_lna.toml` in the CI run of commit 33161df (the low-gain ground inductance from the CI run of commit 014e550), except the high-gain input P1dB at fast_cold, which the sign-off runs at tt alone and which comes from `signoff sim signoff/rostra_lna.toml p1db --corner fast_cold` before the detector; the detect bench's staircase reads -30.2 dBm there with it. The low-gain P1dB is run at tt and fast_cold. In high gain a strong echo compresses the chain about 6 dB earlier at fast_cold than at tt, which misses the -25 dBm of the tt row. In low gain the input P1dB moves up by 19.9 dB at tt.
 
 ## Overload detector
 
-The detector trips at a fixed level at RFOUT, about -1.6 dBm in high gain and -25.1 dBm in low gain on the extracted cell at tt, so it trips at the right input level at every corner although the gain moves by 15 dB. The rows below come from the detect bench, which steps the awake chain's input at 79 GHz in 1 dB and then quarter-dB levels and takes the input P1dB from the same staircase (bench detect of `signoff run signoff/rostra_lna.toml` at each corner in the CI run of commit e13d040, with the drawn cells extracted). Its 2 ns levels read the P1dB 0.75 dB lower than the P1dB bench at tt.
+The detector trips at a fixed level at RFOUT, about -1.6 dBm in high gain and -25.1 dBm in low gain on the extracted cell at tt, so it trips at the right input level at every corner although the gain moves by 15 dB. The rows below come from the detect bench, which steps the awake chain's input at 79 GHz in 1 dB and then quarter-dB levels and takes the input P1dB from the same staircase (bench detect of `signoff run signoff/rostra_lna.toml` at each corner in the CI run of commit 33161df, with the drawn cells extracted). Its 2 ns levels read the P1dB 0.75 dB lower than the P1dB bench at tt.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -315,7 +315,7 @@ The channels match to within 0.01 dB and 0.01 degrees with nominal devices at ev
 | Wake-up of both channels | at most 100 ns | 31.0 ns | 33.6 ns | fast_cold |
 | Gain of channel 2 woken alone, 79 GHz tone | at least 15 dB | 27.3 dB | | tt only |
 
-Each channel also meets the single channel's S21, S11, rejection, stability, noise and gain-step rows at every corner (the characteristics table above). With channel 1 asleep in a frame that wakes channel 2, a tone at RFIN1 comes out of RFOUT1 36.0 dB down. The figures come from `signoff run signoff/rostra_lna_rx2.toml` in the CI run of commit e13d040, with lna_core2, lna_filter and lna_step extracted and VCC fed through one 1 nH and 0.3 ohm.
+Each channel also meets the single channel's S21, S11, rejection, stability, noise and gain-step rows at every corner (the characteristics table above). With channel 1 asleep in a frame that wakes channel 2, a tone at RFIN1 comes out of RFOUT1 36.0 dB down. The figures come from `signoff run signoff/rostra_lna_rx2.toml` in the CI run of commit 33161df, with lna_core2, lna_filter and lna_step extracted and VCC fed through one 1 nH and 0.3 ohm.
 
 ### Ground of two channels
 
@@ -375,7 +375,7 @@ The single channel meets every limit in all 300 samples. The gain step is the ti
 
 ## Typical curves
 
-The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml` in the CI run of commit e13d040, beside the cascade model at the same corner (the model bench of the same run, whose curves `make model-curves` writes). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz from the same sign-off run for comparison. Every plot is drawn by tools/datasheet.py (`make datasheet`) from those runs.
+The S-parameters below are those of the extracted chain with the fixed-loss coils on a 1 nH supply feed, from the sp bench of `signoff run signoff/rostra_lna.toml` in the CI run of commit 33161df, beside the cascade model at the same corner (the model bench of the same run, whose curves `make model-curves` writes). The noise figure is the model's, with the extracted chain's .noise figure at 79 GHz from the same sign-off run for comparison. Every plot is drawn by tools/datasheet.py (`make datasheet`) from those runs.
 
 ![S21, S11 and S22 in high gain at the corners](sparameters.png)
 
@@ -410,7 +410,7 @@ Every row of the table is met at every corner and sample that it is run at, exce
 - The two channels' S21 phases at 79 GHz differ by up to 19.9 degrees over the 10 mismatch samples at tt, against the row's 5 degrees. The kit draws each npn13G2 unit's area with a sigma of 10 %, which moves each stage's junction capacitances, and three recorded attempts at the bias did not bring the spread down, because the capacitances move with the area whatever the current. Calibrate the phase between the channels in the receiver.
 - HBM into RFIN with VCC grounded overstresses the chain (stress ratio 2.5 to 4.6), because the whole discharge crosses the supply clamp, and the kit's core supply pad cell that stands in for the transceiver's holds the rails 3.5 to 7.5 V apart at 0.5 to 1.2 A (see Absolute maximum ratings). The HBM figures come from simulation with the models' own limits and that clamp, not from a test.
 - Over 100 mismatch samples at tt (see Yield) the two channels' gain match exceeds 0.5 dB in 13 samples, although its row holds over the 10 samples that the sign-off runs. Calibrate the gain between the channels as well as their phase.
-- The overload detector's low-gain threshold does not hold over mismatch (see Overload detector), and the power-down current of the two channels with both detectors and the sequencer is 4.96 uA at ff, 125 C and 1.26 V, 0.04 uA inside its limit (row rx2_powerdown in the CI run of commit e13d040).
+- The overload detector's low-gain threshold does not hold over mismatch (see Overload detector), and the power-down current of the two channels with both detectors and the sequencer is 4.96 uA at ff, 125 C and 1.26 V, 0.04 uA inside its limit (row rx2_powerdown in the CI run of commit 33161df).
 - The two-channel benches leave out the magnetic coupling between the channels' coils and the substrate between the channels, since the coils are lumped models and the extraction carries capacitance only.
 
 - The ground is ideal in every bench except the ground sweep of the sp bench, which covers S-parameters and stability alone. The noise, wake-up, power-down, function, P1dB and GS switching benches tie every ground to one node.
