@@ -70,8 +70,16 @@ foreach gs 0 1
     let idd_ua = -awake * 1e6
     print idd_ua
   end
-  linearize emf sat vcc
-  wrdata detect_{$mode}.txt emf sat vcc
+* A run that stops short of its staircase (timestep too small) writes no
+* file, so the trip never comes from the part that ran
+  let stop_s = $stop
+  let t_last = time[length(time) - 1]
+  if t_last < stop_s - 1p
+    echo "detect_cell: the $mode run stopped before its $stop, so it writes no staircase"
+  else
+    linearize emf sat vcc
+    wrdata detect_{$mode}.txt emf sat vcc
+  end
 end
 
 * powered down from the operating point on

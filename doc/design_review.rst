@@ -477,7 +477,7 @@ The chain as landed with its second channel was run again outside the project (a
      - moderate
      - Strong drive was held to no rating. At fast_cold in high gain a +5 dBm tone swung Q4's collector from 0.28 to 2.70 V against its emitter, and the open N2 switch's drain from -0.92 to +1.88 V. In low gain at +10 dBm the closed N2 switch's gate-source reached 1.72 V (1.65 V rating).
      - The N2 switch of lna_step is stacked (see Strong drive in the README), and the survival, recovery and supply-edge benches hold every device to its rating.
-     - Rows survival and lowgain_survival (+10 and +5 dBm at fast_cold, run; the N2 stack's upper gate reads 1.654 V at +10 dBm in low gain), overload_recovery and lowgain_overload_recovery (41.4 and 41.1 ns, run), vce_edge_max at every corner (1.32 V at fast_cold, run), and ``make stress`` at tt and slow_hot (README, Strong drive and the supply edges).
+     - Rows survival and lowgain_survival (+10 and +5 dBm at fast_cold, run; the N2 stack's upper gate reads 1.653 V at +10 dBm in low gain), overload_recovery and lowgain_overload_recovery (41.4 and 41.1 ns, run), vce_edge_max at every corner (1.32 V at fast_cold, run), and ``make stress`` at tt and slow_hot (README, Strong drive and the supply edges).
    * - LR3
      - moderate
      - core2_current_match could not fail where LVS passes. The extraction carries capacitance only, so the extracted DC currents equal the schematic's, and the row read 0 % at every corner by construction.
@@ -648,3 +648,23 @@ The plan of the overload detector and the automatic gain step had the review of 
      - The plan did not say when a flag is disarmed, ran no quiet frame through the wake edge, and planned no fault.
      - A flag is armed by satk and not pdk and ready, so it is disarmed at the frame-end edge. detect_quiet runs a frame from the wake edge in both modes. The policy fault hold_counts_flagged_frames is planted, and in the drawn detector cell the high-gain tap resistor drawn at a stale length (detect_high_tap_long). A slip of the threshold select itself was tried first, but it moves a trip off the cell bench's staircase, where the row gives no value rather than a miss, so signoff does not count it as caught.
      - Rows detect_quiet (run) and ctrl_bench, and the [[fault]] entries in signoff/rostra_lna.toml and signoff/lna_detect.toml.
+
+Findings on the built detector
+------------------------------
+
+A read of the built detector's benches against the rule that a transient that stops early has failed gave finding BD1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - BD1
+     - moderate
+     - The cell bench's measurement judged every level held in its file and never asked whether the staircase reached its stop time, so a run that stopped early (timestep too small) after SAT rose would have given a trip from the part that ran. The chain's detect, detect_quiet and auto_function benches already refused such a run.
+     - benches/detect_cell.sp writes a mode's staircase only when its run reached its stop time, and says so otherwise, so the row has no value.
+     - A copy of the deck's run at tt with each staircase cut to 20 ns, run by ngspice in a scratch folder: it wrote no staircase and the measurement stopped with "file not found". ``signoff sim signoff/lna_detect.toml cell --corner tt`` with the change: -1.62 and -25.14 dBm, as before.

@@ -211,7 +211,7 @@ When the chain is powered down or woken, each base is held by nothing but a mirr
 | Noise figure at 79 GHz at tt, against 4.214 dB before LESD | at most 0.3 dB more | 0.004 dB more (4.218 dB): LESD 0.008 dB, and the N2 stack's off capacitance takes 0.004 dB back | 0.30 dB, of which a detector may take 0.05 dB later |
 | esd_hbm_vss, esd_hbm_rfin_pair | stress ratio at most 1 | 0.044 at every corner (Q1's reverse VBE at -2 kV) | every corner |
 | esd_hbm_vcc | stress ratio at most 1 | 2.5 to 4.6, not met: the supply clamp holds the rails 3.5 to 7.5 V apart | none (doc/failures.md) |
-| survival_dbm, each gain mode, fast_cold | at least +5 dBm | +10 dBm in high gain, +5 dBm in low gain (the N2 stack's upper gate reaches 1.654 V at +10 dBm) | the N2 stack's drain-source (1.91 V at +10 dBm in high gain) and gate |
+| survival_dbm, each gain mode, fast_cold | at least +5 dBm | +10 dBm in high gain, +5 dBm in low gain (the N2 stack's upper gate reaches 1.653 V at +10 dBm) | the N2 stack's drain-source (1.91 V at +10 dBm in high gain) and gate |
 | overload_recovery_ns, each gain mode, fast_cold | at most 50 ns | 41.4 ns in high gain and 41.1 ns in low gain, set by the collector currents after +10 dBm; the output is back within 1 dB in 0.5 ns | 8.6 ns |
 | vce_edge_max, every corner | at most 1.4 V | 1.32 V at fast_cold, 1.21 V at tt | 0.08 V |
 | CPU of the new benches | at most 20 % of the single channel's sign-off run | survival and recovery at fast_cold alone in CI, other corners in `make stress` | |
