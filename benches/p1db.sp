@@ -27,61 +27,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* sweep the level, 8 ns a point so that bias and self-heating settle
-alterparam emf=0.00355656
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_0.txt vsrc vout
-
-alterparam emf=0.00632456
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_1.txt vsrc vout
-
-alterparam emf=0.0100237
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_2.txt vsrc vout
-
-alterparam emf=0.0141589
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_3.txt vsrc vout
-
-alterparam emf=0.02
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_4.txt vsrc vout
-
-alterparam emf=0.0282508
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_5.txt vsrc vout
-
-alterparam emf=0.0399052
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_6.txt vsrc vout
-
-alterparam emf=0.0563677
-reset
-tran 0.2p 8n 5n 0.8p
-let vsrc = v(vsrc)
-let vout = v(rfout)
-wrdata p1db_7.txt vsrc vout
+* sweep the level from -45 to -21 dBm, 8 ns a point so that bias and self-heating settle
+set index = 0
+foreach emf 0.00355656 0.00632456 0.0100237 0.0141589 0.02 0.0282508 0.0399052 0.0563677
+  alterparam emf=$emf
+  reset
+  tran 0.2p 8n 5n 0.8p
+  let vsrc = v(vsrc)
+  let vout = v(rfout)
+  wrdata p1db_{$index}.txt vsrc vout
+  let next = $index + 1
+  set index = "$&next"
+end
 .endc
 .end
