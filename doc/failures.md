@@ -257,7 +257,7 @@ The detector's benches run the awake chain with a 79 GHz tone, and every nanosec
 
 ## Runs near signoff's time limit
 
-signoff stops a run after 30 minutes of wall time unless its bench gives its own limit, and none of the chain's benches did. With the detector in the chain, the low-gain wake-up at tt took 18 min 9 s of wall time and 1058 s of CPU alone on this machine (2.4 GHz cores), against 9 min 50 s and 561 s on a scratch copy with the detector taken out and SAT held low through 100 kohm, over the same 441,000 time points (`signoff sim signoff/rostra_lna.toml wakeup_lowgain --corner tt --samples 0` in each, on the circuits of commit a5eae47): the detector's devices double the cost of every time point of a chain transient. In CI the seven sign-off runs and the README's benches share the 8 cores, with a load average of 13 to 20 for the first 40 minutes, and the low-gain wake-up took 6010 s of CPU over its four corners in the CI run of commit 33161df, about 25 minutes of CPU a corner, which left little room under the limit at that load, and a slower machine of this kind or more load beside it would have a run stopped and its rows left unmeasured. An earlier timing of the same bench ran from another output folder (`--out`), whose depth broke the relative path by which the co-simulation finds the compiled logic, so the chain stayed awake all run; it is not used. The fix: the chain's transient benches with a tone may run for 120 minutes and the strong-drive runs for 180, and the two channels' function bench for 240 (signoff/rostra_lna.toml and signoff/rostra_lna_rx2.toml). A limit stops a hung run and judges nothing of the design.
+signoff stops a run after 30 minutes of wall time unless its bench gives its own limit, and none of the chain's benches did. With the detector in the chain, the low-gain wake-up at tt took 18 min 9 s of wall time and 1058 s of CPU alone on this machine (2.4 GHz cores), against 9 min 50 s and 561 s on a scratch copy with the detector taken out and SAT held low through 100 kohm, over the same 441,000 time points (`signoff sim signoff/rostra_lna.toml wakeup_lowgain --corner tt --samples 0` in each, on the circuits of commit a5eae47): the detector's devices double the cost of every time point of a chain transient. In CI the seven sign-off runs and the README's benches share the 8 cores, with a load average of 13 to 20 for the first 40 minutes, and the low-gain wake-up took 6010 s of CPU over its four corners in the CI run of commit 33161df, about 25 minutes of CPU a corner, which left little room under the limit at that load, and a slower machine of this kind or more load beside it would have a run stopped and its rows left unmeasured. In the CI run of commit 7b70a16 the low-gain wake-up took 19.3 to 21.3 minutes of wall time at each corner and the high-gain staircase 20.3 minutes at tt (README, Run times). An earlier timing of the same bench ran from another output folder (`--out`), whose depth broke the relative path by which the co-simulation finds the compiled logic, so the chain stayed awake all run; it is not used. The fix: the chain's transient benches with a tone may run for 120 minutes and the strong-drive runs for 180, and the two channels' function bench for 240 (signoff/rostra_lna.toml and signoff/rostra_lna_rx2.toml). A limit stops a hung run and judges nothing of the design.
 
 ## Strong-drive and supply-edge runs without the detector's nodes
 
