@@ -34,9 +34,9 @@ RCH1 ch1s ch1_en 50
 VCH2 ch2s 0 0
 RCH2 ch2s ch2_en 50
 
-* routed sequencer from the flow's own write_cdl, with the kit cells at
-* transistor level
-.include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
+* routed sequencer from the flow's own write_cdl, with the wire capacitance
+* of the flow's extraction and every kit cell from its extracted layout
+.include $ROOT/build/flow/lna_ctrl_wired.cdl
 * The pins come in the routed design's alphabetical order. auto_gs and sat2
 * are tied low, sat1 comes from the detector, and channel 2's outputs and
 * ovl1 and ovl2 are left open.

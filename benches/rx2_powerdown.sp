@@ -30,9 +30,9 @@ RCH1 highs ch1_en 50
 RCH2 highs ch2_en 50
 RGSREQ highs gs_req 50
 
-* routed sequencer from the flow's own write_cdl, with the kit cells at
-* transistor level
-.include $ROOT/build/flow/results/ihp-sg13g2/lna_ctrl/base/6_final.cdl
+* routed sequencer from the flow's own write_cdl, with the wire capacitance
+* of the flow's extraction and every kit cell from its extracted layout
+.include $ROOT/build/flow/lna_ctrl_wired.cdl
 XCTRL 0 ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req ovl1 ovl2 pd1 pd2 ready rst_n sat1 sat2 vcc 0 lna_ctrl
 CREADY ready 0 10f    $ wire and gate load of the logic that reads ready
 

@@ -17,6 +17,10 @@ FLOW_DESIGN := $(FLOW_TOP)flow/lna_ctrl
 FLOW_WORK   := $(FLOW_TOP)build/flow
 FLOW_RESULT := $(FLOW_WORK)/results/ihp-sg13g2/lna_ctrl/base
 FLOW_INPUTS := $(FLOW_TOP)rtl/lna_ctrl.sv $(filter-out %/timing.tcl,$(wildcard $(FLOW_DESIGN)/*))
+FLOW_WIRED  := $(FLOW_WORK)/lna_ctrl_wired.cdl
+FLOW_PYTHON ?= python3
+FLOW_CONFIGS := $(addprefix $(FLOW_TOP),signoff/rostra_lna.toml signoff/rostra_lna_rx2.toml \
+	crossings/rostra_lna_crossings.toml crossings/rostra_lna_rx2_crossings.toml)
 
 # Run the stock flow on one job slot, because its stages are not safe under
 # a parallel make from above.
@@ -38,12 +42,20 @@ FLOW_HEADER = awk '/^\.SUBCKT / { header = $$0; open = 1; next } \
 	open && /^\+/ { sub(/^\+ */, ""); header = header " " $$0; next } \
 	open { print header; exit }'
 
-flow: $(FLOW_RESULT)/6_final.cdl
-	@header="$$($(FLOW_HEADER) $<)"; \
+flow: $(FLOW_WIRED)
+	@header="$$($(FLOW_HEADER) $(FLOW_RESULT)/6_final.cdl)"; \
 	test "$$header" = ".SUBCKT lna_ctrl $(FLOW_PINS)" || { \
-	    echo "flow: $< does not start with .SUBCKT lna_ctrl $(FLOW_PINS)" >&2; \
+	    echo "flow: $(FLOW_RESULT)/6_final.cdl does not start with .SUBCKT lna_ctrl $(FLOW_PINS)" >&2; \
 	    echo "$$header" >&2; exit 1; }
-	@echo "flow: routed netlist in $<"
+	@echo "flow: routed netlist with its wiring in $<"
+
+# Add the wire capacitance of the flow's extraction to the routed netlist
+# The benches take every kit cell from its extracted layout, so the cells
+# of the routed netlist must each be listed in the configurations that run
+# it; the script stops on one that is not.
+$(FLOW_WIRED): $(FLOW_RESULT)/6_final.cdl $(FLOW_TOP)rostra_lna/wireload.py $(FLOW_CONFIGS)
+	@$(FLOW_PYTHON) $(FLOW_TOP)rostra_lna/wireload.py $(FLOW_RESULT)/6_final.cdl $(FLOW_RESULT)/6_final.spef $@ \
+	    $(addprefix --listed-in ,$(FLOW_CONFIGS))
 
 # Run the whole flow afresh whenever the RTL or the design files change
 # The flow's own write_cdl writes the routed netlist with the cells' power

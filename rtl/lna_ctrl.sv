@@ -37,6 +37,7 @@ module lna_ctrl #(
     logic [1:0]             reset_sync;
     logic                   reset_n;
     logic                   gate_enable;
+    logic                   held_clk;
     logic                   gated_clk;
     logic                   asleep;
     logic                   awake1;
@@ -59,13 +60,26 @@ module lna_ctrl #(
     // Gate the clock
     // The raw en is in the enable, so the edge that registers en is already
     // let through. Holding the gate open until reset is released lets the
-    // synchroniser run on the gated clock too. The tail keeps it open after
-    // a frame until the frame's flags have crossed the synchronisers.
-    assign gate_enable = en | ~asleep | ~reset_n | (tail != 2'd0);
+    // synchroniser run on the gated clock too. The raw rst_n opens it as
+    // well, so a reset held from power-up, with the registers still unknown,
+    // clocks the synchroniser clear. The tail keeps the gate open after a
+    // frame until the frame's flags have crossed the synchronisers.
+    assign gate_enable = en | ~asleep | ~rst_n | ~reset_n | (tail != 2'd0);
+
+    // Hold the gate's clock input high while the gate is closed
+    // The gate's own clock inverters would otherwise switch at 100 MHz
+    // through the whole power-down. The enable falls only after the gated
+    // edge that launched it, while clk is still high, and a rising enable
+    // can only let held_clk fall, so held_clk rises with clk alone.
+    sg13g2_or2_1 clock_hold (
+        .A (clk),
+        .B (~gate_enable),
+        .X (held_clk)
+    );
 
     sg13g2_lgcp_1 clock_gate (
         .GATE (gate_enable),
-        .CLK  (clk),
+        .CLK  (held_clk),
         .GCLK (gated_clk)
     );
 

@@ -1,4 +1,4 @@
-ctrl_gate_leak: clock gate and output buffers in power-down at 1.26 V and 125 C
+ctrl_gate_leak: clock hold, clock gate and output buffers in power-down at 1.26 V and 125 C
 
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
@@ -20,8 +20,9 @@ vss vss 0 0
 vclk clk_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rclk clk_source clk 50
 
-* Hold the clock gate closed
-xgate gclk clk vss vdd_gate vss sg13g2_lgcp_1
+* Hold the clock gate closed, its clock input held high in front of it
+xhold held clk vdd_gate vdd_gate vss sg13g2_or2_1
+xgate gclk held vss vdd_gate vss sg13g2_lgcp_1
 cgclk gclk 0 10f
 
 * Hold pd high and fc low

@@ -67,7 +67,7 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 | ready | lna_ctrl | out | High WAKE_CYCLES clocks after the wake edge, in a frame with no channel enabled too |
 | ovl1, ovl2 | lna_ctrl | out | Each channel's overload flag of the last frame, from the second edge after its end until the second edge after the end of the next |
 
-lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is en or not pd or not the synchronised reset, so in power-down only the gate's clock input toggles. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down bench runs the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with every kit cell at transistor level and the clock running.
+lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is high while en is high, while a frame is running, while rst_n or the synchronised reset is asserted and while the tail that carries the overload flags across the frame end lasts. A kit sg13g2_or2_1 in front of the gate holds the gate's clock input high while that enable is low, so in power-down the free-running clock reaches nothing but the OR gate's input and the clock gate's own inverters stand still. The enable falls only after the gated edge that launched it, while clk is still high, and a rising enable can only let the held clock fall, so the held clock rises with clk alone. The flow times this as a clock-gating check at the OR gate, against the falling edge of clk for setup. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down benches run the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with the clock running, every kit cell taken from its own layout extracted as the drawn cells are, and the wire capacitance of the flow's own extraction on every routed net.
 
 ## Gain step
 
