@@ -21,6 +21,7 @@ FAST_LIB = "platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.M)
+LOOP_EDGE = re.compile(r"^(\S+ \S+ \S+) loop\s*$", re.M)
 DRC_METRIC = "detailedroute__route__drc_errors"
 
 
@@ -40,6 +41,14 @@ def timing_slacks(text):
         if side not in found:
             raise MeasurementError(f"timing report gives no worst {side} slack")
     return {"setup_slack_ns": found["max"], "hold_slack_ns": found["min"]}
+
+
+def check_loops(text):
+    """Fail when OpenSTA broke a timing loop, which leaves paths through it untimed."""
+    edges = LOOP_EDGE.findall(text)
+    if edges:
+        raise MeasurementError("timing report: OpenSTA broke a loop at " + ", ".join(edges)
+                               + ", so paths through it are not timed")
 
 
 def route_violations(metrics_text, drc_text):
@@ -99,7 +108,9 @@ def run_timing(work, log, flow_home):
 
 
 def measure(work, log, flow_home):
-    figures = timing_slacks(run_timing(work, log, flow_home))
+    report = run_timing(work, log, flow_home)
+    check_loops(report)
+    figures = timing_slacks(report)
     metrics = work / "logs" / DESIGN / "5_2_route.json"
     drc = work / "reports" / DESIGN / "5_route_drc.rpt"
     figures["route_violations"] = route_violations(read(metrics), read(drc))

@@ -37,6 +37,8 @@ module lna_ctrl #(
     logic [1:0]             reset_sync;
     logic                   reset_n;
     logic                   gate_enable;
+    logic                   hold_early_n;
+    logic                   hold_n;
     logic                   held_clk;
     logic                   gated_clk;
     logic                   asleep;
@@ -70,10 +72,23 @@ module lna_ctrl #(
     // The gate's own clock inverters would otherwise switch at 100 MHz
     // through the whole power-down. The enable falls only after the gated
     // edge that launched it, while clk is still high, and a rising enable
-    // can only let held_clk fall, so held_clk rises with clk alone.
+    // can only let held_clk fall, so held_clk rises with clk alone. An
+    // enable that falls while clk is low, after a glitch of en, must reach
+    // the clock gate's latch before held_clk rises, or the gate passes a
+    // whole extra edge, so the OR gate's input comes through a delay cell.
+    sg13g2_inv_1 hold_invert (
+        .A (gate_enable),
+        .Y (hold_early_n)
+    );
+
+    sg13g2_dlygate4sd3_1 hold_delay (
+        .A (hold_early_n),
+        .X (hold_n)
+    );
+
     sg13g2_or2_1 clock_hold (
         .A (clk),
-        .B (~gate_enable),
+        .B (hold_n),
         .X (held_clk)
     );
 

@@ -3,7 +3,7 @@
 import pytest
 
 from rostra_lna import MeasurementError
-from rostra_lna.flow import main, route_violations, timing_slacks
+from rostra_lna.flow import check_loops, main, route_violations, timing_slacks
 
 from conftest import CASES
 
@@ -26,6 +26,17 @@ def test_known_report_gives_both_slacks():
 def test_garbled_timing_report_fails(change, message):
     with pytest.raises(MeasurementError, match=message):
         timing_slacks(change(TIMING))
+
+
+def test_disabled_edges_other_than_loops_pass():
+    check_loops(TIMING)
+    check_loops("clock_hold B X constant B=0\nready$_DFF_PN0_ RESET_B Q timing_enable_preset_clear_arcs\n")
+
+
+def test_broken_loop_fails():
+    report = TIMING + "_084_ B Y loop\n_085_ A Y loop\n"
+    with pytest.raises(MeasurementError, match="loop at _084_ B Y, _085_ A Y"):
+        check_loops(report)
 
 
 def test_clean_route_has_no_violations():

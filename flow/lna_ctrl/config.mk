@@ -32,6 +32,9 @@ export BUFFER_PORTS_ARGS = -outputs
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
 
+# Keep the clock hold's cells through the repairs
+export PRE_FLOORPLAN_TCL = $(LNA_CTRL_DIR)/pre_floorplan.tcl
+
 # Repair timing once the tree is built
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LNA_CTRL_DIR)/post_cts.tcl
