@@ -21,7 +21,11 @@ RSRC vsrc rfin 50
 XDUT rfin rfout vcc 0 iref pd fc gs sat rostra_lna
 RLOAD rfout 0 50
 
-.options method=gear
+* Integrate by trapezoid with at most 0.25 ps a step. Gear's damping and
+* longer steps take more off the small-signal gain than off the compressed
+* levels, which read the P1dB high, and halving this step moves the P1dB by
+* under 0.05 dB at tt.
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -32,7 +36,7 @@ set index = 0
 foreach emf 0.0112468 0.158866 0.316979 0.447744 0.632456
   alterparam emf=$emf
   reset
-  tran 0.2p 8n 5n 0.8p
+  tran 0.2p 8n 5n 0.25p
   let vsrc = v(vsrc)
   let vout = v(rfout)
   wrdata p1db_{$index}.txt vsrc vout

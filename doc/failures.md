@@ -270,3 +270,7 @@ When the detector joined the chain at RFOUT, the model's sections still ended at
 ## Power-down current with the logic cells' own layout
 
 The power-down benches took the kit cells from their plain SPICE netlists, which have junction areas but no layout capacitance, and carried no wire loads, and they read 4.78 to 4.96 uA at fast_cold (125 C, 1.26 V). With every kit cell taken from its own layout, extracted as the drawn cells are, and the wire capacitance of the flow's extraction on every routed net, the same benches read 5.047 uA (powerdown), 5.090 uA (powerdown_lowgain) and 5.193 uA (rx2_powerdown) at fast_cold against their limit of 5 uA (`signoff sim signoff/rostra_lna.toml powerdown --corner fast_cold` and its twins, on the sequencer of commit cd70c03). A scratch copy of the run deck with a separate supply source on every cell put 1.81 uA in the 25 flip-flops, 1.63 uA in the clock gate, 0.28 uA in the seven hold delays, 0.25 uA in the output and placement buffers and 0.18 uA in the clock buffers. The clock gate alone drew 56 nA with its clock stopped, so 1.57 uA was the charge of its own clock inverters at 100 MHz. A kit sg13g2_or2_1 in front of the clock gate now holds the gate's clock input high while the gate is closed, so in power-down the free-running clock reaches nothing but that OR gate's input, and the three benches read 3.50, 3.52 and 3.62 uA at fast_cold. The first routed netlist with the OR gate left the co-simulated wake-up with PD low for the whole run. rst_n was low from the operating point with no edge, so the enable stayed unknown, the held clock never fell, and the clock gate's Verilog model let no edge through, so reset was never applied. The raw rst_n now opens the gate as well.
+
+## P1dB benches' integration step
+
+The P1dB benches integrated with gear at a 0.8 ps maximum step, 16 points in a 79 GHz period. Gear's damping and the long step took more off the small-signal gain than off the compressed levels, so the benches read the input P1dB high: -23.8 dBm at tt in high gain where the converged figure is about -25.2 dBm. On the same circuits at tt (`signoff sim` of copies of the two benches in a scratch configuration), trapezoidal integration gave a gain at -45 dBm of 27.104, 27.149, 27.240 and 27.262 dB at maximum steps of 1, 0.5, 0.25 and 0.125 ps, against 27.276 dB from the model bench's AC run of the chain, and input P1dBs of -24.85, -25.00, -25.20 and -25.22 dBm. In low gain the P1dBs were -5.13, -5.24, -5.35 and -5.31 dBm, with the gain at -35 dBm within 0.01 dB of the AC run's 5.603 dB at 0.125 ps. Both benches now integrate by trapezoid at a 0.25 ps maximum step, where halving the step moves the P1dB by 0.02 dB in high gain and 0.04 dB in low gain, and a level takes about as long as at 0.125 ps because the error control sets the step in the compressed levels.
