@@ -24,7 +24,9 @@ RLOAD rfout 0 50
 * Integrate by trapezoid with at most 0.25 ps a step. Gear's damping and
 * longer steps take more off the small-signal gain than off the compressed
 * levels, which read the P1dB high, and halving this step moves the P1dB by
-* under 0.05 dB at tt.
+* under 0.05 dB at tt. Each level runs 20 ps past the 8 ns that the
+* measurement reads, because the last high-gain level at fast_cold stopped
+* with 'timestep too small' at a stop time of exactly 8 ns.
 .options method=trap klu
 .control
 set num_threads=1
@@ -36,7 +38,7 @@ set index = 0
 foreach emf 0.00355656 0.00632456 0.0100237 0.0141589 0.02 0.0282508 0.0399052 0.0563677
   alterparam emf=$emf
   reset
-  tran 0.2p 8n 5n 0.25p
+  tran 0.2p 8.02n 5n 0.25p
   let vsrc = v(vsrc)
   let vout = v(rfout)
   wrdata p1db_{$index}.txt vsrc vout
