@@ -668,3 +668,43 @@ A read of the built detector's benches against the rule that a transient that st
      - The cell bench's measurement judged every level held in its file and never asked whether the staircase reached its stop time, so a run that stopped early (timestep too small) after SAT rose would have given a trip from the part that ran. The chain's detect, detect_quiet and auto_function benches already refused such a run.
      - benches/detect_cell.sp writes a mode's staircase only when its run reached its stop time, and says so otherwise, so the row has no value.
      - A copy of the deck's run at tt with each staircase cut to 20 ns, run by ngspice in a scratch folder: it wrote no staircase and the measurement stopped with "file not found". ``signoff sim signoff/lna_detect.toml cell --corner tt`` with the change: -1.62 and -25.14 dBm, as before.
+
+Findings on the plan with the clock hold
+----------------------------------------
+
+The kit cells' own layout raised the power-down current over its limit (PD1). The plan then put an OR gate in front of the clock gate, and one fresh reviewer read the specification and that plan (rostra-lna architecture, doc/architecture.md) and nothing else, and worked cases on a sequencer of its own (14 flip-flops) through the stock flow, OpenSTA, Icarus and ngspice decks of the kit's cells. Its findings are CH1 to CH4. Figures marked "run" come from ``signoff sim`` of the named bench at fast_cold, on the routed sequencer with the clock hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - PD1
+     - moderate
+     - Kit cells with their layout capacitance and routed wires: power-down 5.05 to 5.19 uA at ff, 125 C.
+     - An OR gate holds the clock gate's input while asleep.
+     - Rows powerdown_current, lowgain_powerdown_current, rx2_powerdown: 3.47, 3.51, 3.61 uA (run).
+   * - CH1
+     - moderate
+     - The OR gate's enable input closes a timing loop through the registers that drive the enable. OpenSTA broke it inside the enable logic (at _084_ and _085_ of the first routed netlist), so no path from the frame, tail or reset registers to the clock gate's GATE pin or to the OR gate was timed, and the reports gave no warning.
+     - The sign-off timing script moves the enable net to a probe buffer with the OR gate's B input held low, and holds the enable's arrival between 0.05 ns and half a period less 0.2 ns after each rising edge of clk. rostra_lna/flow.py fails when OpenSTA reports a broken loop.
+     - Rows flow_setup_slack and flow_hold_slack: 0.906 ns (en through its hold delay, the enable and the OR gate's delay cell) and 0.105 ns, with no broken loop in the bench's log (``signoff sim signoff/rostra_lna.toml flow``). tests/test_flow.py, test_broken_loop_fails.
+   * - CH2
+     - moderate
+     - A glitch of en while clk is low opens the OR gate and closes it again. When the OR gate's input falls before the clock gate's latch has taken the low enable, held_clk rises with the latch still open and every register gets an extra edge, which can start a frame.
+     - en must settle within 2 ns after each rising edge and stay still until the next, with no glitch while clk is low (the SDC's input delays, now in the port tables). The OR gate's input comes from the enable through an instantiated inverter and delay cell (hold_invert, hold_delay), so a falling enable reaches the latch about 0.6 ns first at the slow corner.
+     - A scratch deck of the routed netlist with its cells extracted, en pulsed high for 1 ns and then 0.3 ns inside two low phases of clk, at tt, slow_hot and fast_cold: gated_clk falls once at the first pulse and has no rising edge after it, and pd1 stays high (``signoff sim`` of a scratch configuration, commit 3766816).
+   * - CH3
+     - moderate
+     - While rst_n is held low, the enable keeps the clock gate open, so the tree and every register run at 100 MHz.
+     - None in the circuit, because the reset is not the power-down state and the flip-flops' reset acts by level. The datasheet says that rst_n must be high in power-down and gives the current with it low.
+     - A copy of the powerdown bench with rst_n held low: 86.7 uA at ff, 125 C and 1.26 V (``signoff sim`` of a scratch configuration at commit 3766816).
+   * - CH4
+     - minor
+     - The plan's power-down budget rows still gave 3.4 uA at ff and "most of it the clock gate's own clock inverters", and named the corner fast_cold for a row run at 125 C.
+     - The budget rows give the figures with the clock hold and name ff at 125 C and 1.26 V.
+     - Rows powerdown_current and rx2_powerdown (run).

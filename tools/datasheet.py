@@ -265,8 +265,8 @@ TABLE_START = "<!-- characteristics: written by tools/datasheet.py from the valu
 TABLE_END = "<!-- end of characteristics -->"
 SOURCES = {
     "layout": "extracted cell",
-    "configured": "extracted core, filter and step",
-    "schematic": "extracted core, filter and step, kit logic cells from their SPICE",
+    "configured": "extracted cells",
+    "schematic": "extracted cells, the kit's supply pad cell from its SPICE",
 }
 BENCH_SOURCES = {
     "model": "model, from sections of the extracted core, filter and step",

@@ -22,7 +22,7 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 33161df for the tables of this section, of the gain step, of the two receive channels and of the overload detector; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic, as do the kit logic cells in the wake-up, power-down and function benches, which the run's table marks "met on the schematic" for that reason. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 33161df for the tables of this section, of the gain step, of the two receive channels and of the overload detector, but for the power-down and input P1dB rows, which come from the CI run of commit d188821; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic. The benches take the kit's logic cells from their own layouts, extracted the same way, and the power-down benches add the wire capacitance of the flow's extraction to the routed sequencer. Rows whose source reads "kit logic cells from their SPICE" come from runs made before that. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -34,15 +34,15 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Noise figure at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot | extracted |
 | Wake-up | at most 100 ns | 31.3 ns | 34.0 ns | fast_cold | extracted, kit logic cells from their SPICE |
 | DC power | at most 32 mW | 24.5 mW | | tt only | extracted, kit logic cells from their SPICE |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 2.02 uA | 4.80 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 0.75 uA | 3.52 uA | fast_cold | extracted, routed lna_ctrl with its wiring (CI run of commit d188821) |
 | Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.2 dB | 18.8 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | S21 in 10 mismatch samples | at least 15 dB | 26.5 dB (least) | | tt | extracted |
 | Rejection in 10 mismatch samples | at least 8 dB | 20.0 dB (least) | | tt | extracted |
 | Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.032 dB | 0.043 dB | fast_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
-| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 6.40 ns, 0.097 ns | | slow and fast Liberty | routed lna_ctrl |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 0.906 ns, 0.105 ns | | slow and fast Liberty | routed lna_ctrl (CI run of commit d188821) |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
-| Input P1dB at 79 GHz (stretch) | at least -25 dBm | -23.8 dBm | | tt only | extracted |
+| Input P1dB at 79 GHz (stretch), not met | at least -25 dBm | -25.2 dBm | | tt only | extracted |
 | Filter suppression at 55 GHz (project row) | at least 8 dB | 17.3 dB | 14.9 dB | slow_hot | extracted |
 | Filter in-band loss (project row) | at most 2 dB | -0.33 dB | 0.002 dB | fast_cold | extracted |
 | Least stage k, own two-port (project row) | above 1 | 1.18 | 1.12 | fast_cold | extracted |
@@ -52,7 +52,7 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Model rejection (project row) | at least 8 dB | 24.5 dB | 18.0 dB | slow_hot | model |
 | Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
-Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's gives the input P1dB its margin at tt while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone. At fast_cold, with 6 dB more gain, the high-gain input P1dB is -29.2 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold`, -28.8 dBm before the gain step), so a receiver that must hold a strong target there uses the low-gain mode below, which gives -5.9 dBm at fast_cold and -3.9 dBm at tt (row lowgain_p1db).
+Stage 2 carries 50 pH of emitter degeneration and stage 3 18 pH. Stage 3's coil holds its own two-port's k above 1, and stage 2's trades gain for input P1dB while the chain keeps 3.4 dB of gain margin at slow_hot. Note that the fixed-loss coil model puts its 79 GHz loss in the DC path too, so stage 2 runs a little below its 4.8 mA in the fixed-coil benches. The stretch row is specified at tt alone, where the input P1dB is -25.2 dBm, 0.2 dB short of its -25 dBm. A stretch row gates nothing, and signoff/pending lists the miss. At fast_cold, with 6 dB more gain, the high-gain input P1dB is -30.6 dBm (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold` at commit 72141aa), so a receiver that must hold a strong target there uses the low-gain mode below, which gives -7.9 dBm at fast_cold and -5.4 dBm at tt (row lowgain_p1db).
 
 ### Gain step
 
@@ -69,10 +69,10 @@ GS high closes three NMOS shunts to VSS in the cell lna_step: a stack of 10 um o
 | Greatest stage abs(Delta), own two-port | below 1 | 0.943 | 0.953 | fast_cold | extracted |
 | S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 13.2 dB | 9.6 dB | slow_cold | extracted |
 | Noise figure at 79 GHz | at most 15 dB | 11.5 dB | 13.8 dB | slow_hot | extracted |
-| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -3.9 dBm | -5.9 dBm | fast_cold | extracted |
+| Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -5.4 dBm | -7.9 dBm | fast_cold | extracted |
 | Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 5.5 dB | 2.3 dB | slow_hot | extracted, kit logic cells from their SPICE |
 | Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 2.02 uA | 4.85 uA | fast_cold | extracted, routed lna_ctrl from the kit cells' SPICE |
+| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 0.75 uA | 3.54 uA | fast_cold | extracted, routed lna_ctrl with its wiring (CI run of commit d188821) |
 | Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.049 dB | 0.053 dB | fast_cold | model against extracted |
 | Common ground inductance the chain stands (CI run of commit 014e550) | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
 | On-resistance of the N3 switch at 79 GHz (lna_step's own row) | at most 30 ohm | 18.7 ohm | 24.5 ohm | slow_hot | extracted cell |
@@ -127,7 +127,7 @@ rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VC
 | Noise figure of each channel at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot |
 | Gain step of each channel at 79 GHz | at least 15 dB | 21.6 dB | 16.5 dB | slow_hot |
 | Wake-up of both channels | at most 100 ns | 31.2 ns | 33.8 ns | fast_cold |
-| Power-down current, both channels, 125 C, 1.26 V, routed sequencer | at most 5 uA | 2.06 uA | 4.96 uA | fast_cold |
+| Power-down current, both channels, 125 C, 1.26 V, routed sequencer with its wiring (CI run of commit d188821) | at most 5 uA | 0.78 uA | 3.63 uA | fast_cold |
 | DC power, both channels awake | at most 64 mW | 48.9 mW | | tt only |
 | Gain of channel 2 woken alone by the sequencer | at least 15 dB | 27.2 dB | | tt only |
 
@@ -200,7 +200,7 @@ The supply-edge bench powers the awake chain (drawn cells extracted) down at 2 n
 
 lna_detect taps RFOUT through a 74 fF cap onto the base of an npn13G2 whose mean current rises with the RF swing, against a replica that carries no RF, and raises SAT when the output is strong enough to compress the chain. The output P1dB is nearly the same at every corner, so one threshold at the output trips at the right input level although the gain moves by 15 dB. In high gain it sits about 2 dB under the lowest corner's output P1dB. In low gain GS selects a second threshold, lower by about the gain step, so that SAT says in a low-gain frame that the same echo would compress a high-gain frame. PD powers the detector down with the chain and holds SAT low. lna_ctrl keeps a flag for each channel, set by its SAT once the frame is ready and shown on ovl1 and ovl2 after the frame. With auto_gs high, a frame that saw overload on any awake channel makes the next frames wake in low gain, and high gain is tried again after four quiet low-gain frames in a row (HOLD_FRAMES). Keep en low for at least four clocks between frames, so that the decision takes the ended frame's flags (rtl/README.md).
 
-The detect bench (rows below from the CI run of commit 33161df) runs the awake chain with the extracted cells through a staircase of 1 dB levels at 79 GHz, placed at each corner from the chain's own gain, then across the step on which SAT rose in quarter-dB levels, in each gain mode, and from no input to a level 2 to 3 dB above the trip. The P1dB is taken on the same staircase, whose 2 ns levels read it 0.75 dB lower than the P1dB bench at tt.
+The detect bench (rows below from the CI run of commit 33161df) runs the awake chain with the extracted cells through a staircase of 1 dB levels at 79 GHz, placed at each corner from the chain's own gain, then across the step on which SAT rose in quarter-dB levels, in each gain mode, and from no input to a level 2 to 3 dB above the trip. The P1dB is taken on the same staircase.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -276,7 +276,7 @@ Without the branch, N4 presented about 82 ohm at 55 GHz at tt before stage 3 had
 | slow_fast_passives | 16.7 dB | 1.2 dB | 16.8 dB | 14.2 dB | -16.8 dB | 5 pH |
 | fast_slow_passives | 23.9 dB | 10.1 dB | 9.2 dB | 8.4 dB | -11.9 dB | 1 pH |
 
-S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and the filter's in-band loss at 0.25 dB or below (fast_hot_low). The power-down current at fast_hot_low, with the routed two-channel lna_ctrl, is 3.09 uA (at 1.14 V, 125 C), against 2.56 uA with the single-channel sequencer. The slow transistors with fast passives are the tightest case, with 2.8 dB of gain margin and 1.5 dB of noise margin in high gain, and 1.2 dB of gain margin and 0.8 dB of noise margin in low gain.
+S11 stays at -14.3 dB or below in high gain, abs(Delta) at 0.845 or below and the filter's in-band loss at 0.25 dB or below (fast_hot_low). The power-down current at fast_hot_low is 3.24 uA (at 1.14 V, 125 C, `signoff sim crossings/rostra_lna_crossings.toml powerdown --corner fast_hot_low` at commit 3766816, with the kit cells extracted and the routed wires). The slow transistors with fast passives are the tightest case, with 2.8 dB of gain margin and 1.5 dB of noise margin in high gain, and 1.2 dB of gain margin and 0.8 dB of noise margin in low gain.
 
 `make crossings` also runs the two channels' S-parameter, match and noise benches at the same crossings (crossings/rostra_lna_rx2_crossings.toml, with the gain and phase match on nominal devices). Its last run ended in SIGNOFF PASS. The least isolation is 84.2 dB (fast_hot_low), the even-mode ground tolerance 0.5 pH (fast_slow_passives), each channel's least S21 17.8 dB and its noise figure at most 6.45 dB (slow_fast_passives), and the channels match to within 2e-6 dB and 2e-5 degrees.
 
@@ -300,12 +300,12 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 | RFIN | RF | 50 ohm, a pad of the die. DC-shorted to VSS by the ESD coil LESD, and DC-blocked from the chain by CIN |
 | RFOUT | RF | 50 ohm. Not DC-blocked: the output coil returns to VSS through RO (50 ohm), so the next stage must be AC-coupled |
 | VCC, VSS | supply | 1.2 V +-5 %, ground and substrate. lna_ctrl shares VCC |
-| IREF | in | Reference current of 2.4 mA sourced into the pin, which sits at one VBE |
+| IREF | in | Reference current of 2.4 mA sourced into the pin, which sits at one VBE, highest at slow_cold (0.96 V, 0.18 V under the lowest supply) and lowest at slow_hot (0.84 V). The reference must hold 2.4 mA at 0.96 V from 1.14 V |
 | PD | in | 1.2 V CMOS, high powers the chain down |
 | FC | in | 1.2 V CMOS, high shorts the bias feed resistors while the chain wakes |
 | GS | in | 1.2 V CMOS, high selects low gain |
 | SAT | out | 1.2 V CMOS, high while the output level is above the overload threshold of the gain mode, low while PD is high |
-| clk, rst_n, en, gs_req | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, synchronous release), frame enable, gain-step request taken at each wake |
+| clk, rst_n, en, gs_req | in | lna_ctrl: 100 MHz clock, reset (asynchronous assert, release within 2 ns after a rising clock edge), frame enable (settled within 2 ns after each rising edge and still until the next, with no glitch while clk is low), gain-step request taken at each wake |
 | auto_gs | in | lna_ctrl: lets the overload policy wake the next frames in low gain, taken at each wake |
 | sat1, sat2 | in | lna_ctrl: each channel's SAT, asynchronous |
 | ch1_en, ch2_en | in | lna_ctrl: channel enables taken at each wake. Hold ch1_en high and ch2_en low for the single chain |
@@ -350,7 +350,7 @@ tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of 
 | rtl/ | The sequencer, its co-simulation wrapper and its self-checking testbench |
 | benches/ | ngspice decks: sp, noise, wakeup, powerdown, function, p1db, their low-gain copies, gs_switch, the two-channel decks rx2_*, the HBM discharges (esd_hbm_vss, esd_hbm_vcc and the two channels' esd_hbm_rfin_pair), the strong drive and recovery (overload, overload_lowgain), the power-down and wake-up edges (supply_edge), the two cores' coupling (core2_coupling with core2_loads), the light mismatch bench of `make yield` (yield), the overload detector on the chain (detect, detect_quiet) and the whole circuit's automatic gain step (auto_function), and each drawn cell's own bench (the detector's is detect_cell) |
 | rostra_lna/model.py | The cascade model and its bench, which writes and runs its own decks |
-| rostra_lna/ | Python measurement code run after each deck (band figures, four-port figures of two channels, settling, tone fit, noise figure, resonator closed forms), and the flow bench's timing and route figures |
+| rostra_lna/ | Python measurement code run after each deck (band figures, four-port figures of two channels, settling, tone fit, noise figure, resonator closed forms), the flow bench's timing and route figures, and the routed netlist with the wire capacitance of the flow's extraction (wireload.py) |
 | rostra_lna/stress.py | Every rated device of the simulated netlist, its peak stresses over its ratings and the survival level |
 | rostra_lna/overload.py | Recovery of the 79 GHz output and the collector currents after each burst |
 | rostra_lna/detect.py, rostra_lna/detect_cell.py | The detector's trip, P1dB and response on the chain's staircases, the automatic step's figures, and the cell's own trips |
@@ -365,7 +365,7 @@ tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of 
 | crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Datasheet, architecture, design review, design failures and the plots |
 
-In the wake-up and function benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD, FC and GS. The power-down bench runs the sequencer's routed netlist from the stock OpenROAD flow (`make flow`, described in rtl/README.md) with every kit cell at transistor level and the clock running, so the leakage of every flip-flop and the clock gate's own switching are counted.
+In the wake-up and function benches and the logic's testbench, the sequencer runs as RTL in Icarus through d_cosim. Its bridges stand in for the logic alone, and kit sg13g2_buf_1 cells at transistor level drive PD, FC and GS. The power-down benches run the sequencer's routed netlist from the stock OpenROAD flow (`make flow`, described in rtl/README.md) with the wire capacitance of the flow's own extraction on every net and the clock running, so the leakage of every flip-flop and what the clock moves are counted. Every bench takes the kit's logic cells from their own layouts, extracted by Magic (capacitance only) as the drawn cells are, through the `[[cell]]` entries of the configurations.
 
 ## Run times
 
@@ -380,8 +380,8 @@ Each bench's time at tt below is that of its run at tt in the sign-off run made 
 | powerdown, powerdown_lowgain | 54, 48 | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
 | function, function_lowgain | 147, 69 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
 | gs_switch | 78 (alone) | 19 ns with the tone on throughout, no row |
-| p1db | 346 | 8 levels of 8 ns, 0.8 ps maximum step |
-| p1db_lowgain | 436 | then 8 levels of 8 ns, now 5 |
+| p1db | about 1140 | 8 levels of 8 ns, trapezoidal with a 0.25 ps maximum step. 19 min of wall time beside nine other runs in `signoff sim` at commit d188821, not in the run above |
+| p1db_lowgain | about 900 | 5 levels of 8 ns, as p1db. 15 min of wall time in the same way |
 | model | 11 | one ngspice run: the six sections both ways in both modes, their .noise at six sources, the chain, and the filter's elements |
 | ctrl | 0.7 | Icarus |
 | flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |

@@ -67,7 +67,7 @@ The four collector coils used to share VCC, and nothing on chip grounded it at R
 | ready | lna_ctrl | out | High WAKE_CYCLES clocks after the wake edge, in a frame with no channel enabled too |
 | ovl1, ovl2 | lna_ctrl | out | Each channel's overload flag of the last frame, from the second edge after its end until the second edge after the end of the next |
 
-lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is high while en is high, while a frame is running, while rst_n or the synchronised reset is asserted and while the tail that carries the overload flags across the frame end lasts. A kit sg13g2_or2_1 in front of the gate holds the gate's clock input high while that enable is low, so in power-down the free-running clock reaches nothing but the OR gate's input and the clock gate's own inverters stand still. The enable falls only after the gated edge that launched it, while clk is still high, and a rising enable can only let the held clock fall, so the held clock rises with clk alone. The flow times this as a clock-gating check at the OR gate, against the falling edge of clk for setup. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down benches run the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with the clock running, every kit cell taken from its own layout extracted as the drawn cells are, and the wire capacitance of the flow's own extraction on every routed net.
+lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc rises on the same edge and falls FC_CYCLES (1) edges later. When en falls, pd rises and fc and ready fall at the next edge. Reset leaves pd high and fc and ready low. Every register, the reset synchroniser included, is clocked through the kit clock gate sg13g2_lgcp_1, whose enable is high while en is high, while a frame is running, while rst_n or the synchronised reset is asserted and while the tail that carries the overload flags across the frame end lasts. A kit sg13g2_or2_1 in front of the gate, fed with the inverted enable through a kit delay cell, holds the gate's clock input high while that enable is low, so in power-down the free-running clock reaches nothing but the OR gate's input and the clock gate's own inverters stand still. The enable falls only after the gated edge that launched it, while clk is still high, and a rising enable can only let the held clock fall, so the held clock rises with clk alone. The delay makes an enable that falls while clk is low, after a glitch of en, reach the gate's latch before the held clock rises. The sign-off timing moves the enable net off the OR gate to a probe, so that OpenSTA breaks no loop through it, and holds the enable's arrival within the high phase of clk. en is ignored until two clock edges after rst_n rises. In the wake-up and function benches lna_ctrl runs as RTL in ngspice's d_cosim with Icarus, and its pd and fc reach PD and FC through kit sg13g2_buf_1 cells. The power-down benches run the routed netlist of lna_ctrl from the stock OpenROAD flow, whose own output buffers drive PD and FC, with the clock running, every kit cell taken from its own layout extracted as the drawn cells are, and the wire capacitance of the flow's own extraction on every routed net.
 
 ## Gain step
 
@@ -141,7 +141,7 @@ The channels meet in four places:
 | Gain match at 79 GHz | at most 0.5 dB | 0.43 dB worst of 10 mismatch samples, 0.00 nominal | 0.07 dB |
 | Phase match at 79 GHz | at most 5 degrees | 18.9 degrees worst of 10 mismatch samples, 0.01 nominal, not met (the kit's 10 % area spread per unit moves the junction capacitances) | none |
 | DC power at tt, both awake | at most 64 mW | 48.2 mW measured, supply and both references | 16 mW |
-| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 1.75 uA, 3.50 uA at fast_cold (the single channel's 1.72 and 3.39 uA with the same sequencer, and a second chain's share) | 1.5 uA |
+| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 0.78 uA at tt, 3.63 uA with ff transistors (the single channel's 0.75 and 3.52 uA with the same sequencer, and a second chain's share) | 1.37 uA with ff transistors |
 | Wake-up, both channels | at most 100 ns | the single channel's 26 to 34 ns, the two references charging their own cores | 66 ns |
 
 Each channel is also held, worst of the two, to the single channel's S21, S11, rejection, stability, noise and gain-step limits.
@@ -294,7 +294,7 @@ The detector is drawn as a leaf cell, lna_detect, by layout/lna_detect.py, and e
 
 QM is M = 2 units, diode-connected through a base resistor RBM. The DC path from QM's collector (the master node, the IREF pin) to each stage's bases is RBk, then the coil LBk, then the stabilising rppd. RBk is trimmed so that RBk plus that stage's stabilising rppd is the same 600 ohm for every stage, and 2 RBM = 4 x 600 ohm. RB2 is the kit's shortest legal rppd (0.5 um), which puts stage 2 at 611 ohm. Every unit then sees the same base drop as QM, so the mirror ratio holds as beta moves. IREF also feeds every base, and (sum of N)/(M beta) = 16 / (2 x 240) = 3.3 % at slow_hot. PD pulls the master node to VSS through an NMOS (10 um / 0.13 um), which sinks IREF with the node at 0.22 V at slow_cold and 0.35 V at slow_hot, low enough to keep every unit off. FC closes a PMOS switch across each RBk through an inverter.
 
-Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the chain's own DC operating point awake (PD and FC low) in the same run and mismatch sample. d_cosim holds the sequencer's outputs at 0 through the operating point, so the operating point of the wake-up deck is the chain awake, and reset powers it down at the first clock edge, 5 ns into the transient. en rises at 65.5 ns, when every current is below 2 % of its final value (the post checks this). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns, and the master node is within 2 % of its final value about 13.4 ns after the enable edge, 4 ns after the first clock edge. While FC is closed the base drop across RBk is missing, so each current sits a few % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. FC is therefore held for one clock period (FC_CYCLES = 1), and wake_ns is about 20 ns: the latency to the first clock edge (up to 10 ns), the FC window of 10 ns and a short tail. Without FC (FC_CYCLES = 0) the figure is 27 ns at tt.
+Wake-up is judged per collector current. wake_ns is the last time that any collector current is outside 2 % of its final value, counted from the enable edge. Each final value is the chain's own DC operating point awake (PD and FC low) in the same run and mismatch sample. d_cosim holds the sequencer's outputs at 0 through the operating point, so the operating point of the wake-up deck is the chain awake, and reset powers it down at the first clock edge, 5 ns into the transient. en rises at 65.5 ns, when every current is below 2 % of its final value (the post checks this). The run lasts at least 200 ns after the enable edge, and fails if the last sample is outside the band. Three effects set the figure. The master node is charged by IREF alone. CB1 to CB4 are 1.95 pF each and CM is 3.8 pF, so (sum of CBk + CM) x VBE / IREF is about 5 ns, and the master node is within 2 % of its final value about 13.4 ns after the enable edge, 4 ns after the first clock edge. While FC is closed the base drop across RBk is missing, so each current sits a few % high, and when FC opens a step of about 6 mV settles with tau = RBk CBk of at most 0.9 ns. FC is therefore held for one clock period (FC_CYCLES = 1), and wake_ns is about 20 ns: the latency to the first clock edge (up to 10 ns), the FC window of 10 ns and a short tail. Without FC (FC_CYCLES = 0) the figure is 27 ns at tt. With the routed sequencer on VCC, each clock edge rings the supply through its feed and moves every awake collector current outside the 2 % band for a moment, all through the frame. The wake-up figure judges the settling of the bias between clock edges, and these benches, whose sequencer draws no current from VCC, do not show that ripple.
 
 ## Budgets
 
@@ -309,7 +309,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Filter in-band loss (project row) | at most 2 dB | about -1.1 dB (the branch raises the gain a little) | 3 dB |
 | Rollett k, 1 to 150 GHz | above 1 | at least 10 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
 | Wake-up | at most 100 ns | about 31 ns with the gain step's DC-block caps, 34 ns at fast_cold | 66 ns |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | about 1.7 uA with the two-channel sequencer, most of it the clock gate's own clock inverters and the leakage of the routed logic | ff, 3.4 uA |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 0.75 uA, nearly all of it the leakage of the routed logic, the clock gate's input held | ff at 125 C and 1.26 V, 3.52 uA |
 | Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -23 dBm, set by the output stage at 27 dB of gain | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB, with the model's sections and the chain each on a 1 nH feed | 1 dB |
 
@@ -317,7 +317,7 @@ The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL 
 
 The output coil LO is grounded through a cap_cmim (about 1 pF) with a 50 ohm rppd across. Without it both ports of the chain are almost lossless reflections at a few GHz, and |Delta| of the chain reaches 0.998 at 1 GHz with the ladder coil.
 
-The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter bench runs ten sweeps of 150 points (the chain and each stage's own two-port, with each coil) in about 10 s, the noise run a few seconds, the wake-up transient about 10 s, the power-down transient about 5 s, the function transient 2 to 4 minutes (120 ns with a 5 ps maximum step, which the error control cuts to about 0.2 ps once the tone is on), and the P1dB sweep 8 points of 8 ns at a 0.8 ps maximum step. Every transient sets its maximum step explicitly and uses gear integration.
+The CPU budget is 30 minutes for the whole of CI on 8 cores. The S-parameter bench runs ten sweeps of 150 points (the chain and each stage's own two-port, with each coil) in about 10 s, the noise run a few seconds, the wake-up transient about 10 s, the power-down transient about 5 s, the function transient 2 to 4 minutes (120 ns with a 5 ps maximum step, which the error control cuts to about 0.2 ps once the tone is on), and the P1dB sweep 8 points of 8 ns with trapezoidal integration at a 0.25 ps maximum step, where halving the step moves the P1dB by under 0.05 dB. Every transient sets its maximum step explicitly and uses gear integration.
 
 ## Benches and measurement
 

@@ -36,14 +36,14 @@ The resonator branch is RS (4.5 ohm of rsil), the coil LF (194 pH), and CF (45 f
 | RFOUT | amplifier | RF output | 50 ohm, an on-chip net of the transceiver. Not DC-blocked: the output coil returns to VSS through 50 ohm, so the next stage must be AC-coupled |
 | VCC | amplifier and lna_ctrl | supply | 1.2 V |
 | VSS | amplifier and lna_ctrl | ground | Ground and substrate |
-| IREF | amplifier | input | On-chip net. Reference current, sourced into the pin, which sits at one VBE (about 0.87 V) |
+| IREF | amplifier | input | On-chip net. Reference current, sourced into the pin, which sits at one VBE of the master mirror: 0.89 V at tt, highest at slow_cold (0.96 V) and lowest at slow_hot (0.84 V) with the chain awake (the wakeup bench's last sample at each corner in the CI run of commit d188821) |
 | PD | amplifier | input | 1.2 V CMOS. High powers the chain down |
 | FC | amplifier | input | 1.2 V CMOS. High shorts the bias feed resistors |
 | GS | amplifier | input | 1.2 V CMOS. High selects low gain and the detector's low threshold. Draws no DC current |
 | SAT | amplifier | output | 1.2 V CMOS. High while the output is above the overload threshold of the gain mode, low while PD is high. Drives a kit buffer input and about 10 fF (SAT1 and SAT2 on the two-channel IP) |
 | clk | lna_ctrl | input | 100 MHz clock, free-running |
-| rst_n | lna_ctrl | input | Reset, asserted low asynchronously and released synchronously |
-| en | lna_ctrl | input | Frame enable, synchronous to clk |
+| rst_n | lna_ctrl | input | Reset, asserted low asynchronously and released within 2 ns after a rising edge of clk |
+| en | lna_ctrl | input | Frame enable, synchronous to clk, settled within 2 ns after each rising edge and still until the next, with no glitch while clk is low |
 | gs_req | lna_ctrl | input | Gain-step request for the next frame, synchronous to clk. High requests low gain |
 | ch1_en, ch2_en | lna_ctrl | input | Channel enables for the next frame, synchronous to clk. Hold ch1_en high and ch2_en low for the single chain |
 | auto_gs | lna_ctrl | input | High lets the overload policy wake the next frames in low gain, synchronous to clk, taken at each wake edge |
@@ -92,9 +92,10 @@ The thick-oxide ratings are the SG13G2 Process Specification's for HV-NMOS and H
 | Supply VCC | 1.2 V +-5 % (1.14 to 1.26 V) |
 | Supply feed | Every figure below was taken with VCC fed through 1 nH and 0.3 ohm. The S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH |
 | Ground | At most 1 pH of inductance common to the input's and the output's ground returns |
-| Reference current IREF | 2.4 mA, from a current source of high output impedance, off in power-down |
+| Reference current IREF | 2.4 mA, from a current source of high output impedance, off in power-down. The source must hold 2.4 mA with the pin at its highest VBE, 0.96 V at slow_cold, from the lowest supply of 1.14 V, which leaves it 0.18 V. A reference that leaves saturation there lowers every stage's current and the gain |
 | Temperature | -40 to 125 C |
 | Clock | 100 MHz, 50 ps edges through 50 ohm in the benches |
+| Reset in power-down | rst_n high. While rst_n is held low the clock runs through the gate to every register, and the supply current is 86.7 uA at ff, 125 C and 1.26 V (a copy of the powerdown bench with rst_n held low, `signoff sim` at commit 3766816) |
 | RF source and load | 50 ohm |
 
 The corners are tt (27 C, 1.2 V), slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). The slow corners take the kit's worst-case resistors, capacitors and HBTs, and the fast one the best case.
@@ -125,7 +126,7 @@ The sequencer registers en on the rising edge of clk. At the first edge after en
 | en rises to ready | ten to eleven clock periods (100 to 110 ns) |
 | en falls to pd rises and gs falls | up to one clock period |
 
-The wake-up figures come from the wakeup and wakeup_lowgain benches of `signoff run signoff/rostra_lna.toml`, with the sequencer as RTL in Icarus through ngspice's d_cosim (its clock gate from the kit's Verilog model), the three kit buffers at transistor level, and the chain's core, resonator and step cells extracted. Both benches raise en 0.5 ns after a clock edge, so the wake edge comes 9.5 ns after en. The low-gain bench also carries a -40 dBm tone at 79 GHz. The collector currents through a wake-up at tt are shown below (wakeup bench of the same run). The currents rise while FC is high and approach their final values from below once it opens. Stage 3's current is the last to come within 2 %, about 22 ns after the wake edge. Note that ready is a clock count that comes nearly 80 ns after the currents have settled, so you can use the amplifier before ready if your frame timing needs it.
+The wake-up figures come from the wakeup and wakeup_lowgain benches of `signoff run signoff/rostra_lna.toml`, with the sequencer as RTL in Icarus through ngspice's d_cosim (its clock gate from the kit's Verilog model), the three kit buffers at transistor level, and the chain's core, resonator and step cells extracted. Both benches raise en 0.5 ns after a clock edge, so the wake edge comes 9.5 ns after en. The low-gain bench also carries a -40 dBm tone at 79 GHz. The collector currents through a wake-up at tt are shown below (wakeup bench of the same run). The currents rise while FC is high and approach their final values from below once it opens. Stage 3's current is the last to come within 2 %, about 22 ns after the wake edge. Note that ready is a clock count that comes nearly 80 ns after the currents have settled, so you can use the amplifier before ready if your frame timing needs it. With the routed sequencer on VCC, each clock edge rings the supply through its feed and moves every awake collector current outside the 2 % band for a moment, all through the frame. The wake-up figure judges the settling of the bias between clock edges, and these benches, whose sequencer draws no current from VCC, do not show that ripple.
 
 ![Collector currents through a wake-up](wakeup.png)
 
@@ -143,7 +144,7 @@ The plot comes from the auto_function bench of the sign-off run at fast_cold in 
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator and gain-step cells extracted by Magic (capacitance only) with the coils and section passives as their lumped models, the kit's logic cells from their own SPICE netlists, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit 33161df. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings).
+The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator, gain-step and detector cells and the kit's logic cells, each extracted by Magic (capacitance only) from its layout, with the coils and section passives as their lumped models, the kit's supply pad cell from its SPICE netlist in the HBM benches, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit d188821. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings), and the stretch row of the input P1dB, which gates nothing.
 
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
@@ -250,15 +251,15 @@ GS high closes the three shunt switches. The step is placed after stage 1 and be
 | S11, greatest over 76 to 81 GHz | -18.8 dB | -15.1 dB (fast_cold) | -15.0 dB | -12.8 dB (fast_cold) |
 | S21 at 79 GHz less S21 at 55 GHz | 21.7 dB | 15.1 dB (slow_hot) | 13.2 dB | 9.6 dB (slow_cold) |
 | Noise figure at 79 GHz | 4.2 dB | 6.4 dB (slow_hot) | 11.5 dB | 13.8 dB (slow_hot) |
-| Input P1dB at 79 GHz | -23.8 dBm | -29.2 dBm (fast_cold, before the detector) | -3.9 dBm | -5.9 dBm (fast_cold) |
+| Input P1dB at 79 GHz | -25.2 dBm | -30.6 dBm (fast_cold) | -5.4 dBm | -7.9 dBm (fast_cold) |
 | Gain of a 79 GHz tone after wake-up | 27.2 dB | 18.8 dB (slow_hot) | 5.5 dB | 2.3 dB (slow_hot) |
 | Ground inductance held | 2 pH | 1 pH (fast_cold) | 5 pH | 5 pH |
 
-The figures come from `signoff run signoff/rostra_lna.toml` in the CI run of commit 33161df (the low-gain ground inductance from the CI run of commit 014e550), except the high-gain input P1dB at fast_cold, which the sign-off runs at tt alone and which comes from `signoff sim signoff/rostra_lna.toml p1db --corner fast_cold` before the detector; the detect bench's staircase reads -30.2 dBm there with it. The low-gain P1dB is run at tt and fast_cold. In high gain a strong echo compresses the chain about 6 dB earlier at fast_cold than at tt, which misses the -25 dBm of the tt row. In low gain the input P1dB moves up by 19.9 dB at tt.
+The figures come from `signoff run signoff/rostra_lna.toml` in the CI run of commit 33161df (the low-gain ground inductance from the CI run of commit 014e550), except the input P1dB. Its tt figures and the low-gain figure at fast_cold come from the CI run of commit d188821, and the high-gain figure at fast_cold, which the sign-off runs at tt alone, from `signoff sim signoff/rostra_lna.toml p1db --corner fast_cold` at commit 72141aa. The detect bench's staircase reads -30.2 dBm there. In high gain a strong echo compresses the chain about 5 dB earlier at fast_cold than at tt, and the tt figure is 0.2 dB short of the stretch row's -25 dBm. In low gain the input P1dB moves up by 19.8 dB at tt.
 
 ## Overload detector
 
-The detector trips at a fixed level at RFOUT, about -1.6 dBm in high gain and -25.1 dBm in low gain on the extracted cell at tt, so it trips at the right input level at every corner although the gain moves by 15 dB. The rows below come from the detect bench, which steps the awake chain's input at 79 GHz in 1 dB and then quarter-dB levels and takes the input P1dB from the same staircase (bench detect of `signoff run signoff/rostra_lna.toml` at each corner in the CI run of commit 33161df, with the drawn cells extracted). Its 2 ns levels read the P1dB 0.75 dB lower than the P1dB bench at tt.
+The detector trips at a fixed level at RFOUT, about -1.6 dBm in high gain and -25.1 dBm in low gain on the extracted cell at tt, so it trips at the right input level at every corner although the gain moves by 15 dB. The rows below come from the detect bench, which steps the awake chain's input at 79 GHz in 1 dB and then quarter-dB levels and takes the input P1dB from the same staircase (bench detect of `signoff run signoff/rostra_lna.toml` at each corner in the CI run of commit 33161df, with the drawn cells extracted).
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -311,11 +312,11 @@ The channels match to within 0.01 dB and 0.01 degrees with nominal devices at ev
 | Phase match at 79 GHz, nominal and 10 mismatch samples at tt | at most 5 deg | 0.00 deg | 19.9 deg | tt sample 6, not met |
 | Even-mode ground inductance held | at least 0.5 pH | 1 pH | 0.5 pH | fast_cold |
 | DC power, both channels awake | at most 64 mW | 48.2 mW | | tt only |
-| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 1.75 uA | 3.50 uA | fast_cold |
+| Power-down current, both channels, 125 C, 1.26 V | at most 5 uA | 0.78 uA | 3.63 uA | fast_cold |
 | Wake-up of both channels | at most 100 ns | 31.0 ns | 33.6 ns | fast_cold |
 | Gain of channel 2 woken alone, 79 GHz tone | at least 15 dB | 27.3 dB | | tt only |
 
-Each channel also meets the single channel's S21, S11, rejection, stability, noise and gain-step rows at every corner (the characteristics table above). With channel 1 asleep in a frame that wakes channel 2, a tone at RFIN1 comes out of RFOUT1 36.0 dB down. The figures come from `signoff run signoff/rostra_lna_rx2.toml` in the CI run of commit 33161df, with lna_core2, lna_filter and lna_step extracted and VCC fed through one 1 nH and 0.3 ohm.
+Each channel also meets the single channel's S21, S11, rejection, stability, noise and gain-step rows at every corner (the characteristics table above). With channel 1 asleep in a frame that wakes channel 2, a tone at RFIN1 comes out of RFOUT1 36.0 dB down. The figures come from `signoff run signoff/rostra_lna_rx2.toml` in the CI run of commit 33161df, the power-down current from the CI run of commit d188821 with the kit cells extracted and the routed wires, with lna_core2, lna_filter and lna_step extracted and VCC fed through one 1 nH and 0.3 ohm.
 
 ### Ground of two channels
 
@@ -405,18 +406,18 @@ The active core (lna_core), the resonator's resistors and capacitor (lna_filter)
 
 ## Limitations
 
-Every row of the table is met at every corner and sample that it is run at, except the phase match of the two channels and the HBM discharge into RFIN with VCC grounded. Note the following points, which the figures do not cover.
+Every row of the table is met at every corner and sample that it is run at, except the phase match of the two channels, the HBM discharge into RFIN with VCC grounded and the stretch row of the input P1dB. Note the following points, which the figures do not cover.
 
 - The two channels' S21 phases at 79 GHz differ by up to 19.9 degrees over the 10 mismatch samples at tt, against the row's 5 degrees. The kit draws each npn13G2 unit's area with a sigma of 10 %, which moves each stage's junction capacitances, and three recorded attempts at the bias did not bring the spread down, because the capacitances move with the area whatever the current. Calibrate the phase between the channels in the receiver.
 - HBM into RFIN with VCC grounded overstresses the chain (stress ratio 2.5 to 4.6), because the whole discharge crosses the supply clamp, and the kit's core supply pad cell that stands in for the transceiver's holds the rails 3.5 to 7.5 V apart at 0.5 to 1.2 A (see Absolute maximum ratings). The HBM figures come from simulation with the models' own limits and that clamp, not from a test.
 - Over 100 mismatch samples at tt (see Yield) the two channels' gain match exceeds 0.5 dB in 13 samples, although its row holds over the 10 samples that the sign-off runs. Calibrate the gain between the channels as well as their phase.
-- The overload detector's low-gain threshold does not hold over mismatch (see Overload detector), and the power-down current of the two channels with both detectors and the sequencer is 4.96 uA at ff, 125 C and 1.26 V, 0.04 uA inside its limit (row rx2_powerdown in the CI run of commit 33161df).
+- The overload detector's low-gain threshold does not hold over mismatch (see Overload detector).
 - The two-channel benches leave out the magnetic coupling between the channels' coils and the substrate between the channels, since the coils are lumped models and the extraction carries capacitance only.
 
 - The ground is ideal in every bench except the ground sweep of the sp bench, which covers S-parameters and stability alone. The noise, wake-up, power-down, function, P1dB and GS switching benches tie every ground to one node.
 - The coils, the section caps, the gain step's DC-block caps, the supply decoupling and the output network are lumped models outside the drawn cells, and every coil has a Q of 15. The figures hold for coils of that Q, with either a fixed loss or one that rises as the square root of frequency. They were not drawn or simulated in an EM solver.
-- The high-gain input P1dB row is specified and run at tt alone. At fast_cold it was run once outside the sign-off (see Gain step), and a receiver that must hold a strong target there must use the low-gain mode.
-- The wake-up, power-down, function and gain-step switching figures take the kit's logic cells from their own SPICE netlists, without the parasitics of a drawn layout. The sign-off table marks them "met on the schematic" for that reason. The power-down benches run the sequencer's routed netlist, so every flip-flop's leakage is counted.
+- The high-gain input P1dB row is a stretch row, specified and run at tt alone, and its -25.2 dBm is 0.2 dB short of its -25 dBm. At fast_cold it was run once outside the sign-off (see Gain step), and a receiver that must hold a strong target there must use the low-gain mode.
+- The benches take every kit logic cell from the kit's own layout, extracted by Magic (capacitance only) as the drawn cells are. The power-down benches run the sequencer's routed netlist with the wire capacitance of the flow's own extraction, so every flip-flop's leakage is counted. The wake-up and function benches run the sequencer as RTL, with kit buffers on PD, FC and GS.
 - The GS switching times come from one run at tt and have no row in the specification.
 - ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise figure is that of the awake chain from .noise, and the clock of the sequencer, which runs while the amplifier is awake, is not in it.
-- The hold slack of the routed sequencer is 0.103 ns, with the flow's hold margin of 0.1 ns.
+- The hold slack of the routed sequencer is 0.105 ns, with the flow's hold margin of 0.1 ns, and its setup slack 0.906 ns, on the path from en to the clock hold, which must settle within half a clock period.

@@ -11,8 +11,8 @@ A change of `ch1_en`, `ch2_en`, `gs_req` or `auto_gs` inside a frame is ignored.
 | Port | Direction | Function |
 | --- | --- | --- |
 | `clk` | input | 100 MHz clock, free-running |
-| `rst_n` | input | Reset, active low, asserted asynchronously and released synchronously |
-| `en` | input | Frame enable, synchronous to `clk` |
+| `rst_n` | input | Reset, active low, asserted asynchronously and released within 2 ns after a rising edge of `clk` |
+| `en` | input | Frame enable, synchronous to `clk`, settled within 2 ns after each rising edge and still until the next, with no glitch while `clk` is low |
 | `ch1_en` | input | Wakes channel 1 in the next frame, synchronous to `clk` |
 | `ch2_en` | input | Wakes channel 2 in the next frame, synchronous to `clk` |
 | `gs_req` | input | Gain-step request for the next frame, synchronous to `clk`, high for the low-gain mode |
@@ -88,14 +88,15 @@ The frame is counted as quiet at its end, while `pd` and `gs` still show how it 
 | `low_hold` | 0 | Wake in low gain while `auto_gs` is high |
 | `quiet` | 0 | Quiet low-gain frames since `low_hold` was set |
 
-Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~asleep | ~reset_n | (tail != 0)`. In power-down with reset released and the tail over, the enable is low and only the clock gate sees the free-running clock. Reset clears `tail`, so the gate closes two edges after `rst_n` rises as before.
+Every register, the reset synchroniser included, is clocked by `gated_clk` from the kit clock gate `sg13g2_lgcp_1` (instance `clock_gate`). Its enable is `en | ~asleep | ~rst_n | ~reset_n | (tail != 0)`. A kit `sg13g2_or2_1` (instance `clock_hold`) in front of it takes `clk` and the inverted enable, which comes through `sg13g2_inv_1` (`hold_invert`) and `sg13g2_dlygate4sd3_1` (`hold_delay`), so it holds the gate's clock input `held_clk` high while the enable is low. In power-down with reset released and the tail over, the free-running clock reaches nothing but `clock_hold`'s input, and the clock gate's own clock inverters stand still. Reset clears `tail`, so the gate closes two edges after `rst_n` rises as before.
 
-The raw `en` is part of the enable, so the edge that registers `en` is already let through. `en` comes from logic on `clk`, so it is stable during the low phase in which the gate's latch is open. When `rst_n` falls, the synchroniser clears at once and `~reset_n` opens the gate, so the clock runs for as long as reset is held and the synchroniser is released by two gated edges. The latch is open only while `clk` is low, so the asynchronous change of `reset_n` cannot cut a pulse on `gated_clk` short.
+The raw `en` is part of the enable, so the edge that registers `en` is already let through. `en` comes from logic on `clk`, so it is stable during the low phase in which the gate's latch is open. The enable falls only after the gated edge that launched it, while `clk` is still high, and a rising enable can only let `held_clk` fall, so `held_clk` rises with `clk` alone. While the gate is closed, `held_clk` and `gated_clk` rest high, and the first gated edge of the next frame is the first rising edge of `clk` after `en` rises, as before. When `rst_n` falls, the synchroniser clears at once and `~reset_n` opens the gate, so the clock runs for as long as reset is held and the synchroniser is released by two gated edges. The delay cell makes an enable that falls while `clk` is low, after a glitch of `en`, reach the gate's latch about 0.6 ns before `held_clk` rises at the slow corner, so the gate passes no extra edge. The raw `rst_n` opens the gate as well, because in simulation a reset held from the start leaves the registers unknown until a gated edge clears the synchroniser. The latch is open only while `held_clk` is low, so the asynchronous change of `reset_n` cannot cut a pulse on `gated_clk` short.
 
 Note these points when you take the block through synthesis and timing:
 
-- `clock_gate` must be kept as instantiated.
-- The path from `en` to the `GATE` pin is a clock-gating setup check against the rising edge of `clk`.
+- `hold_invert`, `hold_delay`, `clock_hold` and `clock_gate` must be kept as instantiated. flow/lna_ctrl/pre_floorplan.tcl marks the nets `hold_early_n` and `hold_n` dont_touch, because the flow's timing repair would remove the delay cell as a spare buffer.
+- The path from `en` to the `GATE` pin is a clock-gating setup check against the rising edge of `held_clk`.
+- The enable reaches the clock again through `clock_hold`'s `B` pin, which closes a timing loop through the registers that drive it, and OpenSTA would break that loop inside the enable logic and leave their paths untimed. The sign-off timing script (flow/lna_ctrl/timing.tcl) therefore moves the enable net to a probe buffer with `B` held low. The enable must arrive at most half a clock period less 0.2 ns after each rising edge of `clk`, and no earlier than 0.05 ns after it, and the flow bench fails when OpenSTA reports a broken loop.
 - The frame is held in `asleep`, not in `pd1` or `pd2`, because both of those stay high in a frame with no channel enabled.
 - After `rst_n` rises, the sequencer needs two clock edges before it can register `en`.
 - `flag1` and `flag2` have an asynchronous set from `satk & ~pdk & ready`. Synthesis maps each to a reset flip-flop with inverted data. Every path from `sat1` and `sat2` is false, and the arming terms are timed as recovery and removal checks.
@@ -217,15 +218,15 @@ Keep these limits in mind when you write a deck:
 
 `gs1` stays at 1.198 V or above from 51 ns to 180 ns, through the withdrawn request at 95 ns. `pd1` is low at the operating point, rises at the first clock edge under reset (10.170 ns) and then stays at 1.2 V until the wake edge. From 15 ns to 200 ns `pd2` stays at 1.191 V or above, and `fc2` and `gs2` stay at 0.58 mV or below. The least `pd2` and the greatest `fc2` and `gs2` fall at 50.11 ns, as channel 1's buffers switch on the shared supply feed. The six buffers draw 0.54 nA from `vcc` while idle. At 1.14 V and 1.26 V, in runs made with the single-channel logic before `gs` was added, the outputs swung to the supply and the edges moved by about 10 ps.
 
-`ctrl_gate_leak` measures the transistor-level `sg13g2_lgcp_1` with `GATE` low and the 100 MHz clock running, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cell's own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line. Each supply comes through 1 nH and 0.3 ohm. The `mos_tt` row is from the deck with those feeds, and the other rows from the deck before they were added.
+`ctrl_gate_leak` measures the transistor-level `clock_hold` and `clock_gate` cells in power-down, with the OR gate's `B` input high and the 100 MHz clock running on its `A` input, at 1.26 V and 125 C, averaged over ten whole clock cycles on the cells' own supply. It adds the static current of two `sg13g2_buf_1` cells holding `pd` high and `fc` low. The deck runs at `mos_tt`, and the other corners were run by changing its `.lib` line. Each supply comes through 1 nH and 0.3 ohm. The last column comes from a copy of the deck with `clk` straight on the clock gate's input, as it was before the clock hold. Every cell comes from the kit's SPICE netlist.
 
-| Corner | Clock gate (uA) | Buffers (uA) | Total (uA) |
-| --- | --- | --- | --- |
-| `mos_tt` | 1.304 | 0.007 | 1.312 |
-| `mos_ss` | 1.259 | 0.001 | 1.260 |
-| `mos_ff` | 1.394 | 0.037 | 1.431 |
+| Corner | Clock hold and clock gate (uA) | Buffers (uA) | Total (uA) | Clock gate with the clock on its input (uA) |
+| --- | --- | --- | --- | --- |
+| `mos_tt` | 0.034 | 0.007 | 0.042 | 1.304 |
+| `mos_ss` | 0.014 | 0.001 | 0.015 | 1.262 |
+| `mos_ff` | 0.109 | 0.037 | 0.146 | 1.394 |
 
-The power-down budget for the logic is 2.5 uA. With the clock stopped the clock gate draws 0.011 uA, so nearly all of its current is the charge of its own clock inverters. These figures leave out the flip-flops. The power-down bench below counts them, with the whole routed netlist.
+The power-down budget for the logic is 2.5 uA. With its input held, the clock gate draws its leakage alone, where its own clock inverters drew nearly all of its current with the clock on its input. These figures leave out the flip-flops. The power-down benches below count them, with the whole routed netlist.
 
 ## Place and route
 
@@ -261,19 +262,20 @@ The die is set by the stock power grid, whose TopMetal straps need a core of abo
 
 `sat1` and `sat2` also get an input delay of 0 ns, which only keeps the check for inputs without a delay quiet.
 
-The clock gate stays the instantiated `sg13g2_lgcp_1` named `clock_gate`, and `clk` reaches nothing else, so the tree is built on `gated_clk` alone.
+The clock hold and the clock gate stay the instantiated cells `hold_invert`, `hold_delay`, `clock_hold` and `clock_gate`. `clk` reaches `clock_hold` alone and `held_clk` reaches `clock_gate` alone, so the tree is built on `gated_clk` alone.
 
 | Cells of the routed netlist | Count |
 | --- | --- |
 | `sg13g2_dfrbpq_1` flip-flops, `flag1` and `flag2` among them with inverted data | 25 |
+| `sg13g2_inv_1`, `sg13g2_dlygate4sd3_1` and `sg13g2_or2_1` of the clock hold | 3 |
 | `sg13g2_lgcp_1` clock gate | 1 |
 | `sg13g2_buf_2` clock buffers | 5 |
-| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `ch1_en`, `ch2_en`, `rst_n`, two internal nets and between the reset synchroniser's stages | 7 |
+| `sg13g2_dlygate4sd3_1` hold delays, on `en`, `ch1_en`, `ch2_en`, `gs_req`, `rst_n`, one internal net and between the reset synchroniser's stages | 7 |
 | `sg13g2_buf_1` output buffers | 9 |
 | `sg13g2_buf_1` from placement | 4 |
 | `sg13g2_tiehi` | 1 |
-| Logic gates | 68 |
-| Total | 120 |
+| Logic gates | 67 |
+| Total | 122 |
 
 The flow leaves its fill cells out of `6_final.v` and `6_final.cdl`, and their SPICE subcircuits hold no devices. It placed no tap, decap or antenna cell.
 
@@ -281,9 +283,9 @@ The flow leaves its fill cells out of `6_final.v` and `6_final.cdl`, and their S
 
 The flow's CDL target runs `write_cdl -masters` with the platform's `CDL_FILE` (`platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl`). Its subcircuit, as the benches instantiate it, is `lna_ctrl auto_gs ch1_en ch2_en clk en fc1 fc2 gs1 gs2 gs_req ovl1 ovl2 pd1 pd2 ready rst_n sat1 sat2 VDD VSS`. The ports come in the routed design's order, which is alphabetical, and every cell's power pins go to `VDD` and `VSS`. write_cdl wraps this header onto a `+` continuation line. A new port can move the others, so `make flow` joins the header and checks it on every call, and stops if it differs. benches/powerdown.sp, benches/powerdown_lowgain.sp and benches/rx2_powerdown.sp must then be changed with it. They tie `auto_gs`, `sat1` and `sat2` to ground and leave `ovl1` and `ovl2` open.
 
-ngspice reads the file as it is written, with the kit cells from `sg13g2_stdcell.spice`. The CDL masters and the kit's SPICE cells have the same pin order for all 84 cells. ngspice takes the upper-case `.SUBCKT` and `.ENDS`, the `+` continuation lines and escaped bus names such as `count\[0\]` as they are. The `$` inside instance names such as `Xpd$_DFF_PN1_` is kept too, because `$` starts a comment only after a blank. Before the bench was moved to the CDL, it was compared instance by instance with the netlist that the project's own converter wrote from `6_final.v`. The two held the same 51 instances on the same nets, and the converter was then removed.
+`make flow` then writes build/flow/lna_ctrl_wired.cdl, the same subcircuit with one capacitor to `VSS` for each net and one between each pair of coupled nets, from the flow's own extraction `6_final.spef` (rostra_lna/wireload.py, about 0.3 pF in all). The script stops if a cell of the netlist is not a `[[cell]]` with `parasitics = "c"` in the chain's and the two channels' configurations and in the crossings, because the benches take every kit cell from its own layout, extracted as the drawn cells are. ngspice reads the file as it is written. The CDL masters and the kit's SPICE cells have the same pin order for all 84 cells. ngspice takes the upper-case `.SUBCKT` and `.ENDS`, the `+` continuation lines and escaped bus names such as `count\[0\]` as they are. The `$` inside instance names such as `Xpd$_DFF_PN1_` is kept too, because `$` starts a comment only after a blank. Before the bench was moved to the CDL, it was compared instance by instance with the netlist that the project's own converter wrote from `6_final.v`. The two held the same 51 instances on the same nets, and the converter was then removed.
 
-The power-down bench (benches/powerdown.sp) runs `6_final.cdl` with the kit cells at transistor level. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, `en` and `gs_req` stay low, `ch1_en` is held high and `ch2_en` low, so the sequencer's own `pd1` and `fc1` hold the chain in power-down. The flow buffers every output with its own `sg13g2_buf_1` cells, so `pd1` and `fc1` drive PD and FC directly, and `pd2`, `fc2` and `gs2` are left open. `gs1` drives the chain's GS pin, the gates of the gain-step switches behind their 5.2 kohm resistors. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
+The power-down bench (benches/powerdown.sp) runs `lna_ctrl_wired.cdl` with every kit cell from its extracted layout. Its `VDD` is the bench's VCC node behind the 1 nH and 0.3 ohm feed. The 100 MHz clock comes through 50 ohm with 50 ps edges, `rst_n` is released at 4 ns, `en` and `gs_req` stay low, `ch1_en` is held high and `ch2_en` low, so the sequencer's own `pd1` and `fc1` hold the chain in power-down. The flow buffers every output with its own `sg13g2_buf_1` cells, so `pd1` and `fc1` drive PD and FC directly, and `pd2`, `fc2` and `gs2` are left open. `gs1` drives the chain's GS pin, the gates of the gain-step switches behind their 5.2 kohm resistors. The co-simulation deck keeps its own buffers, because its outputs come from ideal bridges.
 
 ### Results
 
@@ -291,28 +293,19 @@ The flow figures come from `make flow` in an empty build/flow, followed by `sign
 
 | Figure | Value | Limit | Worst path |
 | --- | --- | --- | --- |
-| `setup_slack_ns` | 6.405 | at least 0 | `ch1_en` port to the `gs1` flip-flop, slow corner |
-| `hold_slack_ns` | 0.097 | at least 0 | `flag1` to `flag1_sync` and `flag2` to `flag2_sync`, fast corner |
+| `setup_slack_ns` | 0.906 | at least 0 | `en` port through its hold delay, the enable logic and `hold_delay` to the clock hold, slow corner |
+| `hold_slack_ns` | 0.105 | at least 0 | `flag1` to `flag1_sync`, fast corner |
 | `route_violations` | 0 | 0 | |
 
-The removal checks of the flags' asynchronous set against the arming terms from `ready` have 0.17 ns of slack at the fast corner. With the two-channel logic before the overload flags the setup slack was 6.661 ns and the hold slack 0.103 ns, with the single-channel logic 6.693 ns and 0.138 ns, and before `gs` was added 6.753 ns and 0.129 ns. `make flow` took 54 s on two threads with the overload logic, the CDL included, on a shared machine. Earlier runs took 31 s to 44 s.
+The worst setup path is the clock hold's, which has half a clock period. The paths to the output ports have at least 6.47 ns. The removal checks of the flags' set against the arming terms from `ready` have 0.17 ns at the fast corner. These figures come from the logic of commit 3766816, and `make flow` took about 80 s on two threads, the CDL included.
 
-The power-down current into VCC, chain and sequencer together, is taken at 1.26 V and 125 C and averaged from 41 ns to 81 ns. The second bench holds `gs_req` high, which must not reach `gs1` while the chain sleeps. One corner takes about 45 s at `tt` and nearly 3 min at `fast_cold`. The figures below come from `signoff sim` with the overload logic, one bench and corner at a time.
+The power-down current into VCC, chain and sequencer together, is taken at 1.26 V and 125 C and averaged from 41 ns to 81 ns. The second bench holds `gs_req` high, which must not reach `gs1` while the chain sleeps. The figures below come from the CI run of commit d188821 (rows powerdown_current, lowgain_powerdown_current and rx2_powerdown), with every kit cell from its extracted layout and the routed wires' capacitance.
 
-| Bench, corner | Current into VCC (uA) | Limit (uA) |
-| --- | --- | --- |
-| `powerdown`, `tt` | 2.005 | 5 |
-| `powerdown`, `fast_cold` | 4.779 | 5 |
-| `powerdown_lowgain`, `fast_cold` | 4.821 | 5 |
-| `rx2_powerdown`, `fast_cold` | 4.903 | 5 |
+| Corner | `powerdown` (uA) | `powerdown_lowgain` (uA) | `rx2_powerdown` (uA) | Limit (uA) |
+| --- | --- | --- | --- | --- |
+| `tt` | 0.750 | 0.754 | 0.781 | 5 |
+| `slow_cold` | 0.155 | 0.156 | 0.168 | 5 |
+| `slow_hot` | 0.155 | 0.156 | 0.168 | 5 |
+| `fast_cold` | 3.517 | 3.539 | 3.634 | 5 |
 
-`pd1` stayed at 1.259 V and `fc1` and `gs1` at 0.069 mV and 0.057 mV or below at `fast_cold`. Nearly all of the current is the sequencer's leakage. In a run with a separate supply source on every cell at `fast_cold`, before the flags' second synchroniser stage was merged into `ovl` and the input buffers were left out, the clock gate drew 1.39 uA, each flip-flop 69 nA to 87 nA and each hold delay 42 nA. With the two-channel logic before the overload flags, `powerdown` read 1.720 uA at `tt`.
-
-The table below is from the sign-off run with the single-channel logic (`signoff run signoff/rostra_lna.toml`, rows powerdown_current and lowgain_powerdown_current), in which `pd` stayed at the supply and `fc` and `gs` below 0.1 mV.
-
-| Corner | Current into VCC (uA), `gs_req` low | `gs_req` high | Before `gs` was added |
-| --- | --- | --- | --- |
-| `tt` | 1.603 | 1.607 | 1.565 |
-| `slow_cold` | 1.321 | 1.321 | 1.314 |
-| `slow_hot` | 1.321 | 1.321 | 1.314 |
-| `fast_cold` | 2.817 | 2.844 | 2.637 |
+Nearly all of the current is the sequencer's leakage. At `fast_cold`, `pd1` stayed at 1.260 V and `fc1` and `gs1` at 0.035 mV and 0.032 mV or below (`signoff sim signoff/rostra_lna.toml powerdown --corner fast_cold` at commit 3766816, 3.517 uA). In a copy of that deck with a separate supply on every cell, before the clock hold, the 25 flip-flops drew 1.81 uA, the clock gate 1.63 uA, the seven hold delays 0.28 uA, the thirteen `sg13g2_buf_1` cells 0.25 uA and the clock buffers 0.18 uA. The same three benches on the logic before the clock hold read 5.047, 5.090 and 5.193 uA at `fast_cold`.
