@@ -687,7 +687,7 @@ The kit cells' own layout raised the power-down current over its limit (PD1). Th
      - moderate
      - Kit cells with their layout capacitance and routed wires: power-down 5.05 to 5.19 uA at ff, 125 C.
      - An OR gate holds the clock gate's input while asleep.
-     - Rows powerdown_current, lowgain_powerdown_current, rx2_powerdown: 3.47, 3.51, 3.61 uA (run).
+     - Rows powerdown_current, lowgain_powerdown_current, rx2_powerdown: 3.52, 3.54, 3.63 uA (CI, d188821).
    * - CH1
      - moderate
      - The OR gate's enable input closes a timing loop through the registers that drive the enable. OpenSTA broke it inside the enable logic (at _084_ and _085_ of the first routed netlist), so no path from the frame, tail or reset registers to the clock gate's GATE pin or to the OR gate was timed, and the reports gave no warning.

@@ -34,7 +34,7 @@ Each stage k has its RF transistor Qk, an emitter coil LEk to VSS, a collector c
 | coil | circuits/coil.sp | Lumped coil or line with Q of 15 at 79 GHz in two variants, a fixed series R = 2 pi 79 GHz L / 15, and a ladder L1 + (L2 across R2) whose resistance rises about as the square root of frequency | never |
 | rostra_lna_rx2 | circuits/rostra_lna_rx2.sp | Two channels: two lna_chain instances around lna_core2 on one VCC and VSS | no |
 | lna_core2 | circuits/lna_core2.sp | The two channels' cores, lna_core twice, with a VSS guard between them | yes, by layout/lna_core2.py |
-| lna_ctrl | rtl/lna_ctrl.sv | Wake sequencer with the kit clock gate, synthesisable SystemVerilog | through the stock OpenROAD flow |
+| lna_ctrl | rtl/lna_ctrl.sv | Wake sequencer with the kit clock gate and the clock hold in front of it, synthesisable SystemVerilog | through the stock OpenROAD flow |
 
 The kit's cap_cmim model has no inductance, while its cap_rfcmim model of the same plates has about 8.8 pH + 0.45 pH per um of side in series at 79 GHz with 2 um feeds. Every cap in the top level is therefore an lna_mim, a cap_cmim with that inductance and the model's 0.5 ohm of feed resistance in series as explicit estimated parasitics, and the resonator section carries CF's own 12.4 pH beside its 73 pH coil. The caps inside lna_core cannot carry such an element without breaking LVS, so each bypass cap CBk is eight plates of 12.7 um in parallel, series-resonant near 85 GHz, and the chain is run once more with every core plate's inductance added (`make rfcmim-run`).
 

@@ -269,7 +269,7 @@ When the detector joined the chain at RFOUT, the model's sections still ended at
 
 ## Power-down current with the logic cells' own layout
 
-The power-down benches took the kit cells from their plain SPICE netlists, which have junction areas but no layout capacitance, and carried no wire loads, and they read 4.78 to 4.96 uA at fast_cold (125 C, 1.26 V). With every kit cell taken from its own layout, extracted as the drawn cells are, and the wire capacitance of the flow's extraction on every routed net, the same benches read 5.047 uA (powerdown), 5.090 uA (powerdown_lowgain) and 5.193 uA (rx2_powerdown) at fast_cold against their limit of 5 uA (`signoff sim signoff/rostra_lna.toml powerdown --corner fast_cold` and its twins, on the sequencer of commit cd70c03). A scratch copy of the run deck with a separate supply source on every cell put 1.81 uA in the 25 flip-flops, 1.63 uA in the clock gate, 0.28 uA in the seven hold delays, 0.25 uA in the output and placement buffers and 0.18 uA in the clock buffers. The clock gate alone drew 56 nA with its clock stopped, so 1.57 uA was the charge of its own clock inverters at 100 MHz. A kit sg13g2_or2_1 in front of the clock gate now holds the gate's clock input high while the gate is closed, so in power-down the free-running clock reaches nothing but that OR gate's input, and the three benches read 3.50, 3.52 and 3.62 uA at fast_cold. The first routed netlist with the OR gate left the co-simulated wake-up with PD low for the whole run. rst_n was low from the operating point with no edge, so the enable stayed unknown, the held clock never fell, and the clock gate's Verilog model let no edge through, so reset was never applied. The raw rst_n now opens the gate as well.
+The power-down benches took the kit cells from their plain SPICE netlists, which have junction areas but no layout capacitance, and carried no wire loads, and they read 4.78 to 4.96 uA at fast_cold (125 C, 1.26 V). With every kit cell taken from its own layout, extracted as the drawn cells are, and the wire capacitance of the flow's extraction on every routed net, the same benches read 5.047 uA (powerdown), 5.090 uA (powerdown_lowgain) and 5.193 uA (rx2_powerdown) at fast_cold against their limit of 5 uA (`signoff sim signoff/rostra_lna.toml powerdown --corner fast_cold` and its twins, on the sequencer of commit cd70c03). A scratch copy of the run deck with a separate supply source on every cell put 1.81 uA in the 25 flip-flops, 1.63 uA in the clock gate, 0.28 uA in the seven hold delays, 0.25 uA in the output and placement buffers and 0.18 uA in the clock buffers. The clock gate alone drew 56 nA with its clock stopped, so 1.57 uA was the charge of its own clock inverters at 100 MHz. A kit sg13g2_or2_1 in front of the clock gate now holds the gate's clock input high while the gate is closed, so in power-down the free-running clock reaches nothing but that OR gate's input, and the three benches read 3.50, 3.52 and 3.62 uA at fast_cold, and 3.52, 3.54 and 3.63 uA with the delay cell that a later review added in front of the OR gate (CI run of commit d188821). The first routed netlist with the OR gate left the co-simulated wake-up with PD low for the whole run. rst_n was low from the operating point with no edge, so the enable stayed unknown, the held clock never fell, and the clock gate's Verilog model let no edge through, so reset was never applied. The raw rst_n now opens the gate as well.
 
 ## P1dB benches' integration step
 
