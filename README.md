@@ -22,7 +22,7 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit 33161df for the tables of this section, of the gain step, of the two receive channels and of the overload detector, but for the power-down and input P1dB rows, which come from the CI run of commit d188821; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic. The benches take the kit's logic cells from their own layouts, extracted the same way, and the power-down benches add the wire capacitance of the flow's extraction to the routed sequencer. Rows whose source reads "kit logic cells from their SPICE" come from runs made before that. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit d188821 for the tables of this section, of the gain step, of the two receive channels and of the overload detector, whose other figures it reads as the CI run of commit 33161df did; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic. The benches take the kit's logic cells from their own layouts, extracted the same way, and the power-down benches add the wire capacitance of the flow's extraction to the routed sequencer. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -32,23 +32,23 @@ Every figure below comes from `signoff run` on the committed circuits, as `make 
 | Rollett k, least over 1 to 150 GHz | above 1 | 26.6 | 13.6 | fast_cold | extracted |
 | abs(Delta), greatest over 1 to 150 GHz | below 1 | 0.795 | 0.806 | slow_cold | extracted |
 | Noise figure at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot | extracted |
-| Wake-up | at most 100 ns | 31.3 ns | 34.0 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| DC power | at most 32 mW | 24.5 mW | | tt only | extracted, kit logic cells from their SPICE |
-| Power-down current, 125 C, 1.26 V | at most 5 uA | 0.75 uA | 3.52 uA | fast_cold | extracted, routed lna_ctrl with its wiring (CI run of commit d188821) |
-| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.2 dB | 18.8 dB | slow_hot | extracted, kit logic cells from their SPICE |
+| Wake-up | at most 100 ns | 31.3 ns | 34.0 ns | fast_cold | extracted |
+| DC power | at most 32 mW | 24.5 mW | | tt only | extracted |
+| Power-down current, 125 C, 1.26 V | at most 5 uA | 0.75 uA | 3.52 uA | fast_cold | extracted, routed lna_ctrl with its wiring |
+| Gain of a 79 GHz tone after wake-up | at least 15 dB | 27.2 dB | 18.8 dB | slow_hot | extracted |
 | S21 in 10 mismatch samples | at least 15 dB | 26.5 dB (least) | | tt | extracted |
 | Rejection in 10 mismatch samples | at least 8 dB | 20.0 dB (least) | | tt | extracted |
 | Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.032 dB | 0.043 dB | fast_cold | model against extracted |
 | Failed checks of the logic's testbench, unknown outputs after reset | 0 | 0, 0 | | no corner | RTL in Icarus |
-| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 0.906 ns, 0.105 ns | | slow and fast Liberty | routed lna_ctrl (CI run of commit d188821) |
+| Setup and hold slack of the routed logic, 5 % derate | at least 0 ns | 0.906 ns, 0.105 ns | | slow and fast Liberty | routed lna_ctrl |
 | Violations after detailed routing | 0 | 0 | | | routed lna_ctrl |
 | Input P1dB at 79 GHz (stretch), not met | at least -25 dBm | -25.2 dBm | | tt only | extracted |
 | Filter suppression at 55 GHz (project row) | at least 8 dB | 17.3 dB | 14.9 dB | slow_hot | extracted |
 | Filter in-band loss (project row) | at most 2 dB | -0.33 dB | 0.002 dB | fast_cold | extracted |
 | Least stage k, own two-port (project row) | above 1 | 1.18 | 1.12 | fast_cold | extracted |
 | Greatest stage abs(Delta), own two-port (project row) | below 1 | 0.943 | 0.953 | fast_cold | extracted |
-| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.4 dBc | -37.3 dBc | fast_cold | extracted, kit logic cells from their SPICE |
-| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 32.1 ns (greatest) | | tt | extracted, kit logic cells from their SPICE |
+| Largest output tone away from 79 GHz (project row) | below -15 dBc | -46.4 dBc | -37.3 dBc | fast_cold | extracted |
+| Wake-up in 10 mismatch samples (project row) | at most 100 ns | 32.0 ns (greatest) | | tt | extracted |
 | Model rejection (project row) | at least 8 dB | 24.5 dB | 18.0 dB | slow_hot | model |
 | Common ground inductance the chain stands (project row) | at least 1 pH | 2 pH | 1 pH | fast_cold | extracted |
 
@@ -70,9 +70,9 @@ GS high closes three NMOS shunts to VSS in the cell lna_step: a stack of 10 um o
 | S21 at 79 GHz less S21 at 55 GHz | at least 8 dB | 13.2 dB | 9.6 dB | slow_cold | extracted |
 | Noise figure at 79 GHz | at most 15 dB | 11.5 dB | 13.8 dB | slow_hot | extracted |
 | Input P1dB at 79 GHz | at least -15 dBm at tt and fast_cold | -5.4 dBm | -7.9 dBm | fast_cold | extracted |
-| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 5.5 dB | 2.3 dB | slow_hot | extracted, kit logic cells from their SPICE |
-| Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.8 ns | fast_cold | extracted, kit logic cells from their SPICE |
-| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 0.75 uA | 3.54 uA | fast_cold | extracted, routed lna_ctrl with its wiring (CI run of commit d188821) |
+| Gain of a 79 GHz tone after the sequencer wakes the chain | at least 0 dB | 5.5 dB | 2.3 dB | slow_hot | extracted |
+| Wake-up, currents within 2 % and tone within 0.5 dB | at most 100 ns | 19.7 ns | 27.8 ns | fast_cold | extracted |
+| Power-down current with gs_req high, 125 C, 1.26 V | at most 5 uA | 0.75 uA | 3.54 uA | fast_cold | extracted, routed lna_ctrl with its wiring |
 | Model S21 less transistor S21 at 79 GHz | at most 1.5 dB | 0.049 dB | 0.053 dB | fast_cold | model against extracted |
 | Common ground inductance the chain stands (CI run of commit 014e550) | at least 1 pH | 5 pH | 5 pH | every corner | extracted |
 | On-resistance of the N3 switch at 79 GHz (lna_step's own row) | at most 30 ohm | 18.7 ohm | 24.5 ohm | slow_hot | extracted cell |
@@ -112,7 +112,7 @@ The drawn cells have their own configurations. `signoff run signoff/lna_core.tom
 
 ### Two receive channels
 
-rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` (the CI run of commit 33161df, unless a figure names another run) with lna_core2, lna_filter and lna_step extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The wake-up, power-down, power and function rows take the kit's logic cells from their SPICE (the routed lna_ctrl in the power-down row), and the run's table marks them "met on the schematic" for that reason.
+rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VCC pin and one VSS pin, for a MIMO radar that forms its beams from the phase differences between channels. Each channel is the single channel's lna_chain unchanged, with its own decoupled collector nodes, resonator and gain step, around the drawn two-channel core lna_core2. Each channel keeps its own IREF pin, master mirror and PD, FC and GS pins, so that a frame can wake one channel while the other's bias stays off. The sequencer wakes channel 1, channel 2 or both in each frame (ch1_en and ch2_en, taken at the wake edge). Every figure below comes from `signoff run signoff/rostra_lna_rx2.toml` (the CI run of commit d188821, unless a figure names another run) with lna_core2, lna_filter, lna_step, lna_detect and the kit's logic cells extracted, both channels on one supply feed of 1 nH and 0.3 ohm, and the ground ideal unless stated. The power-down row runs the routed lna_ctrl with the wire capacitance of the flow's extraction.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ rostra_lna_rx2 (circuits/rostra_lna_rx2.sp) holds two receive channels on one VC
 | Noise figure of each channel at 79 GHz | at most 8 dB | 4.22 dB | 6.37 dB | slow_hot |
 | Gain step of each channel at 79 GHz | at least 15 dB | 21.6 dB | 16.5 dB | slow_hot |
 | Wake-up of both channels | at most 100 ns | 31.2 ns | 33.8 ns | fast_cold |
-| Power-down current, both channels, 125 C, 1.26 V, routed sequencer with its wiring (CI run of commit d188821) | at most 5 uA | 0.78 uA | 3.63 uA | fast_cold |
+| Power-down current, both channels, 125 C, 1.26 V, routed sequencer with its wiring | at most 5 uA | 0.78 uA | 3.63 uA | fast_cold |
 | DC power, both channels awake | at most 64 mW | 48.9 mW | | tt only |
 | Gain of channel 2 woken alone by the sequencer | at least 15 dB | 27.2 dB | | tt only |
 
@@ -169,7 +169,7 @@ LESD costs 0.034 dB of S21 and 0.008 dB of noise figure at tt, against the 0.3 d
 | k, least | fast_cold | 12.9 | 13.1 | 13.2 |
 | Ground tolerance | fast_cold | 1 pH | 1 pH | 1 pH |
 
-The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm and 7.5 uH (8.6 ns from 10 to 90 % into a short) into the pin under test, with one supply pin grounded and every other pin floating, after the pin combinations of ANSI/ESDA/JEDEC JS-001. The chain is unpowered, with lna_core, lna_filter and lna_step extracted, the ladder coils, and the kit cells from their SPICE netlists. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own rails, IREF floats, and VCC joins VSS only through the kit's core supply pad cell sg13g2_IOPadVdd, which stands in for the transceiver's supply clamp. Each row is the worst peak of any device of the chain over its rating (reverse VBE against 1.0 V, VCB against 3.8 V, every cap_cmim against 15 V, and every MOS gate against 1.65 V and drain-source against 2.0 V, the minimums of the SG13G2 Process Specification), over both polarities. The stress measurement lists the devices from the netlist that the run simulated, so none is left out.
+The HBM benches discharge 100 pF charged to +2 kV and to -2 kV through 1.5 kohm and 7.5 uH (8.6 ns from 10 to 90 % into a short) into the pin under test, with one supply pin grounded and every other pin floating, after the pin combinations of ANSI/ESDA/JEDEC JS-001. The chain is unpowered, with lna_core, lna_filter, lna_step and the kit's logic cells extracted, the ladder coils, and the kit's pad cell from its SPICE netlist. PD, FC and GS are held low by kit sg13g2_inv_1 cells on the chain's own rails, IREF floats, and VCC joins VSS only through the kit's core supply pad cell sg13g2_IOPadVdd, which stands in for the transceiver's supply clamp. Each row is the worst peak of any device of the chain over its rating (reverse VBE against 1.0 V, VCB against 3.8 V, every cap_cmim against 15 V, and every MOS gate against 1.65 V and drain-source against 2.0 V, the minimums of the SG13G2 Process Specification), over both polarities. The stress measurement lists the devices from the netlist that the run simulated, so none is left out.
 
 | Row | Discharge, grounded pin | Limit | tt | Worst | Worst device | Peak current |
 |---|---|---|---|---|---|---|

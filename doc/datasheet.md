@@ -149,71 +149,71 @@ The table lists every row of the specification and of the project, with its leas
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| S21, least over 76 to 81 GHz | at least 15 | 18.1 | 26.6 | 33 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S11, greatest over 76 to 81 GHz, with the lumped input match | at most -6 | -24.6 | -18.8 | -15.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz | at least 8 | 15.1 | 21.7 | 28.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k, least over 1 to 150 GHz | at least 1 | 13.6 | 26.6 | 69.5 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\|, greatest over 1 to 150 GHz | at most 1 | 0.794 | 0.795 | 0.806 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz, from .noise | at most 8 | 2.84 | 4.22 | 6.37 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 25.5 | 31.3 | 34 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| DC power once awake | at most 32 | 24.5 | 24.5 | 24.5 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Current into the supply pin when powered down, with the bench reference off | at most 5 | 1.4 | 2.02 | 4.8 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain, typical corner | at least 15 | 27.2 | 27.2 | 27.2 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 18.8 | 27.2 | 33.4 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 20 |  | 23.2 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
+| S21, least over 76 to 81 GHz | at least 15 | 18.1 | 26.6 | 33 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S11, greatest over 76 to 81 GHz, with the lumped input match | at most -6 | -24.6 | -18.8 | -15.1 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz | at least 8 | 15.1 | 21.7 | 28.1 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k, least over 1 to 150 GHz | at least 1 | 13.6 | 26.6 | 69.5 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\|, greatest over 1 to 150 GHz | at most 1 | 0.794 | 0.795 | 0.806 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz, from .noise | at most 8 | 2.84 | 4.22 | 6.37 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Wake-up, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 25.5 | 31.3 | 34 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| DC power once awake | at most 32 | 24.5 | 24.5 | 24.5 | mW | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Current into the supply pin when powered down, with the bench reference off | at most 5 | 0.155 | 0.75 | 3.52 | uA | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain, typical corner | at least 15 | 27.2 | 27.2 | 27.2 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain | at least 15 | 18.8 | 27.2 | 33.4 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21, least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27.1 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz, in each mismatch sample | at least 8 | 20 |  | 23.2 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | \|S21 of the model less S21 of the transistors\| at 79 GHz | at most 1.5 | 0.0221 | 0.0323 | 0.0429 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | Failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | 0 | 0 |  | RTL in Icarus | `signoff run signoff/rostra_lna.toml` |
-| Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 6.4 | 6.4 | 6.4 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
-| Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.0971 | 0.0971 | 0.0971 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
+| Worst setup slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.906 | 0.906 | 0.906 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
+| Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.105 | 0.105 | 0.105 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Violations left after detailed routing of the control logic | at most 0 | 0 | 0 | 0 |  | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
-| Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -23.8 | -23.8 | -23.8 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Input level at 79 GHz at which SAT rises on the awake high-gain chain, less the input P1dB of the same staircase | at least -6 and at most 0 | -4.69 | -3.79 | -0.732 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Input level at 79 GHz at which SAT rises on the awake low-gain chain, less the high-gain input P1dB of the same run | at least -15 and at most 0 | -5.99 | -4.55 | -2.95 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| From the start of a level 2 to 3 dB above the high-gain trip, after no input, until SAT rises | at most 20 | 0.677 | 1.07 | 2.14 | ns | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| 1 if SAT reaches half the supply in a 120 ns frame from the wake edge, with a -40 dBm tone in high gain or with no input in either mode | at most 0 | 0 |  | 0 |  | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of the echo in frame 2, which the sequencer wakes in low gain after the echo set the flag in frame 1 | at least 0 | 8.33 |  | 8.33 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Gain of the echo in frame 2 less the low-gain small-signal gain of a -45 dBm tone in the same frame, either sign | at most 1 | 0.0283 |  | 0.0283 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| 1 if GS rises in frame 1, which must wake in high gain | at most 0 | 0 |  | 0 |  | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, high gain | at least 5 | 10 |  | 10 | dBm | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, low gain | at least 5 | 5 |  | 5 | dBm | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, high gain | at most 50 | 41.9 |  | 41.9 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, low gain | at most 50 | 41.1 |  | 41.1 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Largest VCE of any HBT from the power-down edge on and through the wake-up edge, on the 1 nH feed at the corner's supply (BVCEO 1.4 V) | at most 1.4 | 1.14 | 1.2 | 1.28 | V | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.8 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Input 1 dB compression point at 79 GHz in low gain | at least -15 | -5.88 | -3.85 | -3.85 | dBm | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Gain of a 79 GHz tone after the logic wakes the chain in low gain | at least 0 | 2.3 | 5.53 | 8.21 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 1's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 1's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.919 | 0.933 | 0.943 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 2's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.11 | 1.18 | 1.3 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 2's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.878 | 0.878 | 0.884 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 3's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.14 | 1.26 | 1.52 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 3's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.877 | 0.894 | 0.911 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of stage 4's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.16 | 1.32 | 1.64 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of stage 4's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 14.9 | 17.3 | 17.3 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.558 | -0.333 | 0.00194 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -61.7 | -46.4 | -37.3 | dBc | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 30.7 |  | 32.1 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -25.2 | -25.2 | -25.2 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Input level at 79 GHz at which SAT rises on the awake high-gain chain, less the input P1dB of the same staircase | at least -6 and at most 0 | -4.69 | -3.79 | -0.732 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Input level at 79 GHz at which SAT rises on the awake low-gain chain, less the high-gain input P1dB of the same run | at least -15 and at most 0 | -5.99 | -4.55 | -2.95 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| From the start of a level 2 to 3 dB above the high-gain trip, after no input, until SAT rises | at most 20 | 0.677 | 1.07 | 2.14 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| 1 if SAT reaches half the supply in a 120 ns frame from the wake edge, with a -40 dBm tone in high gain or with no input in either mode | at most 0 | 0 |  | 0 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Gain of the echo in frame 2, which the sequencer wakes in low gain after the echo set the flag in frame 1 | at least 0 | 8.33 |  | 8.33 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Gain of the echo in frame 2 less the low-gain small-signal gain of a -45 dBm tone in the same frame, either sign | at most 1 | 0.0283 |  | 0.0283 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| 1 if GS rises in frame 1, which must wake in high gain | at most 0 | 0 |  | 0 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, high gain | at least 5 | 10 |  | 10 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, low gain | at least 5 | 5 |  | 5 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, high gain | at most 50 | 41.9 |  | 41.9 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, low gain | at most 50 | 41.1 |  | 41.1 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Largest VCE of any HBT from the power-down edge on and through the wake-up edge, on the 1 nH feed at the corner's supply (BVCEO 1.4 V) | at most 1.4 | 1.14 | 1.2 | 1.28 | V | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.8 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Input 1 dB compression point at 79 GHz in low gain | at least -15 | -7.9 | -5.35 | -5.35 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Gain of a 79 GHz tone after the logic wakes the chain in low gain | at least 0 | 2.3 | 5.53 | 8.21 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 1's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 1's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.919 | 0.933 | 0.943 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 2's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.11 | 1.18 | 1.3 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 2's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.878 | 0.878 | 0.884 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 3's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.14 | 1.26 | 1.52 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 3's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.877 | 0.894 | 0.911 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of stage 4's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.16 | 1.32 | 1.64 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of stage 4's own two-port, greatest over 1 to 150 GHz, worse coil | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 at 55 GHz without the resonator branch less S21 with it, worst coil and supply feed | at least 8 | 14.9 | 17.3 | 17.3 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Least S21 over 76 to 81 GHz without the resonator branch less that with it, worst coil and supply feed | at most 2 | -0.558 | -0.333 | 0.00194 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Largest output tone away from 79 GHz, relative to the 79 GHz tone | at most -15 | -61.7 | -46.4 | -37.3 | dBc | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Wake-up in each mismatch sample, from the enable edge until every collector current is within 2 % of its final value | at most 100 | 30.7 |  | 32 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | S21 at 79 GHz less S21 at 55 GHz of the cascade model, whose resonator is the closed form of the elements measured at the corner | at least 8 | 18 | 24.5 | 30.4 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
 | \|S21 of the model less S21 of the transistors\| at 79 GHz in low gain | at most 1.5 | 0.0413 | 0.0491 | 0.0532 | dB | model, from sections of the extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz in high gain less S21 in low gain, least over coils and supply feeds | at least 15 | 16.5 | 21.6 | 25.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz in high gain less S21 in low gain, in each mismatch sample | at least 15 | 21.4 |  | 22.5 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 in low gain, least over 76 to 81 GHz | at least 0 | 1.94 | 5.22 | 7.9 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S11 in low gain, greatest over 76 to 81 GHz | at most -6 | -18.5 | -15 | -12.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of the chain in low gain, least over 1 to 150 GHz | at least 1 | 1712 | 2498 | 3043 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of the chain in low gain, greatest over 1 to 150 GHz | at most 1 | 0.792 | 0.793 | 0.805 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Rollett k of each stage's own two-port in low gain, least over the four stages and 1 to 150 GHz | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| \|Delta\| of each stage's own two-port in low gain, greatest over the four stages and 1 to 150 GHz | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 at 79 GHz less S21 at 55 GHz in low gain | at least 8 | 9.63 | 13.2 | 16.7 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz in low gain, from .noise | at most 15 | 9.22 | 11.5 | 13.8 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 in high gain, least over 76 to 81 GHz, within 0.5 dB of the 26.8 dB signed off before the step | at least 26.3 | 26.6 | 26.6 | 26.6 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Noise figure at 79 GHz in high gain, within 0.2 dB of the 4.41 dB signed off before the step | at most 4.6 | 4.22 | 4.22 | 4.22 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Current into the supply pin when powered down with gs_req high, with the bench reference off | at most 5 | 1.4 | 2.02 | 4.85 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
-| Largest common ground inductance of 0.5, 1, 2 and 5 pH up to which k > 1, \|Delta\| < 1 and S11 <= -6 dB hold in both modes, worse coil | at least 1 | 1 | 2 | 2 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| S21 on the light bench (1 nH feed, fixed-loss coil), least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna.toml` |
-| Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VSS grounded, VCC on the supply clamp | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, least over coils and supply feeds | at least 15 | 16.5 | 21.6 | 25.1 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, in each mismatch sample | at least 15 | 21.4 |  | 22.5 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 in low gain, least over 76 to 81 GHz | at least 0 | 1.94 | 5.22 | 7.9 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S11 in low gain, greatest over 76 to 81 GHz | at most -6 | -18.5 | -15 | -12.8 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of the chain in low gain, least over 1 to 150 GHz | at least 1 | 1712 | 2498 | 3043 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of the chain in low gain, greatest over 1 to 150 GHz | at most 1 | 0.792 | 0.793 | 0.805 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Rollett k of each stage's own two-port in low gain, least over the four stages and 1 to 150 GHz | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| \|Delta\| of each stage's own two-port in low gain, greatest over the four stages and 1 to 150 GHz | at most 1 | 0.928 | 0.943 | 0.953 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 at 79 GHz less S21 at 55 GHz in low gain | at least 8 | 9.63 | 13.2 | 16.7 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz in low gain, from .noise | at most 15 | 9.22 | 11.5 | 13.8 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 in high gain, least over 76 to 81 GHz, within 0.5 dB of the 26.8 dB signed off before the step | at least 26.3 | 26.6 | 26.6 | 26.6 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Noise figure at 79 GHz in high gain, within 0.2 dB of the 4.41 dB signed off before the step | at most 4.6 | 4.22 | 4.22 | 4.22 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Current into the supply pin when powered down with gs_req high, with the bench reference off | at most 5 | 0.156 | 0.754 | 3.54 | uA | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Largest common ground inductance of 0.5, 1, 2 and 5 pH up to which k > 1, \|Delta\| < 1 and S11 <= -6 dB hold in both modes, worse coil | at least 1 | 1 | 2 | 2 | pH | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| S21 on the light bench (1 nH feed, fixed-loss coil), least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27.1 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VSS grounded, VCC on the supply clamp | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted cells, the kit's supply pad cell from its SPICE | `signoff run signoff/rostra_lna.toml` |
 | Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VCC grounded, VSS on the supply clamp | at most 1 |  |  |  |  | not measured | `signoff run signoff/rostra_lna.toml` |
 | Worst \|Ick / (2 IREF) - 1\| over the four stages, PD and FC low | at most 10 | 2 | 3.01 | 7.3 | % | extracted cell | `signoff run signoff/lna_core.toml` |
 | Worst error of the drawn branch's \|Z\| (RS, LF with its RL, CF in parallel with RP, and the cell's capacitance at TOP and LA) against the closed form of the cell's own measured elements, at 55 and 79 GHz | at most 2 | 0.666 | 0.694 | 0.714 | % | extracted cell | `signoff run signoff/lna_filter.toml` |
@@ -221,22 +221,22 @@ The table lists every row of the specification and of the project, with its leas
 | Level at 79 GHz into 50 ohm at which SAT rises, GS low | at least -2.7 and at most -0.5 | -1.62 | -1.62 | -1.37 | dBm | extracted cell | `signoff run signoff/lna_detect.toml` |
 | Level at 79 GHz into 50 ohm at which SAT rises, GS high | at least -30.7 and at most -21.9 | -25.8 | -25.1 | -24.2 | dBm | extracted cell | `signoff run signoff/lna_detect.toml` |
 | Supply current of the detector cell with PD low | at most 1000 | 247 | 315 | 402 | uA | extracted cell | `signoff run signoff/lna_detect.toml` |
-| abs(S21 of channel 1 less S21 of channel 2) at 79 GHz, both awake in high gain | at most 0.5 | 0.0191 |  | 0.486 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Difference of the two channels' S21 phases at 79 GHz | at most 5 | 0.666 |  | 19.9 | deg | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| In-band S21 of each channel less the transmission from either channel's input to the other's output, least over 76 to 81 GHz, both awake in high gain, ideal ground, worse coil | at least 40 | 72.4 | 90.9 | 109 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Largest common ground inductance of 0.25, 0.5, 1 and 2 pH up to which the even-mode two-port keeps k above 1, abs(Delta) below 1 and S11 at most -6 dB, worse coil | at least 0.5 | 0.5 | 1 | 2 | pH | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S21 of each channel, least over 76 to 81 GHz | at least 15 | 18.1 | 26.6 | 33 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S11 of each channel, greatest over 76 to 81 GHz | at most -6 | -24.5 | -18.8 | -15.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S21 at 79 GHz less S21 at 55 GHz of each channel | at least 8 | 15 | 21.7 | 28.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Rollett k of each channel's two-port, the other channel's ports in 50 ohm, least over 1 to 150 GHz | at least 1 | 13.6 | 26.6 | 69.5 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| abs(Delta) of each channel's two-port, greatest over 1 to 150 GHz | at most 1 | 0.794 | 0.795 | 0.806 |  | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| S21 at 79 GHz in high gain less S21 in low gain, each channel | at least 15 | 16.5 | 21.6 | 25.1 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Noise figure of each channel at 79 GHz, from .noise | at most 8 | 2.84 | 4.22 | 6.37 | dB | extracted core, filter and step | `signoff run signoff/rostra_lna_rx2.toml` |
-| Gain of a 79 GHz tone in channel 2 after the logic wakes channel 2 alone, channel 1 left asleep | at least 15 | 27.2 | 27.2 | 27.2 | dB | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
-| Wake-up of both channels, from the enable edge until every collector current of both is within 2 % of its final value | at most 100 | 25.4 | 31.2 | 33.8 | ns | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
-| Current into the supply pin with both channels powered down and both references off, routed sequencer | at most 5 | 1.41 | 2.06 | 4.96 | uA | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
-| DC power with both channels awake, supply and both references | at most 64 | 48.9 | 48.9 | 48.9 | mW | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
-| Worst peak voltage of any device of either chain over its rating, +2 kV and -2 kV HBM from RFIN1 into RFIN2, every other pin floating | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted core, filter and step, kit logic cells from their SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
+| abs(S21 of channel 1 less S21 of channel 2) at 79 GHz, both awake in high gain | at most 0.5 | 0.0191 |  | 0.486 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Difference of the two channels' S21 phases at 79 GHz | at most 5 | 0.666 |  | 19.9 | deg | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| In-band S21 of each channel less the transmission from either channel's input to the other's output, least over 76 to 81 GHz, both awake in high gain, ideal ground, worse coil | at least 40 | 72.4 | 90.9 | 109 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Largest common ground inductance of 0.25, 0.5, 1 and 2 pH up to which the even-mode two-port keeps k above 1, abs(Delta) below 1 and S11 at most -6 dB, worse coil | at least 0.5 | 0.5 | 1 | 2 | pH | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 of each channel, least over 76 to 81 GHz | at least 15 | 18.1 | 26.6 | 33 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| S11 of each channel, greatest over 76 to 81 GHz | at most -6 | -24.5 | -18.8 | -15.1 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 at 79 GHz less S21 at 55 GHz of each channel | at least 8 | 15 | 21.7 | 28.1 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Rollett k of each channel's two-port, the other channel's ports in 50 ohm, least over 1 to 150 GHz | at least 1 | 13.6 | 26.6 | 69.5 |  | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| abs(Delta) of each channel's two-port, greatest over 1 to 150 GHz | at most 1 | 0.794 | 0.795 | 0.806 |  | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| S21 at 79 GHz in high gain less S21 in low gain, each channel | at least 15 | 16.5 | 21.6 | 25.1 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Noise figure of each channel at 79 GHz, from .noise | at most 8 | 2.84 | 4.22 | 6.37 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Gain of a 79 GHz tone in channel 2 after the logic wakes channel 2 alone, channel 1 left asleep | at least 15 | 27.2 | 27.2 | 27.2 | dB | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Wake-up of both channels, from the enable edge until every collector current of both is within 2 % of its final value | at most 100 | 25.4 | 31.2 | 33.8 | ns | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Current into the supply pin with both channels powered down and both references off, routed sequencer | at most 5 | 0.168 | 0.781 | 3.63 | uA | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| DC power with both channels awake, supply and both references | at most 64 | 48.9 | 48.9 | 48.9 | mW | extracted cells | `signoff run signoff/rostra_lna_rx2.toml` |
+| Worst peak voltage of any device of either chain over its rating, +2 kV and -2 kV HBM from RFIN1 into RFIN2, every other pin floating | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted cells, the kit's supply pad cell from its SPICE | `signoff run signoff/rostra_lna_rx2.toml` |
 | Transmission at 79 GHz from each channel's stage-4 collector to each base of the other channel, worst of the eight pairs, every pin loaded as in the chain | at most -60 | -154 | -153 | -153 | dB | extracted cell | `signoff run signoff/lna_core2.toml` |
 <!-- end of characteristics -->
 
