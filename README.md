@@ -417,6 +417,6 @@ The benches of the overload detector add the CPU times below to the single chann
 | auto_function | fast_cold | 475 s |
 | The new benches together | | 4361 s, 15.9 % of the run's 27445 s of ngspice CPU time |
 
-That is within the 20 % aimed at. `bash .ci/run` passed in 99 min 57 s of wall time (628 min of CPU time) on this 8-core machine, with nothing else beside it but a set-up and one gs_switch run in another clone in its last 15 minutes; the CI run of commit e13d040, with the same circuits, took 104 min 16 s on another machine of this kind with `make stress` beside it for its first 25 minutes. That misses the specification's aim of 30 minutes, which CI already missed before the detector: 42 min 11 s at commit b7f255b (below), on an earlier machine of this kind; the commit before the detector was not timed on this one. The longest benches of the single channel are the low-gain wake-up (6010 s of CPU over its corners) and the strong-drive runs at fast_cold (3570 s in high gain and 2408 s in low gain, against 1426 s and 994 s before the detector in the CI run of commit 014e550): each chain transient is slower with the detector, which adds some twenty MOS devices to the chain (alone on this machine, `signoff sim signoff/rostra_lna.toml wakeup_lowgain --corner tt --samples 0` took 18 min 9 s of wall time and 1058 s of CPU on the circuits of commit a5eae47, and 9 min 50 s and 561 s on a scratch copy of that commit with the detector taken out and SAT held low through 100 kohm, over the same 441,000 time points, so the detector doubles the cost of each time point), and for the first 40 minutes of CI the load average on the 8 cores stood at 13 to 20 (the other sign-off runs and the README's `make` beside it), which inflates CPU times. The cell's own configuration, signoff/lna_detect.toml, adds about 5 minutes of wall time beside the others. signoff stops a run that takes more than 30 minutes of wall time unless its bench says otherwise, and a bench that needs 18 minutes alone needs more than that beside the other runs, so the chain's transient benches with a tone may run for 120 minutes and the strong-drive runs for 180 (signoff/rostra_lna.toml, section Run times; the two channels' function bench 240). The CI run of commit 7b70a16, with the same circuits and these limits and nothing else on the machine, passed in 81 min 41 s of wall time (514 min of CPU time). Its longest runs, read from /proc every 5 s as above, were the high-gain strong-drive run at fast_cold (50.6 min of wall time, 2721 s of CPU), the low-gain one (34.5 min, 1862 s), the two channels' function bench (28.3 min, 703 s), the low-gain wake-up at each corner (19.3 to 21.3 min, 1134 to 1245 s) and the high-gain staircase at tt (20.3 min, 879 s): under the old limit of 30 minutes, eight runs, with the detector's staircases at fast_cold and slow_cold (20.0 and 19.6 min) and the README's low-gain wake-up (19.3 min), had at most 11 minutes to spare. The verdicts were those of the CI run of commit 33161df, with 6 of 6 faults caught.
+That is within the 20 % aimed at. `bash .ci/run` passed in 99 min 57 s of wall time (628 min of CPU time) on this 8-core machine, with nothing else beside it but a set-up and one gs_switch run in another clone in its last 15 minutes; the CI run of commit e13d040, with the same circuits, took 104 min 16 s on another machine of this kind with `make stress` beside it for its first 25 minutes. That misses the specification's aim of 30 minutes, which CI already missed before the detector: 42 min 11 s at commit b7f255b (below), on an earlier machine of this kind; the commit before the detector was not timed on this one. The longest benches of the single channel are the low-gain wake-up (6010 s of CPU over its corners) and the strong-drive runs at fast_cold (3570 s in high gain and 2408 s in low gain, against 1426 s and 994 s before the detector in the CI run of commit 014e550): each chain transient is slower with the detector, which adds some twenty MOS devices to the chain (alone on this machine, `signoff sim signoff/rostra_lna.toml wakeup_lowgain --corner tt --samples 0` took 18 min 9 s of wall time and 1058 s of CPU on the circuits of commit a5eae47, and 9 min 50 s and 561 s on a scratch copy of that commit with the detector taken out and SAT held low through 100 kohm, over the same 441,000 time points, so the detector doubles the cost of each time point), and for the first 40 minutes of CI the load average on the 8 cores stood at 13 to 20 (the other sign-off runs and the README's `make` beside it), which inflates CPU times. The cell's own configuration, signoff/lna_detect.toml, adds about 5 minutes of wall time beside the others. signoff stops a run that takes more than 30 minutes of wall time unless its bench says otherwise, and a bench that needs 18 minutes alone needs more than that beside the other runs, so the chain's transient benches with a tone may run for 120 minutes and the strong-drive runs for 180 (signoff/rostra_lna.toml, section Run times; the two channels' function bench 240). The CI run of commit 7b70a16, with the same circuits and these limits and nothing else on the machine, passed in 81 min 41 s of wall time (514 min of CPU time). Its longest runs, read from /proc every 5 s as above, were the high-gain strong-drive run at fast_cold (50.6 min of wall time, 2721 s of CPU), the low-gain one (34.5 min, 1862 s), the two channels' function bench (28.3 min, 703 s), the low-gain wake-up at each corner (19.3 to 21.3 min, 1134 to 1245 s) and the high-gain staircase at tt (20.3 min, 879 s): under the old limit of 30 minutes, eight runs, with the detector's staircases at fast_cold and slow_cold (20.0 and 19.6 min) and the README's low-gain wake-up (19.3 min), had at most 11 minutes to spare. The verdicts were those of the CI run of commit 33161df, with 6 of 6 faults caught. The CI run of commit d188821, with the P1dB benches at their finer step, passed in 145 min of wall time with the same verdicts and 6 of 6 faults caught, but it ran beside up to six scratch runs and, for its last hour, a second CI run, so it gives no time of CI alone. Its P1dB runs took 12 to 17 min of wall time each, and its high-gain strong-drive run 102 min.
 
 The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 42 min 11 s of wall time (245 min of CPU time) on this 8-core machine, at commit b7f255b, against the specification's aim of 30 minutes, which it misses. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).
