@@ -71,7 +71,7 @@ lna_ctrl registers en, so pd falls at the first clock edge after en rises. fc ri
 
 ## Gain step
 
-A strong echo from a target a metre away compresses the chain, whose input P1dB is about -23 dBm at tt and -29 dBm at fast_cold. GS high drops the gain by at least 15 dB and gains about as much in headroom. The step must leave the high-gain mode, which is the amplifier of the specification, within 0.5 dB of its least in-band S21 and 0.2 dB of its noise figure before the step, at every corner, and must draw no DC current in either mode.
+A strong echo from a target a metre away compresses the chain, whose input P1dB is about -25 dBm at tt and -31 dBm at fast_cold. GS high drops the gain by at least 15 dB and gains about as much in headroom. The step must leave the high-gain mode, which is the amplifier of the specification, within 0.5 dB of its least in-band S21 and 0.2 dB of its noise figure before the step, at every corner, and must draw no DC current in either mode.
 
 The step shunts three interstage nodes to VSS with lv NMOS switches (gate at GS, source at VSS, VGS of the full supply when closed). N2 and N3 sit at one VBE through their shunt coils, so their switches hang behind DC-block caps CG2 and CG3 (600 fF each, lna_mim of 20 um, series-resonant near 50 GHz with their plate inductance), and a 5.2 kohm bleed rppd holds each drain at VSS while the switch is open, so closing it moves no charge into the bias feeds. N4 carries no DC, because the resonator branch returns it to VSS through RP, so its switch sits on the node itself. Each gate is driven from GS through its own 5.2 kohm rppd, which leaves it floating at RF, so an open switch presents Cgd in series with Cgs and the three nodes share no RF path along GS. The switch carries no current in either mode, and the bias is untouched. A current step or a stage switched off was rejected: a pull-down at a feed node Fk draws about 4 mA through RBk from the master node and starves every stage, and a series switch in a feed adds its on-resistance to the base-current compensation.
 
@@ -94,7 +94,7 @@ The switch's on-resistance rises at slow_hot, where the chain also has the least
 | Noise figure at 79 GHz, low gain | at most 15 dB | about 11 dB | about 13.6 dB at slow_hot |
 | Rejection, low gain | at least 8 dB | about 13 dB | about 9.4 dB at slow_cold, ladder coil |
 | S11, low gain | at most -6 dB | about -14 dB | about -12 dB at fast_cold |
-| Input P1dB at 79 GHz, low gain | at least -15 dBm at tt and fast_cold | above -10 dBm | about -4 dBm at fast_cold |
+| Input P1dB at 79 GHz, low gain | at least -15 dBm at tt and fast_cold | above -10 dBm | -7.9 dBm at fast_cold |
 | High-gain S21 and NF, against the chain before the step | within 0.5 dB and 0.2 dB | 26.8 dB and 4.3 dB (26.8 dB and 4.41 dB before) | 18.4 dB at slow_hot (18.4 dB before) |
 | DC current, either mode | at most 0.5 mA more than before | none | none |
 
@@ -222,7 +222,7 @@ When the chain is powered down or woken, each base is held by nothing but a mirr
 
 ## Overload detector and automatic gain step
 
-A close-in reflection (the bumper fascia, a target within a metre) reaches the high-gain input P1dB, which is -29.2 dBm at fast_cold. The receiver chooses the gain step for each frame through gs_req, but it cannot tell that the chain compressed in the frame before. Each channel therefore gets an overload detector at its output, and lna_ctrl can take the low-gain setting for the next frames by itself, as the receive saturation monitors of radar transceivers do.
+A close-in reflection (the bumper fascia, a target within a metre) reaches the high-gain input P1dB, which is -30.6 dBm at fast_cold. The receiver chooses the gain step for each frame through gs_req, but it cannot tell that the chain compressed in the frame before. Each channel therefore gets an overload detector at its output, and lna_ctrl can take the low-gain setting for the next frames by itself, as the receive saturation monitors of radar transceivers do.
 
 ### Detector
 
@@ -310,7 +310,7 @@ Wake-up is judged per collector current. wake_ns is the last time that any colle
 | Rollett k, 1 to 150 GHz | above 1 | at least 10 for the chain, and above 1 for each stage's own two-port | fast_cold with the ladder coil |
 | Wake-up | at most 100 ns | about 31 ns with the gain step's DC-block caps, 34 ns at fast_cold | 66 ns |
 | Power-down current, 125 C, 1.26 V | at most 5 uA | 0.75 uA, nearly all of it the leakage of the routed logic, the clock gate's input held | ff at 125 C and 1.26 V, 3.52 uA |
-| Input P1dB, 79 GHz (stretch) | at least -25 dBm | about -23 dBm, set by the output stage at 27 dB of gain | none |
+| Input P1dB, 79 GHz (stretch) | at least -25 dBm | -25.2 dBm, set by the output stage at 27 dB of gain, not met | none |
 | Model S21 at 79 GHz | within 1.5 dB | within 0.5 dB, with the model's sections and the chain each on a 1 nH feed | 1 dB |
 
 The resonator's discrimination is |Z2(79 GHz)| / |Z2(55 GHz)| with Z2 = RS + RL + j w LF + RP / (1 + j w CF RP), where RL is the coil's own loss. The branch is placed at the node N4 between CS3 and a second series cap CR, where it carries no DC (a branch hung directly on a base-side node would draw the stage's bias through RP). How much a shunt branch suppresses at N4 depends on the impedance Zn that the rest of the chain presents there, through Z2 / (Z2 + Zn). In the first chain CS3, in series with LC3 and its plate inductance, was series-resonant between 55 and 60 GHz, so N4 sat at about 2 ohm at 55 GHz and the branch did nothing: the rejection came from that plain L-C notch in stage 3's collector network. Stage 3's output network is therefore tuned so that N4 presents an impedance at 55 GHz that is large against |Z2(55 GHz)| and small against |Z2(79 GHz)|, the branch resonates near 55 GHz with a low RS (rsil), and LF is large enough that the branch is well inductive in the band. The sp bench builds a reference chain from the same sections with the branch left out and prints filter_suppression_db (S21 at 55 GHz without the branch less with it) and filter_inband_loss_db (least in-band S21 without the branch less with it). The project holds them to at least 8 dB and at most 2 dB at every corner, with the worse coil and supply feed. The reference paper on the E-band LNA (section 2.3 and its four-stage results) reports 7.7 to 9.0 dB of suppression for 1.4 to 2.4 dB of in-band loss. CS3 with LC3 now resonates near 20 GHz, so N4 presented about 82 ohm at 55 GHz without the branch before stage 3 had its emitter coil (a current injected at N4 in a plain ngspice deck of the chain at tt, outside the project). The branch is RS of 4.5 ohm (rsil), LF of 194 pH with 11.2 pH of CF's plate inductance, CF of 45 fF (cap_cmim, 5.45 um) and RP of 1.69 kohm (rppd), with abs(Z2) of 15.2 ohm at 55 GHz, 58.8 ohm at 79 GHz and its least, 13.6 ohm, at fr2 = 52.3 GHz. The RS sweep (`make rs-sweep`) shows rejection falling from 30.1 dB at 3.1 ohm to 8.8 dB at 448 ohm.
