@@ -64,7 +64,6 @@ def read_spef(text):
     sections = re.split(r"^\*(?=[A-Z_]+\b)", text, flags=re.M)
     unit = None
     names = {}
-    nets = []
     for section in sections:
         words = section.split()
         if not words:
@@ -81,12 +80,8 @@ def read_spef(text):
                 if len(parts) != 2 or not parts[0].startswith("*"):
                     raise NetlistError(f"unreadable name map line: {line}")
                 names[parts[0]] = parts[1]
-        elif words[0] == "D_NET":
-            nets.append(section)
     if unit is None:
         raise NetlistError("no C_UNIT")
-    if not nets:
-        raise NetlistError("no D_NET")
 
     def name_of(reference):
         return names.get(reference, reference)
@@ -95,7 +90,6 @@ def read_spef(text):
     # instance pins that it connects
     parsed = []
     owner = {}
-    current = None
     for section in text.split("*D_NET")[1:]:
         if "*END" not in section:
             raise NetlistError("a D_NET has no *END")
@@ -133,6 +127,8 @@ def read_spef(text):
                 raise NetlistError(f"unexpected line in {net}: {line}")
         owner[header[0]] = net
         parsed.append(current)
+    if not parsed:
+        raise NetlistError("no D_NET")
 
     def net_of(node, home):
         if node in owner:
