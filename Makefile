@@ -11,7 +11,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS       := lna_core lna_core2 lna_filter lna_step lna_detect
 CORNER      ?= tt
 
-.PHONY: all setup layout pictures benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run yield yield-run stress detect detect-mismatch clean
+.PHONY: all setup layout pictures benches tone-benches run-bench touchstone test pytest signoff crossings slow-hot rs-sweep model-curves datasheet rfcmim-run yield yield-run stress detect detect-mismatch clean
 
 all: benches touchstone
 
@@ -36,15 +36,24 @@ layout:
 pictures: layout
 	@set -e; for cell in $(CELLS); do $(PYTHON_EXE) layout/png.py $$cell; done
 
-# Every bench once at one corner, side by side, without the mismatch samples
+# The short benches once at one corner, side by side, without the mismatch samples
 # Each bench is judged by the exit status of signoff sim, which is non-zero
 # when a run fails. Every ngspice run is one thread.
-BENCHES := sp noise wakeup wakeup_lowgain powerdown powerdown_lowgain function function_lowgain gs_switch p1db p1db_lowgain detect model
-RX2_BENCHES := rx2_sp rx2_match rx2_noise rx2_wakeup rx2_function rx2_powerdown
+BENCHES := sp noise wakeup powerdown powerdown_lowgain model
+RX2_BENCHES := rx2_sp rx2_match rx2_noise rx2_wakeup rx2_powerdown
 BENCH_JOBS ?= $(shell nproc)
 
 benches: setup layout flow
 	@$(MAKE) --no-print-directory -j $(BENCH_JOBS) $(addprefix bench-,$(BENCHES) $(RX2_BENCHES))
+
+# The chain's transients with a 79 GHz tone at one corner, side by side
+# Each takes 5 to 20 minutes of one core at tt, so they are kept out of the
+# main target. make test runs them all at their corners.
+TONE_BENCHES := wakeup_lowgain function function_lowgain gs_switch p1db p1db_lowgain detect
+RX2_TONE_BENCHES := rx2_function
+
+tone-benches: setup layout flow
+	@$(MAKE) --no-print-directory -j $(BENCH_JOBS) $(addprefix bench-,$(TONE_BENCHES) $(RX2_TONE_BENCHES))
 
 bench-rx2_%:
 	@$(MAKE) --no-print-directory run-bench BENCH_CONFIG=$(RX2_CONFIG) BENCH=rx2_$*
@@ -76,11 +85,21 @@ pytest: setup
 SIGNOFF_RUNS := $(addprefix signoff-,$(basename $(notdir $(CONFIGS))))
 
 signoff: setup layout flow
-	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target SIGNOFF_SHARED=1 $(SIGNOFF_RUNS)
+
+# Cores of each configuration's run when they run side by side
+# The single channel's run holds most of the work and the longest transients
+# (the strong-drive runs at fast_cold), so it keeps every core, and the other
+# runs take one or two each. Without the split, each run starts as many
+# ngspice runs as there are cores, several times as many as the cores share,
+# and the strong-drive runs finish last by far. A run started alone
+# (make signoff-NAME) takes every core.
+SIGNOFF_CORES_lna_detect := 2
+SIGNOFF_CORES_rostra_lna :=
 
 signoff-%:
 	@echo "signoff: signoff/$*.toml"
-	@$(SIGNOFF) run signoff/$*.toml
+	@$(SIGNOFF) run $(if $(SIGNOFF_SHARED),$(if $(filter undefined,$(origin SIGNOFF_CORES_$*)),-j 1,$(addprefix -j ,$(SIGNOFF_CORES_$*)))) signoff/$*.toml
 
 # Shortest benches at the crossings, outside CI
 crossings: setup layout flow

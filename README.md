@@ -288,10 +288,10 @@ Two commands do all the set-up on a fresh machine. Each makes a Python environme
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the five cells, takes lna_ctrl through the stock flow, runs every bench of the single channel (but the strong-drive, supply-edge, HBM, quiet-frame and automatic-step benches) and of the two channels and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
+| `make` | Draws the five cells, takes lna_ctrl through the stock flow, runs the S-parameter, noise, wake-up and power-down benches of the single channel and of the two channels and the model at the typical corner side by side (one ngspice thread each, judged by the exit status of `signoff sim`), and copies the chain's Touchstone files to build/touchstone/tt |
 | `make test` | Draws lna_core, lna_core2, lna_filter, lna_step and lna_detect, takes lna_ctrl through the stock flow, then runs the Python tests beside `signoff run` on every configuration in signoff/, the configurations side by side: the chain, the model and the logic over every corner and the mismatch samples with the planted faults, and each drawn cell through DRC, LVS and extraction |
 
-`make CORNER=slow_hot` runs the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the five cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_core2.png, doc/lna_filter.png, doc/lna_step.png and doc/lna_detect.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
+`make tone-benches` runs the transients with a 79 GHz tone at the typical corner in the same way: the low-gain wake-up, both function benches, the gain-step switching, both P1dB benches, the detector's staircase and the two channels' function bench. They take 5 to 20 minutes of one core each, and `make test` runs them at their corners. `make CORNER=slow_hot` and `make tone-benches CORNER=slow_hot` run the benches at another corner, and `BENCH_JOBS=N` sets how many run at once (default: the number of cores). `make layout` draws the five cells into build/gds, `make pictures` redraws doc/lna_core.png, doc/lna_core2.png, doc/lna_filter.png, doc/lna_step.png and doc/lna_detect.png from them, and `make crossings` runs the crossing corners (see Crossings above). `make slow-hot` runs the S-parameter and noise benches at slow_hot alone, with each section's gain, and `make rs-sweep` sweeps the resonator's RS in the chain. `make flow` takes lna_ctrl through the flow alone (rtl/README.md). `make model-curves` runs the model at every corner, and `make datasheet` then redraws the datasheet's plots and table from it and from the last `make test`.
 
 ## Ports
 

@@ -274,3 +274,7 @@ The power-down benches took the kit cells from their plain SPICE netlists, which
 ## P1dB benches' integration step
 
 The P1dB benches integrated with gear at a 0.8 ps maximum step, 16 points in a 79 GHz period. Gear's damping and the long step took more off the small-signal gain than off the compressed levels, so the benches read the input P1dB high: -23.8 dBm at tt in high gain where the converged figure is about -25.2 dBm. On the same circuits at tt (`signoff sim` of copies of the two benches in a scratch configuration), trapezoidal integration gave a gain at -45 dBm of 27.104, 27.149, 27.240 and 27.262 dB at maximum steps of 1, 0.5, 0.25 and 0.125 ps, against 27.276 dB from the model bench's AC run of the chain, and input P1dBs of -24.85, -25.00, -25.20 and -25.22 dBm. In low gain the P1dBs were -5.13, -5.24, -5.35 and -5.31 dBm, with the gain at -35 dBm within 0.01 dB of the AC run's 5.603 dB at 0.125 ps. Both benches now integrate by trapezoid at a 0.25 ps maximum step, where halving the step moves the P1dB by 0.02 dB in high gain and 0.04 dB in low gain, and a level takes about as long as at 0.125 ps because the error control sets the step in the compressed levels. At fast_cold the high-gain bench then stopped with 'timestep too small' at the last level's stop time of exactly 8 ns (`signoff sim signoff/rostra_lna.toml p1db --corner fast_cold` at commit d188821), where a copy whose levels ran 20 ps longer finished with -30.61 dBm and a copy with trapezoidal damping (xmu 0.4) took 2 dB off the small-signal gain. Each level of both benches now runs to 8.02 ns.
+
+## CI past its time limit
+
+CI did not finish within its limit of 120 minutes on the machine that runs it, after the P1dB benches moved to their finer step and the power-down benches took the logic cells from their layout. A CI run here on commit d188821 had taken 145 minutes, beside other runs. Three causes added up. Every sign-off run started as many ngspice runs as there are cores, so seven runs side by side put several times as many processes on the cores, and the strong-drive run at fast_cold, the longest of all, started after 28 minutes and then got a small share of a core (103 minutes of wall time in that run). The README's `make` ran every bench at tt in a fresh clone beside the tests, about 85 minutes of CPU that repeated the sign-off's own tt runs, and setsid gave it a session of its own, which the kernel's per-session scheduling served as a peer of the whole sign-off, so its nice value did not hold it back. The chain's transients with a tone solved their matrices with ngspice's default solver. The fix: the single channel's sign-off keeps every core and the other configurations take one or two each (Makefile, signoff target); the strong-drive and low-gain wake-up rows come first among signoff/rostra_lna.toml's rows, because signoff starts a run's benches in the order of their rows; `make` runs the short benches, and `make tone-benches` the transients with a tone; and the wake-up, function and gain-step benches use KLU, which took 18 % off the low-gain wake-up (1379 s to 1133 s of CPU at tt), 21 % off the function bench and 26 % off the two channels' function bench with the same figures within 0.01 dB (`signoff sim ... --corner tt` of each, before and after). The power-down bench gained nothing from KLU (150 s against 162 s) and keeps its solver.
