@@ -88,14 +88,15 @@ signoff: setup layout flow
 	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target SIGNOFF_SHARED=1 $(SIGNOFF_RUNS)
 
 # Cores of each configuration's run when they run side by side
-# The single channel's run holds most of the work and the longest transients
-# (the strong-drive runs at fast_cold), so it keeps every core, and the other
-# runs take one or two each. Without the split, each run starts as many
+# The single channel's run holds most of the work, so it keeps every core,
+# and the other runs take one or two each. The strong-drive runs, the longest
+# transients, have a configuration of their own, so that they start at once. Without the split, each run starts as many
 # ngspice runs as there are cores, several times as many as the cores share,
 # and the strong-drive runs finish last by far. A run started alone
 # (make signoff-NAME) takes every core.
 SIGNOFF_CORES_lna_detect := 2
 SIGNOFF_CORES_rostra_lna :=
+SIGNOFF_CORES_rostra_lna_stress := 2
 
 signoff-%:
 	@echo "signoff: signoff/$*.toml"
@@ -163,14 +164,16 @@ yield-run:
 # Strong drive, overload recovery and the supply edges at tt and slow_hot, outside CI
 # CI runs the first two at fast_cold alone. A row missed here is printed, and
 # the target fails only when a run fails.
-STRESS_BENCHES := overload overload_lowgain supply_edge
+STRESS_CONFIG  := signoff/rostra_lna_stress.toml
+STRESS_BENCHES := overload overload_lowgain
 STRESS_CORNERS := tt,slow_hot
 STRESS_OUT     ?= build/signoff/stress
 STRESS_JOBS    ?= 2
 
 stress: setup layout
-	$(SIGNOFF) sim $(CONFIG) $(STRESS_BENCHES) -j $(STRESS_JOBS) --corner $(STRESS_CORNERS) --samples 0 --out $(STRESS_OUT)
-	@for log in $(STRESS_OUT)/spec/*/*/post.log; do \
+	$(SIGNOFF) sim $(STRESS_CONFIG) $(STRESS_BENCHES) -j $(STRESS_JOBS) --corner $(STRESS_CORNERS) --samples 0 --out $(STRESS_OUT)
+	$(SIGNOFF) sim $(CONFIG) supply_edge --corner $(STRESS_CORNERS) --samples 0 --out $(STRESS_OUT)/supply_edge
+	@for log in $(STRESS_OUT)/spec/*/*/post.log $(STRESS_OUT)/supply_edge/spec/*/*/post.log; do \
 	    echo "stress: $$log"; grep -E ' = |^stress: ' $$log; \
 	done
 

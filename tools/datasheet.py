@@ -260,7 +260,7 @@ def plot_rs_sweep(model, output):
 
 
 # Characteristics table, one line a row of every configuration
-CONFIGS = ("rostra_lna", "lna_core", "lna_filter", "lna_step", "lna_detect", "rostra_lna_rx2", "lna_core2")
+CONFIGS = ("rostra_lna", "rostra_lna_stress", "lna_core", "lna_filter", "lna_step", "lna_detect", "rostra_lna_rx2", "lna_core2")
 TABLE_START = "<!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->"
 TABLE_END = "<!-- end of characteristics -->"
 SOURCES = {
