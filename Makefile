@@ -87,20 +87,21 @@ SIGNOFF_RUNS := $(addprefix signoff-,$(basename $(notdir $(CONFIGS))))
 signoff: setup layout flow
 	@$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_RUNS)) --output-sync=target SIGNOFF_SHARED=1 $(SIGNOFF_RUNS)
 
-# Cores of each configuration's run when they run side by side
-# The single channel's run holds most of the work, so it keeps every core,
-# and the other runs take one or two each. The strong-drive runs, the longest
-# transients, have a configuration of their own, so that they start at once. Without the split, each run starts as many
-# ngspice runs as there are cores, several times as many as the cores share,
-# and the strong-drive runs finish last by far. A run started alone
-# (make signoff-NAME) takes every core.
+# Cores and priority of each configuration's run when they run side by side
+# The strong-drive runs are the longest transients, about an hour of one core
+# each, so their configuration runs at normal priority and every other run at
+# nice 5, which leaves them a whole core each. The single channel's run holds
+# most of the rest of the work, so it keeps every core, and the other runs
+# take one or two each. A run started alone (make signoff-NAME) takes every
+# core at normal priority.
 SIGNOFF_CORES_lna_detect := 2
 SIGNOFF_CORES_rostra_lna :=
 SIGNOFF_CORES_rostra_lna_stress := 2
+SIGNOFF_FIRST := rostra_lna_stress
 
 signoff-%:
 	@echo "signoff: signoff/$*.toml"
-	@$(SIGNOFF) run $(if $(SIGNOFF_SHARED),$(if $(filter undefined,$(origin SIGNOFF_CORES_$*)),-j 1,$(addprefix -j ,$(SIGNOFF_CORES_$*)))) signoff/$*.toml
+	@$(if $(SIGNOFF_SHARED),$(if $(filter $*,$(SIGNOFF_FIRST)),,nice -n 5 ))$(SIGNOFF) run $(if $(SIGNOFF_SHARED),$(if $(filter undefined,$(origin SIGNOFF_CORES_$*)),-j 1,$(addprefix -j ,$(SIGNOFF_CORES_$*)))) signoff/$*.toml
 
 # Shortest benches at the crossings, outside CI
 crossings: setup layout flow

@@ -183,7 +183,7 @@ LESD must carry the discharge's peak of 1.33 A at 2 kV. The kit states current d
 
 ### Strong drive and the supply edges
 
-A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain, with its drawn cells extracted and the GS buffer from its SPICE netlist, at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. `make stress` runs the same benches at tt and slow_hot.
+A close-in reflector or a neighbouring transmitter can drive RFIN far above the P1dB. The benches overload and overload_lowgain hold the awake chain, with its drawn cells and the GS buffer's kit cell extracted, at fast_cold, the corner with the most gain and so the largest swing in the last stages, on the 1 nH feed, with a -45 dBm tone at 79 GHz throughout and 20 ns bursts at 77 GHz of 0, +5 and +10 dBm from 3, 75 and 147 ns, each starting and stopping at a zero crossing, in one run for each gain mode. Each device's peaks are taken over the last 15 ns of each burst, against the ratings above. survival_dbm is the greatest level at which every device holds its rating. The recovery runs from the end of each burst until the 79 GHz output is back within 1 dB of its settled amplitude (the last exit) and every collector current within 2 % of its value before the first burst. The source is 50 ohm at every frequency, and a real die adds its pad's bond wire, an antenna that leaves 50 ohm out of band and the heat of its neighbours, which the benches leave out. Each run takes about an hour of one core, so the two benches and their rows have a configuration of their own, signoff/rostra_lna_stress.toml, whose run starts beside the others in CI. `make stress` runs the same benches at tt and slow_hot.
 
 | Row | Limit | fast_cold (CI run of commit 33161df) | tt (`make stress` at commit e13d040) | slow_hot (`make stress` at commit e13d040) |
 |---|---|---|---|---|
