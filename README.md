@@ -22,7 +22,7 @@ Each stage has four npn13G2 units at about 1.2 mA, an emitter coil, a collector 
 
 ## Results
 
-Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit d188821 for the tables of this section, of the gain step, of the two receive channels and of the overload detector, whose other figures it reads as the CI run of commit 33161df did; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Five of the seven configurations in signoff/ (the drawn cells' own) end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic. The benches take the kit's logic cells from their own layouts, extracted the same way, and the power-down benches add the wire capacitance of the flow's extraction to the routed sequencer. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
+Every figure below comes from `signoff run` on the committed circuits, as `make test` runs it (the CI run of commit d188821 for the tables of this section, whose every row the CI run of commit a269146 repeats within 0.1 %, of the gain step, of the two receive channels and of the overload detector, whose other figures it reads as the CI run of commit 33161df did; the CI run of commit 014e550, before the detector, for the rest unless a figure names another run), with lna_core, lna_filter, lna_step and lna_detect simulated from their drawn layouts (extracted by Magic, capacitance only). Six of the eight configurations in signoff/ (the drawn cells' own and the strong-drive runs') end in SIGNOFF PASS. The single channel's ends in SIGNOFF OPEN on esd_hbm_vcc alone (see Protection and ratings), and the two channels' on their phase match alone (see Two receive channels). Both rows stand in signoff/pending with three recorded attempts each, out of reach. The coils, the section caps, the decoupling and the output network stay schematic. The benches take the kit's logic cells from their own layouts, extracted the same way, and the power-down benches add the wire capacitance of the flow's extraction to the routed sequencer. Its table is build/signoff/rostra_lna/spec/table.md. The worst corner is among tt, slow_cold (ss, 1.14 V, -40 C), slow_hot (ss, 1.14 V, 125 C) and fast_cold (ff, 1.26 V, -40 C). VCC is fed through 1 nH and 0.3 ohm in every bench, and the S-parameter figures are the worst over feeds of 0, 100 pH and 1 nH and over two coil loss models, a fixed series resistance and a ladder whose loss rises as the square root of frequency. The locked rows judge the high-gain mode (GS low). The datasheet (doc/datasheet.md) lists every row with its least, typical and greatest figure, and its curves.
 
 | Figure | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -369,54 +369,35 @@ In the wake-up and function benches and the logic's testbench, the sequencer run
 
 ## Run times
 
-Each bench's time at tt below is that of its run at tt in the sign-off run made for commit 068812f, before the second channel's cells, the protection and the ratings (the two-channel benches in `signoff run signoff/rostra_lna_rx2.toml` alone) (`make signoff`, eight runs at a time on this 8-core machine, so a bench alone runs faster), with the drawn cells extracted. `make signoff`, the four sign-off runs after the layouts and the flow, took 17 min 16 s of wall time (98 min of CPU time), the planted faults' reruns included.
+`bash .ci/run` on a fresh clone of commit a269146, with an empty HOME and ../shared beside it and nothing else on this 8-core machine, took 72 min 5 s of wall time and 495 min of CPU time, against the specification's aim of 30 minutes, which it misses. The single channel's sign-off run ends last. The high-gain strong-drive run at fast_cold is the longest transient of the project (3522 s of CPU), so CI takes about an hour on any number of cores.
 
-| Bench | Seconds at tt | Notes |
-|---|---|---|
-| sp | 44 | 88 sweeps of 150 points: the chain, the chain without the branch and the four stages, on three supply feeds, with each coil, in both modes, and the chain over four ground inductances in both modes with each coil. Its 10 mismatch samples take about as long each |
-| noise | under 1 | both coils in both modes |
-| wakeup | 9 | and each of its 10 mismatch samples, 290 ns with a 50 ps maximum step |
-| wakeup_lowgain | 573 | 290 ns, with a 79 GHz tone from 64 to 176 ns, during which the step is about 0.2 ps (7 min 21 s alone) |
-| powerdown, powerdown_lowgain | 54, 48 | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
-| function, function_lowgain | 147, 69 | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
-| gs_switch | 78 (alone) | 19 ns with the tone on throughout, no row |
-| p1db | about 1140 | 8 levels of 8 ns, trapezoidal with a 0.25 ps maximum step. 19 min of wall time beside nine other runs in `signoff sim` at commit d188821, not in the run above |
-| p1db_lowgain | about 900 | 5 levels of 8 ns, as p1db. 15 min of wall time in the same way |
-| model | 11 | one ngspice run: the six sections both ways in both modes, their .noise at six sources, the chain, and the filter's elements |
-| ctrl | 0.7 | Icarus |
-| flow | 0.8 | openroad timing of the routed lna_ctrl at both Liberty corners |
-| rx2_sp | 7 | two channels: 22 four-port sweeps of 150 points, each channel's figures on three feeds with each coil in both modes, and the even mode and isolation over a common ground inductance |
-| rx2_match | under 1 | the four-port at 78, 79 and 80 GHz, and each of its 10 mismatch samples |
-| rx2_noise | 1 | .noise of each channel with each coil |
-| rx2_wakeup | 24 | 290 ns, both channels woken by lna_ctrl in d_cosim, no tone |
-| rx2_function | 273 | 120 ns, channel 2 woken alone, with a 79 GHz tone from 110 ns |
-| rx2_powerdown | 77 | 81 ns, both channels with the routed lna_ctrl |
+CI shares the cores as follows. `make test` runs the Python tests beside every configuration's `signoff run` (Makefile, target signoff). The strong-drive configuration, signoff/rostra_lna_stress.toml, starts its two runs at once at normal priority. Every other configuration runs at nice 5, the single channel's with every core and the others with one or two. signoff starts a run's benches in the order of the rows that use them, the specification's rows first, so the low-gain wake-up comes first among signoff/rostra_lna.toml's own rows. The README's `make` runs its short benches in a fresh clone beside them, four at a time at nice 10, in CI's own session.
 
-`signoff run signoff/lna_core.toml` takes about 8 s, `signoff run -j 2 signoff/lna_core2.toml` about 14 s, and `signoff/lna_filter.toml` and `signoff/lna_step.toml` about 5 s each.
+The table gives each bench's ngspice CPU time in that run, summed over its corners and samples and read from /proc every 5 s, so runs shorter than 5 s are missed. With 10 to 17 runs on the 8 cores for most of the run, a bench takes longer than alone: the low-gain wake-up at tt took 1133 s of CPU alone (`signoff sim` at commit 8e07e4c) and about 1100 s in CI, the high-gain P1dB bench 544 s alone and 719 s in CI.
 
-The benches of the protection and the ratings add the CPU times below to the single channel's sign-off run. The figures are each ngspice process's own CPU time, read from /proc every 5 s during the CI run of commit 014e550 (`bash .ci/run` in a fresh clone, which ran the six sign-off runs, the tests and the README's `make` side by side on this 8-core machine), so runs shorter than 5 s are missed: they are the yield bench's 1 to 2 s samples, the noise runs and the model's decks, about two minutes in all.
+| Bench | Runs in CI | CPU time | What it simulates |
+|---|---|---|---|
+| sp | 4 corners, 10 samples | 1985 s | 88 sweeps of 150 points: the chain, the chain without the branch and the four stages, on three supply feeds, with each coil, in both modes, and the chain over four ground inductances in both modes with each coil |
+| noise | 4 corners | 11 s | both coils in both modes |
+| wakeup | 4 corners, 10 samples | 321 s | 290 ns with a 50 ps maximum step |
+| wakeup_lowgain | 4 corners | 4452 s | 290 ns, with a 79 GHz tone from 64 to 176 ns, during which the step is about 0.2 ps |
+| powerdown, powerdown_lowgain | 4 corners each | 860 s, 591 s | 81 ns, 20 ps maximum step, with the routed lna_ctrl at transistor level |
+| function, function_lowgain | 4 corners each | 1259 s, 587 s | 120 ns, 5 ps maximum step, about 0.2 ps once the tone is on |
+| p1db, p1db_lowgain | tt; tt and fast_cold | 719 s, 1089 s | 8 and 5 levels of 8 ns, trapezoidal with a 0.25 ps maximum step |
+| model | 4 corners | 537 s | the six sections both ways in both modes, their .noise at six sources, the chain, and the filter's elements |
+| detect | 4 corners | 3424 s | the detector's staircase on the whole chain in both modes |
+| detect_quiet, auto_function | fast_cold | 554 s, 468 s | the quiet frame, and two frames of the automatic step |
+| overload, overload_lowgain | fast_cold | 3522 s, 2452 s | 219 ns with a -45 dBm tone throughout and three 20 ns bursts (signoff/rostra_lna_stress.toml) |
+| supply_edge | 4 corners | 349 s | 60 ns, the chain powered down and woken |
+| esd_hbm_vcc, esd_hbm_vss | 4 corners each | 700 s, 64 s | the HBM discharges; three -2 kV runs against VCC stall and stop at 3000 time points |
+| rx2_sp, rx2_match, rx2_noise | 4 corners; 10 samples; 4 corners | 156 s, 6 s, 34 s | the two channels' four-ports and noise |
+| rx2_wakeup, rx2_powerdown | 4 corners each | 220 s, 754 s | both channels woken by lna_ctrl, and both with the routed lna_ctrl |
+| rx2_function | tt | 630 s | 120 ns, channel 2 woken alone, with a 79 GHz tone from 110 ns |
+| esd_hbm_rfin_pair | 4 corners | 119 s | the discharge between the two RF inputs |
+| cell (signoff/lna_detect.toml) | 3 corners | 526 s | the detector cell's staircases |
+| The planted faults' reruns | | 934 s | decoupling_to_vcc (sp), filter_cap_size (model), esd_protection_chain_side (esd_hbm_vss), detect_high_tap_long (cell), ch2_collector_to_ch1 (rx2_match) |
+| The README's `make` | tt | 1015 s | its short benches |
 
-| Bench | Corners | CPU time |
-|---|---|---|
-| overload | fast_cold | 1426 s |
-| overload_lowgain | fast_cold | 994 s |
-| esd_hbm_vcc | every corner | 557 s, most of it in the three -2 kV runs that stall and stop at 3000 time points |
-| supply_edge | every corner | 166 s |
-| esd_hbm_vss, and its planted fault esd_protection_chain_side | every corner | 42 s and 50 s |
-| yield | tt, 10 samples | a few seconds |
-| The new benches together | | 3235 s, 32.6 % of the run's 9928 s of ngspice CPU time (32.2 % in the CI run of commit b7f255b, whose sign-off figures are the same) |
+signoff stops a run after 30 minutes of wall time unless its bench gives its own limit. The chain's transients with a tone may run for 120 minutes, the strong-drive runs for 180 and the two channels' function bench for 240. The limits stop a hung run and judge nothing of the design. The longest run of the README's `make` beside the sign-off, at nice 10, was the low-gain power-down bench, 19 minutes of wall time for 206 s of CPU.
 
-That is more than the 20 % aimed at. The two strong-drive runs take three quarters of it, and the three attempts to make them cheaper without losing their peaks are in doc/failures.md ("CPU time of the strong-drive benches"). The CPU times of loaded runs are inflated: the high-gain strong-drive run took 1493 s with three runs at a time. esd_hbm_rfin_pair adds 89 s to the two-channel run, and core2_coupling a few seconds to lna_core2's.
-
-The benches of the overload detector add the CPU times below to the single channel's sign-off run, read the same way to its end during the CI run of commit 33161df, fault runs included.
-
-| Bench | Corners | CPU time |
-|---|---|---|
-| detect | every corner | 3313 s |
-| detect_quiet | fast_cold | 573 s |
-| auto_function | fast_cold | 475 s |
-| The new benches together | | 4361 s, 15.9 % of the run's 27445 s of ngspice CPU time |
-
-That is within the 20 % aimed at. `bash .ci/run` passed in 99 min 57 s of wall time (628 min of CPU time) on this 8-core machine, with nothing else beside it but a set-up and one gs_switch run in another clone in its last 15 minutes; the CI run of commit e13d040, with the same circuits, took 104 min 16 s on another machine of this kind with `make stress` beside it for its first 25 minutes. That misses the specification's aim of 30 minutes, which CI already missed before the detector: 42 min 11 s at commit b7f255b (below), on an earlier machine of this kind; the commit before the detector was not timed on this one. The longest benches of the single channel are the low-gain wake-up (6010 s of CPU over its corners) and the strong-drive runs at fast_cold (3570 s in high gain and 2408 s in low gain, against 1426 s and 994 s before the detector in the CI run of commit 014e550): each chain transient is slower with the detector, which adds some twenty MOS devices to the chain (alone on this machine, `signoff sim signoff/rostra_lna.toml wakeup_lowgain --corner tt --samples 0` took 18 min 9 s of wall time and 1058 s of CPU on the circuits of commit a5eae47, and 9 min 50 s and 561 s on a scratch copy of that commit with the detector taken out and SAT held low through 100 kohm, over the same 441,000 time points, so the detector doubles the cost of each time point), and for the first 40 minutes of CI the load average on the 8 cores stood at 13 to 20 (the other sign-off runs and the README's `make` beside it), which inflates CPU times. The cell's own configuration, signoff/lna_detect.toml, adds about 5 minutes of wall time beside the others. signoff stops a run that takes more than 30 minutes of wall time unless its bench says otherwise, and a bench that needs 18 minutes alone needs more than that beside the other runs, so the chain's transient benches with a tone may run for 120 minutes and the strong-drive runs for 180 (signoff/rostra_lna.toml, section Run times; the two channels' function bench 240). The CI run of commit 7b70a16, with the same circuits and these limits and nothing else on the machine, passed in 81 min 41 s of wall time (514 min of CPU time). Its longest runs, read from /proc every 5 s as above, were the high-gain strong-drive run at fast_cold (50.6 min of wall time, 2721 s of CPU), the low-gain one (34.5 min, 1862 s), the two channels' function bench (28.3 min, 703 s), the low-gain wake-up at each corner (19.3 to 21.3 min, 1134 to 1245 s) and the high-gain staircase at tt (20.3 min, 879 s): under the old limit of 30 minutes, eight runs, with the detector's staircases at fast_cold and slow_cold (20.0 and 19.6 min) and the README's low-gain wake-up (19.3 min), had at most 11 minutes to spare. The verdicts were those of the CI run of commit 33161df, with 6 of 6 faults caught. The CI run of commit d188821, with the P1dB benches at their finer step, passed in 145 min of wall time with the same verdicts and 6 of 6 faults caught, but it ran beside up to six scratch runs and, for its last hour, a second CI run, so it gives no time of CI alone. Its P1dB runs took 12 to 17 min of wall time each, and its high-gain strong-drive run 102 min.
-
-The whole of CI (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it: the Python environment, the logic, the tests, the layouts, the flow and the six sign-off runs, with the README's `make` in a fresh clone of its own beside them) took 42 min 11 s of wall time (245 min of CPU time) on this 8-core machine, at commit b7f255b, against the specification's aim of 30 minutes, which it misses. The single channel's sign-off run is the last to finish: its strong-drive runs start a few minutes in and need about 25 minutes of one core each, more on a loaded machine, and its low-gain wake-up transients run beside them. Before the protection and the ratings, at commit 7321c3f, CI took 20 min 31 s (136 min of CPU time).
+The benches of the protection and the ratings (overload, overload_lowgain, esd_hbm_vcc, esd_hbm_vss and its planted fault, supply_edge and yield) took 7181 s of CPU in that run, 28.8 % of the 24967 s of ngspice CPU time of the single channel's two configurations, against the 20 % aimed at. The two strong-drive runs take most of it, and the three attempts to make them cheaper without losing their peaks are in doc/failures.md ("CPU time of the strong-drive benches"). The detector's benches on the chain (detect, detect_quiet and auto_function) took 4446 s, 17.8 %, within the 20 % aimed at for them.

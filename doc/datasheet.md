@@ -144,7 +144,7 @@ The plot comes from the auto_function bench of the sign-off run at fast_cold in 
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator, gain-step and detector cells and the kit's logic cells, each extracted by Magic (capacitance only) from its layout, with the coils and section passives as their lumped models, the kit's supply pad cell from its SPICE netlist in the HBM benches, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit d188821. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings), and the stretch row of the input P1dB, which gates nothing.
+The table lists every row of the specification and of the project, with its least, typical (tt) and greatest figure over the corners that the row is run at. A row of mismatch samples has no typical figure. Source says which netlist the figure comes from: the drawn core, resonator, gain-step and detector cells and the kit's logic cells, each extracted by Magic (capacitance only) from its layout, with the coils and section passives as their lumped models, the kit's supply pad cell from its SPICE netlist in the HBM benches, the cascade model, or the logic itself. The table is written by tools/datasheet.py from the last run of each configuration, here the CI run of commit a269146. Every row is met except the two channels' phase match over the mismatch samples and the HBM discharge into RFIN with VCC grounded (esd_hbm_vcc), which signoff/pending lists with three recorded attempts each (see Limitations and Absolute maximum ratings), and the stretch row of the input P1dB, which gates nothing.
 
 <!-- characteristics: written by tools/datasheet.py from the values.csv of each configuration's last run -->
 | Parameter | Limit | Least | Typical | Greatest | Unit | Source | Run |
@@ -169,6 +169,7 @@ The table lists every row of the specification and of the project, with its leas
 | Worst hold slack of the routed control logic, slow and fast corners, 5 % derate | at least 0 | 0.105 | 0.105 | 0.105 | ns | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Violations left after detailed routing of the control logic | at most 0 | 0 | 0 | 0 |  | routed lna_ctrl | `signoff run signoff/rostra_lna.toml` |
 | Input 1 dB compression point at 79 GHz | at least -25 (stretch) | -25.2 | -25.2 | -25.2 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
+| Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.8 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Input level at 79 GHz at which SAT rises on the awake high-gain chain, less the input P1dB of the same staircase | at least -6 and at most 0 | -4.69 | -3.79 | -0.732 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Input level at 79 GHz at which SAT rises on the awake low-gain chain, less the high-gain input P1dB of the same run | at least -15 and at most 0 | -5.99 | -4.55 | -2.95 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | From the start of a level 2 to 3 dB above the high-gain trip, after no input, until SAT rises | at most 20 | 0.677 | 1.07 | 2.14 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
@@ -176,12 +177,7 @@ The table lists every row of the specification and of the project, with its leas
 | Gain of the echo in frame 2, which the sequencer wakes in low gain after the echo set the flag in frame 1 | at least 0 | 8.33 |  | 8.33 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Gain of the echo in frame 2 less the low-gain small-signal gain of a -45 dBm tone in the same frame, either sign | at most 1 | 0.0283 |  | 0.0283 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | 1 if GS rises in frame 1, which must wake in high gain | at most 0 | 0 |  | 0 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
-| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, high gain | at least 5 | 10 |  | 10 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
-| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, low gain | at least 5 | 5 |  | 5 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
-| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, high gain | at most 50 | 41.9 |  | 41.9 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
-| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, low gain | at most 50 | 41.1 |  | 41.1 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Largest VCE of any HBT from the power-down edge on and through the wake-up edge, on the 1 nH feed at the corner's supply (BVCEO 1.4 V) | at most 1.4 | 1.14 | 1.2 | 1.28 | V | extracted cells | `signoff run signoff/rostra_lna.toml` |
-| Wake-up in low gain, from the enable edge until every collector current is within 2 % of its final value and the 79 GHz output tone within 0.5 dB of its settled amplitude | at most 100 | 19.7 | 19.7 | 27.8 | ns | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Input 1 dB compression point at 79 GHz in low gain | at least -15 | -7.9 | -5.35 | -5.35 | dBm | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Gain of a 79 GHz tone after the logic wakes the chain in low gain | at least 0 | 2.3 | 5.53 | 8.21 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Rollett k of stage 1's own two-port, least over 1 to 150 GHz, worse coil | at least 1 | 1.12 | 1.18 | 1.34 |  | extracted cells | `signoff run signoff/rostra_lna.toml` |
@@ -215,6 +211,10 @@ The table lists every row of the specification and of the project, with its leas
 | S21 on the light bench (1 nH feed, fixed-loss coil), least over 76 to 81 GHz, in each mismatch sample | at least 15 | 26.5 |  | 27.1 | dB | extracted cells | `signoff run signoff/rostra_lna.toml` |
 | Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VSS grounded, VCC on the supply clamp | at most 1 | 0.0436 | 0.0442 | 0.0449 |  | extracted cells, the kit's supply pad cell from its SPICE | `signoff run signoff/rostra_lna.toml` |
 | Worst peak voltage of any device of the chain over its rating, +2 kV and -2 kV HBM into RFIN, VCC grounded, VSS on the supply clamp | at most 1 |  |  |  |  | not measured | `signoff run signoff/rostra_lna.toml` |
+| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, high gain | at least 5 | 10 |  | 10 | dBm | extracted cells | `signoff run signoff/rostra_lna_stress.toml` |
+| Greatest of 0, +5 and +10 dBm at 77 GHz for which every device holds its rating once a 20 ns burst has settled at RFIN, low gain | at least 5 | 5 |  | 5 | dBm | extracted cells | `signoff run signoff/rostra_lna_stress.toml` |
+| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, high gain | at most 50 | 41.9 |  | 41.9 | ns | extracted cells | `signoff run signoff/rostra_lna_stress.toml` |
+| From the end of each burst until the 79 GHz output is within 1 dB of its settled amplitude and every collector current within 2 % of its value before the first burst, low gain | at most 50 | 41.1 |  | 41.1 | ns | extracted cells | `signoff run signoff/rostra_lna_stress.toml` |
 | Worst \|Ick / (2 IREF) - 1\| over the four stages, PD and FC low | at most 10 | 2 | 3.01 | 7.3 | % | extracted cell | `signoff run signoff/lna_core.toml` |
 | Worst error of the drawn branch's \|Z\| (RS, LF with its RL, CF in parallel with RP, and the cell's capacitance at TOP and LA) against the closed form of the cell's own measured elements, at 55 and 79 GHz | at most 2 | 0.666 | 0.694 | 0.714 | % | extracted cell | `signoff run signoff/lna_filter.toml` |
 | On-resistance of the N3 switch at 79 GHz, GS high | at most 30 | 16 | 18.7 | 24.5 | ohm | extracted cell | `signoff run signoff/lna_step.toml` |

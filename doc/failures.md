@@ -277,4 +277,4 @@ The P1dB benches integrated with gear at a 0.8 ps maximum step, 16 points in a 7
 
 ## CI past its time limit
 
-CI did not finish within its limit of 120 minutes on the machine that runs it, after the P1dB benches moved to their finer step and the power-down benches took the logic cells from their layout. A CI run here on commit d188821 had taken 145 minutes, beside other runs. Three causes added up. Every sign-off run started as many ngspice runs as there are cores, so seven runs side by side put several times as many processes on the cores, and the strong-drive run at fast_cold, the longest of all, started after 28 minutes and then got a small share of a core (103 minutes of wall time in that run). The README's `make` ran every bench at tt in a fresh clone beside the tests, about 85 minutes of CPU that repeated the sign-off's own tt runs, and setsid gave it a session of its own, which the kernel's per-session scheduling (autogroup, on here) served as a peer of the whole sign-off, so its nice value did not hold it back: it ended 27 minutes into the sign-off of that run. The chain's transients with a tone solved their matrices with ngspice's default solver. The fix: the single channel's sign-off keeps every core and the other configurations take one or two each (Makefile, signoff target); the low-gain wake-up rows come first among signoff/rostra_lna.toml's rows, because signoff starts a run's benches in the order of their rows; the strong-drive benches and their four rows moved to a configuration of their own, signoff/rostra_lna_stress.toml, after a CI run here on commit 8e07e4c (with the other changes of this note) passed in 82 min, where the high-gain strong-drive run started 15 minutes in, behind the specification's rows, and ended alone after 59 minutes of wall time; in that configuration the strong-drive runs start at once at normal priority and every other sign-off run at nice 5, because at equal priority, beside the eight runs of the single channel and the others, they got 0.6 of a core each in the first 25 minutes of a CI run here; the README's `make` runs at nice 10 in CI's own session, where setsid had given it a session of its own; `make` runs the short benches, and `make tone-benches` the transients with a tone; and the wake-up, function and gain-step benches use KLU, which took 18 % off the low-gain wake-up (1379 s to 1133 s of CPU at tt), 21 % off the function bench and 26 % off the two channels' function bench with the same figures within 0.01 dB (`signoff sim ... --corner tt` of each, before and after). The power-down bench gained nothing from KLU (150 s against 162 s) and keeps its solver.
+CI did not finish within its limit of 120 minutes on the machine that runs it, after the P1dB benches moved to their finer step and the power-down benches took the logic cells from their layout. A CI run here on commit d188821 had taken 145 minutes, beside other runs. Three causes added up. Every sign-off run started as many ngspice runs as there are cores, so seven runs side by side put several times as many processes on the cores, and the strong-drive run at fast_cold, the longest of all, started after 28 minutes and then got a small share of a core (103 minutes of wall time in that run). The README's `make` ran every bench at tt in a fresh clone beside the tests, about 85 minutes of CPU that repeated the sign-off's own tt runs, and setsid gave it a session of its own, which the kernel's per-session scheduling (autogroup, on here) served as a peer of the whole sign-off, so its nice value did not hold it back: it ended 27 minutes into the sign-off of that run. The chain's transients with a tone solved their matrices with ngspice's default solver. The fix: the single channel's sign-off keeps every core and the other configurations take one or two each (Makefile, signoff target); the low-gain wake-up rows come first among signoff/rostra_lna.toml's rows, because signoff starts a run's benches in the order of their rows; the strong-drive benches and their four rows moved to a configuration of their own, signoff/rostra_lna_stress.toml, after a CI run here on commit 8e07e4c (with the other changes of this note) passed in 82 min, where the high-gain strong-drive run started 15 minutes in, behind the specification's rows, and ended alone after 59 minutes of wall time; in that configuration the strong-drive runs start at once at normal priority and every other sign-off run at nice 5, because at equal priority, beside the eight runs of the single channel and the others, they got 0.6 of a core each in the first 25 minutes of a CI run here; the README's `make` runs at nice 10 in CI's own session, where setsid had given it a session of its own; `make` runs the short benches, and `make tone-benches` the transients with a tone; and the wake-up, function and gain-step benches use KLU, which took 18 % off the low-gain wake-up (1379 s to 1133 s of CPU at tt), 21 % off the function bench and 26 % off the two channels' function bench with the same figures within 0.01 dB (`signoff sim ... --corner tt` of each, before and after). The power-down bench gained nothing from KLU (150 s against 162 s) and keeps its solver. The CI run of commit a269146 passed in 72 min 5 s with every figure of the CI run of commit d188821 within 0.1 %, the strong-drive runs ending after 59 minutes and the single channel's run, with its planted faults, after 72.
