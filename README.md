@@ -360,7 +360,7 @@ tests/test_symbols.py netlists tests/cases/symbols_top.sch, which places one of 
 | tools/rs_sweep.py | The resonator's RS sweep |
 | tools/datasheet.py | The datasheet's plots and characteristics table |
 | tools/yield_table.py | The yield table of `make yield`, from its runs |
-| signoff/ | The sign-off configurations (the chain, and each drawn cell), the locked limits and the pending list |
+| signoff/ | The sign-off configurations (the single channel, its strong-drive runs, the two channels, and each drawn cell), the locked limits and the pending list |
 | signoff/attempts/ | The three recorded attempts on each row that stands out of reach (esd_hbm_vcc, rx2_phase_match) |
 | crossings/ | The configuration of the crossing corners, run by `make crossings` and not by CI |
 | doc/ | Datasheet, architecture, design review, design failures and the plots |
