@@ -373,7 +373,7 @@ In the wake-up and function benches and the logic's testbench, the sequencer run
 
 CI shares the cores as follows. `make test` runs the Python tests beside every configuration's `signoff run` (Makefile, target signoff). The strong-drive configuration, signoff/rostra_lna_stress.toml, starts its two runs at once at normal priority. Every other configuration runs at nice 5, the single channel's with every core and the others with one or two. signoff starts a run's benches in the order of the rows that use them, the specification's rows first, so the low-gain wake-up comes first among signoff/rostra_lna.toml's own rows. The README's `make` runs its short benches in a fresh clone beside them, four at a time at nice 10, in CI's own session.
 
-The table gives each bench's ngspice CPU time in that run, summed over its corners and samples and read from /proc every 5 s, so runs shorter than 5 s are missed. With 10 to 17 runs on the 8 cores for most of the run, a bench takes longer than alone: the low-gain wake-up at tt took 1133 s of CPU alone (`signoff sim` at commit 8e07e4c) and about 1100 s in CI, the high-gain P1dB bench 544 s alone and 719 s in CI.
+The table gives each bench's ngspice CPU time in that run, summed over its corners and samples and read from /proc every 5 s, so runs shorter than 5 s are missed. With 10 to 17 runs on the 8 cores for most of the run, a bench takes longer than alone: the low-gain wake-up at tt took 1133 s of CPU alone (`signoff sim` with the benches of commit 8e07e4c) and 1113 s a corner on average in CI, and the high-gain P1dB bench 544 s alone (`signoff sim` at commit dd39067, the same deck) and 719 s in CI.
 
 | Bench | Runs in CI | CPU time | What it simulates |
 |---|---|---|---|
