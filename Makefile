@@ -94,14 +94,14 @@ signoff: setup layout flow
 # most of the rest of the work, so it keeps every core, and the other runs
 # take one or two each. A run started alone (make signoff-NAME) takes every
 # core at normal priority.
-SIGNOFF_CORES_lna_detect := 2
-SIGNOFF_CORES_rostra_lna :=
-SIGNOFF_CORES_rostra_lna_stress := 2
-SIGNOFF_FIRST := rostra_lna_stress
+SIGNOFF_SIDE_lna_detect        := nice -n 5 $(SIGNOFF) run -j 2
+SIGNOFF_SIDE_rostra_lna        := nice -n 5 $(SIGNOFF) run
+SIGNOFF_SIDE_rostra_lna_stress := $(SIGNOFF) run -j 2
+SIGNOFF_SIDE_OTHER             := nice -n 5 $(SIGNOFF) run -j 1
 
 signoff-%:
 	@echo "signoff: signoff/$*.toml"
-	@$(if $(SIGNOFF_SHARED),$(if $(filter $*,$(SIGNOFF_FIRST)),,nice -n 5 ))$(SIGNOFF) run $(if $(SIGNOFF_SHARED),$(if $(filter undefined,$(origin SIGNOFF_CORES_$*)),-j 1,$(addprefix -j ,$(SIGNOFF_CORES_$*)))) signoff/$*.toml
+	@$(if $(SIGNOFF_SHARED),$(or $(SIGNOFF_SIDE_$*),$(SIGNOFF_SIDE_OTHER)),$(SIGNOFF) run) signoff/$*.toml
 
 # Shortest benches at the crossings, outside CI
 crossings: setup layout flow
